@@ -1,0 +1,1 @@
+"""KIRPA dual-rail precharged standard cells for SKY130."""

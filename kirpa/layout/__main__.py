@@ -1,0 +1,86 @@
+"""Build one cell's GDS and LEF from its layout source"""
+
+import argparse
+import importlib.util
+import sys
+import tomllib
+from pathlib import Path
+
+from kirpa import lef, netlist, spec as spec_module
+from kirpa.layout import Canvas, LayoutError
+
+BACKENDS = ("gdstk", "pdkmaster")
+
+
+def load_source(cell_dir):
+    """Import the cell's layout source."""
+    path = Path(cell_dir) / "layout.py"
+    if not path.is_file():
+        raise LayoutError(f"{path}: no layout source")
+    module_spec = importlib.util.spec_from_file_location(f"layout_{Path(cell_dir).name}", path)
+    module = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(module)
+    return module
+
+
+def load_backend(name):
+    """Import a back end by name."""
+    if name == "gdstk":
+        from kirpa.layout import gdstk_backend as backend
+    elif name == "pdkmaster":
+        from kirpa.layout import pdkmaster_backend as backend
+    else:
+        raise LayoutError(f"unknown back end {name}; choose one of {', '.join(BACKENDS)}")
+    return backend
+
+
+def build(cell_dir, sizes, spec_path="spec/kirpa.toml"):
+    """Return the drawn canvas and the cell description."""
+    spec = spec_module.load(spec_path)
+    with open(Path(cell_dir) / "cell.toml", "rb") as handle:
+        description = tomllib.load(handle)
+
+    # Size the schematic
+    subckt = netlist.size(netlist.parse(netlist.cell_netlist(cell_dir)), sizes, spec)
+
+    # Draw the layout source on a slice-high canvas
+    source = load_source(cell_dir)
+    width = round(source.WIDTH_PITCHES * spec.slice.width_step, 4)
+    canvas = Canvas(subckt.name, width, spec.slice.pitch, {device.name: device for device in subckt.devices})
+    source.draw(canvas, spec)
+    canvas.check_complete()
+    return canvas, description
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kirpa.layout", description=__doc__)
+    parser.add_argument("cell_dir")
+    parser.add_argument("sizes")
+    parser.add_argument("--backend", default="gdstk", choices=BACKENDS)
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--lef")
+    parser.add_argument("--spec", default="spec/kirpa.toml")
+    arguments = parser.parse_args(argv)
+
+    try:
+        # Draw
+        print(f"layout: drawing {arguments.cell_dir} with the {arguments.backend} back end")
+        canvas, description = build(arguments.cell_dir, arguments.sizes, arguments.spec)
+        backend = load_backend(arguments.backend)
+
+        # Write GDS and LEF
+        Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
+        backend.write(canvas, arguments.gds)
+        print(f"layout: wrote {arguments.gds} ({canvas.width} x {canvas.height} um)")
+        if arguments.lef:
+            generator = f"python -m kirpa.layout {arguments.cell_dir} {arguments.sizes}"
+            lef.write(canvas, description, arguments.lef, generator)
+            print(f"layout: wrote {arguments.lef}")
+    except (LayoutError, spec_module.SpecError, netlist.NetlistError, ValueError, OSError) as error:
+        print(f"layout: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

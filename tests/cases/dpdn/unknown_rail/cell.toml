@@ -1,0 +1,25 @@
+# Broken copy of the kirpa_and2_1 description: Y given as A & C
+
+name = "kirpa_and2_1"
+ports = ["A", "A_N", "B", "B_N", "CLK", "Y", "Y_N", "VDD", "VSS"]
+clock = "CLK"
+supply = "VDD"
+ground = "VSS"
+
+# Dual-rail input pairs, true rail first
+pairs = [["A", "A_N"], ["B", "B_N"]]
+
+# Network tops and foot of the differential pull-down
+[network]
+true_top = "sy"
+false_top = "syn"
+foot = "foot"
+
+# Functions while CLK is high, in the rails alone
+[outputs.Y]
+function = "A & C"
+top = "sy"
+
+[outputs.Y_N]
+function = "A_N | B_N"
+top = "syn"

@@ -1,0 +1,71 @@
+# Broken copy of the KIRPA specification: 17 met2 pitches changed to 16, 0.46 um short of slice.pitch
+
+# Every value carries its unit. kirpa.spec reads this file once and
+# stops with the key's name on a missing key, a wrong unit or a garbled value.
+
+[supply]
+vdd = "1.80 V"
+
+# Corners. CI runs tt and ss; ff is built by its own make target.
+[corners.tt]
+process = "tt"
+vdd = "1.80 V"
+temp = "25 C"
+ci = true
+
+[corners.ss]
+process = "ss"
+vdd = "1.60 V"
+temp = "100 C"
+ci = true
+
+[corners.ff]
+process = "ff"
+vdd = "1.95 V"
+temp = "-40 C"
+ci = false
+
+[devices]
+length = "0.15 um"
+width_min = "0.42 um"
+width_max = "3.0 um"
+
+# Slice floorplan
+[slice]
+pitch = "7.82 um"
+met2_pitch = "0.46 um"
+met1_pitch = "0.34 um"
+met2_pitches = 16
+met1_pitches = 23
+width_step = "0.46 um"
+vss_rail_width = "0.48 um"
+vdd_rail_width = "0.48 um"
+nwell_inset_min = "0.64 um"
+implant_inset_min = "0.19 um"
+clk_track = 1
+
+# Energy and timing benches
+[bench]
+cycle = "4 ns"
+load = "5 fF"
+max_step = "5 ps"
+ramp = "50 ps"
+
+# Input edges after the CLK edges, per corner
+[bench.offsets.tt]
+rise = "150 ps"
+fall = "150 ps"
+
+[bench.offsets.ss]
+rise = "250 ps"
+fall = "250 ps"
+
+[bench.offsets.ff]
+rise = "100 ps"
+fall = "100 ps"
+
+[targets]
+energy_spread_max = "2.0 %"
+energy_deviation_max = "1.0 %"
+output_cap_ratio_max = "1.05"
+input_cap_ratio_max = "1.05"

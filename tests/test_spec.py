@@ -1,0 +1,100 @@
+"""Tests of the KIRPA specification reader."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from kirpa import spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec" / "kirpa.toml"
+CASES = ROOT / "tests" / "cases" / "spec"
+
+# Broken copies: case file, key the message must name, words it must hold
+BROKEN = [
+    ("missing_key", "slice.met1_pitch", "missing key"),
+    ("unknown_key", "devices.width_typ", "unknown key"),
+    ("wrong_unit", "slice.pitch", "wrong unit 'V'"),
+    ("garbled_value", "slice.pitch", "garbled value '7.8.2 um'"),
+    ("empty_value", "devices.length", "garbled value ''"),
+    ("word_value", "bench.load", "garbled value 'abc'"),
+    ("no_unit", "bench.cycle", "has no unit"),
+    ("float_count", "slice.met2_pitches", "expected an integer"),
+    ("ratio_unit", "targets.output_cap_ratio_max", "expected a plain number"),
+    ("pitch_met2_short", "slice.met2_pitches x slice.met2_pitch", "slice.pitch"),
+    ("pitch_met1_long", "slice.met1_pitches x slice.met1_pitch", "slice.pitch"),
+    ("width_min_past_max", "devices.width_min", "devices.width_max"),
+    ("negative_cycle", "bench.cycle", "greater than 0 ns"),
+    ("ratio_below_one", "targets.input_cap_ratio_max", "at least 1"),
+    ("offsets_missing", "bench.offsets.ff.rise", "missing key"),
+    ("offsets_unknown_corner", "bench.offsets.sf.rise", "unknown key"),
+]
+
+
+def test_real_spec_loads():
+    values = spec.load(SPEC)
+    print(f"read {len(values.values)} values, corners {', '.join(values.corners)}")
+
+    # Check the groups and their types
+    assert set(values.corners) == set(values.bench.offsets)
+    for name, corner in values.corners.items():
+        assert corner.name == name
+        assert isinstance(corner.ci, bool)
+        assert corner.vdd > 0
+    assert isinstance(values.slice.met2_pitches, int)
+    assert values.devices.width_min <= values.devices.width_max
+    assert values.slice.pitch == pytest.approx(values.slice.met2_pitches * values.slice.met2_pitch, abs=1e-9)
+    assert values.slice.pitch == pytest.approx(values.slice.met1_pitches * values.slice.met1_pitch, abs=1e-9)
+    assert values.unit("slice.pitch") == "um"
+    assert values.unit("bench.offsets.tt.rise") == "ns"
+    assert values.unit("targets.input_cap_ratio_max") == ""
+
+
+def test_units_convert_to_canonical():
+    values = spec.load(CASES / "other_units.toml")
+    print(f"length {values.devices.length} um, cycle {values.bench.cycle} ns, load {values.bench.load} fF")
+    assert values.devices.length == 0.15
+    assert values.bench.cycle == 4.0
+    assert values.bench.load == 5.0
+    assert values.bench.max_step == 0.005
+    assert values.bench.offsets["tt"].rise == 0.15
+    assert values.corners["ss"].vdd == 1.6
+    assert values.corners["ff"].temp == -40.0
+    assert values.targets.energy_spread_max == 2.0
+    assert values.targets.output_cap_ratio_max == 1.05
+
+
+@pytest.mark.parametrize("case, key, words", BROKEN, ids=[case for case, _, _ in BROKEN])
+def test_broken_copy_fails_naming_key(case, key, words):
+    with pytest.raises(spec.SpecError) as error:
+        spec.load(CASES / f"{case}.toml")
+    message = str(error.value)
+    print(f"{case}: {message}")
+    assert key in message
+    assert words in message
+
+
+def test_width_min_equal_to_max_passes():
+    values = spec.load(CASES / "width_min_at_max.toml")
+    print(f"width range {values.devices.width_min} to {values.devices.width_max} um")
+    assert values.devices.width_min == values.devices.width_max == 3.0
+
+
+def test_missing_file_fails():
+    with pytest.raises(spec.SpecError, match="cannot read"):
+        spec.load(CASES / "no_such_spec.toml")
+
+
+def test_command_line():
+    print("running python -m kirpa.spec on the real spec and on a broken copy")
+    good = subprocess.run([sys.executable, "-m", "kirpa.spec", str(SPEC)], cwd=ROOT, capture_output=True, text=True)
+    assert good.returncode == 0, good.stderr
+    assert "slice.pitch = 7.82 um" in good.stdout
+
+    bad = subprocess.run(
+        [sys.executable, "-m", "kirpa.spec", str(CASES / "garbled_value.toml")], cwd=ROOT, capture_output=True, text=True
+    )
+    assert bad.returncode != 0
+    assert "slice.pitch" in bad.stderr
