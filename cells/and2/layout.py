@@ -147,6 +147,11 @@ def draw_supplies(canvas, spec):
             canvas.via(strap, 0.185, net="VSS")
             canvas.box("met1", strap - 0.16, 0, strap + 0.16, 0.315, "VSS")
 
+    # VDD strap, so that stacked slices share one VDD
+    vdd_strap = track_x(spec, 11)
+    canvas.box("met2", vdd_strap - 0.07, 0, vdd_strap + 0.07, height, "VDD")
+    canvas.via(vdd_strap, middle, net="VDD")
+
     # Supply pins
     canvas.pin("VDD", "met1", 0, middle - vdd, width, middle + vdd, use="POWER")
     canvas.pin("VSS", "met1", 0, 0, width, vss, use="GROUND")
