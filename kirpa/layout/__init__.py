@@ -171,7 +171,7 @@ class Canvas:
                 raise LayoutError(f"{self.name}: device {name} is placed twice")
             device = self.devices[name]
             if device.kind != f"{kind}fet":
-                raise LayoutError(f"{self.name}: device {name} is an {device.kind}, placed in a {kind}fet row")
+                raise LayoutError(f"{self.name}: device {name} is a {device.kind}, placed in a row of {kind}fets")
             ends = {nets[index], nets[index + 1]}
             if ends != {device.drain, device.source}:
                 raise LayoutError(

@@ -68,15 +68,27 @@ def main(argv=None):
         canvas, description = build(arguments.cell_dir, arguments.sizes, arguments.spec)
         backend = load_backend(arguments.backend)
 
-        # Write GDS and LEF
-        Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
-        backend.write(canvas, arguments.gds)
-        print(f"layout: wrote {arguments.gds} ({canvas.width} x {canvas.height} um)")
+        # Write GDS and LEF beside their targets, then move both into place
+        outputs = [(Path(arguments.gds), lambda path: backend.write(canvas, path))]
         if arguments.lef:
             generator = f"python -m kirpa.layout {arguments.cell_dir} {arguments.sizes}"
-            lef.write(canvas, description, arguments.lef, generator)
-            print(f"layout: wrote {arguments.lef}")
-    except (LayoutError, spec_module.SpecError, netlist.NetlistError, ValueError, OSError) as error:
+            outputs.append((Path(arguments.lef), lambda path: lef.write(canvas, description, path, generator)))
+        staged = []
+        try:
+            for target, writer in outputs:
+                target.parent.mkdir(parents=True, exist_ok=True)
+                temporary = target.with_name(f".{target.name}.partial")
+                writer(temporary)
+                staged.append((temporary, target))
+        except BaseException:
+            for temporary, _ in staged:
+                temporary.unlink(missing_ok=True)
+            raise
+        for temporary, target in staged:
+            temporary.replace(target)
+            print(f"layout: wrote {target}")
+        print(f"layout: {canvas.name} is {canvas.width} x {canvas.height} um")
+    except (LayoutError, spec_module.SpecError, netlist.NetlistError, tomllib.TOMLDecodeError, ValueError, OSError) as error:
         print(f"layout: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,249 @@
+"""Tests of the layout interface, the gdstk back end and the LEF writer"""
+
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from kirpa import lef, netlist, spec as spec_module
+from kirpa.layout import Canvas, LayoutError
+from kirpa.layout.__main__ import build
+from kirpa.layout.gdstk_backend import merge_npc, render
+from kirpa.layout.rules import LAYERS, RULES, rule, snap
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CELL = ROOT / "cells" / "and2"
+SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
+SPEC = ROOT / "spec" / "kirpa.toml"
+
+
+def sized_devices():
+    """Return the sized AND2 devices by name."""
+    spec = spec_module.load(SPEC)
+    subckt = netlist.size(netlist.parse(CELL / "kirpa_and2_1.cdl"), SIZES, spec)
+    return {device.name: device for device in subckt.devices}
+
+
+def blank_canvas():
+    """Return an empty slice-high canvas over the AND2 schematic."""
+    return Canvas("kirpa_and2_1", 5.98, 7.82, sized_devices())
+
+
+def run_build(*arguments, cwd=ROOT):
+    """Run the layout build as make does and return the finished process."""
+    command = [sys.executable, "-m", "kirpa.layout", *map(str, arguments)]
+    print("running", " ".join(command[2:]))
+    return subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+
+
+# The real cell
+
+def test_and2_builds_with_every_device_placed():
+    print("building kirpa_and2_1")
+    canvas, description = build(CELL, SIZES, SPEC)
+    assert set(canvas.placed) == set(sized_devices())
+    assert (canvas.width, canvas.height) == (5.98, 7.82)
+    assert {pin.name for pin in canvas.pins} == set(description["ports"])
+
+
+def test_and2_shapes_stay_on_grid_and_inside_the_cell():
+    canvas, _ = build(CELL, SIZES, SPEC)
+    for shape in canvas.shapes:
+        x0, y0, x1, y1 = shape.box
+        assert all(abs(value - snap(value)) < 1e-9 for value in shape.box), shape
+        if shape.layer in ("diff", "tap", "poly", "li1", "met1", "met2", "licon", "mcon", "via"):
+            assert x0 >= 0 and y0 >= 0 and x1 <= canvas.width and y1 <= canvas.height, shape
+
+
+def test_and2_halves_mirror_the_output_lanes():
+    canvas, _ = build(CELL, SIZES, SPEC)
+    lower = next(pin.box for pin in canvas.pins if pin.name == "Y")
+    upper = next(pin.box for pin in canvas.pins if pin.name == "Y_N")
+    assert upper == (lower[0], round(7.82 - lower[3], 4), lower[2], round(7.82 - lower[1], 4))
+
+
+# Rows against the schematic
+
+def test_row_rejects_a_device_absent_from_the_schematic():
+    canvas = blank_canvas()
+    with pytest.raises(LayoutError, match="XMZ, which the schematic does not have"):
+        canvas.row("n", 0.40, +1, ["Y", "XMZ", "VSS"], [0.33, 0.89])
+
+
+def test_row_rejects_nets_that_differ_from_the_schematic():
+    canvas = blank_canvas()
+    with pytest.raises(LayoutError, match="XNY joins"):
+        canvas.row("n", 0.40, +1, ["Y", "XNY", "foot"], [0.33, 0.89])
+
+
+def test_row_rejects_the_wrong_device_kind():
+    canvas = blank_canvas()
+    with pytest.raises(LayoutError, match="is a pfet, placed in a row of nfets"):
+        canvas.row("n", 0.40, +1, ["Y", "XPY", "VDD"], [0.33, 0.89])
+
+
+def test_row_rejects_a_device_placed_twice():
+    canvas = blank_canvas()
+    canvas.row("n", 0.40, +1, ["Y", "XNY", "VSS"], [0.33, 0.89])
+    with pytest.raises(LayoutError, match="placed twice"):
+        canvas.row("n", 0.40, +1, ["Y", "XNY", "VSS"], [2.33, 2.89])
+
+
+def test_row_contact_spacing_limit():
+    least = rule("poly_width") + 2 * rule("licon_to_gate") + rule("licon")
+    print(f"least contact spacing {least:.3f} um")
+    blank_canvas().row("n", 0.40, +1, ["sy", "XN3", "dy"], [1.0, 1.0 + least])
+    with pytest.raises(LayoutError, match="apart, less than"):
+        blank_canvas().row("n", 0.40, +1, ["sy", "XN3", "dy"], [1.0, 1.0 + least - 0.01])
+
+
+def test_row_narrow_gate_clearance_on_both_sides():
+    # XNY (0.42 um) beside the wider XNF1 (0.84 um), with XNF1 on its right
+    clearance = 0.125 + 0.075 + 0.075
+    good = 0.33 + 2 * clearance
+    blank_canvas().row("n", 0.40, +1, ["Y", "XNY", "VSS", "XNF1", "foot"], [0.33, good, good + 0.48])
+    with pytest.raises(LayoutError, match="wider XNF1"):
+        blank_canvas().row("n", 0.40, +1, ["Y", "XNY", "VSS", "XNF1", "foot"], [0.33, good - 0.02, good + 0.46])
+
+    # The same pair in the other order, XNF1 on the narrow device's left
+    blank_canvas().row("n", 0.40, +1, ["foot", "XNF1", "VSS", "XNY", "Y"], [0.33, 0.81, 0.81 + 2 * clearance])
+    with pytest.raises(LayoutError, match="wider XNF1"):
+        blank_canvas().row("n", 0.40, +1, ["foot", "XNF1", "VSS", "XNY", "Y"], [0.33, 0.81, 0.81 + 2 * clearance - 0.02])
+
+
+def test_check_complete_names_the_missing_devices():
+    canvas = blank_canvas()
+    canvas.row("n", 0.40, +1, ["Y", "XNY", "VSS"], [0.33, 0.89])
+    with pytest.raises(LayoutError, match="not placed: .*XP1"):
+        canvas.check_complete()
+
+
+def test_mirror_maps_boxes_about_the_slice():
+    canvas = blank_canvas()
+    with canvas.mirrored():
+        canvas.box("met1", 0, 0, 1, 0.24)
+    assert canvas.shapes[-1].box == (0, 7.58, 1, 7.82)
+
+
+def test_unknown_rule_and_layer_fail():
+    with pytest.raises(KeyError, match="no rule named"):
+        rule("poly_to_nothing")
+    with pytest.raises(LayoutError, match="unknown layer"):
+        blank_canvas().box("met9", 0, 0, 1, 1)
+
+
+# Back end
+
+def test_npc_merge_limit():
+    space = RULES["npc_space"]
+    near = merge_npc([(0, 0, 0.37, 0.37), (0.37 + space - 0.01, 0, 0.74 + space, 0.37)])
+    far = merge_npc([(0, 0, 0.37, 0.37), (0.37 + space, 0, 0.74 + space, 0.37)])
+    print(f"npc boxes {space - 0.01:.2f} um apart merge into {len(near)}; {space:.2f} um apart stay {len(far)}")
+    assert len(near) == 1 and len(far) == 2
+
+
+def test_gds_has_labels_for_every_port():
+    canvas, description = build(CELL, SIZES, SPEC)
+    cell = render(canvas).cells[0]
+    labels = {label.text for label in cell.labels}
+    assert labels == set(description["ports"])
+    layers = {(polygon.layer, polygon.datatype) for polygon in cell.polygons}
+    assert LAYERS["boundary"] in layers and LAYERS["npc"] in layers
+
+
+# LEF writer
+
+def test_lef_lists_ports_in_order_with_directions():
+    canvas, description = build(CELL, SIZES, SPEC)
+    text = lef.text(canvas, description, "test")
+    assert text.splitlines()[0] == "# Generated by test; do not edit"
+    order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
+    assert order == description["ports"]
+    assert "PIN Y\n    DIRECTION OUTPUT" in text and "PIN CLK\n    DIRECTION INPUT" in text
+    assert "SIZE 5.98 BY 7.82 ;" in text
+
+
+def test_lef_obstruction_leaves_out_shapes_inside_pins():
+    canvas, description = build(CELL, SIZES, SPEC)
+    text = lef.text(canvas, description, "test")
+    obstruction = text[text.index("  OBS"):]
+    pin_box = next(pin.box for pin in canvas.pins if pin.name == "A")
+    assert lef.rect(pin_box) not in obstruction
+    assert "LAYER met2" in obstruction
+
+
+def test_lef_fails_on_a_port_without_a_pin():
+    canvas, description = build(CELL, SIZES, SPEC)
+    canvas.pins = [pin for pin in canvas.pins if pin.name != "B_N"]
+    with pytest.raises(ValueError, match="port B_N has no pin shape"):
+        lef.text(canvas, description, "test")
+
+
+def test_lef_number_format():
+    assert [lef.number(value) for value in (0, 0.5, 1.235, 7.82, 12.0)] == ["0", "0.5", "1.235", "7.82", "12"]
+
+
+# Bad input stops the build and changes nothing
+
+def check_stopped(result, message, tmp_path):
+    """Check a failed build: its exit, its message and untouched outputs."""
+    print(result.stderr.strip())
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert (tmp_path / "cell.gds").read_text() == "before"
+    assert (tmp_path / "cell.lef").read_text() == "before"
+    assert not list(tmp_path.glob(".*partial"))
+
+
+def outputs(tmp_path):
+    """Return the output arguments, with outputs that hold old content."""
+    for name in ("cell.gds", "cell.lef"):
+        (tmp_path / name).write_text("before")
+    return ["--gds", tmp_path / "cell.gds", "--lef", tmp_path / "cell.lef"]
+
+
+def test_build_stops_on_a_garbled_spec(tmp_path):
+    result = run_build(CELL, SIZES, "--spec", CASES / "spec" / "garbled_value.toml", *outputs(tmp_path))
+    check_stopped(result, "slice.pitch", tmp_path)
+
+
+def test_build_stops_on_an_unknown_device(tmp_path):
+    result = run_build(CASES / "netlist" / "unknown_model", SIZES, *outputs(tmp_path))
+    check_stopped(result, "unknown model", tmp_path)
+
+
+def test_build_stops_on_a_missing_size(tmp_path):
+    result = run_build(CELL, CASES / "netlist" / "missing_size.toml", *outputs(tmp_path))
+    check_stopped(result, "has no size", tmp_path)
+
+
+def test_build_stops_on_a_layout_device_absent_from_the_schematic(tmp_path):
+    cell_dir = tmp_path / "and2"
+    shutil.copytree(CELL, cell_dir)
+    shutil.copy(CASES / "layout" / "absent_device.py", cell_dir / "layout.py")
+    result = run_build(cell_dir, SIZES, *outputs(tmp_path))
+    check_stopped(result, "layout names device XMZ", tmp_path)
+
+
+def test_build_stops_on_an_unplaced_device(tmp_path):
+    cell_dir = tmp_path / "and2"
+    shutil.copytree(CELL, cell_dir)
+    shutil.copy(CASES / "layout" / "unplaced_device.py", cell_dir / "layout.py")
+    result = run_build(cell_dir, SIZES, *outputs(tmp_path))
+    check_stopped(result, "devices not placed", tmp_path)
+
+
+def test_build_writes_gds_and_lef(tmp_path):
+    result = run_build(CELL, SIZES, "--gds", tmp_path / "cell.gds", "--lef", tmp_path / "cell.lef")
+    print(result.stdout.strip())
+    assert result.returncode == 0, result.stderr
+    library = gdstk.read_gds(str(tmp_path / "cell.gds"))
+    assert [cell.name for cell in library.cells] == ["kirpa_and2_1"]
+    with open(CELL / "cell.toml", "rb") as handle:
+        ports = tomllib.load(handle)["ports"]
+    assert all(f"PIN {port}\n" in (tmp_path / "cell.lef").read_text() for port in ports)
