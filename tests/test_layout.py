@@ -11,7 +11,7 @@ import pytest
 
 from kirpa import lef, netlist, spec as spec_module
 from kirpa.layout import Canvas, LayoutError
-from kirpa.layout.__main__ import build
+from kirpa.layout.__main__ import build, check_slice
 from kirpa.layout.gdstk_backend import merge_npc, render
 from kirpa.layout.rules import LAYERS, RULES, rule, snap
 
@@ -65,6 +65,36 @@ def test_and2_halves_mirror_the_output_lanes():
     lower = next(pin.box for pin in canvas.pins if pin.name == "Y")
     upper = next(pin.box for pin in canvas.pins if pin.name == "Y_N")
     assert upper == (lower[0], round(7.82 - lower[3], 4), lower[2], round(7.82 - lower[1], 4))
+
+
+def test_slice_check_limits():
+    spec = spec_module.load(SPEC)
+    canvas, _ = build(CELL, SIZES, SPEC)
+    check_slice(canvas, spec)
+
+    # Move the nwell to just inside and just past its inset
+    inset = spec.slice.nwell_inset_min
+    for shift, fails in ((0.0, False), (0.01, True)):
+        moved = blank_canvas()
+        moved.shapes = [shape for shape in canvas.shapes if shape.layer != "nwell"]
+        moved.box("nwell", 0, inset - shift, moved.width, 4.0)
+        print(f"nwell {inset - shift:.2f} um from the edge: {'fails' if fails else 'passes'}")
+        if fails:
+            with pytest.raises(LayoutError, match="slice.nwell_inset_min"):
+                check_slice(moved, spec)
+        else:
+            check_slice(moved, spec)
+
+    # Drop the VDD rail, then make the width miss the grid
+    without = blank_canvas()
+    without.shapes = [shape for shape in canvas.shapes if shape.net != "VDD" or shape.layer != "met1"]
+    with pytest.raises(LayoutError, match="no met1 VDD rail"):
+        check_slice(without, spec)
+    narrow = blank_canvas()
+    narrow.shapes = canvas.shapes
+    narrow.width = 5.97
+    with pytest.raises(LayoutError, match="not a multiple of slice.width_step"):
+        check_slice(narrow, spec)
 
 
 # Rows against the schematic

@@ -2,6 +2,8 @@
 
 from contextlib import nullcontext
 
+from kirpa.layout import LayoutError
+
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
 # the false half under a mirror about the VDD line. Contacts sit at least
@@ -59,6 +61,15 @@ UPPER_PADS = [
 def track_x(spec, index):
     """Return the x of a met2 track."""
     return round(spec.slice.met2_pitch / 2 + index * spec.slice.met2_pitch, 4)
+
+
+def check_tracks(spec):
+    """Fail if the spec's met1 grid no longer holds the tracks drawn here."""
+    pitch = spec.slice.met1_pitch
+    for value in (T1, T2, T3, T4, T5, T9):
+        index = (value - pitch / 2) / pitch
+        if abs(index - round(index)) > 1e-6:
+            raise LayoutError(f"kirpa_and2_1: track at {value} um is off the met1 grid of slice.met1_pitch {pitch} um")
 
 
 def half(canvas, upper):
@@ -275,6 +286,7 @@ def draw_nets(canvas, spec):
 
 def draw(canvas, spec):
     """Draw kirpa_and2_1 on the canvas."""
+    check_tracks(spec)
     draw_devices(canvas)
     draw_gates(canvas)
     draw_supplies(canvas, spec)

@@ -34,6 +34,42 @@ def load_backend(name):
     return backend
 
 
+def check_slice(canvas, spec):
+    """Fail unless the canvas keeps the slice floorplan of the spec."""
+    floor = spec.slice
+    problems = []
+
+    # Size on the slice grid
+    steps = canvas.width / floor.width_step
+    if abs(steps - round(steps)) > 1e-6:
+        problems.append(f"width {canvas.width} um is not a multiple of slice.width_step {floor.width_step} um")
+    if abs(canvas.height - floor.pitch) > 1e-6:
+        problems.append(f"height {canvas.height} um differs from slice.pitch {floor.pitch} um")
+
+    # Wells and implants inside the slice edges
+    insets = {"nwell": floor.nwell_inset_min, "nsdm": floor.implant_inset_min, "psdm": floor.implant_inset_min}
+    for shape in canvas.shapes:
+        if shape.layer in insets:
+            inset = min(shape.box[1], canvas.height - shape.box[3])
+            if inset < insets[shape.layer] - 1e-9:
+                key = "slice.nwell_inset_min" if shape.layer == "nwell" else "slice.implant_inset_min"
+                problems.append(f"{shape.layer} {shape.box} lies {inset:.3f} um from a slice edge, less than {key}")
+
+    # Rails where the spec puts them
+    metal = [shape.box for shape in canvas.shapes if shape.layer == "met1"]
+    rails = {
+        "VSS bottom": (0, 0, canvas.width, floor.vss_rail_width / 2),
+        "VSS top": (0, canvas.height - floor.vss_rail_width / 2, canvas.width, canvas.height),
+        "VDD": (0, canvas.height / 2 - floor.vdd_rail_width / 2, canvas.width, canvas.height / 2 + floor.vdd_rail_width / 2),
+    }
+    for name, rail in rails.items():
+        if not any(all(abs(a - b) < 1e-6 for a, b in zip(box, rail)) for box in metal):
+            problems.append(f"no met1 {name} rail at {rail}")
+
+    if problems:
+        raise LayoutError(f"{canvas.name}: " + "; ".join(problems))
+
+
 def build(cell_dir, sizes, spec_path="spec/kirpa.toml"):
     """Return the drawn canvas and the cell description."""
     spec = spec_module.load(spec_path)
@@ -49,6 +85,7 @@ def build(cell_dir, sizes, spec_path="spec/kirpa.toml"):
     canvas = Canvas(subckt.name, width, spec.slice.pitch, {device.name: device for device in subckt.devices})
     source.draw(canvas, spec)
     canvas.check_complete()
+    check_slice(canvas, spec)
     return canvas, description
 
 

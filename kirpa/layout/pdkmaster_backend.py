@@ -4,12 +4,16 @@
 # every device, contact, via and tap that the canvas recorded, each at the
 # canvas's coordinates. The canvas's other shapes go on the technology's
 # masks as plain rectangles. Where PDKMaster's rule values differ from the
-# project rule table, PDKMaster's stand; differences() lists them.
+# project rule table, PDKMaster's stand, and differences() lists them.
+#
+# c4m-pdk-sky130 maps diffusion and taps to one GDS layer (65/20) and has
+# no npc mask, so the GDS written here holds no tap layer (65/44) and no npc.
 
 from kirpa.layout import Canvas, LayoutError
 from kirpa.layout.rules import rule
 
 try:
+    import pya
     from c4m.pdk import sky130
     from pdkmaster.io.klayout import export2db
     from pdkmaster.technology import geometry, primitive
@@ -31,7 +35,7 @@ LICON = PRIMITIVES["licon"]
 MCON = PRIMITIVES["mcon"]
 VIA = PRIMITIVES["via"]
 
-# Technology mask of each canvas layer; npc has none
+# Technology mask of each canvas layer, None where the technology has none
 MASKS = {
     "nwell": NWELL,
     "diff": DIFFTAP,
@@ -65,7 +69,7 @@ def spacing(first, second):
 
 
 def comparisons():
-    """Return (what, kit rule, PDKMaster value, project value) for each value both sides set."""
+    """Return (what, kit rule, PDKMaster value, project value) for each rule PDKMaster can draw by."""
     diff_enclosure = LICON.min_bottom_enclosure[LICON.bottom.index(DIFFTAP)].spec
     poly_enclosure = LICON.min_bottom_enclosure[LICON.bottom.index(POLY)].spec
     li_enclosure = LICON.min_top_enclosure[0].spec
@@ -76,7 +80,8 @@ def comparisons():
     poly_licon = LICON.in_(POLY)
     return [
         ("diff enclosure of licon, side", "licon.5a", diff_enclosure[0], rule("diff_enclose_contact")),
-        ("diff enclosure of licon, end", "licon.5c", diff_enclosure[1], rule("diff_enclose_contact_end")),
+        ("diff enclosure of licon, end", "licon.5c, PDKMaster takes licon.7",
+         diff_enclosure[1], rule("diff_enclose_contact_end")),
         ("poly enclosure of licon, side", "licon.8", poly_enclosure[0], rule("poly_enclose_licon")),
         ("poly enclosure of licon, end", "licon.8a", poly_enclosure[1], rule("poly_enclose_licon_end")),
         ("li1 enclosure of licon, end", "li.5", li_enclosure[1], rule("li_enclose_licon_end")),
@@ -94,7 +99,8 @@ def comparisons():
         ("poly licon to psdm (project: to p-diff)", "licon.9 + psdm.5a",
          spacing(poly_licon, IMPLANTS["p"]), rule("poly_licon_to_pdiff")),
         ("npc enclosure of poly licon (no npc layer in PDKMaster)", "licon.15", None, rule("npc_enclose_licon")),
-        ("implant enclosure of diff", "psdm.5a", DIFFTAP.min_implant_enclosure[0].max(), rule("implant_enclose_diff")),
+        ("implant enclosure of diff", "psdm.5a",
+         DIFFTAP.min_implant_enclosure[0].max(), rule("implant_enclose_diff")),
         ("nwell enclosure of p-diff", "difftap.8", DIFFTAP.min_well_enclosure[0].max(), rule("nwell_enclose_pdiff")),
         ("nwell to n-diff", "difftap.9", DIFFTAP.min_substrate_enclosure.max(), rule("nwell_to_ndiff")),
     ]
@@ -285,18 +291,25 @@ def build(canvas):
     return layout, notes
 
 
+def export(layout, name):
+    """Return a KLayout layout holding a PDKMaster layout as one cell, pins labelled."""
+    return export2db(layout, gds_layers=sky130.gds_layers, cell_name=name, add_pin_label=True, merge=True)
+
+
 def render(canvas):
     """Return a KLayout layout holding the canvas as one cell."""
     layout, _ = build(canvas)
-    return export2db(layout, gds_layers=sky130.gds_layers, cell_name=canvas.name,
-                     add_pin_label=True, merge=True)
+    return export(layout, canvas.name)
 
 
 def write(canvas, path):
     """Write the canvas to a GDS file and print where PDKMaster differs from the project rules."""
     layout, notes = build(canvas)
-    export2db(layout, gds_layers=sky130.gds_layers, cell_name=canvas.name,
-              add_pin_label=True, merge=True).write(str(path))
+
+    # Name the format, since the caller may write to a temporary name
+    options = pya.SaveLayoutOptions()
+    options.format = "GDS2"
+    export(layout, canvas.name).write(str(path), options)
 
     # Report the differences
     for what, kit_rule, theirs, ours in differences():

@@ -1,0 +1,168 @@
+Design review table
+===================
+
+This table keeps the findings of the plan's design review and of a second
+reading of the plan, in the project's own words. Each row names the test or
+run that covers it. A row whose part is not built yet says so, and the part
+stands in ``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 24 22 25
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Carry ripple breaks the mirror
+     - serious
+     - CO and CO_N both leave through the top edge, so CO carries about
+       3.6 um more li1 and its wiring ratio reaches 2.1.
+     - Ripple pairs run as two equal tracks crossing both halves, and the
+       rail-balance row also judges the adder's ripple nets.
+     - Not built yet. The carry, sum and adder cells and the rail-balance
+       reader are pending rows.
+   * - R2
+     - Input pairs load their driver unequally
+     - serious
+     - The AND2's A_N drives the tree and the bridge, A only the tree, so
+       the driver spends 7% more energy when A is low.
+     - A dummy gate on A (XMD, foot to foot) matches the bridge's width, so
+       each rail of a pair carries equal summed gate width.
+     - ``tests/test_dpdn.py`` checks the equal-width rule on the cell and
+       fails on copies without the dummy and with a wide dummy. The
+       measured input-balance row needs the energy harness and is pending.
+   * - R3
+     - Sum written with ``^`` and ``!`` on single rails
+     - serious
+     - With CI high and every A and B rail low, the written function says
+       S = 1 while the transistors give 0.
+     - Functions in ``cell.toml`` use the rails alone. ``kirpa.dpdn``
+       checks every network on all 3^n states, half-arrived ones included.
+     - ``tests/test_dpdn.py`` (9 states of the AND2, and broken copies).
+       The sign-off ``logic`` check needs the cell's Verilog and is pending.
+   * - R4
+     - The missing-bridge fault may not be caught
+     - serious
+     - With the always-on top bridge, n1 discharges in every evaluation,
+       and removing the AND2 bridge moved the spread by -1.4 to +0.2
+       points in 29 sizings with inputs falling at CLK.
+     - The bench lets inputs fall late. The fault is measured at the
+       committed widths and becomes a listed miss if it does not show.
+     - Not built yet. The fault waits for the energy harness and is a
+       pending row.
+   * - R5
+     - Inputs fall with CLK in the bench but late in use
+     - serious
+     - With inputs falling 150 ps late, an evenly sized AND2's spread rose
+       from 2.1% to 4.8%.
+     - The spec gives rise and fall offsets per corner, measured on the
+       AND2 schematic driving the spec load, and the spread row takes the
+       worst of three fall offsets.
+     - ``tests/test_offsets.py`` checks the spec's tt offsets against a
+       fresh run. The sweep itself belongs to the energy harness, which is
+       pending.
+   * - R6
+     - Early evaluation makes current timing follow the data
+     - serious
+     - In the adder, A = B = 0000 fires every CO_N after one stage while
+       A = 1111, B = 0000, CI = 1 ripples over four.
+     - Kept in the first release and measured by the adder timing-spread
+       stretch row. A variant with complete trees is a later study.
+     - Not built yet. The adder, its stretch row and the variant are
+       pending rows.
+   * - R7
+     - gdstk fallback repeats PDKMaster's DRC errors
+     - serious
+     - Magic derives 0.235 um from a poly contact to p-diffusion
+       (licon.9 with psdm.5a) where PDKMaster allows 0.19 um.
+     - ``kirpa/layout/rules.py`` is the one rule table, holding Magic's
+       derived rules, and both back ends read it.
+     - ``drc`` in ``signoff run`` on kirpa_and2_1 (gdstk back end).
+       ``reports/backend.md`` gives the PDKMaster trial's result.
+   * - R8
+     - NSD bound inconsistent with NED and the penalty
+     - moderate
+     - For an even split NSD is about NED / 2, so the old 0.5% bound
+       failed the plan's own 1.25% point.
+     - The spec bounds NSD at 1.0%. The optimiser's penalties at half of
+       each bound come with the optimiser.
+     - ``tests/test_spec.py`` reads the bound. The optimiser and its
+       penalty test are pending.
+   * - R9
+     - Slice-pitch row fails arrays and the macro
+     - moderate
+     - A two-slice array is 15.64 um high against "exactly 7.82 um".
+     - A single cell is 7.82 um high, an array of n slices n x 7.82 um.
+     - The ``slice_pitch`` spec row in ``signoff run``. Arrays and the
+       adder are pending rows.
+   * - R10
+     - Characterisation and candidate budgets do not fit as stated
+     - moderate
+     - One deck per grid point loads the models 5,880 times.
+     - One deck per cell, corner and arc with ``alter``, a 5 ps step, and
+       a 2-core column in the budget.
+     - ``.ci/run`` prints each stage's time. On 8 cores a clean clone took
+       CI_TIMES. Characterisation is not built yet, and the 2-core budget
+       is a pending row.
+   * - R11
+     - The numpy cross-check cannot catch a wrong window or sign
+     - moderate
+     - numpy and ``.meas integ`` agree exactly on the same samples, also
+       with every window shifted by half a cycle.
+     - Keep the 0.1% reader test and add a hand count, a doubled-load run
+       and a shifted-window test.
+     - Not built yet. The energy harness, its reader and the three
+       physics checks are pending rows.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 35 35
+
+   * - Row
+     - Case
+     - What was run or read
+     - State
+   * - S1
+     - Early evaluation lets the adder's current timing show the propagate
+       bits, and the only row that sees it has no bound.
+     - ``ngspice -b benches/early_evaluation.sp`` on the AND2 schematic at
+       tt: with A_N arriving 150 ps after CLK and the B pair never
+       arriving, Y_N crosses 0.9 V 257 ps after CLK. The AND2 evaluates
+       without waiting for every pair, as the carry does.
+     - Still open and listed. The plan keeps the bridged family for the
+       first release. A bound on the timing spread and the complete-tree
+       variant are pending rows.
+   * - S2
+     - The converter passes a change of A after CLK rises, and the
+       precharged cells keep the old value until precharge.
+     - Read against the plan: ``Y = CLK & A`` follows A during evaluation,
+       and the sense pair holds its first decision.
+     - Not built yet. The converter's pending row asks for a latch
+       transparent while CLK is low and setup and hold limits on A to the
+       CLK rise.
+   * - S3
+     - No row limits the adder's energy spread, and the cell bench leaves
+       out the CI driver's data-dependent charge and the clock driver.
+     - Read against the plan's rows.
+     - Not built yet. The configuration now holds ``adder_energy_spread``
+       (2.0%) and ``adder_energy_deviation`` (1.0%) rows, which fail until
+       the adder exists and stand in the pending list.
+   * - S4
+     - The 2-core CI budget adds up to 73 min, and 5 x 5 tables do not
+       bring it under 60.
+     - The budget table sums to 3 + 15 + 20 + 35 = 73 min. Of the 20 min
+       of characterisation, 240 decks with a 7 s model load take 14 min
+       on two cores whatever the grid.
+     - Still open and listed. The characteriser is the next part. Its
+       plan is to commit full tables from ``make`` and re-measure a fixed
+       few points per arc in CI.

@@ -1,0 +1,340 @@
+"""KIRPA input offset measurement."""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass
+from pathlib import Path
+
+from kirpa import netlist
+from kirpa import spec as spec_module
+
+ROOT = Path(__file__).resolve().parents[1]
+TEMPLATE = ROOT / "benches" / "offsets.sp.in"
+CELL = ROOT / "cells" / "and2"
+SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
+LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+
+# Vectors A,B in cycle order, and the rail that rises in each
+VECTORS = ("00", "01", "10", "11")
+RAILS = {"00": "y_n", "01": "y_n", "10": "y_n", "11": "y"}
+
+# One ngspice run per corner, each on one thread
+WORKERS = 3
+
+ROUNDING_PS = 5
+
+PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
+
+
+class OffsetError(Exception):
+    """A bench that cannot be written, run or read."""
+
+
+@dataclass(frozen=True)
+class Result:
+    """Measured delays of one corner, in ns."""
+
+    corner: str
+    rise_input: float
+    fall_input: float
+    delays: dict
+
+    @property
+    def rise(self):
+        return slowest(self.delays, "rise")
+
+    @property
+    def fall(self):
+        return slowest(self.delays, "fall")
+
+
+def measure_names():
+    """Return the measure names of the deck in order."""
+    return [f"{edge}_{vector}_{RAILS[vector]}" for vector in VECTORS for edge in ("rise", "fall")]
+
+
+def ps(value_ns):
+    """Format a time in ns as an ngspice value in ps."""
+    return f"{value_ns * 1000:.3f}p"
+
+
+def rail_points(vector_bits, bench, offsets, vdd):
+    """Return the PWL points of one input rail, high in the cycles listed."""
+    cycle, ramp = bench.cycle, bench.ramp
+    points = [(0.0, 0.0)]
+    for index, high in enumerate(vector_bits):
+        if not high:
+            continue
+
+        # Rise after the CLK rise, fall after the next CLK fall
+        rise = index * cycle + cycle / 2 + offsets.rise
+        fall = (index + 1) * cycle + offsets.fall
+        points += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd), (fall - ramp / 2, vdd), (fall + ramp / 2, 0.0)]
+    return " ".join(f"{ps(t)} {v:g}" for t, v in points)
+
+
+def check_offsets(corner, bench, offsets):
+    """Fail when the input edges do not fit inside their half cycles."""
+    half, ramp = bench.cycle / 2, bench.ramp
+    if offsets.rise + ramp > half + offsets.fall:
+        raise OffsetError(f"{corner}: rise offset {ps(offsets.rise)} leaves the inputs no time high before they fall")
+    if offsets.fall + ramp / 2 > half:
+        raise OffsetError(f"{corner}: fall offset {ps(offsets.fall)} reaches into the next evaluation")
+
+
+def measures(corner, bench):
+    """Return the .meas lines of the deck."""
+    threshold = f"{corner.vdd / 2:g}"
+    cycle = bench.cycle
+    lines = []
+    for index, vector in enumerate(VECTORS):
+        rail = RAILS[vector]
+
+        # Count edges from the start of the cycle, and the fall from after the CLK rise
+        start = index * cycle
+        after_rise = start + cycle / 2 + bench.ramp
+        lines.append(
+            f".meas tran rise_{vector}_{rail} trig v(clk) val={threshold} td={ps(start)} rise=1 "
+            f"targ v({rail}) val={threshold} td={ps(start)} rise=1"
+        )
+        lines.append(
+            f".meas tran fall_{vector}_{rail} trig v(clk) val={threshold} td={ps(after_rise)} fall=1 "
+            f"targ v({rail}) val={threshold} td={ps(after_rise)} fall=1"
+        )
+    return "\n".join(lines)
+
+
+def deck_text(corner, bench, offsets, cdl, load=None):
+    """Return the bench deck of one corner. A load in fF replaces the spec load."""
+    check_offsets(corner.name, bench, offsets)
+    rails = {
+        "A": [vector[0] == "1" for vector in VECTORS],
+        "B": [vector[1] == "1" for vector in VECTORS],
+    }
+    values = {
+        "CORNER": corner.name,
+        "PROCESS": corner.process,
+        "CDL": str(cdl),
+        "TEMP": f"{corner.temp:g}",
+        "VDD": f"{corner.vdd:g}",
+        "CLOCK_DELAY": ps(bench.cycle / 2 - bench.ramp / 2),
+        "RAMP": ps(bench.ramp),
+        "CLOCK_WIDTH": ps(bench.cycle / 2 - bench.ramp),
+        "CYCLE": ps(bench.cycle),
+        "A": rail_points(rails["A"], bench, offsets, corner.vdd),
+        "A_N": rail_points([not high for high in rails["A"]], bench, offsets, corner.vdd),
+        "B": rail_points(rails["B"], bench, offsets, corner.vdd),
+        "B_N": rail_points([not high for high in rails["B"]], bench, offsets, corner.vdd),
+        "LOAD": f"{bench.load if load is None else load:g}f",
+        "STEP": ps(bench.max_step),
+        "STOP": ps(len(VECTORS) * bench.cycle + bench.cycle / 2),
+        "MEASURES": measures(corner, bench),
+    }
+
+    # Fill the template, naming any placeholder left over
+    try:
+        template = TEMPLATE.read_text()
+    except OSError as error:
+        raise OffsetError(f"{TEMPLATE}: cannot read: {error.strerror}") from None
+    unknown = sorted(set(PLACEHOLDER.findall(template)) - set(values))
+    if unknown:
+        raise OffsetError(f"{TEMPLATE}: unknown placeholders {', '.join(unknown)}")
+    return PLACEHOLDER.sub(lambda match: values[match.group(1)], template)
+
+
+def parse_measures(text, names):
+    """Return measure name -> delay in ns from ngspice output."""
+    found = {}
+    for line in text.splitlines():
+        # Read "name = value" lines of the measures asked for
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in names:
+            name, value = match.group(1).lower(), match.group(2)
+            if name in found:
+                raise OffsetError(f"measure {name} is printed twice")
+            found[name] = value
+            continue
+
+        # Read "meas tran name ... failed!" lines
+        match = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed", line, re.IGNORECASE)
+        if match and match.group(1).lower() in names:
+            found[match.group(1).lower()] = "failed"
+
+    delays = {}
+    for name in names:
+        if name not in found:
+            raise OffsetError(f"measure {name} is missing")
+        if found[name].lower().startswith("failed"):
+            raise OffsetError(f"measure {name} failed")
+        try:
+            seconds = float(found[name])
+        except ValueError:
+            raise OffsetError(f"measure {name} has a garbled value {found[name]!r}") from None
+        if not math.isfinite(seconds):
+            raise OffsetError(f"measure {name} has a garbled value {found[name]!r}")
+        delays[name] = seconds * 1e9
+    return delays
+
+
+def slowest(delays, edge):
+    """Return (name, delay) of the slowest measure of one edge."""
+    chosen = [(name, delay) for name, delay in delays.items() if name.startswith(edge + "_")]
+    if not chosen:
+        raise OffsetError(f"no {edge} measure")
+    return max(chosen, key=lambda item: item[1])
+
+
+def rounded(value_ns):
+    """Round a delay in ns to the 5 ps grid, half up, in ps."""
+    return int(math.floor(value_ns * 1000 / ROUNDING_PS + 0.5)) * ROUNDING_PS
+
+
+def write_cdl(spec, folder):
+    """Write the sized AND2 schematic for the decks."""
+    source = netlist.cell_netlist(CELL)
+    sized = netlist.size(netlist.parse(source), SIZES, spec)
+    path = Path(folder) / f"{sized.name}.cdl"
+    generator = f"python -m kirpa.offsets from {netlist.shown(source)} and {netlist.shown(SIZES)}"
+    netlist.write_sized(sized, path, generator)
+    return path.resolve()
+
+
+def ngspice_path():
+    """Return the ngspice executable and check the model library."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise OffsetError("ngspice is not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise OffsetError("PDK_ROOT is not set")
+    if not (Path(root) / LIBRARY).is_file():
+        raise OffsetError(f"PDK_ROOT has no {LIBRARY}")
+    return program
+
+
+def write_deck(spec, name, folder, cdl, load=None):
+    """Write the deck of one corner into folder/NAME/ and return its path."""
+    corner_folder = Path(folder) / name
+    corner_folder.mkdir(parents=True, exist_ok=True)
+    deck = corner_folder / "offsets.sp"
+    deck.write_text(deck_text(spec.corners[name], spec.bench, spec.bench.offsets[name], cdl, load))
+    return deck
+
+
+def run_deck(program, deck):
+    """Run one deck in ngspice batch mode and return measure name -> delay in ns."""
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        completed = subprocess.run(
+            [program, "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    if completed.returncode != 0:
+        raise OffsetError(f"ngspice exited with status {completed.returncode}, see {netlist.shown(log)}")
+    try:
+        return parse_measures(log.read_text(errors="replace"), measure_names())
+    except OffsetError as error:
+        raise OffsetError(f"{error}, see {netlist.shown(log)}") from None
+
+
+def measure_corner(spec, name, program, deck, limit):
+    """Run one corner and check that each delay lies inside its half cycle."""
+    delays = run_deck(program, deck)
+    for measure, delay in delays.items():
+        if not 0 < delay < limit:
+            raise OffsetError(f"{name}: measure {measure} = {delay * 1000:.1f} ps lies outside the half cycle")
+    offsets = spec.bench.offsets[name]
+    return Result(name, offsets.rise, offsets.fall, delays)
+
+
+def report(result):
+    """Print the delays of one corner."""
+    name = result.corner
+    print(f"offsets: {name}: inputs rise {result.rise_input * 1000:g} ps and fall "
+          f"{result.fall_input * 1000:g} ps after CLK")
+    for measure, delay in result.delays.items():
+        print(f"offsets: {name}:   {measure:<14} {delay * 1000:7.1f} ps")
+    for edge in ("rise", "fall"):
+        measure, delay = getattr(result, edge)
+        print(f"offsets: {name}: {edge} offset {delay * 1000:.1f} ps, from {measure}")
+
+    # Show how much of the rise the cell adds after its own inputs
+    print(f"offsets: {name}: the cell adds {(result.rise[1] - result.rise_input) * 1000:.1f} ps "
+          f"to its input rise offset")
+
+
+def toml_lines(results):
+    """Return the [bench.offsets.CORNER] tables, rounded to 5 ps."""
+    lines = []
+    for result in results:
+        lines += [
+            f"[bench.offsets.{result.corner}]",
+            f'rise = "{rounded(result.rise[1])} ps"',
+            f'fall = "{rounded(result.fall[1])} ps"',
+            "",
+        ]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    """Measure the offsets per corner and return the exit status."""
+    parser = argparse.ArgumentParser(prog="python -m kirpa.offsets", description=__doc__)
+    parser.add_argument("--corner", action="append", metavar="NAME", help="corner to run, all when not given")
+    parser.add_argument("--spec", default="spec/kirpa.toml", help="spec file")
+    parser.add_argument("--out", default="build/offsets", help="folder for the decks and logs")
+    arguments = parser.parse_args(argv)
+
+    # Read the spec and prepare the decks
+    try:
+        spec = spec_module.load(arguments.spec)
+        names = arguments.corner or list(spec.corners)
+        unknown = [name for name in names if name not in spec.corners]
+        if unknown:
+            raise OffsetError(f"unknown corner {', '.join(unknown)}, the spec has {', '.join(spec.corners)}")
+        program = ngspice_path()
+        cdl = write_cdl(spec, arguments.out)
+        print(f"offsets: wrote {netlist.shown(cdl)}")
+        decks = {}
+        for name in names:
+            decks[name] = write_deck(spec, name, arguments.out, cdl)
+            print(f"offsets: {name}: wrote {netlist.shown(decks[name])}")
+    except (OffsetError, spec_module.SpecError, netlist.NetlistError) as error:
+        print(f"offsets: error: {error}", file=sys.stderr)
+        return 1
+
+    # Run the corners, reporting each as it finishes
+    results = {}
+    failed = []
+    limit = spec.bench.cycle / 2
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        started = time.monotonic()
+        jobs = {pool.submit(measure_corner, spec, name, program, decks[name], limit): name for name in names}
+        for job in as_completed(jobs):
+            name = jobs[job]
+            try:
+                results[name] = job.result()
+            except OffsetError as error:
+                print(f"offsets: {name}: error: {error}", file=sys.stderr)
+                failed.append(name)
+                continue
+            print(f"offsets: {name}: ngspice done after {time.monotonic() - started:.1f} s")
+            report(results[name])
+
+    if failed:
+        print(f"offsets: error: {len(failed)} of {len(names)} corners failed: {', '.join(failed)}", file=sys.stderr)
+        return 1
+
+    print(f"offsets: spec lines, rounded to {ROUNDING_PS} ps")
+    print(toml_lines([results[name] for name in names]), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
