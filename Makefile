@@ -1,6 +1,7 @@
 # KIRPA library build
 
 .SECONDEXPANSION:
+.PRECIOUS: build/dpdn/%.ok
 
 PYTHON ?= python3
 VENV := .venv
@@ -35,7 +36,13 @@ cell_dir = cells/$(word 1,$(subst :, ,$(filter %:$(1),$(CELLS))))
 build/cdl/%.cdl: $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl)
 	$(PY) -m kirpa.netlist $(call cell_dir,$*) sizes/$*.toml $@
 
-build/gds/%.gds build/lef/%.lef: $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl cells/*/layout.py)
+# Network checks come before any layout
+build/dpdn/%.ok: $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl cells/*/cell.toml)
+	mkdir -p build/dpdn
+	$(PY) -m kirpa.dpdn $(call cell_dir,$*) sizes/$*.toml
+	touch $@
+
+build/gds/%.gds build/lef/%.lef: build/dpdn/%.ok $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl cells/*/layout.py)
 	mkdir -p build/lef
 	$(PY) -m kirpa.layout $(call cell_dir,$*) sizes/$*.toml --gds build/gds/$*.gds --lef build/lef/$*.lef
 

@@ -61,8 +61,9 @@ def measure_names():
 
 
 def ps(value_ns):
-    """Format a time in ns as an ngspice value in ps."""
-    return f"{value_ns * 1000:.3f}p"
+    """Format a time in ns as an ngspice value in ps, to the fs."""
+    text = f"{value_ns * 1000:.3f}".rstrip("0").rstrip(".")
+    return f"{text}p"
 
 
 def rail_points(vector_bits, bench, offsets, vdd):
@@ -193,7 +194,9 @@ def slowest(delays, edge):
 
 def rounded(value_ns):
     """Round a delay in ns to the 5 ps grid, half up, in ps."""
-    return int(math.floor(value_ns * 1000 / ROUNDING_PS + 0.5)) * ROUNDING_PS
+    # Round to the fs first, so that 0.2325 ns counts as exactly half way
+    picoseconds = round(value_ns * 1000, 3)
+    return int(math.floor(picoseconds / ROUNDING_PS + 0.5)) * ROUNDING_PS
 
 
 def write_cdl(spec, folder):
@@ -228,7 +231,7 @@ def write_deck(spec, name, folder, cdl, load=None):
     return deck
 
 
-def run_deck(program, deck):
+def run_deck(program, deck, names=None):
     """Run one deck in ngspice batch mode and return measure name -> delay in ns."""
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
@@ -239,7 +242,7 @@ def run_deck(program, deck):
     if completed.returncode != 0:
         raise OffsetError(f"ngspice exited with status {completed.returncode}, see {netlist.shown(log)}")
     try:
-        return parse_measures(log.read_text(errors="replace"), measure_names())
+        return parse_measures(log.read_text(errors="replace"), names or measure_names())
     except OffsetError as error:
         raise OffsetError(f"{error}, see {netlist.shown(log)}") from None
 
