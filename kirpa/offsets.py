@@ -222,12 +222,23 @@ def ngspice_path():
     return program
 
 
+def measuring_offsets(spec, name):
+    """Return the input edges of the measuring deck.
+
+    The measured cell stands first in a chain, so its inputs rise with CLK.
+    A rise offset taken from a cell whose inputs rise late would grow by
+    one cell delay on every pass and never settle. The fall offset is the
+    spec's own, since a cell's precharge hardly depends on its inputs.
+    """
+    return spec_module.Offsets(rise=0.0, fall=spec.bench.offsets[name].fall)
+
+
 def write_deck(spec, name, folder, cdl, load=None):
     """Write the deck of one corner into folder/NAME/ and return its path."""
     corner_folder = Path(folder) / name
     corner_folder.mkdir(parents=True, exist_ok=True)
     deck = corner_folder / "offsets.sp"
-    deck.write_text(deck_text(spec.corners[name], spec.bench, spec.bench.offsets[name], cdl, load))
+    deck.write_text(deck_text(spec.corners[name], spec.bench, measuring_offsets(spec, name), cdl, load))
     return deck
 
 
@@ -253,7 +264,7 @@ def measure_corner(spec, name, program, deck, limit):
     for measure, delay in delays.items():
         if not 0 < delay < limit:
             raise OffsetError(f"{name}: measure {measure} = {delay * 1000:.1f} ps lies outside the half cycle")
-    offsets = spec.bench.offsets[name]
+    offsets = measuring_offsets(spec, name)
     return Result(name, offsets.rise, offsets.fall, delays)
 
 

@@ -158,6 +158,9 @@ def draw_supplies(canvas, spec):
             canvas.via(strap, 0.185, net="VSS")
             canvas.box("met1", strap - 0.16, 0, strap + 0.16, 0.315, "VSS")
 
+            # Run the via's met2 landing to the edge, so that stacked landings merge
+            canvas.box("met2", strap - 0.13, 0, strap + 0.13, 0.345, "VSS")
+
     # VDD strap, so that stacked slices share one VDD
     vdd_strap = track_x(spec, 11)
     canvas.box("met2", vdd_strap - 0.07, 0, vdd_strap + 0.07, height, "VDD")

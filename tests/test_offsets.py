@@ -1,0 +1,148 @@
+"""Tests of the KIRPA input offset measurement."""
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from kirpa import netlist, offsets, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec" / "kirpa.toml"
+SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
+CASES = ROOT / "tests" / "cases" / "offsets"
+NAMES = offsets.measure_names()
+
+# Spec offsets must equal the measured ones within 10 ps
+AGREEMENT = 0.010
+
+# Broken logs: case file, words the message must hold
+BROKEN = [
+    ("failed", "measure rise_11_y failed"),
+    ("failed_value", "measure fall_00_y_n failed"),
+    ("missing", "measure fall_10_y_n is missing"),
+    ("garbled", "measure rise_01_y_n has a garbled value '3.7795.40e-10'"),
+]
+
+# Bare output pfet charging one spec load, gate held low
+PFET_DECK = """* output pfet charging the load, corner {name}
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}
+.temp {temp:g}
+VDD vdd 0 {vdd:g}
+XP y 0 vdd vdd sky130_fd_pr__pfet_01v8 W={width:g} L=0.15
+CY y 0 {load:g}f
+.ic v(y)=0
+.tran 1p 500p 0 1p uic
+.meas tran charge trig at=0 targ v(y) val={half:g} rise=1
+.control
+set num_threads=1
+.endc
+.end
+"""
+
+
+def test_complete_log_parses():
+    delays = offsets.parse_measures((CASES / "complete.out").read_text(), NAMES)
+    print(", ".join(f"{name} {delay * 1000:.1f} ps" for name, delay in delays.items()))
+    assert list(delays) == NAMES
+    assert delays["rise_11_y"] == pytest.approx(0.4002144)
+    assert delays["fall_00_y_n"] == pytest.approx(0.2324137)
+
+
+@pytest.mark.parametrize("case, words", BROKEN, ids=[case for case, _ in BROKEN])
+def test_broken_log_fails(case, words):
+    with pytest.raises(offsets.OffsetError) as error:
+        offsets.parse_measures((CASES / f"{case}.out").read_text(), NAMES)
+    print(f"{case}: {error.value}")
+    assert words in str(error.value)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.4), (0.4, 0.3)], ids=["slower_last", "slower_first"])
+def test_slowest_picks_the_slower(first, second):
+    delays = {"rise_00_y_n": first, "fall_00_y_n": 0.9, "rise_11_y": second}
+    print(f"rise delays {first} and {second} ns")
+    assert offsets.slowest(delays, "rise")[1] == 0.4
+    assert offsets.slowest(delays, "fall") == ("fall_00_y_n", 0.9)
+
+
+def test_rounding_to_five_picoseconds():
+    print("0.2324 ns, 0.2325 ns and 0.4002144 ns to the 5 ps grid")
+    assert offsets.rounded(0.2324) == 230
+    assert offsets.rounded(0.2325) == 235
+    assert offsets.rounded(0.4002144) == 400
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    status = offsets.main(["--corner", "tt", "--spec", str(SPEC), "--out", str(tmp_path / "out")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "ngspice is not on PATH" in error
+
+
+def test_ngspice_exit_status_fails(tmp_path, monkeypatch, capsys):
+    # Stand in for ngspice with a script that exits 3
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\nexit 3\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+
+    status = offsets.main(["--corner", "tt", "--spec", str(SPEC), "--out", str(tmp_path / "out")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "ngspice exited with status 3" in error
+
+
+@pytest.fixture(scope="module")
+def tt_runs(tmp_path_factory):
+    """Run the tt deck, the same deck at twice the load and the bare output pfet."""
+    values = spec.load(SPEC)
+    corner = values.corners["tt"]
+    program = offsets.ngspice_path()
+    folder = tmp_path_factory.mktemp("offsets")
+    cdl = offsets.write_cdl(values, folder)
+
+    # Write the three decks
+    single = offsets.write_deck(values, "tt", folder / "single", cdl)
+    double = offsets.write_deck(values, "tt", folder / "double", cdl, load=2 * values.bench.load)
+    pfet = folder / "pfet" / "pfet.sp"
+    pfet.parent.mkdir()
+    pfet.write_text(PFET_DECK.format(
+        name=corner.name, process=corner.process, temp=corner.temp, vdd=corner.vdd,
+        width=netlist.read_sizes(SIZES)["w_out_p"], load=values.bench.load, half=corner.vdd / 2,
+    ))
+
+    # Run them side by side, one thread each
+    print(f"running {single}, {double} and {pfet}")
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs = [
+            pool.submit(offsets.run_deck, program, single),
+            pool.submit(offsets.run_deck, program, double),
+            pool.submit(offsets.run_deck, program, pfet, ["charge"]),
+        ]
+        single_delays, double_delays, pfet_delays = [job.result() for job in jobs]
+    return values, single_delays, double_delays, pfet_delays["charge"]
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_tt_spec_offsets_match_measured(tt_runs, edge):
+    values, delays, _, _ = tt_runs
+    name, measured = offsets.slowest(delays, edge)
+    wanted = getattr(values.bench.offsets["tt"], edge)
+    print(f"tt {edge}: spec {wanted * 1000:.1f} ps, measured {measured * 1000:.1f} ps from {name}")
+    assert measured == pytest.approx(wanted, abs=AGREEMENT)
+
+
+def test_tt_output_stage_matches_bare_pfet(tt_runs):
+    # Adding one spec load to Y adds the time the output pfet, already fully
+    # on, takes to lift that charge to VDD/2. The bare pfet deck measures that
+    # time alone, so the two agree within 20 %, far tighter than a factor of 2.
+    _, single, double, charge = tt_runs
+    added = double["rise_11_y"] - single["rise_11_y"]
+    print(f"CLK to Y rise {single['rise_11_y'] * 1000:.1f} ps, {double['rise_11_y'] * 1000:.1f} ps "
+          f"at twice the load, added {added * 1000:.1f} ps, bare pfet {charge * 1000:.1f} ps")
+    assert added == pytest.approx(charge, rel=0.20)
