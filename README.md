@@ -4,9 +4,11 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 
 ## Cells
 
-| cell | state |
-|---|---|
-| kirpa_and2_1 | schematic, layout, LEF and sized CDL; characterisation comes next |
+| cell | state | layout back end |
+|---|---|---|
+| kirpa_and2_1 | schematic, layout, LEF and sized CDL; characterisation comes next | gdstk |
+| kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
+| kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
 
 Every other cell of the plan, and every unmet figure, is listed in `signoff/pending`.
 

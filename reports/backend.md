@@ -6,20 +6,22 @@ A cell's layout source draws on a canvas, and the canvas places every device and
 
 | Cell | Built by `make` with | PDKMaster layout |
 | --- | --- | --- |
-| kirpa_and2_1 | gdstk, since `make` passes no `--backend` | clean in Magic and the kit's KLayout manufacturing deck, but without npc and tap layer (see Results) |
+| kirpa_and2_1 | gdstk | clean in Magic and the kit's KLayout manufacturing deck, but it has no npc, which licon.15 asks for, and it draws the taps on the diffusion layer (see Results) |
+
+`make` builds every cell with the gdstk back end. A PDKMaster layout takes over once its GDS carries npc and a tap layer.
 
 ## Running the PDKMaster back end
 
 You run it from the repository root with a Python that has PDKMaster 0.12.1, c4m-pdk-sky130 0.2.7 and pdkmaster-io-klayout (the `.venv` that `make` builds has them). It prints each PDKMaster rule value that differs from the project table, and each contact column where PDKMaster places a different number of licons than the canvas. In kirpa_and2_1 both place 59. It stops with a message when a diff, tap, licon, mcon or via shape belongs to no recorded feature, or when an npc shape is not part of a poly contact.
 
 ```
-python -m kirpa.layout cells/and2 sizes/kirpa_and2_1.toml --backend pdkmaster --gds /tmp/pdkm_trial/kirpa_and2_1.gds
-python -m kirpa.layout cells/and2 sizes/kirpa_and2_1.toml --backend gdstk --gds /tmp/pdkm_trial/gdstk/kirpa_and2_1.gds
+python -m kirpa.layout cells/and2 sizes/kirpa_and2_1.toml --backend pdkmaster --gds build/pdkmaster/kirpa_and2_1.gds
+python -m kirpa.layout cells/and2 sizes/kirpa_and2_1.toml --backend gdstk --gds build/gds/kirpa_and2_1.gds
 ```
 
 ## Checks run
 
-The numbers below come from the working tree at 19:15 UTC on 19 December 2026, with the and2 layout source uncommitted and still being edited, built by a scratch venv holding the package versions of `requirements.txt`. Magic's full DRC used this script, run once per GDS as `GDS=FILE magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc drc.tcl`.
+The KLayout numbers below come from the and2 layout source as it stood at 19:15 UTC on 19 December 2026, built by a venv holding the package versions of `requirements.txt`. Magic's full DRC ran again on both back ends' GDS of commit fbeff62 and found 0 errors in each. Magic's full DRC used this script, run once per GDS as `GDS=FILE magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc drc.tcl`.
 
 ```
 gds read $env(GDS)
