@@ -12,6 +12,22 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 
 Every other cell of the plan, and every unmet figure, is listed in `signoff/pending`.
 
+## kirpa_and2_1
+
+While CLK is low the cell precharges and both outputs are low. While CLK is high, once each input pair has one rail high, exactly one output rises.
+
+| pin | direction | layer | function while CLK is high |
+|---|---|---|---|
+| A, A_N | input | li1 | true and false rail of A |
+| B, B_N | input | li1 | true and false rail of B |
+| CLK | input | met2 spine, full height | precharge while low, evaluate while high |
+| Y | output | li1 | A & B |
+| Y_N | output | li1 | A_N \| B_N |
+| VDD | supply | met1 rail on the mid-line, met2 strap | |
+| VSS | ground | met1 half rails on both edges, met2 strap | |
+
+The cell is 5.98 um wide (13 met2 pitches) and 7.82 um high. The true half (Y) lies below the VDD rail and the false half (Y_N) above it as its mirror image. The CLK spine and the VDD and VSS straps reach both edges, so a column of stacked slices shares them.
+
 ## Set up and test
 
 You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspice`, `klayout`), `PDK_ROOT` pointing at the process kits, and Python 3.11.
