@@ -6,7 +6,7 @@ A cell's layout source draws on a canvas, and the canvas places every device and
 
 | Cell | Built by `make` with | PDKMaster layout |
 | --- | --- | --- |
-| kirpa_and2_1 | gdstk | clean in Magic and the kit's KLayout manufacturing deck, but it has no npc, which licon.15 asks for, and it draws the taps on the diffusion layer (see Results) |
+| kirpa_and2_1 | gdstk | clean in Magic and the kit's KLayout manufacturing deck, but it has no npc (licon.15), so the sign-off's LVS finds its poly contacts open, and it draws the taps on the diffusion layer (see Results) |
 
 `make` builds every cell with the gdstk back end. A PDKMaster layout takes over once its GDS carries npc and a tap layer.
 
@@ -46,7 +46,7 @@ The kit's KLayout manufacturing deck ran as `klayout -b -r $PDK_ROOT/sky130A/lib
 
 The three n/psdm.8 errors are the three taps. c4m-pdk-sky130 maps diffusion and tap to one GDS layer (65/20), so the taps land on the diffusion layer, where the older deck sees p+ diffusion in the substrate and n+ diffusion in the nwell. Magic reads both layers alike for taps, and the manufacturing deck has no such check.
 
-The PDKMaster GDS also has no npc, since the technology has no npc mask. Magic ignores npc when it reads GDS and makes its own, and both KLayout decks check npc only where it is drawn, so no check here reports the missing npc that licon.15 asks for. licon.9 does not appear, unlike in the flexcell inverter trial. Here the canvas decides where each poly contact and each p-diffusion go, 0.235 um apart by the project table, and PDKMaster only draws the shapes around those points. Its own rule value never places anything.
+The PDKMaster GDS also has no npc, since the technology has no npc mask, and the kit's rule licon.15 asks for npc around every poly contact. Magic's DRC and both KLayout decks pass it, but the sign-off's LVS does not. With the PDKMaster GDS of commit fbeff62 in place of the gdstk one, `signoff run signoff/kirpa.toml --only drc,lvs,original` passed drc and original and failed lvs on kirpa_and2_1 with "15 poly contacts are open for want of npc (95/20) over them, the first at (0.71, 1.87)". This is why the gdstk back end builds the cell. licon.9 does not appear, unlike in the flexcell inverter trial. Here the canvas decides where each poly contact and each p-diffusion go, 0.235 um apart by the project table, and PDKMaster only draws the shapes around those points. Its own rule value never places anything.
 
 ## Where PDKMaster differs from the project rule table
 
