@@ -53,7 +53,7 @@ UPPER_PADS = [
     (G2, PAD_N, "n", "A_N"),
     (G2, PAD_P, "p", "dy"),
     (G3, PAD_N, "n", "A_N"),
-    (G7, PAD_N, "n", "B_N"),
+    (G7, PAD_P, "n", "B_N"),
     (G8, PAD_P, "n", "dy"),
 ]
 
@@ -151,7 +151,7 @@ def draw_supplies(canvas, spec):
     canvas.mcon(G5, middle, net="VDD")
 
     # VSS strap joining the two half rails
-    strap = track_x(spec, 12)
+    strap = track_x(spec, 0)
     canvas.box("met2", strap - 0.07, 0, strap + 0.07, height, "VSS")
     for upper in (False, True):
         with half(canvas, upper):
@@ -162,7 +162,7 @@ def draw_supplies(canvas, spec):
             canvas.box("met2", strap - 0.13, 0, strap + 0.13, 0.345, "VSS")
 
     # VDD strap, so that stacked slices share one VDD
-    vdd_strap = track_x(spec, 11)
+    vdd_strap = track_x(spec, 12)
     canvas.box("met2", vdd_strap - 0.07, 0, vdd_strap + 0.07, height, "VDD")
     canvas.via(vdd_strap, middle, net="VDD")
 
@@ -173,14 +173,18 @@ def draw_supplies(canvas, spec):
 
 
 def draw_inputs(canvas):
-    """Draw the input bars and pins."""
+    """Draw the input bars and pins.
+
+    The A_N bar runs as far as the A bar, so that both rails of the pair
+    carry the same length of li1.
+    """
     canvas.box("li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF, "A")
     canvas.pin("A", "li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF)
     canvas.pin("B", "li1", G3 - 0.085, PAD_P - PAD_HALF, G3 + 0.085, PAD_P + PAD_HALF)
     with canvas.mirrored():
-        canvas.box("li1", G2 - 0.085, PAD_N - PAD_HALF, G3 + 0.085, PAD_N + PAD_HALF, "A_N")
-        canvas.pin("A_N", "li1", G2 - 0.085, PAD_N - PAD_HALF, G3 + 0.085, PAD_N + PAD_HALF)
-        canvas.pin("B_N", "li1", G7 - 0.085, PAD_N - PAD_HALF, G7 + 0.085, PAD_N + PAD_HALF)
+        canvas.box("li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF, "A_N")
+        canvas.pin("A_N", "li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF)
+        canvas.pin("B_N", "li1", G7 - 0.085, PAD_P - PAD_HALF, G7 + 0.085, PAD_P + PAD_HALF)
 
 
 def draw_outputs(canvas):
@@ -191,11 +195,12 @@ def draw_outputs(canvas):
             canvas.pin(name, "li1", K0 - 0.085, 0.445, K0 + 0.085, 3.525)
 
 
-def draw_dynamic(canvas, name, local_track, cross_track, height):
-    """Draw one dynamic node: its drains, its inverter, and the gates it drives in the other half.
+def draw_dynamic(canvas, name, local_track, reach):
+    """Draw one dynamic node in its own half: its drains, its inverter and its met2 crossing.
 
-    The node's own half is drawn in local coordinates under the current
-    mirror; the far half is reached through met2 on cross_track.
+    The half is drawn in local coordinates under the current mirror. The
+    track wire runs on to reach, so that dy and dyn carry equal lengths of
+    met1 although they cross on different met2 tracks.
     """
 
     # Inverter pad, pfet drain and nfet drain of this half
@@ -203,17 +208,17 @@ def draw_dynamic(canvas, name, local_track, cross_track, height):
     canvas.vwire("met1", INVERTER_PAD, T4, T9, net=name)
     canvas.hwire("met1", T9, INVERTER_PAD, K2, net=name)
     canvas.mcon(K2, T9, net=name)
-    canvas.hwire("met1", T4, INVERTER_PAD, local_track, net=name)
+    canvas.hwire("met1", T4, INVERTER_PAD, max(local_track, reach), net=name)
     canvas.mcon(K9, T3, net=name)
     canvas.box("met1", min(K9, local_track) - 0.07, T3 - 0.07, max(K9, local_track) + 0.07, T4 + 0.07, name)
     canvas.via(local_track, T4, net=name)
 
 
-def draw_far_gates(canvas, name, cross_track):
+def draw_far_gates(canvas, name, cross_track, reach):
     """Draw the pads of the cross-coupled pfet and nfet gated by a node from the other half."""
     canvas.mcon(G2, PAD_P, along="y", net=name)
     canvas.vwire("met1", G2, T5, PAD_P, width=0.23, net=name)
-    canvas.hwire("met1", T5, G2, max(G8, cross_track), net=name)
+    canvas.hwire("met1", T5, G2, max(G8, cross_track, reach), net=name)
     canvas.vwire("met1", G8, T5, PAD_P, width=0.23, net=name)
     canvas.mcon(G8, PAD_P, along="y", net=name)
     canvas.via(cross_track, T5, net=name)
@@ -230,13 +235,14 @@ def draw_nets(canvas, spec):
     dyn_track, dy_track = track_x(spec, 9), track_x(spec, 10)
 
     # Dynamic nodes: dy drives the upper half's gates, dyn the lower half's
-    draw_dynamic(canvas, "dy", dy_track, dy_track, height)
+    reach = max(dy_track, dyn_track)
+    draw_dynamic(canvas, "dy", dy_track, reach)
     canvas.vwire("met2", dy_track, T4, height - T5, net="dy")
     with canvas.mirrored():
-        draw_far_gates(canvas, "dy", dy_track)
-        draw_dynamic(canvas, "dyn", dyn_track, dyn_track, height)
+        draw_far_gates(canvas, "dy", dy_track, reach)
+        draw_dynamic(canvas, "dyn", dyn_track, reach)
     canvas.vwire("met2", dyn_track, T5, height - T4, net="dyn")
-    draw_far_gates(canvas, "dyn", dyn_track)
+    draw_far_gates(canvas, "dyn", dyn_track, reach)
 
     # Clock spine
     canvas.box("met2", clock - 0.07, 0, clock + 0.07, height, "CLK")
