@@ -252,20 +252,16 @@ def test_build_stops_on_a_missing_size(tmp_path):
     check_stopped(result, "has no size", tmp_path)
 
 
-def test_build_stops_on_a_layout_device_absent_from_the_schematic(tmp_path):
+@pytest.mark.parametrize("source, message", [
+    ("absent_device.py", "layout names device XMZ"),
+    ("unplaced_device.py", "devices not placed"),
+])
+def test_build_stops_on_a_layout_that_differs_from_the_schematic(tmp_path, source, message):
     cell_dir = tmp_path / "and2"
     shutil.copytree(CELL, cell_dir)
-    shutil.copy(CASES / "layout" / "absent_device.py", cell_dir / "layout.py")
+    shutil.copy(CASES / "layout" / source, cell_dir / "layout.py")
     result = run_build(cell_dir, SIZES, *outputs(tmp_path))
-    check_stopped(result, "layout names device XMZ", tmp_path)
-
-
-def test_build_stops_on_an_unplaced_device(tmp_path):
-    cell_dir = tmp_path / "and2"
-    shutil.copytree(CELL, cell_dir)
-    shutil.copy(CASES / "layout" / "unplaced_device.py", cell_dir / "layout.py")
-    result = run_build(cell_dir, SIZES, *outputs(tmp_path))
-    check_stopped(result, "devices not placed", tmp_path)
+    check_stopped(result, message, tmp_path)
 
 
 def test_build_writes_gds_and_lef(tmp_path):
