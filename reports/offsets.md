@@ -1,6 +1,6 @@
 # KIRPA input offsets
 
-A KIRPA cell's inputs come from other KIRPA cells, so in a bench they rise some time after CLK rises and fall some time after CLK falls. The spec holds these two offsets per corner in `[bench.offsets.CORNER]`. This report gives the values measured on the sized kirpa_and2_1 schematic and tells you how far you can trust them.
+A KIRPA cell's inputs come from other KIRPA cells, so in a bench they rise some time after CLK rises and fall some time after CLK falls. The spec holds these two offsets per corner in `[bench.offsets.CORNER]`. This report gives the values measured on the sized kirpa_and2_1 schematic and tells you how far you can trust them. The measurement runs on the schematic, so no layout back end enters it.
 
 ## How the offsets are measured
 
