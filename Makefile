@@ -69,14 +69,18 @@ views: build
 	cp $(LEF) $(ARRAY_LEF) views/lef/
 	cp $(CDL) $(ARRAY_CDL) views/cdl/
 
-# Input offsets of the benches, measured on the schematic
-offsets: $(CDL)
+# Extracted netlists, written by the sign-off command for the benches
+build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/kirpa.toml
+	signoff extract signoff/kirpa.toml $*
+
+# Input offsets of the benches, measured on the extracted AND2
+offsets: build/extracted/kirpa_and2_1.spice
 	$(PY) -m kirpa.offsets
 
 # Tests and sign-off
 test: pytest signoff
 
-pytest: build
+pytest: build build/extracted/kirpa_and2_1.spice
 	@start=$$(date +%s); $(PY) -m pytest -q tests && echo "make: pytest took $$(( $$(date +%s) - start )) s"
 
 signoff: build

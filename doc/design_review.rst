@@ -63,7 +63,7 @@ Findings of the design review
      - With inputs falling 150 ps late, an evenly sized AND2's spread rose
        from 2.1% to 4.8%.
      - The spec gives rise and fall offsets per corner, measured on the
-       AND2 schematic driving the spec load, and the spread row takes the
+       extracted AND2 driving the spec load, and the spread row takes the
        worst of three fall offsets.
      - ``tests/test_offsets.py`` checks the spec's tt offsets against a
        fresh run. The sweep itself belongs to the energy harness, which is

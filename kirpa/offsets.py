@@ -17,8 +17,7 @@ from kirpa import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "offsets.sp.in"
-CELL = ROOT / "cells" / "and2"
-SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
+NETLIST = ROOT / "build" / "extracted" / "kirpa_and2_1.spice"
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Vectors A,B in cycle order, and the rail that rises in each
@@ -112,7 +111,7 @@ def measures(corner, bench):
     return "\n".join(lines)
 
 
-def deck_text(corner, bench, offsets, cdl, load=None):
+def deck_text(corner, bench, offsets, cell_netlist, load=None):
     """Return the bench deck of one corner. A load in fF replaces the spec load."""
     check_offsets(corner.name, bench, offsets)
     rails = {
@@ -122,7 +121,7 @@ def deck_text(corner, bench, offsets, cdl, load=None):
     values = {
         "CORNER": corner.name,
         "PROCESS": corner.process,
-        "CDL": str(cdl),
+        "NETLIST": str(cell_netlist),
         "TEMP": f"{corner.temp:g}",
         "VDD": f"{corner.vdd:g}",
         "CLOCK_DELAY": ps(bench.cycle / 2 - bench.ramp / 2),
@@ -199,13 +198,13 @@ def rounded(value_ns):
     return int(math.floor(picoseconds / ROUNDING_PS + 0.5)) * ROUNDING_PS
 
 
-def write_cdl(spec, folder):
-    """Write the sized AND2 schematic for the decks."""
-    source = netlist.cell_netlist(CELL)
-    sized = netlist.size(netlist.parse(source), SIZES, spec)
-    path = Path(folder) / f"{sized.name}.cdl"
-    generator = f"python -m kirpa.offsets from {netlist.shown(source)} and {netlist.shown(SIZES)}"
-    netlist.write_sized(sized, path, generator)
+def extracted(path=NETLIST):
+    """Return the extracted AND2 netlist, which the sign-off command writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise OffsetError(f"{path} is missing; write it with signoff extract signoff/kirpa.toml kirpa_and2_1")
+    if ".subckt kirpa_and2_1 " not in path.read_text().lower():
+        raise OffsetError(f"{path} holds no kirpa_and2_1 subcircuit")
     return path.resolve()
 
 
@@ -233,12 +232,12 @@ def measuring_offsets(spec, name):
     return spec_module.Offsets(rise=0.0, fall=spec.bench.offsets[name].fall)
 
 
-def write_deck(spec, name, folder, cdl, load=None):
+def write_deck(spec, name, folder, cell_netlist, load=None):
     """Write the deck of one corner into folder/NAME/ and return its path."""
     corner_folder = Path(folder) / name
     corner_folder.mkdir(parents=True, exist_ok=True)
     deck = corner_folder / "offsets.sp"
-    deck.write_text(deck_text(spec.corners[name], spec.bench, measuring_offsets(spec, name), cdl, load))
+    deck.write_text(deck_text(spec.corners[name], spec.bench, measuring_offsets(spec, name), cell_netlist, load))
     return deck
 
 
@@ -303,6 +302,7 @@ def main(argv=None):
     parser.add_argument("--corner", action="append", metavar="NAME", help="corner to run, all when not given")
     parser.add_argument("--spec", default="spec/kirpa.toml", help="spec file")
     parser.add_argument("--out", default="build/offsets", help="folder for the decks and logs")
+    parser.add_argument("--netlist", default=str(NETLIST), help="extracted netlist of kirpa_and2_1")
     arguments = parser.parse_args(argv)
 
     # Read the spec and prepare the decks
@@ -313,11 +313,11 @@ def main(argv=None):
         if unknown:
             raise OffsetError(f"unknown corner {', '.join(unknown)}, the spec has {', '.join(spec.corners)}")
         program = ngspice_path()
-        cdl = write_cdl(spec, arguments.out)
-        print(f"offsets: wrote {netlist.shown(cdl)}")
+        cell_netlist = extracted(arguments.netlist)
+        print(f"offsets: cell from {netlist.shown(cell_netlist)}")
         decks = {}
         for name in names:
-            decks[name] = write_deck(spec, name, arguments.out, cdl)
+            decks[name] = write_deck(spec, name, arguments.out, cell_netlist)
             print(f"offsets: {name}: wrote {netlist.shown(decks[name])}")
     except (OffsetError, spec_module.SpecError, netlist.NetlistError) as error:
         print(f"offsets: error: {error}", file=sys.stderr)

@@ -97,6 +97,18 @@ def test_ngspice_exit_status_fails(tmp_path, monkeypatch, capsys):
     assert "ngspice exited with status 3" in error
 
 
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(offsets.OffsetError, match="signoff extract"):
+        offsets.extracted(tmp_path / "kirpa_and2_1.spice")
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt kirpa_xor2_1 A B\n.ends\n")
+    with pytest.raises(offsets.OffsetError, match="no kirpa_and2_1 subcircuit"):
+        offsets.extracted(other)
+
+
 @pytest.fixture(scope="module")
 def tt_runs(tmp_path_factory):
     """Run the tt deck, the same deck at twice the load and the bare output pfet."""
@@ -104,11 +116,11 @@ def tt_runs(tmp_path_factory):
     corner = values.corners["tt"]
     program = offsets.ngspice_path()
     folder = tmp_path_factory.mktemp("offsets")
-    cdl = offsets.write_cdl(values, folder)
+    cell_netlist = offsets.extracted()
 
     # Write the three decks
-    single = offsets.write_deck(values, "tt", folder / "single", cdl)
-    double = offsets.write_deck(values, "tt", folder / "double", cdl, load=2 * values.bench.load)
+    single = offsets.write_deck(values, "tt", folder / "single", cell_netlist)
+    double = offsets.write_deck(values, "tt", folder / "double", cell_netlist, load=2 * values.bench.load)
     pfet = folder / "pfet" / "pfet.sp"
     pfet.parent.mkdir()
     pfet.write_text(PFET_DECK.format(

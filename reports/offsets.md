@@ -1,6 +1,6 @@
 # KIRPA input offsets
 
-A KIRPA cell's inputs come from other KIRPA cells, so in a bench they rise some time after CLK rises and fall some time after CLK falls. The spec holds these two offsets per corner in `[bench.offsets.CORNER]`. This report gives the values measured on the sized kirpa_and2_1 schematic and tells you how far you can trust them. The measurement runs on the schematic, so no layout back end enters it.
+A KIRPA cell's inputs come from other KIRPA cells, so in a bench they rise some time after CLK rises and fall some time after CLK falls. The spec holds these two offsets per corner in `[bench.offsets.CORNER]`. This report gives the values measured on the extracted kirpa_and2_1, laid out by the gdstk back end and extracted by `signoff extract`, and tells you how far you can trust them.
 
 ## How the offsets are measured
 
@@ -8,7 +8,7 @@ A KIRPA cell's inputs come from other KIRPA cells, so in a bench they rise some 
 
 | Bench item | Setting |
 | --- | --- |
-| Cell | kirpa_and2_1, sized from `sizes/kirpa_and2_1.toml` |
+| Cell | kirpa_and2_1 as `signoff extract signoff/kirpa.toml kirpa_and2_1` writes it to `build/extracted/` |
 | Models | combined sky130 library, section named by the corner's process |
 | CLK | 4 ns cycle, 50 ps ramps, 50 % duty |
 | Vectors | A,B = 00, 01, 10, 11, one per cycle |
@@ -21,26 +21,22 @@ In each cycle one output rail rises, Y for 11 and Y_N for the other vectors. The
 
 ## What the offsets mean
 
-The rise offset is the CLK-to-output rise of a cell whose own inputs rise with the CLK edge, the first cell of a chain. A cell cannot evaluate before its inputs arrive, so a rise offset measured on a cell whose inputs rise late grows by one cell delay on every pass and never settles. The fall offset is the CLK-to-output fall with the cell's inputs falling at the spec's fall offset. Precharge hardly depends on the inputs, so this value settles.
+The rise offset is the CLK-to-output rise of a cell whose own inputs rise with the CLK edge, the first cell of a chain. A cell cannot evaluate before its inputs arrive, so a rise offset measured on a cell whose inputs rise late grows by one cell delay on every pass and never settles. The fall offset is the CLK-to-output fall with the cell's inputs falling at the spec's fall offset, so it is a fixed point. Inputs that are still high in early precharge slow the precharge a little, because P1 and P2 then charge network nodes too.
 
 ## Results
 
-You get these values by running the following from the repository root, with `$PDK_ROOT` set and ngspice-45 on PATH.
-
-```
-python -m kirpa.offsets
-```
+You get these values by running `make offsets` from the repository root, with `$PDK_ROOT` set and ngspice-45 on PATH. It extracts the cell with the sign-off command if `build/extracted/kirpa_and2_1.spice` is out of date, then runs `python -m kirpa.offsets`.
 
 | Corner | Process, VDD, temp | Spec rise, fall | Measured rise | Measured fall |
 | --- | --- | --- | --- | --- |
-| tt | tt, 1.80 V, 25 C | 130 ps, 230 ps | 129.2 ps | 233.1 ps |
-| ss | ss, 1.60 V, 100 C | 195 ps, 335 ps | 193.1 ps | 334.2 ps |
-| ff | ff, 1.95 V, -40 C | 95 ps, 175 ps | 93.2 ps | 171.9 ps |
+| tt | tt, 1.80 V, 25 C | 205 ps, 435 ps | 204.3 ps | 435.7 ps |
+| ss | ss, 1.60 V, 100 C | 320 ps, 650 ps | 320.3 ps | 647.9 ps |
+| ff | ff, 1.95 V, -40 C | 140 ps, 310 ps | 141.2 ps | 308.9 ps |
 
 The slowest rise is always vector 11 on Y, through the two series network devices. The slowest fall is always vector 00 on Y_N.
 
-Over four passes from the placeholders (150 ps at tt, 250 ps at ss, 100 ps at ff), the fall offset settled at 335 ps at ss. At tt and ff it alternates between two neighbouring 5 ps steps (230 and 235 ps, 170 and 175 ps), because the value at which input and output agree lies near the half-way point between them. The spec holds one of the two, and the measured fall differs from it by less than 4 ps.
+The fall offset took five runs to settle. At tt the measured fall went from 411.3 ps with inputs falling at 230 ps, to 439.7 ps at 410 ps, 435.3 ps at 440 ps and 434.9 ps at 445 ps, and the spec holds 435 ps. The extracted cell is slower than its schematic, which gave 129 ps and 233 ps at tt in the same tool at commit 749c357, because the schematic carries no junction or wiring capacitance. The precharge of dy through the 0.42 um P1 sets most of the fall offset, so the offsets move whenever the optimiser changes the widths, and `tests/test_offsets.py` then fails until you run `make offsets` again.
 
 ## Checks
 
-`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also runs the tt deck once and compares the output stage with a second simulation. Doubling the load takes the CLK to Y rise at tt from 129.2 ps to 174.3 ps, 45.1 ps more, and a bare output pfet with its gate held low takes 44.5 ps to charge one 5 fF load to VDD/2. The test allows 20 % between the two.
+`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also checks that a missing extracted netlist, or one without the cell, stops the tool. It runs the tt deck once and compares the output stage with a second simulation. Doubling the load takes the CLK to Y rise at tt from 204.3 ps to 252.4 ps, 48.1 ps more, and a bare output pfet with its gate held low takes 44.5 ps to charge one 5 fF load to VDD/2. The test allows 20 % between the two.
