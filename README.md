@@ -44,7 +44,7 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | command | what it does |
 |---|---|
 | `make views` | copies the built LEF and sized CDL into `views/`, which the sign-off's `rebuilt` check compares with a fresh build |
-| `make offsets` | measures the input offsets of the benches on the schematic |
+| `make offsets` | measures the input offsets of the benches on the extracted kirpa_and2_1 (see `reports/offsets.md`) |
 | `make clean` | removes `build/` |
 
 ## Repository
