@@ -109,10 +109,11 @@ Findings of the design review
      - One deck per cell, corner and arc with ``alter``, a 5 ps step, and
        a 2-core column in the budget.
      - ``.ci/run`` prints each stage's time. On 8 cores a clean clone of
-       commit 749c357 with an empty HOME took 63 s to set up and build,
-       most of it installing the Python packages, then 31 s of pytest and
-       14 s of ``signoff run``, 108 s in all. Characterisation is not built
-       yet, and the 2-core budget is a pending row.
+       commit a54d738 with an empty HOME took 44 s to set up and build,
+       most of it installing the Python packages, then 22 s of pytest, the
+       extraction for the offsets bench and 9 s of ``signoff run``, 76 s in
+       all. Characterisation is not built yet, and the 2-core budget is a
+       pending row.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
