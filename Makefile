@@ -16,6 +16,18 @@ CDL := $(foreach name,$(NAMES),build/cdl/$(name).cdl)
 GDS := $(foreach name,$(NAMES),build/gds/$(name).gds)
 LEF := $(foreach name,$(NAMES),build/lef/$(name).lef)
 SOURCES := $(wildcard kirpa/*.py kirpa/layout/*.py) spec/kirpa.toml
+CELL_DIRS := $(foreach entry,$(CELLS),cells/$(word 1,$(subst :, ,$(entry))))
+DESCRIPTIONS := $(foreach dir,$(CELL_DIRS),$(dir)/cell.toml)
+EXTRACTED := $(foreach name,$(NAMES),build/extracted/$(name).spice)
+VERILOG := $(foreach name,$(NAMES),build/verilog/$(name).v)
+
+# Liberty libraries. CI re-measures the tt and ss tables at the spec's
+# ci_points; make lib and make lib-ff write every grid point.
+LIB_CI := kirpa__tt_025C_1v80 kirpa__ss_100C_1v60
+LIB_TYPICAL := build/lib/kirpa__tt_025C_1v80.lib
+BUILT_LIBS := $(foreach name,$(LIB_CI),build/lib/$(name).lib)
+COMMITTED_LIBS := $(foreach name,$(LIB_CI),views/lib/$(name).lib)
+CHARACTERISER := $(SOURCES) benches/characterise.sp.in $(DESCRIPTIONS)
 
 # Arrays of abutted slices, as name:cell:rows:columns
 ARRAYS := kirpa_and2_1_stack2:kirpa_and2_1:2:1 kirpa_and2_1_row2:kirpa_and2_1:1:2
@@ -23,8 +35,9 @@ ARRAY_NAMES := $(foreach entry,$(ARRAYS),$(word 1,$(subst :, ,$(entry))))
 ARRAY_CDL := $(foreach name,$(ARRAY_NAMES),build/cdl/$(name).cdl)
 ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
 ARRAY_LEF := $(foreach name,$(ARRAY_NAMES),build/lef/$(name).lef)
+ARRAY_VERILOG := $(foreach name,$(ARRAY_NAMES),build/verilog/$(name).v)
 
-.PHONY: all venv build views test pytest signoff offsets clean
+.PHONY: all venv build views lib lib-ff test pytest signoff offsets clean
 
 all: build
 
@@ -36,7 +49,7 @@ $(STAMP): requirements.txt
 	touch $@
 
 # Sized schematics, layouts and abstracts
-build: $(CDL) $(GDS) $(LEF) $(ARRAY_CDL) $(ARRAY_GDS) $(ARRAY_LEF)
+build: $(CDL) $(GDS) $(LEF) $(ARRAY_CDL) $(ARRAY_GDS) $(ARRAY_LEF) $(BUILT_LIBS) $(VERILOG) $(ARRAY_VERILOG)
 
 cell_dir = cells/$(word 1,$(subst :, ,$(filter %:$(1),$(CELLS))))
 
@@ -57,21 +70,37 @@ build/gds/%.gds build/lef/%.lef: build/dpdn/%.ok $(STAMP) $(SOURCES) sizes/%.tom
 field = $(word $(2),$(subst :, ,$(1)))
 
 define array_rule
-build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef &: $(STAMP) $(SOURCES) sizes/$(2).toml build/cdl/$(2).cdl $(call cell_dir,$(2))/cell.toml $(call cell_dir,$(2))/layout.py
-	$(PY) -m kirpa.array $(1) $(call cell_dir,$(2)) sizes/$(2).toml --rows $(3) --columns $(4) --gds build/gds/$(1).gds --cdl build/cdl/$(1).cdl --lef build/lef/$(1).lef
+build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef build/verilog/$(1).v &: $(STAMP) $(SOURCES) sizes/$(2).toml build/cdl/$(2).cdl $(call cell_dir,$(2))/cell.toml $(call cell_dir,$(2))/layout.py
+	$(PY) -m kirpa.array $(1) $(call cell_dir,$(2)) sizes/$(2).toml --rows $(3) --columns $(4) --gds build/gds/$(1).gds --cdl build/cdl/$(1).cdl --lef build/lef/$(1).lef --verilog build/verilog/$(1).v
 endef
 
 $(foreach entry,$(ARRAYS),$(eval $(call array_rule,$(call field,$(entry),1),$(call field,$(entry),2),$(call field,$(entry),3),$(call field,$(entry),4))))
 
-# Copy the built abstracts and schematics into the committed views
+# Copy the built abstracts, schematics and models into the committed views
 views: build
-	mkdir -p views/lef views/cdl
+	mkdir -p views/lef views/cdl views/verilog
 	cp $(LEF) $(ARRAY_LEF) views/lef/
 	cp $(CDL) $(ARRAY_CDL) views/cdl/
+	cp $(VERILOG) $(ARRAY_VERILOG) views/verilog/
 
 # Extracted netlists, written by the sign-off command for the benches
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/kirpa.toml
 	signoff extract signoff/kirpa.toml $*
+
+# Liberty on the CI path: the committed tables with the ci_points measured again
+$(BUILT_LIBS) &: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF) $(COMMITTED_LIBS)
+	$(PY) -m kirpa.characterise $(CELL_DIRS) --corner tt --corner ss --points ci --committed views/lib --out build/lib --work build/characterise/ci
+
+# Verilog models from the typical library
+$(VERILOG) &: $(STAMP) $(SOURCES) $(LIB_TYPICAL)
+	$(PY) -m kirpa.verilog $(LIB_TYPICAL) --out build/verilog
+
+# Full tables, committed; run make views afterwards to renew the Verilog
+lib: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF)
+	@start=$$(date +%s); $(PY) -m kirpa.characterise $(CELL_DIRS) --corner tt --corner ss --out views/lib --work build/characterise/full && echo "make: lib took $$(( $$(date +%s) - start )) s"
+
+lib-ff: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF)
+	@start=$$(date +%s); $(PY) -m kirpa.characterise $(CELL_DIRS) --corner ff --out views/lib --work build/characterise/full && echo "make: lib-ff took $$(( $$(date +%s) - start )) s"
 
 # Input offsets of the benches, measured on the extracted AND2
 offsets: build/extracted/kirpa_and2_1.spice

@@ -20,12 +20,13 @@ class Key:
     dimension: str
     above: float | None = None
     at_least: float | None = None
+    many: bool = False
 
 
 # Units per dimension, with the factor to the canonical unit listed first
 UNITS = {
     "length": {"um": "1", "nm": "0.001"},
-    "time": {"ns": "1", "ps": "0.001"},
+    "time": {"ns": "1", "ps": "0.001", "us": "1000"},
     "capacitance": {"fF": "1", "pF": "1000"},
     "voltage": {"V": "1", "mV": "0.001"},
     "temperature": {"C": "1"},
@@ -67,6 +68,17 @@ KEYS = {
     "targets.energy_deviation_max": Key("percent", above=0),
     "targets.output_cap_ratio_max": Key("ratio", at_least=1),
     "targets.input_cap_ratio_max": Key("ratio", at_least=1),
+    "characterise.slews": Key("time", above=0, many=True),
+    "characterise.loads": Key("capacitance", above=0, many=True),
+    "characterise.ci_points": Key("points"),
+    "characterise.delay_threshold": Key("percent", above=0),
+    "characterise.slew_lower": Key("percent", above=0),
+    "characterise.slew_upper": Key("percent", above=0),
+    "characterise.start": Key("time", above=0),
+    "characterise.settle": Key("time", above=0),
+    "characterise.settled_within": Key("percent", above=0),
+    "characterise.leakage_time": Key("time", above=0),
+    "characterise.workers": Key("integer", at_least=1),
 }
 
 PITCH_TOLERANCE = 1e-9
@@ -129,6 +141,23 @@ class Targets:
 
 
 @dataclass(frozen=True)
+class Characterise:
+    """Grid in ns and fF, grid points as (slew, load) indices, shares in %."""
+
+    slews: tuple
+    loads: tuple
+    ci_points: tuple
+    delay_threshold: float
+    slew_lower: float
+    slew_upper: float
+    start: float
+    settle: float
+    settled_within: float
+    leakage_time: float
+    workers: int
+
+
+@dataclass(frozen=True)
 class Spec:
     """Spec values in um, ns, fF, V, C, % and plain numbers."""
 
@@ -139,6 +168,7 @@ class Spec:
     slice: Slice
     bench: Bench
     targets: Targets
+    characterise: Characterise
     values: dict
 
     def unit(self, key):
@@ -229,15 +259,42 @@ def plain(key, value, dimension):
     raise SpecError(f"{key}: garbled value {value!r}, expected a plain number")
 
 
+def points(key, value):
+    """Convert a list of [slew index, load index] pairs."""
+    if not isinstance(value, list) or not value:
+        raise SpecError(f"{key}: value {value!r} is not a list of [slew index, load index] pairs")
+    converted = []
+    for point in value:
+        if (not isinstance(point, list) or len(point) != 2
+                or not all(isinstance(index, int) and not isinstance(index, bool) for index in point)):
+            raise SpecError(f"{key}: garbled point {point!r}, expected [slew index, load index]")
+        converted.append(tuple(point))
+    if len(set(converted)) != len(converted):
+        raise SpecError(f"{key}: a point is listed twice in {value!r}")
+    return tuple(converted)
+
+
 def convert(key, value, spec_key):
     """Convert one raw TOML value to its canonical value."""
+    if spec_key.dimension == "points":
+        return points(key, value)
+    if spec_key.many:
+        if not isinstance(value, list) or not value:
+            raise SpecError(f"{key}: value {value!r} is not a list of values")
+        single = Key(spec_key.dimension, spec_key.above, spec_key.at_least)
+        return tuple(convert(key, item, single) for item in value)
     if spec_key.dimension in UNITS:
         return quantity(key, value, spec_key.dimension)
     return plain(key, value, spec_key.dimension)
 
 
 def bounds(key, value, spec_key):
-    """Return a problem when a value is below its lower bound."""
+    """Return a problem when a value, or any value of a list, is below its lower bound."""
+    if isinstance(value, tuple):
+        if spec_key.dimension == "points":
+            return None
+        single = Key(spec_key.dimension, spec_key.above, spec_key.at_least)
+        return next(filter(None, (bounds(key, item, single) for item in value)), None)
     unit = CANONICAL.get(spec_key.dimension, "")
     if spec_key.above is not None and not value > spec_key.above:
         return f"{key}: value {show(value, unit)} must be greater than {show(spec_key.above, unit)}"
@@ -248,6 +305,10 @@ def bounds(key, value, spec_key):
 
 def show(value, unit=""):
     """Format a value with its unit for messages and listings."""
+    if isinstance(value, tuple) and value and isinstance(value[0], tuple):
+        return ", ".join(str(list(point)) for point in value)
+    if isinstance(value, tuple):
+        return ", ".join(show(item, unit) for item in value)
     if isinstance(value, bool):
         text = "true" if value else "false"
     elif isinstance(value, float):
@@ -278,6 +339,23 @@ def consistency(values, corners):
             f"devices.width_min: {show(values['devices.width_min'], 'um')} exceeds "
             f"devices.width_max = {show(values['devices.width_max'], 'um')}"
         )
+
+    # Check the characterisation grid and its points
+    for axis in ("slews", "loads"):
+        grid = values[f"characterise.{axis}"]
+        if any(later <= earlier for earlier, later in zip(grid, grid[1:])):
+            problems.append(f"characterise.{axis}: values must rise from first to last")
+    sizes = (len(values["characterise.slews"]), len(values["characterise.loads"]))
+    for point in values["characterise.ci_points"]:
+        if not all(0 <= index < size for index, size in zip(point, sizes)):
+            problems.append(
+                f"characterise.ci_points: point {list(point)} lies outside the "
+                f"{sizes[0]} x {sizes[1]} grid, whose indices start at 0"
+            )
+    if not values["characterise.slew_lower"] < values["characterise.slew_upper"] < 100:
+        problems.append("characterise.slew_lower: the slew thresholds must rise and stay below 100 %")
+    if not values["characterise.delay_threshold"] < 100:
+        problems.append("characterise.delay_threshold: must stay below 100 %")
 
     # Check the process names
     for name in corners:
@@ -354,6 +432,7 @@ def load(path="spec/kirpa.toml"):
             offsets={name: Offsets(**section(f"bench.offsets.{name}")) for name in corners},
         ),
         targets=Targets(**section("targets")),
+        characterise=Characterise(**section("characterise")),
         values={key: values[key] for key in leaves},
     )
 

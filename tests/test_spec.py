@@ -30,6 +30,11 @@ BROKEN = [
     ("ratio_below_one", "targets.input_cap_ratio_max", "at least 1"),
     ("offsets_missing", "bench.offsets.ff.rise", "missing key"),
     ("offsets_unknown_corner", "bench.offsets.sf.rise", "unknown key"),
+    ("ci_point_past_grid", "characterise.ci_points", "point [7, 0] lies outside the 7 x 7 grid"),
+    ("garbled_point", "characterise.ci_points", "garbled point [0]"),
+    ("slews_not_rising", "characterise.slews", "must rise"),
+    ("slew_thresholds_swapped", "characterise.slew_lower", "must rise"),
+    ("load_without_unit", "characterise.loads", "value '2' has no unit"),
 ]
 
 
@@ -74,6 +79,18 @@ def test_broken_copy_fails_naming_key(case, key, words):
     print(f"{case}: {message}")
     assert key in message
     assert words in message
+
+
+def test_characterisation_grid():
+    values = spec.load(SPEC)
+    settings = values.characterise
+    print(f"{len(settings.slews)} slews, {len(settings.loads)} loads, CI points {settings.ci_points}")
+
+    # Check that the last index of each axis is a legal point, just inside the grid
+    assert (len(settings.slews) - 1, len(settings.loads) - 1) in settings.ci_points
+    assert all(isinstance(slew, float) for slew in settings.slews)
+    assert settings.slews[0] == 0.01 and settings.loads[-1] == 40.0
+    assert settings.leakage_time == 20000.0
 
 
 def test_width_min_equal_to_max_passes():

@@ -69,3 +69,19 @@ energy_spread_max = "2.0 %"
 energy_deviation_max = "1.0 %"
 output_cap_ratio_max = "1.05"
 input_cap_ratio_max = "1.05"
+
+# Characterisation grid: input slew (20 to 80 %) by output load. CI
+# re-measures only ci_points, as [slew index, load index] from 0, and
+# takes every other entry from the committed tables.
+[characterise]
+slews = ["10 ps", "20 ps", "50 ps", "100 ps", "200 ps", "400 ps", "800 ps"]
+loads = ["0.5 fF", "1 fF", "2 fF", "5 fF", "10 fF", "20 fF", "40 fF"]
+ci_points = [[0, 0], [0, 6], [6, 0], [6, 6], [3, 3]]
+delay_threshold = "50 %"
+slew_lower = "20 %"
+slew_upper = "80 %"
+start = "0.5 ns"
+settle = "3 ns"
+settled_within = "10 %"
+leakage_time = "20 us"
+workers = 2

@@ -1,0 +1,330 @@
+"""Tests of the KIRPA characteriser."""
+
+import dataclasses
+import os
+import shutil
+from pathlib import Path
+
+import pytest
+
+from kirpa import characterise, dpdn, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec" / "kirpa.toml"
+CELL = ROOT / "cells" / "and2"
+CASES = ROOT / "tests" / "cases" / "characterise"
+VALUES = spec.load(SPEC)
+TT = VALUES.corners["tt"]
+SETTINGS = VALUES.characterise
+AND2 = dpdn.load_cell(CELL)
+
+# Two runs whose measures the small logs hold
+LOG_RUNS = [
+    characterise.Run(1, "pin", None, "A", 0.1, 5.0, None),
+    characterise.Run(2, "leakage", None, None, 0.1, 5.0, None, (("CLK", 0), ("A", 0))),
+]
+
+# Broken logs: case file, words the message must hold
+BROKEN_LOGS = [
+    ("failed", "run 2: leakage in state !CLK & !A: measure leakage did not trigger"),
+    ("missing", "run 1: pin A in precharge: measure fall_input is missing"),
+    ("garbled", "measure rise_input has a garbled value '-1.029.36e-14'"),
+    ("unfinished", "run 2: leakage in state !CLK & !A did not finish"),
+    ("truncated", "the deck did not reach its end"),
+    ("model", "missing model: ngspice says 'Error: unknown subckt"),
+]
+
+
+def arc_run(kind="data", slew=0.06, load=5.0):
+    """Return one arc run of the AND2 with its measure windows."""
+    arc = characterise.Arc("Y", "A", kind, (("A", 0), ("A_N", 0), ("B", 1), ("B_N", 0)))
+    run = characterise.Run(1, kind, arc, None, slew, load, (3, 3), other="Y_N")
+    windows = {}
+    characterise.run_text(run, AND2, TT, SETTINGS, VALUES.bench, windows)
+    return run, windows
+
+
+def test_arcs_of_the_and2():
+    arcs = characterise.clock_arcs(AND2) + characterise.data_arcs(AND2)
+    for arc in arcs:
+        print(arc.describe())
+
+    # Y rises from CLK in one state, Y_N in five, half-arrived pairs included
+    clock = [arc for arc in arcs if arc.kind == "clock"]
+    assert [arc.describe() for arc in clock if arc.output == "Y"] == ["Y from CLK, A=1 A_N=0 B=1 B_N=0"]
+    assert len([arc for arc in clock if arc.output == "Y_N"]) == 5
+    assert "Y_N from CLK, A=0 A_N=1 B=0 B_N=0" in [arc.describe() for arc in clock]
+
+    # Each data arc starts with its own pair not arrived and completes the function
+    data = [arc for arc in arcs if arc.kind == "data"]
+    assert sorted((arc.output, arc.related) for arc in data) == sorted([
+        ("Y", "A"), ("Y", "B"), ("Y_N", "A_N"), ("Y_N", "A_N"), ("Y_N", "B_N"), ("Y_N", "B_N")])
+    assert "Y_N from A_N, A=0 A_N=0 B=0 B_N=0" in [arc.describe() for arc in data]
+
+
+def test_run_counts():
+    full = characterise.plan_runs(AND2, SETTINGS, "all")
+    ci = characterise.plan_runs(AND2, SETTINGS, "ci")
+    print(f"{len(full)} runs for every point, {len(ci)} for the CI points")
+    assert len(full) == 12 * 49 + 4 + 3
+    assert len(ci) == 12 * 5 + 4 + 3
+
+    # A CI list without the centre still measures it, for the pin capacitance
+    corners_only = dataclasses.replace(SETTINGS, ci_points=((0, 0), (6, 6)))
+    runs = characterise.plan_runs(AND2, corners_only, "ci")
+    assert sorted({run.point for run in runs if run.point}) == [(0, 0), (3, 3), (6, 6)]
+
+
+def test_ramp_spans_the_full_swing():
+    print("a 60 ps slew from 20 to 80 % is a 100 ps ramp")
+    assert characterise.ramp(0.06, SETTINGS) == pytest.approx(0.1)
+
+
+def test_deck_has_every_run():
+    runs = characterise.plan_runs(AND2, SETTINGS, "ci")
+    windows = {}
+    text = characterise.deck_text(AND2, TT, SETTINGS, VALUES.bench, Path("cell.spice"), runs, windows)
+    print(f"{len(text.splitlines())} lines for {len(runs)} runs")
+    assert text.count("\ntran ") == len(runs)
+    assert "set num_threads=1" in text
+    assert "X1 a a_n b b_n clk y y_n vdd vss kirpa_and2_1" in text
+    assert sorted(windows) == [run.number for run in runs]
+
+
+def test_complete_log_parses():
+    results = characterise.parse_log((CASES / "complete.log").read_text(), LOG_RUNS)
+    print(results)
+    assert results[1]["rise_input"] == pytest.approx(-1.02936e-14)
+    assert results[2]["leakage"] == pytest.approx(4.027262e-10)
+
+
+@pytest.mark.parametrize("case, words", BROKEN_LOGS, ids=[case for case, _ in BROKEN_LOGS])
+def test_broken_log_fails(case, words):
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.parse_log((CASES / f"{case}.log").read_text(), LOG_RUNS)
+    print(f"{case}: {error.value}")
+    assert words in str(error.value)
+
+
+@pytest.mark.parametrize("delay, fails", [(-0.0999, False), (-0.1001, True), (3.0999, False), (3.1001, True)])
+def test_delay_limits(delay, fails):
+    # A 60 ps slew is a 100 ps ramp, and the data run's window is the ramp and 3 ns of settling
+    run, windows = arc_run()
+    values = {"rise_delay": delay * 1e-9, "rise_slew": 0.05e-9, "rise_level": TT.vdd}
+    print(f"delay {delay * 1000:.1f} ps in a window of {windows[1]['rise']}")
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="rise delay .* lies outside its window"):
+            characterise.check_edge(run, "rise", values, TT.vdd, SETTINGS, windows[1]["rise"], high=True)
+    else:
+        characterise.check_edge(run, "rise", values, TT.vdd, SETTINGS, windows[1]["rise"], high=True)
+
+
+@pytest.mark.parametrize("slew, fails", [(0.0, True), (1e-6, False), (3.0999, False), (3.1001, True)])
+def test_slew_limits(slew, fails):
+    run, windows = arc_run()
+    values = {"rise_delay": 0.2e-9, "rise_slew": slew * 1e-9, "rise_level": TT.vdd}
+    print(f"slew {slew * 1000:.3f} ps")
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="rise slew"):
+            characterise.check_edge(run, "rise", values, TT.vdd, SETTINGS, windows[1]["rise"], high=True)
+    else:
+        characterise.check_edge(run, "rise", values, TT.vdd, SETTINGS, windows[1]["rise"], high=True)
+
+
+@pytest.mark.parametrize("value, high, fails", [
+    (1.8 - 0.1799, True, False), (1.8 - 0.1801, True, True), (0.1799, False, False), (0.1801, False, True)])
+def test_settled_level_limits(value, high, fails):
+    # 10 % of 1.8 V is 0.18 V
+    run, _ = arc_run()
+    print(f"level {value:.4f} V, {'high' if high else 'low'} wanted")
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="more than 0.180 V from"):
+            characterise.check_level(run, "rise_level", value, TT.vdd, SETTINGS, high)
+    else:
+        characterise.check_level(run, "rise_level", value, TT.vdd, SETTINGS, high)
+
+
+def test_capacitance_is_charge_over_swing():
+    run = LOG_RUNS[0]
+    figures = characterise.capacitance(run, {"rise_input": -3.6e-15, "fall_input": 3.24e-15}, 1.8)
+    print(f"rise and fall {figures} fF")
+    assert figures == pytest.approx([2.0, 1.8])
+
+
+@pytest.mark.parametrize("rise, fall", [(1e-20, 3.24e-15), (-3.6e-15, 0.0)], ids=["rise_wrong_sign", "fall_zero"])
+def test_capacitance_needs_a_charge(rise, fall):
+    with pytest.raises(characterise.CharacteriseError, match="not a charge") as error:
+        characterise.capacitance(LOG_RUNS[0], {"rise_input": rise, "fall_input": fall}, 1.8)
+    print(error.value)
+
+
+@pytest.mark.parametrize("watts, fails", [(1e-15, False), (0.0, True), (-1e-12, True)])
+def test_leakage_must_be_drawn(watts, fails):
+    run = LOG_RUNS[1]
+    print(f"leakage {watts} W")
+    if fails:
+        with pytest.raises(characterise.CharacteriseError, match="not a power drawn"):
+            characterise.leakage_power(run, {"leakage": watts})
+    else:
+        assert characterise.leakage_power(run, {"leakage": watts}) == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.4), (0.4, 0.3)], ids=["slower_last", "slower_first"])
+def test_slowest_picks_the_slower(first, second):
+    print(f"side states at {first} and {second} ns")
+    assert characterise.slowest([("A=0", first), ("A=1", second)])[1] == 0.4
+
+
+def test_slowest_needs_a_state():
+    with pytest.raises(characterise.CharacteriseError, match="no side state"):
+        characterise.slowest([])
+
+
+def synthetic_results(runs, delays):
+    """Return made-up measures for every run, with Y_N's CLK rise delays taken from delays."""
+    vdd = TT.vdd
+    results = {}
+    order = iter(delays)
+    for run in runs:
+        if run.kind == "leakage":
+            results[run.number] = {"leakage": 1e-10}
+        elif run.kind == "pin":
+            results[run.number] = {"rise_input": -3.6e-15, "fall_input": 3.6e-15}
+        else:
+            rise = next(order) if run.kind == "clock" and run.arc.output == "Y_N" else 0.2
+            # 20 fJ of evaluation energy beyond the load's CV2, and 50 fJ of precharge
+            load = run.load * vdd * vdd
+            values = {
+                "rise_delay": rise * 1e-9, "rise_slew": rise / 2 * 1e-9,
+                "rise_supply": -(20.0 + load) / vdd * 1e-15, "rise_input": -3.6e-15, "rise_level": vdd,
+                "other_level": 0.0,
+            }
+            if run.kind == "clock":
+                values.update({"fall_delay": 0.4e-9, "fall_slew": 0.08e-9, "fall_supply": -50.0 / vdd * 1e-15,
+                               "fall_input": 3.6e-15, "fall_level": 0.0})
+            results[run.number] = values
+    return results
+
+
+@pytest.mark.parametrize("delays", [[0.1, 0.2, 0.3, 0.4, 0.5], [0.5, 0.4, 0.3, 0.2, 0.1]],
+                         ids=["slowest_last", "slowest_first"])
+def test_tables_keep_the_slowest_state_and_the_mean_energy(delays):
+    settings = dataclasses.replace(SETTINGS, ci_points=((3, 3),))
+    runs = characterise.plan_runs(AND2, settings, "ci")
+    windows = {}
+    characterise.deck_text(AND2, TT, settings, VALUES.bench, Path("cell.spice"), runs, windows)
+    figures = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, delays), windows)
+
+    timing = next(t for t in figures.timings if t.output == "Y_N" and t.related == "CLK")
+    print(f"Y_N from CLK: {timing.tables['cell_rise']}, {timing.tables['rise_power']}")
+    assert timing.tables["cell_rise"][(3, 3)] == pytest.approx(0.5)
+    assert timing.tables["rise_transition"][(3, 3)] == pytest.approx(0.25)
+
+    # Leakage over a window of a few ns is a few 1e-4 fJ, far below the tolerance here
+    assert timing.tables["rise_power"][(3, 3)] == pytest.approx(20.0, abs=1e-3)
+    assert timing.tables["fall_power"][(3, 3)] == pytest.approx(50.0, abs=1e-3)
+    assert figures.capacitance["CLK"] == pytest.approx(2.0)
+    assert figures.outputs == {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"}
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(characterise.CharacteriseError, match="ngspice is not on PATH") as error:
+        characterise.ngspice_path()
+    print(error.value)
+
+
+def test_missing_model_library_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(characterise.CharacteriseError, match="missing model library") as error:
+        characterise.ngspice_path()
+    print(error.value)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="signoff extract") as error:
+        characterise.extracted(AND2, tmp_path)
+    print(error.value)
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    (tmp_path / "kirpa_and2_1.spice").write_text(".subckt kirpa_xor2_1 A B\n.ends\n")
+    with pytest.raises(characterise.CharacteriseError, match="no kirpa_and2_1 subcircuit"):
+        characterise.extracted(AND2, tmp_path)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("MACRO kirpa_and2_1\n  SIZE 5.98 BY 7.82 ;\nEND kirpa_and2_1\n", None),
+    ("MACRO kirpa_and2_1\nEND kirpa_and2_1\n", "no SIZE statement"),
+    ("MACRO kirpa_and2_1\n  SIZE 5.9.8 BY 7.82 ;\n", "garbled SIZE"),
+], ids=["good", "no_size", "garbled"])
+def test_area_from_lef(tmp_path, text, words):
+    (tmp_path / "kirpa_and2_1.lef").write_text(text)
+    if words is None:
+        print(f"area {characterise.area(AND2, tmp_path)} um2")
+        assert characterise.area(AND2, tmp_path) == pytest.approx(46.7636)
+    else:
+        with pytest.raises(characterise.CharacteriseError, match=words):
+            characterise.area(AND2, tmp_path)
+
+
+def test_ci_path_needs_the_committed_tables(capsys, tmp_path):
+    status = characterise.main([str(CELL), "--corner", "tt", "--points", "ci", "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "--points ci needs --committed" in error
+
+    status = characterise.main([str(CELL), "--corner", "tt", "--points", "ci", "--committed", str(tmp_path),
+                                "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "write the full tables with make lib" in error
+
+
+def test_unknown_corner_fails(capsys, tmp_path):
+    status = characterise.main([str(CELL), "--corner", "nokit", "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "unknown corner nokit" in error
+
+
+def fake_ngspice(folder, status):
+    """Put a stand-in for ngspice on PATH that exits with a status."""
+    program = folder / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(f"#!/bin/sh\necho 'stand-in for ngspice'\nexit {status}\n")
+    program.chmod(0o755)
+    return program
+
+
+def test_ngspice_exit_status_fails(monkeypatch, capsys, tmp_path):
+    program = fake_ngspice(tmp_path, 3)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    status = characterise.main([str(CELL), "--corner", "tt", "--out", str(tmp_path / "lib"),
+                                "--work", str(tmp_path / "work"), "--extracted", str(ROOT / "build" / "extracted"),
+                                "--lef", str(ROOT / "build" / "lef")])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "kirpa_and2_1 at tt: ngspice exited with status 3" in error
+    assert not (tmp_path / "lib").exists() or not list((tmp_path / "lib").iterdir())
+
+
+def test_unknown_model_stops_the_build(capsys, tmp_path):
+    # Give the extracted cell a device model that the kit does not have
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    text = (ROOT / "build" / "extracted" / "kirpa_and2_1.spice").read_text()
+    (folder / "kirpa_and2_1.spice").write_text(text.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit"))
+    shutil.copy(ROOT / "build" / "lef" / "kirpa_and2_1.lef", tmp_path)
+
+    print("running the CI deck on a netlist with an unknown model")
+    status = characterise.main([str(CELL), "--corner", "tt", "--points", "ci", "--committed",
+                                str(ROOT / "views" / "lib"), "--out", str(tmp_path / "lib"),
+                                "--work", str(tmp_path / "work"), "--extracted", str(folder),
+                                "--lef", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert "missing model: ngspice says 'Error: unknown subckt" in error
+    assert "nokit" in error
