@@ -92,7 +92,7 @@ def test_deck_has_every_run():
 
 
 def test_complete_log_parses():
-    results = characterise.parse_log((CASES / "complete.log").read_text(), LOG_RUNS)
+    results = characterise.parse_log((CASES / "complete.out").read_text(), LOG_RUNS)
     print(results)
     assert results[1]["rise_input"] == pytest.approx(-1.02936e-14)
     assert results[2]["leakage"] == pytest.approx(4.027262e-10)
@@ -101,7 +101,7 @@ def test_complete_log_parses():
 @pytest.mark.parametrize("case, words", BROKEN_LOGS, ids=[case for case, _ in BROKEN_LOGS])
 def test_broken_log_fails(case, words):
     with pytest.raises(characterise.CharacteriseError) as error:
-        characterise.parse_log((CASES / f"{case}.log").read_text(), LOG_RUNS)
+        characterise.parse_log((CASES / f"{case}.out").read_text(), LOG_RUNS)
     print(f"{case}: {error.value}")
     assert words in str(error.value)
 

@@ -45,7 +45,7 @@ Each output function is written in the rails alone, as `CLK & (A & B)` for Y. Ea
 | CLK to Y or Y_N | rise in evaluation, fall in precharge | every legal input state that raises the output, half-arrived pairs included |
 | rail to Y or Y_N | rise only, since a rail never falls while CLK is high | every state that the rail's arrival completes, with CLK high and the other rails standing |
 
-A delay or slew table keeps the slowest side state at each grid point. An energy table keeps the mean, and leaves out leakage and the CV2 that a rising output draws for its load. The pin capacitance is the mean charge over swing of the pin's edges, and leakage is given for three states (precharge with no input, every pair true, every pair false) with their mean as the cell's figure.
+A delay or slew table keeps the slowest side state at each grid point. An energy table keeps the mean, and leaves out leakage and the CV2 that a rising output draws for its load. The pin capacitance is the mean charge over swing of the pin's edges. For a rail these are a rise and a fall in precharge with the other rails low, and each rise of its data arcs at the centre grid point. For CLK they are both edges of its arcs at the centre grid point. Leakage is given for three states (precharge with no input, every pair true, every pair false) with their mean as the cell's figure.
 
 `views/verilog/kirpa_and2_1.v` is written from the tt library. It assigns each output its Liberty function, and its `specify` delays are the entries at the centre of each table (100 ps slew, 5 fF). A data arc has no fall table, so its path takes the rise delay for both edges.
 
