@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-This table keeps the findings of the plan's design review and of a second
-reading of the plan, in the project's own words. Each row names the test or
+This table keeps the findings of the plan's design review, of the review
+of the revised plan and of a second reading of the plan, in the project's
+own words. Each row names the test or
 run that covers it. A row whose part is not built yet says so, and the part
 stands in ``signoff/pending``.
 
@@ -45,8 +46,11 @@ Findings of the design review
        S = 1 while the transistors give 0.
      - Functions in ``cell.toml`` use the rails alone. ``kirpa.dpdn``
        checks every network on all 3^n states, half-arrived ones included.
-     - ``tests/test_dpdn.py`` (9 states of the AND2, and broken copies).
-       The sign-off ``logic`` check needs the cell's Verilog and is pending.
+     - ``tests/test_dpdn.py`` (9 states of the AND2, and broken copies),
+       and the sign-off ``logic`` check, which passes on kirpa_and2_1 and
+       its two arrays at tt and ss with ``precharge`` and ``legal`` set.
+       The Liberty and Verilog functions use the rails alone, which
+       ``tests/test_liberty.py`` checks on every committed library.
    * - R4
      - The missing-bridge fault may not be caught
      - serious
@@ -106,14 +110,23 @@ Findings of the design review
      - Characterisation and candidate budgets do not fit as stated
      - moderate
      - One deck per grid point loads the models 5,880 times.
-     - One deck per cell, corner and arc with ``alter``, a 5 ps step, and
-       a 2-core column in the budget.
-     - ``.ci/run`` prints each stage's time. On 8 cores a clean clone of
-       commit a54d738 with an empty HOME took 44 s to set up and build,
-       most of it installing the Python packages, then 22 s of pytest, the
-       extraction for the offsets bench and 9 s of ``signoff run``, 76 s in
-       all. Characterisation is not built yet, and the 2-core budget is a
-       pending row.
+     - One deck per cell and corner, stepping every arc and grid point
+       with ``alter``, a 5 ps step, and a 2-core column in the budget.
+     - ``.ci/run`` prints each stage's time. With two workers on 8 cores,
+       ``make lib`` ran one deck of 595 transients per corner for
+       kirpa_and2_1 in 168 s each, tt and ss side by side, 175 s in all,
+       and ``make lib-ff`` took 167 s. A clean clone of commit 4c9d6f6
+       with an empty HOME, run as ``taskset -c 0,1 .ci/run``, took 194 s
+       on two cores: 96 s to set up and build, of which the CI path's two
+       decks of 67 transients took 24 s (tt) and 30 s (ss) side by side,
+       60 s of pytest and 38 s of ``signoff run``, of which ``logic`` and
+       ``arcs`` took 36 s and 26 s. For the five central cells the
+       carry and sum have about three times the AND2's arcs, so the CI
+       path is estimated at 3.5 min on two cores, ``logic`` and ``arcs``
+       at 4 min, and the whole CI without the energy benches and faults
+       at about 13 min. ``make lib`` is estimated at 25 min per corner.
+       The energy benches, faults and adder benches are not built, so
+       their share of the 2-core budget stays a pending row.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
@@ -123,6 +136,74 @@ Findings of the design review
        and a shifted-window test.
      - Not built yet. The energy harness, its reader and the three
        physics checks are pending rows.
+
+Findings of the review of the revised plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 24 22 25
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R12
+     - Schematic faults crash in the build
+     - serious
+     - A patched schematic fails ``kirpa.dpdn``, which stops ``make``
+       before the GDS exists, and the sign-off counts a crash as no catch.
+     - View targets do not depend on the dpdn target, each schematic
+       fault remakes only its cell, and a twin entry runs ``make dpdn``.
+     - Not built yet. The faults and their twins are pending rows.
+   * - R13
+     - The lock freezes rows that must change
+     - serious
+     - A row locked before its bound is known can never be bound.
+     - Lock once the first release's row set is written out.
+     - Not taken yet. There is no lock, and ``signoff run`` reports the
+       ``lock`` check as not applicable.
+   * - R14
+     - Two-core CI still over 60 minutes
+     - serious
+     - Full tables take 98 core-minutes, and a fallback chosen by the
+       machine would make ``rebuilt`` judge different tables.
+     - One CI path on every machine. ``make lib`` builds and commits the
+       full tables, CI re-measures a fixed list of five grid points per
+       table into a copy of them, and ``rebuilt`` and ``arcs`` judge it.
+     - The ``rebuilt`` check compares ``build/lib/`` with ``views/lib/``
+       at tt and ss, and ``arcs`` re-simulates a grid point of each
+       table. The README says that the other grid points are rebuilt only
+       by ``make lib``. R10 gives the measured times.
+   * - R15
+     - The optimiser's margin is not the row's figure, and offsets go
+       stale
+     - moderate
+     - Candidates judged at one fall offset, and offsets that move when
+       the AND2 is re-sized.
+     - The cost takes the rows' figures, and the fall offsets are fixed
+       points in the spec.
+     - Not built yet. The optimiser is a pending row.
+   * - R16
+     - CLK charge over a whole cycle reads about zero
+     - moderate
+     - An ideal CLK source takes back on the fall what it gave on the
+       rise.
+     - Integrate CLK charge from its rise to its fall, with a hand count
+       and a second simulation.
+     - Not built yet. The energy harness and its physics checks are
+       pending rows.
+   * - R17
+     - A relative spread rewards wasted energy
+     - serious
+     - A crowbar through the foot kept the AND2's function, lowered NED
+       from 2.61% to 0.15% and raised the mean energy from 84 fJ to
+       1490 fJ per cycle.
+     - Rows for the absolute spread and the mean energy per evaluation,
+       and a run of the 17 core mutants.
+     - Not built yet. The two rows and the mutant run are pending rows.
 
 Cases from the second reading
 -----------------------------
@@ -166,6 +247,8 @@ Cases from the second reading
      - The budget table sums to 3 + 15 + 20 + 35 = 73 min. Of the 20 min
        of characterisation, 240 decks with a 7 s model load take 14 min
        on two cores whatever the grid.
-     - Still open and listed. The characteriser is the next part. Its
-       plan is to commit full tables from ``make`` and re-measure a fixed
-       few points per arc in CI.
+     - Characterisation is answered, the rest stays open and listed.
+       ``make lib`` commits the full 7 x 7 tables, and CI re-measures the
+       five grid points of ``ci_points`` in one deck per cell and corner,
+       so the model loads once per deck. R10 gives the measured times and
+       the estimate for five cells.

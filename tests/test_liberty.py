@@ -192,7 +192,7 @@ def test_internal_energy_leaves_out_the_load(corner):
     # A rising output draws C V2 from VDD for its load, and the tables leave
     # that out, while a falling output draws nothing for it. So each energy
     # table must stay flat from the smallest to the largest load, to well
-    # within the C V2 of the load difference (126 fJ at tt, 100 fJ at ss).
+    # within the C V2 of the load difference (128 fJ at tt, 101 fJ at ss).
     # Subtracting half of it, or subtracting it on the wrong edge, moves
     # the largest load by 50 fJ or more.
     _, _, cells = liberty.read(LIBRARIES[corner])

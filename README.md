@@ -53,6 +53,18 @@ A delay or slew table keeps the slowest side state at each grid point. An energy
 
 CI re-measures the five grid points that `ci_points` names (the four corners and the centre of each table), together with every pin capacitance and leakage state, and writes them into a copy of the committed tt and ss tables under `build/lib/`. The sign-off's `rebuilt` check compares that copy with `views/lib/`, and its `arcs` check re-simulates a grid point of each table. The other 44 grid points of each table are rebuilt only by `make lib`, and the ff library only by `make lib-ff`. No sign-off corner reads the ff library, so it stands in `signoff/pending`.
 
+### Checks of the figures
+
+The sign-off's `arcs` check re-simulates one grid point of every delay and slew table within 5 %, and the pin capacitances, leakage states and the sum of each CLK arc's rise and fall energy within a factor of 1.35. The tests add second opinions, with these results in the pytest run of commit 4c9d6f6 at tt.
+
+| figure | second opinion | result | allowed |
+|---|---|---|---|
+| delay | the delay that the last load step (20 to 40 fF) adds, against the bare output device moving 20 fF from its rail to VDD/2 | rises add 171.5 to 172.3 ps against 172.4 ps, falls 112.7 to 113.7 ps against 105.2 ps | 15 % |
+| pin capacitance | a second run with a 5 fF capacitor added on A | A grows by 4.993 fF, the other pins by less than 0.001 fF | 2 % on A, 0.05 fF on the others |
+| internal energy | every energy table from 0.5 to 40 fF, against the CV2 of that load step | moves by 0.64 fJ at most, against 128 fJ | 10 % of the CV2 |
+
+No check compares how a CLK arc's energy splits between evaluation (rise) and precharge (fall), or the data arcs' energies, with a second simulation. Only the load test above reads them.
+
 ## Set up and test
 
 You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspice`, `klayout`), `PDK_ROOT` pointing at the process kits, and Python 3.11.
