@@ -16,22 +16,18 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from kirpa import dpdn, liberty, netlist
+from kirpa import dpdn, liberty, netlist, ngspice
 from kirpa import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "characterise.sp.in"
-LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 
 # ngspice messages that mean a model or include file is missing
@@ -377,19 +373,6 @@ def write_deck(cell, corner, spec, cell_netlist, folder, which):
     return deck
 
 
-def ngspice_path():
-    """Return the ngspice executable, after checking the model library."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise CharacteriseError("ngspice is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise CharacteriseError("PDK_ROOT is not set, so the device models cannot be found")
-    if not (Path(root) / LIBRARY).is_file():
-        raise CharacteriseError(f"missing model library: PDK_ROOT has no {LIBRARY}")
-    return program
-
-
 def extracted(cell, folder="build/extracted"):
     """Return the netlist that signoff extract wrote for the cell."""
     path = Path(folder) / f"{cell.name}.spice"
@@ -403,16 +386,10 @@ def extracted(cell, folder="build/extracted"):
 
 def run_deck(program, deck):
     """Run a deck in ngspice batch mode on one thread and return its log text."""
-    log = deck.path.with_suffix(".log")
-    with open(log, "w") as handle:
-        completed = subprocess.run(
-            [program, "-b", deck.path.name], cwd=deck.path.parent, stdout=handle, stderr=subprocess.STDOUT,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-    text = log.read_text(errors="replace")
+    status, _, text = ngspice.run(program, deck.path)
     check_models(text)
-    if completed.returncode != 0:
-        raise CharacteriseError(f"ngspice exited with status {completed.returncode}")
+    if status != 0:
+        raise CharacteriseError(f"ngspice exited with status {status}")
     return text
 
 
@@ -694,12 +671,12 @@ def main(argv=None):
         corners = [spec.corners[name] for name in arguments.corner]
         if arguments.points == "ci" and not arguments.committed:
             raise CharacteriseError("--points ci needs --committed, the folder of the full tables")
-        program = ngspice_path()
+        program = ngspice.program()
         cells = [dpdn.load_cell(folder) for folder in arguments.cells]
         netlists = {cell.name: extracted(cell, arguments.extracted) for cell in cells}
         areas = {cell.name: area(cell, arguments.lef) for cell in cells}
         committed = committed_libraries(arguments.committed, corners) if arguments.points == "ci" else {}
-    except (CharacteriseError, spec_module.SpecError, dpdn.DpdnError) as error:
+    except (CharacteriseError, ngspice.NgspiceError, spec_module.SpecError, dpdn.DpdnError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
 

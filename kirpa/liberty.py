@@ -5,7 +5,7 @@
 # liberty-parser package.
 
 import re
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -50,7 +50,6 @@ class CellFigures:
     timings: list
     leakage: list
     area: float | None = None
-    notes: list = field(default_factory=list)
 
 
 @dataclass(frozen=True)

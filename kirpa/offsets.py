@@ -2,23 +2,19 @@
 
 import argparse
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from kirpa import netlist
+from kirpa import netlist, ngspice
 from kirpa import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "offsets.sp.in"
 NETLIST = ROOT / "build" / "extracted" / "kirpa_and2_1.spice"
-LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 
 # Vectors A,B in cycle order, and the rail that rises in each
 VECTORS = ("00", "01", "10", "11")
@@ -208,19 +204,6 @@ def extracted(path=NETLIST):
     return path.resolve()
 
 
-def ngspice_path():
-    """Return the ngspice executable and check the model library."""
-    program = shutil.which("ngspice")
-    if program is None:
-        raise OffsetError("ngspice is not on PATH")
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise OffsetError("PDK_ROOT is not set")
-    if not (Path(root) / LIBRARY).is_file():
-        raise OffsetError(f"PDK_ROOT has no {LIBRARY}")
-    return program
-
-
 def measuring_offsets(spec, name):
     """Return the input edges of the measuring deck.
 
@@ -243,16 +226,11 @@ def write_deck(spec, name, folder, cell_netlist, load=None):
 
 def run_deck(program, deck, names=None):
     """Run one deck in ngspice batch mode and return measure name -> delay in ns."""
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        completed = subprocess.run(
-            [program, "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-        )
-    if completed.returncode != 0:
-        raise OffsetError(f"ngspice exited with status {completed.returncode}, see {netlist.shown(log)}")
+    status, log, text = ngspice.run(program, deck)
+    if status != 0:
+        raise OffsetError(f"ngspice exited with status {status}, see {netlist.shown(log)}")
     try:
-        return parse_measures(log.read_text(errors="replace"), names or measure_names())
+        return parse_measures(text, names or measure_names())
     except OffsetError as error:
         raise OffsetError(f"{error}, see {netlist.shown(log)}") from None
 
@@ -312,14 +290,14 @@ def main(argv=None):
         unknown = [name for name in names if name not in spec.corners]
         if unknown:
             raise OffsetError(f"unknown corner {', '.join(unknown)}, the spec has {', '.join(spec.corners)}")
-        program = ngspice_path()
+        program = ngspice.program()
         cell_netlist = extracted(arguments.netlist)
         print(f"offsets: cell from {netlist.shown(cell_netlist)}")
         decks = {}
         for name in names:
             decks[name] = write_deck(spec, name, arguments.out, cell_netlist)
             print(f"offsets: {name}: wrote {netlist.shown(decks[name])}")
-    except (OffsetError, spec_module.SpecError, netlist.NetlistError) as error:
+    except (OffsetError, ngspice.NgspiceError, spec_module.SpecError, netlist.NetlistError) as error:
         print(f"offsets: error: {error}", file=sys.stderr)
         return 1
 

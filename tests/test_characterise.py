@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kirpa import characterise, dpdn, spec
+from kirpa import characterise, dpdn, ngspice, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "kirpa.toml"
@@ -229,15 +229,15 @@ def test_tables_keep_the_slowest_state_and_the_mean_energy(delays):
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(characterise.CharacteriseError, match="ngspice is not on PATH") as error:
-        characterise.ngspice_path()
+    with pytest.raises(ngspice.NgspiceError, match="ngspice is not on PATH") as error:
+        ngspice.program()
     print(error.value)
 
 
 def test_missing_model_library_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(characterise.CharacteriseError, match="missing model library") as error:
-        characterise.ngspice_path()
+    with pytest.raises(ngspice.NgspiceError, match="missing model library") as error:
+        ngspice.program()
     print(error.value)
 
 

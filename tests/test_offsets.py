@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from kirpa import netlist, offsets, spec
+from kirpa import netlist, ngspice, offsets, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "kirpa.toml"
@@ -114,7 +114,7 @@ def tt_runs(tmp_path_factory):
     """Run the tt deck, the same deck at twice the load and the bare output pfet."""
     values = spec.load(SPEC)
     corner = values.corners["tt"]
-    program = offsets.ngspice_path()
+    program = ngspice.program()
     folder = tmp_path_factory.mktemp("offsets")
     cell_netlist = offsets.extracted()
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kirpa import characterise, dpdn, liberty, netlist, offsets, spec
+from kirpa import characterise, dpdn, liberty, netlist, ngspice, offsets, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 VALUES = spec.load(ROOT / "spec" / "kirpa.toml")
@@ -46,7 +46,7 @@ def bare_times(tmp_path_factory):
     deck.write_text(BARE_DECK.format(process=TT.process, temp=TT.temp, vdd=TT.vdd, pfet=SIZES["w_out_p"],
                                      nfet=SIZES["w_out_n"], load=added, half=TT.vdd / 2))
     print(f"running {deck} with {added:g} fF")
-    program = characterise.ngspice_path()
+    program = ngspice.program()
     times = offsets.run_deck(program, deck, ["charge", "discharge"])
     return added, times
 
@@ -100,7 +100,7 @@ def test_known_capacitor_on_a_pin(tmp_path):
     loaded = tmp_path / "kirpa_and2_1.spice"
     loaded.write_text(text[:end] + f"Cknown A VSS {KNOWN:g}f\n" + text[end:])
 
-    program = characterise.ngspice_path()
+    program = ngspice.program()
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(measure_pins, program, tmp_path / "plain", plain)
         second = pool.submit(measure_pins, program, tmp_path / "loaded", loaded.resolve())

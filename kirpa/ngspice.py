@@ -1,0 +1,40 @@
+"""KIRPA ngspice runner."""
+
+# Every bench runs ngspice in batch mode on one thread with the kit's
+# combined models, and reads what it printed from a log beside the deck.
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+
+
+class NgspiceError(Exception):
+    """ngspice or the kit's model library cannot be found."""
+
+
+def program():
+    """Return the ngspice executable, after checking the model library."""
+    found = shutil.which("ngspice")
+    if found is None:
+        raise NgspiceError("ngspice is not on PATH")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NgspiceError("PDK_ROOT is not set, so the device models cannot be found")
+    if not (Path(root) / LIBRARY).is_file():
+        raise NgspiceError(f"missing model library: PDK_ROOT has no {LIBRARY}")
+    return found
+
+
+def run(executable, deck):
+    """Run a deck in its own folder and return (exit status, log path, log text)."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        completed = subprocess.run(
+            [executable, "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    return completed.returncode, log, log.read_text(errors="replace")
