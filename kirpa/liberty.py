@@ -129,6 +129,7 @@ def header_attributes(corner, grid):
         Attribute("slew_upper_threshold_pct_rise", number(grid.slew_upper)),
         Attribute("slew_upper_threshold_pct_fall", number(grid.slew_upper)),
         Attribute("slew_derate_from_library", 1),
+        Attribute("default_max_transition", number(grid.slews[-1])),
         Attribute("nom_process", 1),
         Attribute("nom_voltage", number(corner.vdd)),
         Attribute("nom_temperature", number(corner.temp)),
@@ -189,6 +190,7 @@ def cell_group(figures, grid):
         groups.append(Group("pin", [pin], [
             Attribute("direction", "output"),
             Attribute("function", EscapedString(function)),
+            Attribute("max_capacitance", number(grid.loads[-1] * TO_LIBERTY["capacitance"])),
             Attribute("related_power_pin", "VDD"),
             Attribute("related_ground_pin", "VSS"),
         ], inner))

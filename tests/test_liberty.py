@@ -39,6 +39,12 @@ def test_committed_library(corner):
     assert float(library["nom_temperature"]) == values.temp
     assert grid == GRID
 
+    # Check the limits that keep tools inside the tables
+    assert float(library["default_max_transition"]) == GRID.slews[-1]
+    for pin in library.get_group("cell").get_groups("pin"):
+        if pin["direction"] == "output":
+            assert float(pin["max_capacitance"]) * 1e3 == pytest.approx(GRID.loads[-1])
+
     # Check the functions and the tables of each arc
     cell = cells["kirpa_and2_1"]
     assert cell.outputs == {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"}

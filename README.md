@@ -38,7 +38,7 @@ The cell is 5.98 um wide (13 met2 pitches) and 7.82 um high. The true half (Y) l
 | `kirpa__ss_100C_1v60.lib` | ss, 1.60 V, 100 C |
 | `kirpa__ff_n40C_1v95.lib` | ff, 1.95 V, -40 C |
 
-Each output function is written in the rails alone, as `CLK & (A & B)` for Y. Each table is 7 x 7 over input slew and output load, with the grid, thresholds and driver ramp of `[characterise]` in `spec/kirpa.toml`, and the library header states them too. A slew runs from 20 to 80 % of the swing, delays run between the 50 % points, and every input edge is a straight ramp from rail to rail.
+Each output function is written in the rails alone, as `CLK & (A & B)` for Y. Each table is 7 x 7 over input slew and output load, with the grid, thresholds and driver ramp of `[characterise]` in `spec/kirpa.toml`, and the library header states them too. The largest slew and load of the grid are the library's `default_max_transition` and each output's `max_capacitance`, so that tools do not read past the tables. A slew runs from 20 to 80 % of the swing, delays run between the 50 % points, and every input edge is a straight ramp from rail to rail.
 
 | arc | edges | side states |
 |---|---|---|
