@@ -48,7 +48,7 @@ $(STAMP): requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Sized schematics, layouts and abstracts
+# Sized schematics, layouts, abstracts, Liberty and Verilog
 build: $(CDL) $(GDS) $(LEF) $(ARRAY_CDL) $(ARRAY_GDS) $(ARRAY_LEF) $(BUILT_LIBS) $(VERILOG) $(ARRAY_VERILOG)
 
 cell_dir = cells/$(word 1,$(subst :, ,$(filter %:$(1),$(CELLS))))
