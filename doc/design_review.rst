@@ -113,20 +113,21 @@ Findings of the design review
      - One deck per cell and corner, stepping every arc and grid point
        with ``alter``, a 5 ps step, and a 2-core column in the budget.
      - ``.ci/run`` prints each stage's time. With two workers on 8 cores,
-       ``make lib`` ran one deck of 595 transients per corner for
-       kirpa_and2_1 in 168 s each, tt and ss side by side, 175 s in all,
-       and ``make lib-ff`` took 167 s. A clean clone of commit 4c9d6f6
-       with an empty HOME, run as ``taskset -c 0,1 .ci/run``, took 194 s
-       on two cores: 96 s to set up and build, of which the CI path's two
-       decks of 67 transients took 24 s (tt) and 30 s (ss) side by side,
-       60 s of pytest and 38 s of ``signoff run``, of which ``logic`` and
-       ``arcs`` took 36 s and 26 s. For the five central cells the
-       carry and sum have about three times the AND2's arcs, so the CI
-       path is estimated at 3.5 min on two cores, ``logic`` and ``arcs``
-       at 4 min, and the whole CI without the energy benches and faults
-       at about 13 min. ``make lib`` is estimated at 25 min per corner.
-       The energy benches, faults and adder benches are not built, so
-       their share of the 2-core budget stays a pending row.
+       ``make lib`` at commit b753c9a ran one deck of 595 transients per
+       corner for kirpa_and2_1, tt in 154 s and ss in 158 s side by side,
+       159 s in all, and ``make lib-ff`` took 153 s. A clean clone of
+       commit 32b4296 with an empty HOME, run as ``taskset -c 0,1
+       .ci/run``, took 160 s on two cores: 85 s to set up and build, of
+       which the CI path's two decks of 67 transients took 21 s (tt) and
+       22 s (ss) side by side, then 47 s of pytest and 28 s of ``signoff
+       run``. The five central cells have about 7 times the AND2's
+       transients in all, since the carry and sum each have about three
+       times its arcs. That estimates the CI path at 2.5 min on two
+       cores, ``logic`` and ``arcs`` at 2.5 min, the whole CI without
+       the energy benches and faults at about 10 min, and ``make lib`` at
+       about 20 min per corner. The energy benches, faults and adder
+       benches are not built, so their share of the 2-core budget stays
+       a pending row.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate

@@ -55,7 +55,7 @@ CI re-measures the five grid points that `ci_points` names (the four corners and
 
 ### Checks of the figures
 
-The sign-off's `arcs` check re-simulates one grid point of every delay and slew table within 5 %, and the pin capacitances, leakage states and the sum of each CLK arc's rise and fall energy within a factor of 1.35. The tests add second opinions, with these results in the pytest run of commit 4c9d6f6 at tt.
+The sign-off's `arcs` check re-simulates one grid point of every delay and slew table within 5 %, and the pin capacitances, leakage states and the sum of each CLK arc's rise and fall energy within a factor of 1.35. The tests add second opinions, with these results in the pytest run of commit 32b4296 at tt.
 
 | figure | second opinion | result | allowed |
 |---|---|---|---|
