@@ -61,7 +61,7 @@ The sign-off's `arcs` check re-simulates one grid point of every delay and slew 
 |---|---|---|---|
 | delay | the delay that the last load step (20 to 40 fF) adds, against the bare output device moving 20 fF from its rail to VDD/2 | rises add 171.5 to 172.3 ps against 172.4 ps, falls 112.7 to 113.7 ps against 105.2 ps | 15 % |
 | pin capacitance | a second run with a 5 fF capacitor added on A | A grows by 4.993 fF, the other pins by less than 0.001 fF | 2 % on A, 0.05 fF on the others |
-| internal energy | every energy table from 0.5 to 40 fF, against the CV2 of that load step | moves by 0.64 fJ at most, against 128 fJ | 10 % of the CV2 |
+| internal energy | every energy table from 0.5 to 40 fF, against the CV2 of that load step | moves by 0.65 fJ at most, against 128 fJ | 10 % of the CV2 |
 
 No check compares how a CLK arc's energy splits between evaluation (rise) and precharge (fall), or the data arcs' energies, with a second simulation. Only the load test above reads them.
 
