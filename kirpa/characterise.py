@@ -28,7 +28,6 @@ from kirpa import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "characterise.sp.in"
-PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 
 # ngspice messages that mean a model or include file is missing
 MODEL_ERRORS = re.compile(
@@ -354,13 +353,9 @@ def deck_text(cell, corner, settings, bench, cell_netlist, runs, windows):
         "RUNS": "\n\n".join(run_text(run, cell, corner, settings, bench, windows) for run in runs),
     }
     try:
-        template = TEMPLATE.read_text()
-    except OSError as error:
-        raise CharacteriseError(f"{TEMPLATE}: cannot read: {error.strerror}") from None
-    unknown = sorted(set(PLACEHOLDER.findall(template)) - set(values))
-    if unknown:
-        raise CharacteriseError(f"{TEMPLATE}: unknown placeholders {', '.join(unknown)}")
-    return PLACEHOLDER.sub(lambda match: values[match.group(1)], template)
+        return ngspice.fill(TEMPLATE, values)
+    except ngspice.NgspiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def write_deck(cell, corner, spec, cell_netlist, folder, which):

@@ -4,15 +4,17 @@
 # combined models, and reads what it printed from a log beside the deck.
 
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
+PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 
 
 class NgspiceError(Exception):
-    """ngspice or the kit's model library cannot be found."""
+    """ngspice, the kit's model library or a deck template cannot be used."""
 
 
 def program():
@@ -38,3 +40,16 @@ def run(executable, deck):
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
     return completed.returncode, log, log.read_text(errors="replace")
+
+
+def fill(template, values):
+    """Return a deck template with each @NAME@ replaced, failing on any name left over."""
+    template = Path(template)
+    try:
+        text = template.read_text()
+    except OSError as error:
+        raise NgspiceError(f"{template}: cannot read: {error.strerror}") from None
+    unknown = sorted(set(PLACEHOLDER.findall(text)) - set(values))
+    if unknown:
+        raise NgspiceError(f"{template}: unknown placeholders {', '.join(unknown)}")
+    return PLACEHOLDER.sub(lambda match: values[match.group(1)], text)

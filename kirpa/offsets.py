@@ -25,7 +25,6 @@ WORKERS = 3
 
 ROUNDING_PS = 5
 
-PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 
 
 class OffsetError(Exception):
@@ -134,15 +133,10 @@ def deck_text(corner, bench, offsets, cell_netlist, load=None):
         "MEASURES": measures(corner, bench),
     }
 
-    # Fill the template, naming any placeholder left over
     try:
-        template = TEMPLATE.read_text()
-    except OSError as error:
-        raise OffsetError(f"{TEMPLATE}: cannot read: {error.strerror}") from None
-    unknown = sorted(set(PLACEHOLDER.findall(template)) - set(values))
-    if unknown:
-        raise OffsetError(f"{TEMPLATE}: unknown placeholders {', '.join(unknown)}")
-    return PLACEHOLDER.sub(lambda match: values[match.group(1)], template)
+        return ngspice.fill(TEMPLATE, values)
+    except ngspice.NgspiceError as error:
+        raise OffsetError(str(error)) from None
 
 
 def parse_measures(text, names):
