@@ -31,6 +31,7 @@ UNITS = {
     "voltage": {"V": "1", "mV": "0.001"},
     "temperature": {"C": "1"},
     "percent": {"%": "1"},
+    "energy": {"fJ": "1", "pJ": "1000"},
 }
 
 CANONICAL = {dimension: next(iter(units)) for dimension, units in UNITS.items()}
@@ -64,10 +65,21 @@ KEYS = {
     "bench.ramp": Key("time", above=0),
     "bench.offsets.*.rise": Key("time", at_least=0),
     "bench.offsets.*.fall": Key("time", at_least=0),
+    "bench.offsets.*.falls": Key("time", at_least=0, many=True),
+    "bench.warmup_cycles": Key("integer", at_least=1),
+    "bench.sample_before": Key("time", above=0),
+    "bench.output_high": Key("percent", above=0),
+    "bench.output_low": Key("percent", above=0),
+    "bench.workers": Key("integer", at_least=1),
     "targets.energy_spread_max": Key("percent", above=0),
     "targets.energy_deviation_max": Key("percent", above=0),
     "targets.output_cap_ratio_max": Key("ratio", at_least=1),
     "targets.input_cap_ratio_max": Key("ratio", at_least=1),
+    "targets.energy_max_two_pairs": Key("energy", above=0),
+    "targets.energy_max_three_pairs": Key("energy", above=0),
+    "targets.absolute_spread_max_two_pairs": Key("energy", above=0),
+    "targets.absolute_spread_max_three_pairs": Key("energy", above=0),
+    "targets.numpy_agreement_max": Key("percent", above=0),
     "characterise.slews": Key("time", above=0, many=True),
     "characterise.loads": Key("capacitance", above=0, many=True),
     "characterise.ci_points": Key("points"),
@@ -119,8 +131,11 @@ class Slice:
 
 @dataclass(frozen=True)
 class Offsets:
+    """Input edges after the CLK edges, and the fall offsets of the energy sweep."""
+
     rise: float
     fall: float
+    falls: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -129,6 +144,11 @@ class Bench:
     load: float
     max_step: float
     ramp: float
+    warmup_cycles: int
+    sample_before: float
+    output_high: float
+    output_low: float
+    workers: int
     offsets: dict
 
 
@@ -138,6 +158,11 @@ class Targets:
     energy_deviation_max: float
     output_cap_ratio_max: float
     input_cap_ratio_max: float
+    energy_max_two_pairs: float
+    energy_max_three_pairs: float
+    absolute_spread_max_two_pairs: float
+    absolute_spread_max_three_pairs: float
+    numpy_agreement_max: float
 
 
 @dataclass(frozen=True)
@@ -356,6 +381,28 @@ def consistency(values, corners):
         problems.append("characterise.slew_lower: the slew thresholds must rise and stay below 100 %")
     if not values["characterise.delay_threshold"] < 100:
         problems.append("characterise.delay_threshold: must stay below 100 %")
+
+    # Check the fall sweep of each corner against its measured offset and the half cycle
+    half = values["bench.cycle"] / 2
+    for name in corners:
+        falls = values.get(f"bench.offsets.{name}.falls")
+        fall = values.get(f"bench.offsets.{name}.fall")
+        if falls is None or fall is None:
+            continue
+        key = f"bench.offsets.{name}.falls"
+        if any(later <= earlier for earlier, later in zip(falls, falls[1:])):
+            problems.append(f"{key}: values must rise from first to last")
+        elif not falls[0] <= fall <= falls[-1]:
+            problems.append(
+                f"{key}: the sweep {show(falls, 'ns')} does not reach the measured fall offset "
+                f"bench.offsets.{name}.fall = {show(fall, 'ns')}"
+            )
+        if falls[-1] + values["bench.ramp"] / 2 > half:
+            problems.append(f"{key}: the last fall offset {show(falls[-1], 'ns')} reaches into the next evaluation")
+    if not values["bench.output_low"] < values["bench.output_high"] < 100:
+        problems.append("bench.output_low: the output thresholds must rise and stay below 100 %")
+    if not values["bench.sample_before"] < half:
+        problems.append("bench.sample_before: must stay inside the half cycle")
 
     # Check the process names
     for name in corners:

@@ -35,6 +35,11 @@ BROKEN = [
     ("slews_not_rising", "characterise.slews", "must rise"),
     ("slew_thresholds_swapped", "characterise.slew_lower", "must rise"),
     ("load_without_unit", "characterise.loads", "value '2' has no unit"),
+    ("falls_not_rising", "bench.offsets.tt.falls", "must rise"),
+    ("fall_past_sweep", "bench.offsets.tt.falls", "does not reach the measured fall offset"),
+    ("falls_past_half_cycle", "bench.offsets.ss.falls", "reaches into the next evaluation"),
+    ("energy_wrong_unit", "targets.energy_max_two_pairs", "wrong unit 'fW'"),
+    ("output_thresholds_swapped", "bench.output_low", "must rise"),
 ]
 
 
@@ -91,6 +96,24 @@ def test_characterisation_grid():
     assert all(isinstance(slew, float) for slew in settings.slews)
     assert settings.slews[0] == 0.01 and settings.loads[-1] == 40.0
     assert settings.leakage_time == 20000.0
+
+
+def test_fall_offset_on_sweep_end_passes():
+    values = spec.load(CASES / "fall_at_sweep_end.toml")
+    offsets = values.bench.offsets["tt"]
+    print(f"tt fall offset {offsets.fall} ns, sweep {offsets.falls} ns")
+    assert offsets.fall == offsets.falls[-1] == 0.9
+
+
+def test_energy_sweep_and_budgets():
+    values = spec.load(SPEC)
+    print(f"tt sweep {values.bench.offsets['tt'].falls} ns, budgets {values.targets.energy_max_two_pairs} "
+          f"and {values.targets.energy_max_three_pairs} fJ")
+    assert values.bench.offsets["tt"].falls == (0.0, 0.45, 0.9)
+    assert values.targets.energy_max_two_pairs == 150.0
+    assert values.targets.absolute_spread_max_three_pairs == 5.0
+    assert values.unit("targets.energy_max_two_pairs") == "fJ"
+    assert values.bench.warmup_cycles == 2
 
 
 def test_width_min_equal_to_max_passes():

@@ -50,25 +50,38 @@ cycle = "4 ns"
 load = "5 fF"
 max_step = "5 ps"
 ramp = "50 ps"
+warmup_cycles = 2
+sample_before = "100 ps"
+output_high = "80 %"
+output_low = "20 %"
+workers = 3
 
 # Input edges after the CLK edges, per corner
 [bench.offsets.tt]
 rise = "205 ps"
 fall = "435 ps"
+falls = ["0 ps", "450 ps", "900 ps"]
 
 [bench.offsets.ss]
 rise = "320 ps"
 fall = "650 ps"
+falls = ["0 ps", "650 ps", "1300 ps"]
 
 [bench.offsets.ff]
 rise = "140 ps"
 fall = "310 ps"
+falls = ["0 ps", "300 ps", "600 ps"]
 
 [targets]
 energy_spread_max = "2.0 %"
 energy_deviation_max = "1.0 %"
 output_cap_ratio_max = "1.05"
 input_cap_ratio_max = "1.05"
+energy_max_two_pairs = "150 fJ"
+energy_max_three_pairs = "250 fJ"
+absolute_spread_max_two_pairs = "3 fJ"
+absolute_spread_max_three_pairs = "5 fJ"
+numpy_agreement_max = "0.1 %"
 
 # Characterisation grid: input slew (20 to 80 %) by output load. CI
 # re-measures only ci_points, as [slew index, load index] from 0, and
