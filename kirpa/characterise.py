@@ -29,13 +29,6 @@ from kirpa import spec as spec_module
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "benches" / "characterise.sp.in"
 
-# ngspice messages that mean a model or include file is missing
-MODEL_ERRORS = re.compile(
-    r"could not find a valid modelname|unknown model|unknown subckt|unable to find definition of model"
-    r"|could not find include file|can't find model|no such file",
-    re.IGNORECASE,
-)
-
 # Samples of a leakage run, averaged over the last part of the transient
 LEAKAGE_STEPS = 400
 LEAKAGE_TAIL = 0.05
@@ -390,9 +383,10 @@ def run_deck(program, deck):
 
 def check_models(text):
     """Fail on the first ngspice message of a missing model or include file."""
-    for line in text.splitlines():
-        if MODEL_ERRORS.search(line):
-            raise CharacteriseError(f"missing model: ngspice says {line.strip()[:200]!r}")
+    try:
+        ngspice.check_models(text)
+    except ngspice.NgspiceError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def parse_log(text, runs):

@@ -12,6 +12,13 @@ from pathlib import Path
 LIBRARY = Path("sky130A") / "libs.tech" / "combined" / "sky130.lib.spice"
 PLACEHOLDER = re.compile(r"@([A-Z_]+)@")
 
+# ngspice messages that mean a model or include file is missing
+MODEL_ERRORS = re.compile(
+    r"could not find a valid modelname|unknown model|unknown subckt|unable to find definition of model"
+    r"|could not find include file|can't find model|no such file",
+    re.IGNORECASE,
+)
+
 
 class NgspiceError(Exception):
     """ngspice, the kit's model library or a deck template cannot be used."""
@@ -28,6 +35,13 @@ def program():
     if not (Path(root) / LIBRARY).is_file():
         raise NgspiceError(f"missing model library: PDK_ROOT has no {LIBRARY}")
     return found
+
+
+def check_models(text):
+    """Fail on the first ngspice message of a missing model or include file."""
+    for line in text.splitlines():
+        if MODEL_ERRORS.search(line):
+            raise NgspiceError(f"missing model: ngspice says {line.strip()[:200]!r}")
 
 
 def run(executable, deck):

@@ -158,3 +158,12 @@ def test_tt_output_stage_matches_bare_pfet(tt_runs):
     print(f"CLK to Y rise {single['rise_11_y'] * 1000:.1f} ps, {double['rise_11_y'] * 1000:.1f} ps "
           f"at twice the load, added {added * 1000:.1f} ps, bare pfet {charge * 1000:.1f} ps")
     assert added == pytest.approx(charge, rel=0.20)
+
+
+def test_tt_measured_fall_offset_lies_in_the_energy_sweep(tt_runs):
+    # The energy bench sweeps fixed fall offsets, which must hold the committed AND2's own
+    values, delays, _, _ = tt_runs
+    name, measured = offsets.slowest(delays, "fall")
+    falls = values.bench.offsets["tt"].falls
+    print(f"tt fall offset {measured * 1000:.1f} ps from {name}, sweep {', '.join(f'{f * 1000:g}' for f in falls)} ps")
+    assert falls[0] <= measured <= falls[-1]

@@ -1,0 +1,534 @@
+"""Tests of the KIRPA energy bench."""
+
+import os
+import struct
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from kirpa import balance, dpdn, energy, netlist, ngspice, raw, spec
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "spec" / "kirpa.toml"
+CELL = ROOT / "cells" / "and2"
+SIZED = ROOT / "build" / "cdl" / "kirpa_and2_1.cdl"
+CASES = ROOT / "tests" / "cases" / "energy"
+
+# Broken logs: case file, words the message must hold
+BROKEN = [
+    ("failed", "measure e5_clock_to failed"),
+    ("missing", "measure o9_y is missing"),
+    ("garbled", "measure e7_in_b_to has a garbled value '-1.2.3e-15'"),
+    ("twice", "measure p4_y_n is printed twice"),
+    ("unfinished", "the deck did not reach its end"),
+    ("model", "missing model: ngspice says 'Error: unknown subckt"),
+]
+
+# Gate oxide thickness toxe in m, and the overlap cgso = cgdo in F per m of
+# width, as the kit's 1.8 V device models write them
+OXIDE = {"nfet": "4.148E-9", "pfet": "4.23E-9"}
+OVERLAP = {"nfet": "2.449068E-10", "pfet": "5.248925E-11"}
+OXIDE_PERMITTIVITY = 3.9 * 8.854e-12
+MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+
+# Allowed error of each physics check
+PHYSICS_TOLERANCE = 0.10
+CLOCK_HAND_TOLERANCE = 0.20
+
+
+@pytest.fixture(scope="module")
+def values():
+    return spec.load(SPEC)
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return dpdn.load_cell(CELL)
+
+
+@pytest.fixture(scope="module")
+def timing(values, cell):
+    _, count = energy.vector_sequence(cell, values.bench.warmup_cycles)
+    return energy.timing_of(values, "tt", values.bench.offsets["tt"].falls[1], count)
+
+
+def complete_values(cell, timing):
+    text = (CASES / "complete.out").read_text()
+    return energy.parse_log(text, energy.measure_names(cell, timing))
+
+
+# Sequence and edges
+
+@pytest.mark.parametrize("symbols", [1, 2, 3, 4, 8])
+def test_de_bruijn_holds_every_ordered_pair_once(symbols):
+    sequence = energy.de_bruijn(symbols)
+    pairs = [(sequence[index - 1], sequence[index]) for index in range(len(sequence))]
+    print(f"{symbols} symbols: {sequence}")
+    assert len(sequence) == symbols ** 2
+    assert sorted(pairs) == [(first, second) for first in range(symbols) for second in range(symbols)]
+
+
+def test_sequence_repeats_its_tail_before_the_measured_cycles(cell):
+    vectors, count = energy.vector_sequence(cell, 2)
+    print(f"{len(vectors)} cycles, {count} measured")
+    assert count == 16 and len(vectors) == 18
+    assert vectors[:2] == vectors[-2:]
+
+    # Check that the measured cycles hold every ordered pair once
+    measured = [(vectors[index - 1], vectors[index]) for index in range(2, 18)]
+    keys = {(tuple(first.values()), tuple(second.values())) for first, second in measured}
+    assert len(keys) == 16
+
+
+def test_warmup_past_the_sequence_fails(cell):
+    with pytest.raises(energy.EnergyError, match="17 warm-up cycles exceed the 16 cycles"):
+        energy.vector_sequence(cell, 17)
+
+
+def test_fall_offset_just_past_the_next_rise_fails(values):
+    # Rise 205 ps and a 50 ps ramp leave the fall offset 2155 ps at most
+    offsets = values.bench.offsets["tt"]
+    limit = values.bench.cycle / 2 + offsets.rise - values.bench.ramp
+    print(f"largest fall offset {limit * 1000:.0f} ps")
+    energy.timing_of(values, "tt", limit, 16)
+    with pytest.raises(energy.EnergyError, match="meets the next rise"):
+        energy.timing_of(values, "tt", limit + 0.005, 16)
+
+
+def test_windows_follow_the_edges(cell, timing):
+    chosen = energy.windows(cell, timing)
+    first = [window for window in chosen if window.cycle == timing.warmup]
+    by_term = {window.term: window for window in first}
+    print("; ".join(f"{w.term} {w.start:.4f} to {w.end:.4f} ns" for w in first))
+    assert len(chosen) == timing.count * (2 + len(cell.rails))
+
+    # Supply from one CLK ramp start to the next, CLK and inputs from rise to fall
+    assert by_term["supply"].start == pytest.approx(2 * 4.0 + 2.0 - 0.025)
+    assert by_term["supply"].end - by_term["supply"].start == pytest.approx(timing.cycle)
+    assert by_term["clock"].end == pytest.approx(3 * 4.0 - 0.025)
+    assert by_term["in_a"].start == pytest.approx(2 * 4.0 + 2.0 + timing.rise - 0.025)
+    assert by_term["in_a"].end == pytest.approx(3 * 4.0 + timing.fall - 0.025)
+
+
+# Log reading
+
+def test_complete_log_parses(cell, timing):
+    parsed = complete_values(cell, timing)
+    print(f"{len(parsed)} measures, e2_supply_to {parsed['e2_supply_to']:.6e}")
+    assert len(parsed) == len(energy.measure_names(cell, timing))
+    assert parsed["e2_supply_to"] == pytest.approx(-1.349828e-13)
+
+
+@pytest.mark.parametrize("case, words", BROKEN, ids=[case for case, _ in BROKEN])
+def test_broken_log_fails(cell, timing, case, words):
+    with pytest.raises(energy.EnergyError) as error:
+        energy.parse_log((CASES / f"{case}.out").read_text(), energy.measure_names(cell, timing))
+    print(f"{case}: {error.value}")
+    assert words in str(error.value)
+
+
+# Function check
+
+def deck_for(cell, timing, vectors=None):
+    sequence, _ = energy.vector_sequence(cell, timing.warmup)
+    return energy.Deck(cell, "tt", 1.8, Path("energy.sp"), timing, vectors or sequence, {}, 0.0)
+
+
+def test_complete_log_outputs_are_right(values, cell, timing):
+    print("checking every cycle of the complete log")
+    energy.check_outputs(deck_for(cell, timing), complete_values(cell, timing), values.bench)
+
+
+@pytest.mark.parametrize("level, passes", [(1.441, True), (1.439, False)], ids=["above", "just_under"])
+def test_high_output_just_under_its_threshold_fails(values, cell, timing, level, passes):
+    # The high threshold is 80 % of 1.8 V, 1.44 V; cycle 2 raises Y
+    deck = deck_for(cell, timing)
+    assert deck.vectors[2]["A"] and deck.vectors[2]["B"]
+    measured = {**complete_values(cell, timing), "o2_y": level}
+    print(f"Y at {level} V near the end of cycle 2")
+    if passes:
+        energy.check_outputs(deck, measured, values.bench)
+        return
+    with pytest.raises(energy.EnergyError, match=r"cycle 2, vector A=1 A_N=0 B=1 B_N=0: Y = 1.439 V"):
+        energy.check_outputs(deck, measured, values.bench)
+
+
+@pytest.mark.parametrize("level, passes", [(0.359, True), (0.361, False)], ids=["below", "just_over"])
+def test_low_output_just_over_its_threshold_fails(values, cell, timing, level, passes):
+    # The low threshold is 20 % of 1.8 V, 0.36 V, also in precharge
+    deck = deck_for(cell, timing)
+    measured = {**complete_values(cell, timing), "p5_y_n": level}
+    print(f"Y_N at {level} V near the end of the precharge after cycle 5")
+    if passes:
+        energy.check_outputs(deck, measured, values.bench)
+        return
+    with pytest.raises(energy.EnergyError, match="cycle 5.*Y_N = 0.361 V near the end of precharge, expected low"):
+        energy.check_outputs(deck, measured, values.bench)
+
+
+def test_wrong_function_names_cycle_and_vector(values, cell, timing):
+    # Swap the vectors of the bench, as a cell with swapped rails would see them
+    deck = deck_for(cell, timing)
+    swapped = tuple({**vector, "A": vector["A_N"], "A_N": vector["A"]} for vector in deck.vectors)
+    with pytest.raises(energy.EnergyError) as error:
+        energy.check_outputs(replace(deck, vectors=swapped), complete_values(cell, timing), values.bench)
+    print(error.value)
+    assert "cycle 2, vector A=0 A_N=1 B=1 B_N=0: Y = 1.800 V near the end of evaluation, expected low" in str(error.value)
+
+
+# Figures
+
+def test_statistics_by_hand():
+    # 100 and 102 fJ: mean 101, spread 2, NED 2/102, sigma 1, NSD 1/101
+    mean, spread, ned, nsd = energy.statistics([100.0, 102.0])
+    print(f"mean {mean}, spread {spread}, NED {ned:.4f} %, NSD {nsd:.4f} %")
+    assert (mean, spread) == (101.0, 2.0)
+    assert ned == pytest.approx(100 * 2 / 102)
+    assert nsd == pytest.approx(100 * 1 / 101)
+
+
+@pytest.mark.parametrize("energies, words", [
+    ([100.0], "at least two cycles"),
+    ([-5.0, -4.0], "not positive"),
+], ids=["one_cycle", "negative"])
+def test_statistics_of_bad_cycles_fail(energies, words):
+    with pytest.raises(energy.EnergyError, match=words):
+        energy.statistics(energies)
+
+
+def cycle_with(vector, inputs, clock=10.0):
+    return energy.Cycle(index=2, vector=vector, previous=vector, supply=50.0, clock=clock, inputs=inputs)
+
+
+@pytest.mark.parametrize("true_charge, false_charge", [(2.2, 2.0), (2.0, 2.2)], ids=["true_larger", "false_larger"])
+def test_input_ratio_is_larger_over_smaller(cell, true_charge, false_charge):
+    cycles = []
+    for vector in dpdn.vectors(cell.pairs):
+        inputs = {rail: (true_charge if rail in ("A", "B") else false_charge) if vector[rail] else 0.01
+                  for rail in cell.rails}
+        cycles.append(cycle_with(vector, inputs))
+    ratios = energy.input_ratios(cell, cycles)
+    print(f"true {true_charge} fJ, false {false_charge} fJ: ratios {ratios}")
+    assert ratios["A"] == pytest.approx(1.1)
+    assert ratios["B"] == pytest.approx(1.1)
+
+
+def test_input_rail_never_high_fails(cell):
+    vector = next(dpdn.vectors(cell.pairs))
+    cycles = [cycle_with(vector, {rail: 1.0 for rail in cell.rails})] * 2
+    with pytest.raises(energy.EnergyError, match="never high"):
+        energy.input_ratios(cell, cycles)
+
+
+def result_with(timing, fall, figures):
+    deck = energy.Deck(None, "tt", 1.8, Path("energy.sp"), replace(timing, fall=fall), (), {}, 0.0)
+    return energy.Result(deck, [], figures)
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 2.4), (2.4, 1.2)], ids=["worse_last", "worse_first"])
+def test_worst_over_the_sweep_takes_the_largest(timing, first, second):
+    results = [result_with(timing, 0.0, {"ned_pct": first, "mean_fj": second}),
+               result_with(timing, 0.45, {"ned_pct": second, "mean_fj": first})]
+    chosen = energy.worst(results)
+    print(f"NED {first} and {second} %: worst {chosen['ned_pct']}")
+    assert chosen["ned_pct"] == (2.4, 0.45 if second > first else 0.0)
+    assert chosen["mean_fj"] == (2.4, 0.0 if second > first else 0.45)
+
+
+def test_worst_of_no_run_fails():
+    with pytest.raises(energy.EnergyError, match="no fall offset"):
+        energy.worst([])
+
+
+@pytest.mark.parametrize("shifted", [0, 1], ids=["first_cycle", "second_cycle"])
+def test_numpy_difference_takes_the_largest(cell, shifted):
+    vector = next(dpdn.vectors(cell.pairs))
+    inputs = {rail: 1.0 for rail in cell.rails}
+    measured = [cycle_with(vector, inputs), cycle_with(vector, inputs)]
+    integrated = list(measured)
+
+    # Move one clock term by 0.1 fJ, the other by 0.05 fJ
+    integrated[shifted] = cycle_with(vector, inputs, clock=10.1)
+    integrated[1 - shifted] = cycle_with(vector, inputs, clock=10.05)
+    total = measured[0].total
+    difference = energy.largest_difference(measured, integrated)
+    print(f"largest difference {difference:.4f} % of {total} fJ")
+    assert difference == pytest.approx(100 * 0.1 / total)
+
+
+def test_figure_lines_name_each_fall_and_the_worst(timing):
+    results = [result_with(timing, 0.0, {"ned_pct": 1.5}), result_with(timing, 0.45, {"ned_pct": 1.9})]
+    lines = energy.figure_lines(results)
+    print("\n".join(lines))
+    assert lines == ["fall1_ps = 0", "ned_pct_fall1 = 1.5", "fall2_ps = 450", "ned_pct_fall2 = 1.9", "ned_pct = 1.9"]
+
+
+# Raw reader
+
+def write_raw(path, names, rows, points=None, extra=b""):
+    """Write a binary raw file of real vectors."""
+    header = ["Title: test", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'current'}" for index, name in enumerate(names)]
+    body = b"".join(struct.pack("<d", value) for row in rows for value in row)
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body + extra)
+    return path
+
+
+def test_raw_integral_by_hand(tmp_path):
+    # A 2 mA triangle from 1 to 3 ns holds 2 pC; the window 1.5 to 2 ns holds 0.375 pC
+    path = write_raw(tmp_path / "t.raw", ["time", "i(v_test)"],
+                     [(0.0, 0.0), (1e-9, 0.0), (2e-9, 2e-3), (3e-9, 0.0), (4e-9, 0.0)])
+    data = raw.read(path)
+    whole = raw.integral(data.time, data.vector("I(V_TEST)"), 0.0, 4e-9)
+    part = raw.integral(data.time, data.vector("i(v_test)"), 1.5e-9, 2e-9)
+    print(f"whole {whole:.4e} C, part {part:.4e} C")
+    assert whole == pytest.approx(2e-12)
+    assert part == pytest.approx(0.375e-12)
+
+
+@pytest.mark.parametrize("case, words", [
+    ("truncated", "truncated"),
+    ("long", "bytes past the"),
+    ("no_binary", "no 'Binary:' line"),
+    ("garbled_count", "garbled 'No. Points' value"),
+    ("no_time", "the first variable is not time"),
+])
+def test_broken_raw_fails(tmp_path, case, words):
+    rows = [(0.0, 1.0), (1e-9, 2.0)]
+    path = tmp_path / "broken.raw"
+    if case == "truncated":
+        write_raw(path, ["time", "v(a)"], rows)
+        path.write_bytes(path.read_bytes()[:-3])
+    elif case == "long":
+        write_raw(path, ["time", "v(a)"], rows, extra=b"\0" * 8)
+    elif case == "no_binary":
+        path.write_text("Title: test\nNo. Points: 2\nValues:\n0 0\n")
+    elif case == "garbled_count":
+        write_raw(path, ["time", "v(a)"], rows, points="2x")
+    else:
+        write_raw(path, ["v(a)", "time"], rows)
+    with pytest.raises(raw.RawError) as error:
+        raw.read(path)
+    print(f"{case}: {error.value}")
+    assert words in str(error.value)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(raw.RawError, match="cannot read"):
+        raw.read(tmp_path / "energy.raw")
+
+
+def test_window_outside_the_run_fails(tmp_path):
+    data = raw.read(write_raw(tmp_path / "t.raw", ["time", "v(a)"], [(0.0, 1.0), (1e-9, 1.0)]))
+    with pytest.raises(raw.RawError, match="outside the run"):
+        raw.integral(data.time, data.vector("v(a)"), 0.5e-9, 1.5e-9)
+
+
+def test_unknown_vector_fails(tmp_path):
+    data = raw.read(write_raw(tmp_path / "t.raw", ["time", "v(a)"], [(0.0, 1.0), (1e-9, 1.0)]))
+    with pytest.raises(raw.RawError, match="no vector 'i\\(v_vdd\\)'"):
+        data.vector("i(v_vdd)")
+
+
+# Command line failures
+
+def run_main(arguments, capsys):
+    status = energy.main(arguments)
+    error = capsys.readouterr().err
+    print(error)
+    return status, error
+
+
+def test_missing_cell_fails(tmp_path, capsys):
+    status, error = run_main([str(tmp_path / "nocell"), "--corner", "tt"], capsys)
+    assert status == 1
+    assert "cell.toml: cannot read" in error
+
+
+def test_netlist_without_the_cell_fails(tmp_path, capsys):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt kirpa_xor2_1 A B\n.ends\n")
+    status, error = run_main([str(CELL), "--corner", "tt", "--netlist", str(other)], capsys)
+    assert status == 1
+    assert "holds no kirpa_and2_1 subcircuit" in error
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    status, error = run_main([str(CELL), "--corner", "tt", "--netlist", str(tmp_path / "none.spice")], capsys)
+    assert status == 1
+    assert "signoff extract" in error
+
+
+def test_unknown_corner_fails(capsys):
+    status, error = run_main([str(CELL), "--corner", "nokit"], capsys)
+    assert status == 1
+    assert "unknown corner nokit" in error
+
+
+def test_supply_unlike_the_spec_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.7")
+    status, error = run_main([str(CELL)], capsys)
+    assert status == 1
+    assert "the sign-off runs tt at 1.7 V, the spec at 1.8 V" in error
+
+
+def test_signoff_run_without_its_netlist_fails(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    status, error = run_main([str(CELL)], capsys)
+    assert status == 1
+    assert "SIGNOFF_NETLIST is not set" in error
+
+
+def test_ngspice_exit_status_fails(tmp_path, monkeypatch, capsys):
+    # Stand in for ngspice with a script that exits 3
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text("#!/bin/sh\nexit 3\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    status, error = run_main([str(CELL), "--corner", "tt", "--work", str(tmp_path / "work")], capsys)
+    assert status == 1
+    assert "ngspice exited with status 3" in error
+
+
+def test_run_without_raw_file_fails(tmp_path, monkeypatch, capsys):
+    # Stand in for ngspice with a script that prints a complete log and writes no raw file
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(f"#!/bin/sh\ncat {CASES / 'complete.out'}\n")
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    status, error = run_main([str(CELL), "--corner", "tt", "--work", str(tmp_path / "work")], capsys)
+    assert status == 1
+    assert "energy.raw: cannot read" in error
+
+
+# Physics checks on the extracted cell at tt and the middle fall offset
+
+def clock_hand_count(sized, wiring_ff):
+    """Return C_CLK in fF: clocked gate area x Cox, both overlaps, and the extracted wiring on CLK."""
+    total = wiring_ff * 1e-15
+    for device in netlist.parse(sized).devices:
+        if device.gate != "CLK":
+            continue
+        width, length = device.width * 1e-6, device.length * 1e-6
+        total += width * length * OXIDE_PERMITTIVITY / float(OXIDE[device.kind])
+        total += 2 * width * float(OVERLAP[device.kind])
+    return total * 1e15
+
+
+@pytest.fixture(scope="module")
+def physics(tmp_path_factory, values, cell):
+    """Run the bench deck, both loads plus 5 fF, Y alone doubled and 5 fF more on CLK."""
+    corner = values.corners["tt"]
+    fall = values.bench.offsets["tt"].falls[1]
+    program = ngspice.program()
+    cell_netlist = energy.extracted(cell)
+    folder = tmp_path_factory.mktemp("energy")
+    load = values.bench.load
+    variants = {
+        "base": {},
+        "both": {"loads": {"Y": 2 * load, "Y_N": 2 * load}},
+        "y_doubled": {"loads": {"Y": 2 * load}},
+        "clock": {"clock_load": load},
+    }
+    decks = {name: energy.write_deck(cell, corner, values, cell_netlist, folder / name, fall, **options)
+             for name, options in variants.items()}
+    print(f"running {len(decks)} decks in {folder}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(energy.run_deck, program, deck, values.bench) for name, deck in decks.items()}
+        return {name: job.result() for name, job in jobs.items()}
+
+
+def test_both_loads_add_cv2_to_every_cycle(physics, values):
+    wanted = values.bench.load * values.corners["tt"].vdd ** 2
+    for base, more in zip(physics["base"].cycles, physics["both"].cycles):
+        added = more.total - base.total
+        print(f"cycle {base.index}: {added:.3f} fJ added, C V2 {wanted:.3f} fJ")
+        assert added == pytest.approx(wanted, rel=PHYSICS_TOLERANCE)
+
+
+def test_doubled_y_load_moves_only_the_cycles_that_raise_y(physics, values, cell):
+    wanted = values.bench.load * values.corners["tt"].vdd ** 2
+    for base, more in zip(physics["base"].cycles, physics["y_doubled"].cycles):
+        added = more.total - base.total
+        raises_y = dpdn.evaluate(cell.outputs["Y"].expression, base.vector)
+        print(f"cycle {base.index} {energy.describe(base.vector)}: {added:.3f} fJ added, raises Y {raises_y}")
+        if raises_y:
+            assert added == pytest.approx(wanted, rel=PHYSICS_TOLERANCE)
+        else:
+            assert abs(added) < PHYSICS_TOLERANCE * wanted
+
+
+def test_half_cycle_shift_moves_cycles_but_not_their_sum(physics):
+    result = physics["base"]
+    deck = result.deck
+    data = raw.read(deck.raw)
+    plain = energy.cycles_from(deck, energy.numpy_charges(deck, data))
+    shifted = energy.cycles_from(deck, energy.numpy_charges(deck, data, shift=-deck.timing.cycle / 2))
+    moves = [abs(second.supply - first.supply) for first, second in zip(plain, shifted)]
+    total, total_shifted = sum(cycle.supply for cycle in plain), sum(cycle.supply for cycle in shifted)
+    print(f"largest move of a cycle {max(moves):.3f} fJ, sums {total:.3f} and {total_shifted:.3f} fJ")
+
+    # The evaluation and precharge halves swap cycles, so each moves by fJ
+    assert max(moves) > 1.0
+    assert total_shifted == pytest.approx(total, rel=1e-3)
+
+
+def test_clock_term_matches_hand_count(physics, values):
+    capacitors = balance.read_capacitors(energy.extracted(dpdn.load_cell(CELL)), "kirpa_and2_1")
+    sums, _ = balance.net_sums(capacitors)
+    wiring = sums["clk"][0] * 1e15
+    hand = clock_hand_count(SIZED, wiring) * values.corners["tt"].vdd ** 2
+    measured = physics["base"].figures["clock_fj"]
+    print(f"CLK wiring {wiring:.3f} fF, hand count {hand:.2f} fJ, measured {measured:.2f} fJ")
+    assert measured == pytest.approx(hand, rel=CLOCK_HAND_TOLERANCE)
+
+
+def test_hand_count_constants_are_the_kit_models():
+    text = (Path(os.environ["PDK_ROOT"]) / MODELS).read_text()
+    print(f"looking for the oxide and overlap values in {MODELS}")
+    for kind, model in (("nfet", "sky130_fd_pr__nfet_01v8"), ("pfet", "sky130_fd_pr__pfet_01v8")):
+        section = text[text.index(f".subckt  {model}  d g s b"):]
+        section = section[:section.index(".ends")]
+        assert f"toxe = {OXIDE[kind]}" in section
+        assert f"cgso = {{{OVERLAP[kind]}/" in section
+        assert f"cgdo = {{{OVERLAP[kind]}/" in section
+
+
+def test_added_clock_load_adds_cv2_to_the_clock_term(physics, values):
+    wanted = values.bench.load * values.corners["tt"].vdd ** 2
+    for base, more in zip(physics["base"].cycles, physics["clock"].cycles):
+        added = more.clock - base.clock
+        print(f"cycle {base.index}: clock term {added:.3f} fJ added, supply {more.supply - base.supply:.4f} fJ")
+        assert added == pytest.approx(wanted, rel=PHYSICS_TOLERANCE)
+
+
+def test_mean_energy_lies_above_its_hand_count(physics, values):
+    # One output rises per cycle, and CLK swings once
+    result = physics["base"]
+    vdd = values.corners["tt"].vdd
+    lower = values.bench.load * vdd ** 2 + result.figures["clock_fj"]
+    print(f"mean {result.figures['mean_fj']:.2f} fJ, at least {lower:.2f} fJ")
+    assert result.figures["mean_fj"] > lower
+
+
+def test_numpy_agrees_with_the_measures(physics, values):
+    difference = physics["base"].figures["numpy_difference_pct"]
+    print(f"largest per-cycle difference {difference:.6f} %")
+    assert difference <= values.targets.numpy_agreement_max
+
+
+def test_truncated_raw_of_a_real_run_fails(physics, tmp_path):
+    copy = tmp_path / "energy.raw"
+    content = physics["base"].deck.raw.read_bytes()
+    copy.write_bytes(content[:len(content) // 2])
+    with pytest.raises(raw.RawError, match="truncated"):
+        raw.read(copy)
