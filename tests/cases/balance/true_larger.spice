@@ -1,0 +1,9 @@
+* kirpa_and2_1 with Y 1.1 fF against Y_N 1.0 fF
+.subckt kirpa_and2_1 A A_N B B_N CLK Y Y_N VDD VSS
+C1 Y VSS 1.1f
+C2 Y_N VSS 1.0f
+C3 dy VSS 1f
+C4 dyn VSS 1f
+C5 sy VSS 1f
+C6 syn VSS 1f
+.ends kirpa_and2_1
