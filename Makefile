@@ -1,7 +1,6 @@
 # KIRPA library build
 
 .SECONDEXPANSION:
-.PRECIOUS: build/dpdn/%.ok
 
 PYTHON ?= python3
 VENV := .venv
@@ -15,6 +14,7 @@ NAMES := $(foreach entry,$(CELLS),$(word 2,$(subst :, ,$(entry))))
 CDL := $(foreach name,$(NAMES),build/cdl/$(name).cdl)
 GDS := $(foreach name,$(NAMES),build/gds/$(name).gds)
 LEF := $(foreach name,$(NAMES),build/lef/$(name).lef)
+DPDN := $(foreach name,$(NAMES),build/dpdn/$(name).ok)
 SOURCES := $(wildcard kirpa/*.py kirpa/layout/*.py) spec/kirpa.toml
 CELL_DIRS := $(foreach entry,$(CELLS),cells/$(word 1,$(subst :, ,$(entry))))
 DESCRIPTIONS := $(foreach dir,$(CELL_DIRS),$(dir)/cell.toml)
@@ -37,9 +37,10 @@ ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
 ARRAY_LEF := $(foreach name,$(ARRAY_NAMES),build/lef/$(name).lef)
 ARRAY_VERILOG := $(foreach name,$(ARRAY_NAMES),build/verilog/$(name).v)
 
-.PHONY: all venv build views lib lib-ff test pytest signoff offsets clean
+.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets mutants clean
 
-all: build
+# Network checks first, so that a failing network stops make before any layout
+all: dpdn build
 
 # Virtual environment
 venv: $(STAMP)
@@ -56,13 +57,16 @@ cell_dir = cells/$(word 1,$(subst :, ,$(filter %:$(1),$(CELLS))))
 build/cdl/%.cdl: $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl)
 	$(PY) -m kirpa.netlist $(call cell_dir,$*) sizes/$*.toml $@
 
-# Network checks come before any layout
+# Network checks of every cell. No view depends on them, because a schematic
+# fault must still build its views for the sign-off to catch it there.
+dpdn: $(DPDN)
+
 build/dpdn/%.ok: $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl cells/*/cell.toml)
 	mkdir -p build/dpdn
 	$(PY) -m kirpa.dpdn $(call cell_dir,$*) sizes/$*.toml
 	touch $@
 
-build/gds/%.gds build/lef/%.lef: build/dpdn/%.ok $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl cells/*/layout.py)
+build/gds/%.gds build/lef/%.lef: $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard cells/*/%.cdl cells/*/layout.py)
 	mkdir -p build/lef
 	$(PY) -m kirpa.layout $(call cell_dir,$*) sizes/$*.toml --gds build/gds/$*.gds --lef build/lef/$*.lef
 
@@ -106,8 +110,14 @@ lib-ff: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF)
 offsets: build/extracted/kirpa_and2_1.spice
 	$(PY) -m kirpa.offsets
 
+# The 17 core mutants of the design review, applied to copies of the extracted
+# AND2 and run through the energy bench at tt. It takes minutes, so neither
+# make nor make test runs it.
+mutants: build/extracted/kirpa_and2_1.spice $(STAMP)
+	@start=$$(date +%s); $(PY) -m kirpa.mutants && echo "make: mutants took $$(( $$(date +%s) - start )) s"
+
 # Tests and sign-off
-test: pytest signoff
+test: dpdn pytest signoff
 
 pytest: build build/extracted/kirpa_and2_1.spice
 	@start=$$(date +%s); $(PY) -m pytest -q tests && echo "make: pytest took $$(( $$(date +%s) - start )) s"
