@@ -1,0 +1,7 @@
+# Deliberate test bug: device XN3 of kirpa_and2_1 is deleted.
+# One of the 17 core mutants, in the project's reading of the sentence in
+# "Mutation probe at the same review" of the design review of the KIRPA plan.
+# python -m kirpa.mutants applies it to a copy of the extracted netlist.
+
+device = "XN3"
+action = "delete"

@@ -1,0 +1,8 @@
+# Deliberate test bug: device XNF1 of kirpa_and2_1 is deleted.
+# Its twin XNF2 stays in parallel, so the foot keeps one device.
+# One of the 17 core mutants, in the project's reading of the sentence in
+# "Mutation probe at the same review" of the design review of the KIRPA plan.
+# python -m kirpa.mutants applies it to a copy of the extracted netlist.
+
+device = "XNF1"
+action = "delete"
