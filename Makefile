@@ -37,7 +37,7 @@ ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
 ARRAY_LEF := $(foreach name,$(ARRAY_NAMES),build/lef/$(name).lef)
 ARRAY_VERILOG := $(foreach name,$(ARRAY_NAMES),build/verilog/$(name).v)
 
-.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets mutants clean
+.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets energy mutants clean
 
 # Network checks first, so that a failing network stops make before any layout
 all: dpdn build
@@ -109,6 +109,10 @@ lib-ff: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF)
 # Input offsets of the benches, measured on the extracted AND2
 offsets: build/extracted/kirpa_and2_1.spice
 	$(PY) -m kirpa.offsets
+
+# Energy benches of every cell at the CI corners, as the sign-off runs them
+energy: $(STAMP) $(EXTRACTED)
+	@for dir in $(CELL_DIRS); do $(PY) -m kirpa.energy $$dir || exit 1; done
 
 # The 17 core mutants of the design review, applied to copies of the extracted
 # AND2 and run through the energy bench at tt. It takes minutes, so neither
