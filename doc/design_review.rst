@@ -37,8 +37,11 @@ Findings of the design review
      - A dummy gate on A (XMD, foot to foot) matches the bridge's width, so
        each rail of a pair carries equal summed gate width.
      - ``tests/test_dpdn.py`` checks the equal-width rule on the cell and
-       fails on copies without the dummy and with a wide dummy. The
-       measured input-balance row needs the energy harness and is pending.
+       fails on copies without the dummy and with a wide dummy. The energy
+       bench counts VDD times each input source's charge, and the
+       ``input_balance_and2`` row bounds each pair's charge ratio. It
+       fails at the starting widths (B pair 1.115 at tt) and stands in
+       the pending list for the sizing loop.
    * - R3
      - Sum written with ``^`` and ``!`` on single rails
      - serious
@@ -59,8 +62,12 @@ Findings of the design review
        points in 29 sizings with inputs falling at CLK.
      - The bench lets inputs fall late. The fault is measured at the
        committed widths and becomes a listed miss if it does not show.
-     - Not built yet. The fault waits for the energy harness and is a
-       pending row.
+     - Measured at the committed widths with ``python -m kirpa.energy`` on
+       a patched copy. Without the bridge NED is 4.86% at tt and 4.87% at
+       ss, against 1.94% and 2.13% intact. The ``missing_bridge`` entry
+       cannot be credited while the spread row fails at ss without it, so
+       it stands in the pending list. ``missing_bridge_deviation`` catches
+       the same patch by the deviation row (NSD 1.87% against 0.71%).
    * - R5
      - Inputs fall with CLK in the bench but late in use
      - serious
@@ -70,8 +77,8 @@ Findings of the design review
        extracted AND2 driving the spec load, and the spread row takes the
        worst of three fall offsets.
      - ``tests/test_offsets.py`` checks the spec's tt offsets against a
-       fresh run. The sweep itself belongs to the energy harness, which is
-       pending.
+       fresh run. The energy rows take the worst over the spec's fixed
+       fall sweep (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss).
    * - R6
      - Early evaluation makes current timing follow the data
      - serious
@@ -125,9 +132,18 @@ Findings of the design review
        times its arcs. That estimates the CI path at 2.5 min on two
        cores, ``logic`` and ``arcs`` at 2.5 min, the whole CI without
        the energy benches and faults at about 10 min, and ``make lib`` at
-       about 20 min per corner. The energy benches, faults and adder
-       benches are not built, so their share of the 2-core budget stays
-       a pending row.
+       about 20 min per corner. The energy bench runs its three fall
+       offsets side by side. ``python -m kirpa.energy`` on kirpa_and2_1
+       under ``taskset -c 0,1`` at commit ee92a83 took 17.1 s at tt and
+       16.7 s at ss. A clean clone of commit 8f1e5b1 with an empty HOME,
+       run as ``taskset -c 0,1 .ci/run``, took 310 s: 120 s to set up
+       and build, 84 s of pytest (the energy physics runs included) and
+       106 s of ``signoff run``, whose ``spec`` check took 35 s and
+       ``faults`` 56 s for six entries. The carry and sum benches have 64
+       cycles each, so the energy benches of the five cells are estimated
+       at about 4 min of the sign-off on two cores. The adder benches are
+       not built, so their share of the 2-core budget stays a pending
+       row.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
@@ -135,8 +151,16 @@ Findings of the design review
        with every window shifted by half a cycle.
      - Keep the 0.1% reader test and add a hand count, a doubled-load run
        and a shifted-window test.
-     - Not built yet. The energy harness, its reader and the three
-       physics checks are pending rows.
+     - ``tests/test_energy.py``: both loads 5 fF more raise every cycle by
+       C V^2 within 10%, Y's load doubled moves only the cycles that raise
+       Y, a half-cycle shift of the supply windows moves single cycles by
+       up to 2 fJ while their sum stays within 0.1%, and the numpy reader
+       agrees with the measures within 0.1%. The deck takes each window
+       from ngspice's running ``integ()``. A trial deck of the harness
+       with ``meas integ``, which uses Simpson's rules where steps are
+       even, read 5 fF added on CLK as 16.04 to 16.20 fJ per cycle where
+       C V^2 is 16.2 fJ, and differed from numpy by 0.17%; the running
+       integral reads 16.200 fJ.
 
 Findings of the review of the revised plan
 ------------------------------------------
@@ -158,7 +182,10 @@ Findings of the review of the revised plan
        before the GDS exists, and the sign-off counts a crash as no catch.
      - View targets do not depend on the dpdn target, each schematic
        fault remakes only its cell, and a twin entry runs ``make dpdn``.
-     - Not built yet. The faults and their twins are pending rows.
+     - The ``faults`` check of ``signoff run``: ``swapped_rails`` (caught
+       by ``logic``), ``long_rail`` (rail balance 1.44), the two
+       ``make dpdn`` twins and ``missing_bridge_deviation`` are caught;
+       ``missing_bridge`` stands in the pending list (R4).
    * - R13
      - The lock freezes rows that must change
      - serious
@@ -186,7 +213,10 @@ Findings of the review of the revised plan
        the AND2 is re-sized.
      - The cost takes the rows' figures, and the fall offsets are fixed
        points in the spec.
-     - Not built yet. The optimiser is a pending row.
+     - The fall offsets are fixed in the spec, which checks that each
+       corner's sweep holds its measured offset, and
+       ``tests/test_offsets.py`` checks that the fresh tt fall offset lies
+       in the sweep. The optimiser is a pending row.
    * - R16
      - CLK charge over a whole cycle reads about zero
      - moderate
@@ -194,8 +224,11 @@ Findings of the review of the revised plan
        rise.
      - Integrate CLK charge from its rise to its fall, with a hand count
        and a second simulation.
-     - Not built yet. The energy harness and its physics checks are
-       pending rows.
+     - The bench integrates CLK charge from its rise to its fall.
+       ``tests/test_energy.py`` compares the CLK term with a hand count of
+       the clocked gate areas, overlaps and extracted CLK wiring within
+       20%, and a second run with 5 fF more on CLK must add C V^2 within
+       10%.
    * - R17
      - A relative spread rewards wasted energy
      - serious
@@ -204,7 +237,10 @@ Findings of the review of the revised plan
        1490 fJ per cycle.
      - Rows for the absolute spread and the mean energy per evaluation,
        and a run of the 17 core mutants.
-     - Not built yet. The two rows and the mutant run are pending rows.
+     - The ``absolute_spread_and2`` (3 fJ) and ``energy_budget_and2``
+       (150 fJ) rows. ``make mutants`` runs the 17 core mutants through
+       the energy bench at tt, and ``reports/core_mutants.md`` lists each
+       catch. The optimiser's terms come with the optimiser.
 
 Cases from the second reading
 -----------------------------

@@ -6,7 +6,7 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 
 | cell | state | layout back end |
 |---|---|---|
-| kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, and Verilog; energy benches come next | gdstk |
+| kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches; widths are starting widths until the sizing loop runs | gdstk |
 | kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
 | kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
 
@@ -65,14 +65,75 @@ The sign-off's `arcs` check re-simulates one grid point of every delay and slew 
 
 No check compares how a CLK arc's energy splits between evaluation (rise) and precharge (fall), or the data arcs' energies, with a second simulation. Only the load test above reads them.
 
+## Energy and rail balance
+
+The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the bench `energy_and2`. `make energy` runs the same bench on `build/extracted/` and prints its figures.
+
+One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for the AND2, so that every ordered pair of vectors follows once. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise the spec's rise offset after CLK rises and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss), and the three decks run side by side. Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
+
+| term | source | window |
+|---|---|---|
+| supply | VDD | from one CLK rise to the next |
+| inputs | each rail's source | from the rail's rise to its fall |
+| clock | CLK's source | from the CLK rise to the CLK fall |
+
+The energy of a cycle is VDD times the charge of each term, and every window starts at the beginning of a ramp. An ideal source takes back on its fall what it gave on its rise, so the input and clock terms stop at the fall, where a driver on the same supply would stop drawing. Each window is the difference of the source's running integral, ngspice's `integ()`, at its two ends. The bench checks both outputs of every cycle near the end of evaluation (high above 80 % of VDD or low below 20 %) and near the end of precharge, and stops with the cycle and vector named on a wrong output. A separate reader integrates the same windows from the binary raw file with numpy.
+
+| figure | meaning | kirpa_and2_1 at tt | at ss | spec row |
+|---|---|---|---|---|
+| `mean_fj` | mean energy per cycle | 110.6 fJ | 87.8 fJ | at most 150 fJ |
+| `spread_fj` | Emax - Emin | 1.87 fJ | 1.62 fJ | at most 3 fJ |
+| `ned_pct` | (Emax - Emin) / Emax | 1.94 % | 2.13 % | at most 2.0 %, open |
+| `nsd_pct` | sigma / mean over the 16 cycles | 0.71 % | 0.80 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.37 %, 0.86 % | 2.57 %, 0.96 % | reported |
+| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.115 | 1.114 | at most 1.05, open |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00018 % | 0.00016 % | at most 0.1 % |
+
+Each figure is the worst over the fall sweep, and the bench also prints every figure of each fall offset. The values are those of `signoff run` at commit c634136. The widths are starting widths, and the two open rows stand in `signoff/pending` until the sizing loop closes them.
+
+`kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
+
+| pair | kirpa_and2_1 | spec row |
+|---|---|---|
+| Y / Y_N | 0.4297 / 0.4350 fF, 1.0126 | at most 1.05, worse of the two |
+| dy / dyn | 3.7476 / 3.6899 fF, 1.0156 | |
+| sy / syn | 0.5358 / 2.0348 fF, 3.80 | reported, the false top carries more devices |
+
+### Checks of the energy figures
+
+`tests/test_energy.py` runs second simulations of the AND2 at tt with inputs falling 450 ps after CLK. These results come from its run with `pytest -s` at commit ee92a83.
+
+| check | result | allowed |
+|---|---|---|
+| 5 fF more on both outputs, where one output rises per cycle | every cycle gains 16.386 to 16.393 fJ against C V2 = 16.2 fJ | 10 % |
+| Y's load alone doubled | the cycles that raise Y gain 16.387 fJ, the others 0.000 fJ | 10 % |
+| supply windows shifted by half a cycle | single cycles move by up to 2.09 fJ, the sum over 16 cycles stays at 1290.321 fJ | cycles must move, the sum within 0.1 % |
+| clock term against a hand count of the clocked gate areas, overlaps and the 2.436 fF of extracted CLK wiring | 20.29 fJ measured against 20.97 fJ | 20 % |
+| 5 fF more on CLK | the clock term of every cycle gains 16.200 fJ, the supply term 0.000 fJ | 10 % |
+
+### Faults and core mutants
+
+The sign-off's `faults` check plants each fault in a copy of the project. A schematic fault remakes only the cell's sized CDL, GDS, LEF and extraction, and keeps the committed Liberty and Verilog.
+
+| fault | patch in `tests/faults/` | caught by |
+|---|---|---|
+| `swapped_rails` | A and A_N exchanged in schematic and layout | `logic` |
+| `swapped_rails_dpdn` | the same patch | `make dpdn`, "checks failed: function" |
+| `missing_bridge` | the bridge XMBR removed from schematic and layout | the energy spread row, which already fails at ss without the fault, so the entry stands in `signoff/pending` |
+| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.87 % against 0.71 % intact at tt) |
+| `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
+| `long_rail` | a 1.355 um li1 spur on Y in the layout | the rail-balance row (1.44) |
+
+`make mutants` applies the 17 core mutants of the design review to copies of the extracted AND2 and runs the energy bench on each at tt. `reports/core_mutants.md` lists what catches each one. CI does not run it.
+
 ## Set up and test
 
 You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspice`, `klayout`), `PDK_ROOT` pointing at the process kits, and Python 3.11.
 
 | command | what it does |
 |---|---|
-| `make` | creates `.venv`, installs the Python packages of `requirements.txt`, and builds the sized CDL, GDS, LEF, extracted netlist, CI copy of the Liberty tables and Verilog of every cell into `build/` |
-| `make test` | runs pytest, then `signoff run signoff/kirpa.toml` |
+| `make` | creates `.venv`, installs the Python packages of `requirements.txt`, runs the network checks, and builds the sized CDL, GDS, LEF, extracted netlist, CI copy of the Liberty tables and Verilog of every cell into `build/` |
+| `make test` | runs the network checks, pytest, then `signoff run signoff/kirpa.toml` |
 
 `signoff` is the project's sign-off command and a tool that this project needs. It is not part of the repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -83,7 +144,10 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `make views` | copies the built LEF, sized CDL and Verilog into `views/`, which the sign-off's `rebuilt` check compares with a fresh build |
 | `make lib` | measures every grid point of the tt and ss tables into `views/lib/`; run `make views` afterwards to renew the Verilog |
 | `make lib-ff` | measures the ff library into `views/lib/` |
+| `make dpdn` | checks every cell's network against its function and the fully connected and equal-width rules; no view waits on it, so that a schematic fault still builds |
 | `make offsets` | measures the input offsets of the benches on the extracted kirpa_and2_1 (see `reports/offsets.md`) |
+| `make energy` | runs the energy bench of every cell at tt and ss on `build/extracted/` |
+| `make mutants` | runs the 17 core mutants through the energy bench at tt and writes `reports/core_mutants.md` |
 | `make clean` | removes `build/` |
 
 ## Repository
@@ -93,8 +157,8 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `spec/kirpa.toml` | supply, corners, width bounds, slice geometry, bench settings and targets |
 | `cells/NAME/` | hand-written CDL with widths as parameters, `cell.toml` (ports, rail pairs, functions) and the layout source |
 | `sizes/` | chosen widths of each cell |
-| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog |
-| `benches/` | ngspice deck templates of the characteriser and the offsets bench, and the early-evaluation bench |
+| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog, energy, raw, balance, mutants |
+| `benches/` | ngspice deck templates of the characteriser, the energy bench and the offsets bench, and the early-evaluation bench |
 | `views/` | committed LEF, sized CDL, Liberty and Verilog |
 | `doc/` | the design review table |
 | `reports/` | short reports |
