@@ -15,9 +15,7 @@
 # same supply draws. The rows bind the total with every term in.
 
 import argparse
-import math
 import os
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -358,42 +356,11 @@ def parse_log(text, names):
     """Return measure name -> value from a deck's log, failing on any gap."""
     try:
         ngspice.check_models(text)
+        if "deck done" not in text:
+            raise EnergyError("the deck did not reach its end")
+        return ngspice.measures(text, names)
     except ngspice.NgspiceError as error:
         raise EnergyError(str(error)) from None
-
-    wanted = set(names)
-    found, failed = {}, set()
-    for line in text.splitlines():
-        # Read "name = value" lines of the measures asked for
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1).lower() in wanted:
-            name = match.group(1).lower()
-            if name in found:
-                raise EnergyError(f"measure {name} is printed twice")
-            found[name] = match.group(2)
-            continue
-
-        # Read "meas tran name ... failed" lines
-        match = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed", line, re.IGNORECASE)
-        if match and match.group(1).lower() in wanted:
-            failed.add(match.group(1).lower())
-    if "deck done" not in text:
-        raise EnergyError("the deck did not reach its end")
-
-    values = {}
-    for name in names:
-        if name in failed:
-            raise EnergyError(f"measure {name} failed")
-        if name not in found:
-            raise EnergyError(f"measure {name} is missing")
-        try:
-            value = float(found[name])
-        except ValueError:
-            raise EnergyError(f"measure {name} has a garbled value {found[name]!r}") from None
-        if not math.isfinite(value):
-            raise EnergyError(f"measure {name} has a garbled value {found[name]!r}")
-        values[name] = value
-    return values
 
 
 def check_outputs(deck, values, settings):

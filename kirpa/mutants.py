@@ -163,16 +163,21 @@ class Row:
         return ", ".join(parts)
 
 
-def read_mutant(path):
-    """Read one mutant file, failing on a missing or unknown key, action or terminal."""
-    path = Path(path)
+def read_toml(path):
+    """Read a TOML file, failing with its name."""
     try:
         with open(path, "rb") as handle:
-            raw = tomllib.load(handle)
+            return tomllib.load(handle)
     except OSError as error:
         raise MutantError(f"{path}: cannot read: {error.strerror}") from None
     except tomllib.TOMLDecodeError as error:
         raise MutantError(f"{path}: not valid TOML: {error}") from None
+
+
+def read_mutant(path):
+    """Read one mutant file, failing on a missing or unknown key, action or terminal."""
+    path = Path(path)
+    raw = read_toml(path)
 
     # Check the device and the action
     for key in ("device", "action"):
@@ -372,13 +377,7 @@ def write_copy(extracted, mapping, folder):
 
 def read_rows(path=SIGNOFF, bench=BENCH):
     """Return the rows of the sign-off configuration that bind the bench's figures."""
-    try:
-        with open(path, "rb") as handle:
-            raw = tomllib.load(handle)
-    except OSError as error:
-        raise MutantError(f"{path}: cannot read: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MutantError(f"{path}: not valid TOML: {error}") from None
+    raw = read_toml(path)
 
     rows = []
     for entry in raw.get("spec", []):

@@ -3,6 +3,7 @@
 # Every bench runs ngspice in batch mode on one thread with the kit's
 # combined models, and reads what it printed from a log beside the deck.
 
+import math
 import os
 import re
 import shutil
@@ -67,3 +68,39 @@ def fill(template, values):
     if unknown:
         raise NgspiceError(f"{template}: unknown placeholders {', '.join(unknown)}")
     return PLACEHOLDER.sub(lambda match: values[match.group(1)], text)
+
+
+def measures(text, names):
+    """Return measure name -> value from ngspice output, failing on a measure that failed,
+    is missing, is printed twice or has a garbled value."""
+    wanted = set(names)
+    found, failed = {}, set()
+    for line in text.splitlines():
+        # Read "name = value" lines of the measures asked for
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
+        if match and match.group(1).lower() in wanted:
+            name = match.group(1).lower()
+            if name in found:
+                raise NgspiceError(f"measure {name} is printed twice")
+            found[name] = match.group(2)
+            continue
+
+        # Read "meas tran name ... failed" lines
+        match = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed", line, re.IGNORECASE)
+        if match and match.group(1).lower() in wanted:
+            failed.add(match.group(1).lower())
+
+    values = {}
+    for name in names:
+        if name in failed or found.get(name, "").lower().startswith("failed"):
+            raise NgspiceError(f"measure {name} failed")
+        if name not in found:
+            raise NgspiceError(f"measure {name} is missing")
+        try:
+            value = float(found[name])
+        except ValueError:
+            raise NgspiceError(f"measure {name} has a garbled value {found[name]!r}") from None
+        if not math.isfinite(value):
+            raise NgspiceError(f"measure {name} has a garbled value {found[name]!r}")
+        values[name] = value
+    return values

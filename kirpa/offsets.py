@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -141,36 +140,10 @@ def deck_text(corner, bench, offsets, cell_netlist, load=None):
 
 def parse_measures(text, names):
     """Return measure name -> delay in ns from ngspice output."""
-    found = {}
-    for line in text.splitlines():
-        # Read "name = value" lines of the measures asked for
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if match and match.group(1).lower() in names:
-            name, value = match.group(1).lower(), match.group(2)
-            if name in found:
-                raise OffsetError(f"measure {name} is printed twice")
-            found[name] = value
-            continue
-
-        # Read "meas tran name ... failed!" lines
-        match = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+)\b.*\bfailed", line, re.IGNORECASE)
-        if match and match.group(1).lower() in names:
-            found[match.group(1).lower()] = "failed"
-
-    delays = {}
-    for name in names:
-        if name not in found:
-            raise OffsetError(f"measure {name} is missing")
-        if found[name].lower().startswith("failed"):
-            raise OffsetError(f"measure {name} failed")
-        try:
-            seconds = float(found[name])
-        except ValueError:
-            raise OffsetError(f"measure {name} has a garbled value {found[name]!r}") from None
-        if not math.isfinite(seconds):
-            raise OffsetError(f"measure {name} has a garbled value {found[name]!r}")
-        delays[name] = seconds * 1e9
-    return delays
+    try:
+        return {name: seconds * 1e9 for name, seconds in ngspice.measures(text, names).items()}
+    except ngspice.NgspiceError as error:
+        raise OffsetError(str(error)) from None
 
 
 def slowest(delays, edge):
