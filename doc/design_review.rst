@@ -139,7 +139,10 @@ Findings of the design review
        run as ``taskset -c 0,1 .ci/run``, took 310 s: 120 s to set up
        and build, 84 s of pytest (the energy physics runs included) and
        106 s of ``signoff run``, whose ``spec`` check took 35 s and
-       ``faults`` 56 s for six entries. The carry and sum benches have 64
+       ``faults`` 56 s for six entries. Commit b7aba0e took 247 s the
+       same way, and ``.ci/run`` printed the sign-off's energy bench at
+       8.0 s for tt and 5.5 s for ss, whose decks read the sign-off's
+       model header. The carry and sum benches have 64
        cycles each, so the energy benches of the five cells are estimated
        at about 4 min of the sign-off on two cores. The adder benches are
        not built, so their share of the 2-core budget stays a pending
