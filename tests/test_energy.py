@@ -386,25 +386,17 @@ def test_signoff_run_without_its_netlist_fails(monkeypatch, capsys):
     assert "SIGNOFF_NETLIST is not set" in error
 
 
-def test_ngspice_exit_status_fails(tmp_path, monkeypatch, capsys):
+def test_ngspice_exit_status_fails(tmp_path, stand_in_ngspice, capsys):
     # Stand in for ngspice with a script that exits 3
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text("#!/bin/sh\nexit 3\n")
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    stand_in_ngspice("exit 3")
     status, error = run_main([str(CELL), "--corner", "tt", "--work", str(tmp_path / "work")], capsys)
     assert status == 1
     assert "ngspice exited with status 3" in error
 
 
-def test_run_without_raw_file_fails(tmp_path, monkeypatch, capsys):
+def test_run_without_raw_file_fails(tmp_path, stand_in_ngspice, capsys):
     # Stand in for ngspice with a script that prints a complete log and writes no raw file
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text(f"#!/bin/sh\ncat {CASES / 'complete.out'}\n")
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    stand_in_ngspice(f"cat {CASES / 'complete.out'}")
     status, error = run_main([str(CELL), "--corner", "tt", "--work", str(tmp_path / "work")], capsys)
     assert status == 1
     assert "energy.raw: cannot read" in error

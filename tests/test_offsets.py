@@ -1,6 +1,5 @@
 """Tests of the KIRPA input offset measurement."""
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -82,13 +81,9 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
     assert "ngspice is not on PATH" in error
 
 
-def test_ngspice_exit_status_fails(tmp_path, monkeypatch, capsys):
+def test_ngspice_exit_status_fails(tmp_path, stand_in_ngspice, capsys):
     # Stand in for ngspice with a script that exits 3
-    program = tmp_path / "bin" / "ngspice"
-    program.parent.mkdir()
-    program.write_text("#!/bin/sh\nexit 3\n")
-    program.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    stand_in_ngspice("exit 3")
 
     status = offsets.main(["--corner", "tt", "--spec", str(SPEC), "--out", str(tmp_path / "out")])
     error = capsys.readouterr().err
