@@ -605,6 +605,42 @@ def characterise(cell, corner, spec, program, cell_netlist, folder, which):
     return figures, len(deck.runs), time.monotonic() - started
 
 
+def clock_delays(cell, corner, spec, program, cell_netlist, folder):
+    """Return the slowest CLK-to-output delays and slews of a cell, in ns, at the grid's centre point.
+
+    The sizing loop and the datasheet quote this point, so the spec load
+    must be its load. Returns name -> (side state, value) for rise_delay,
+    rise_slew, fall_delay and fall_slew.
+    """
+    settings = spec.characterise
+    middle = centre(settings)
+    if abs(settings.loads[middle[1]] - spec.bench.load) > 1e-9:
+        raise CharacteriseError(f"the delay bench runs at the grid's centre load {settings.loads[middle[1]]:g} fF, "
+                                f"which differs from the spec load bench.load {spec.bench.load:g} fF")
+
+    # Write one deck of the clock arcs
+    runs = [Run(number, "clock", arc, None, settings.slews[middle[0]], settings.loads[middle[1]], middle,
+                other=other_output(cell, arc.output))
+            for number, arc in enumerate(clock_arcs(cell), start=1)]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = Deck(cell, corner, folder / "delay.sp", runs)
+    deck.path.write_text(deck_text(cell, corner, settings, spec.bench, cell_netlist, runs, deck.windows))
+
+    # Run it and keep the slowest side state of each figure
+    try:
+        results = parse_log(run_deck(program, deck), runs)
+        samples = {name: [] for name in ("rise_delay", "rise_slew", "fall_delay", "fall_slew")}
+        for run in runs:
+            for edge_name, edge in edges(run, results[run.number], corner, settings, deck.windows, 0.0).items():
+                samples[f"{edge_name}_delay"].append((run.arc.describe(), edge.delay))
+                samples[f"{edge_name}_slew"].append((run.arc.describe(), edge.slew))
+        return {name: slowest(values) for name, values in samples.items()}
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}: {error}, see "
+                                f"{netlist.shown(deck.path.with_suffix('.log'))}") from None
+
+
 def area(cell, folder="build/lef"):
     """Return the cell's area in um2 from the SIZE of its LEF."""
     path = Path(folder) / f"{cell.name}.lef"

@@ -59,6 +59,8 @@ KEYS = {
     "slice.nwell_inset_min": Key("length", at_least=0),
     "slice.implant_inset_min": Key("length", at_least=0),
     "slice.clk_track": Key("integer", at_least=0),
+    "slice.nfet_width_max": Key("length", above=0),
+    "slice.pfet_width_max": Key("length", above=0),
     "bench.cycle": Key("time", above=0),
     "bench.load": Key("capacitance", above=0),
     "bench.max_step": Key("time", above=0),
@@ -91,6 +93,12 @@ KEYS = {
     "characterise.settled_within": Key("percent", above=0),
     "characterise.leakage_time": Key("time", above=0),
     "characterise.workers": Key("integer", at_least=1),
+    "sizing.seed": Key("integer", at_least=0),
+    "sizing.population": Key("integer", at_least=5),
+    "sizing.generations": Key("integer", at_least=0),
+    "sizing.workers": Key("integer", at_least=1),
+    "sizing.width_grid": Key("length", above=0),
+    "sizing.penalty_weight": Key("ratio", above=0),
 }
 
 PITCH_TOLERANCE = 1e-9
@@ -127,6 +135,8 @@ class Slice:
     nwell_inset_min: float
     implant_inset_min: float
     clk_track: int
+    nfet_width_max: float
+    pfet_width_max: float
 
 
 @dataclass(frozen=True)
@@ -183,6 +193,18 @@ class Characterise:
 
 
 @dataclass(frozen=True)
+class Sizing:
+    """Settings of the width optimiser; width_grid in um."""
+
+    seed: int
+    population: int
+    generations: int
+    workers: int
+    width_grid: float
+    penalty_weight: float
+
+
+@dataclass(frozen=True)
 class Spec:
     """Spec values in um, ns, fF, V, C, % and plain numbers."""
 
@@ -194,6 +216,7 @@ class Spec:
     bench: Bench
     targets: Targets
     characterise: Characterise
+    sizing: Sizing
     values: dict
 
     def unit(self, key):
@@ -364,6 +387,13 @@ def consistency(values, corners):
             f"devices.width_min: {show(values['devices.width_min'], 'um')} exceeds "
             f"devices.width_max = {show(values['devices.width_max'], 'um')}"
         )
+    for kind in ("nfet", "pfet"):
+        key = f"slice.{kind}_width_max"
+        if not values["devices.width_min"] <= values[key] <= values["devices.width_max"]:
+            problems.append(
+                f"{key}: {show(values[key], 'um')} lies outside devices.width_min to devices.width_max, "
+                f"{show(values['devices.width_min'], 'um')} to {show(values['devices.width_max'], 'um')}"
+            )
 
     # Check the characterisation grid and its points
     for axis in ("slews", "loads"):
@@ -480,6 +510,7 @@ def load(path="spec/kirpa.toml"):
         ),
         targets=Targets(**section("targets")),
         characterise=Characterise(**section("characterise")),
+        sizing=Sizing(**section("sizing")),
         values={key: values[key] for key in leaves},
     )
 

@@ -209,6 +209,9 @@ def draw_dynamic(canvas, name, local_track, reach):
     canvas.hwire("met1", T9, INVERTER_PAD, K2, net=name)
     canvas.mcon(K2, T9, net=name)
     canvas.hwire("met1", T4, INVERTER_PAD, max(local_track, reach), net=name)
+
+    # Reach the cross-coupled nfet's drain column at any width
+    canvas.box("li1", K9 - 0.085, 0.70, K9 + 0.085, T3, name)
     canvas.mcon(K9, T3, net=name)
     canvas.box("met1", min(K9, local_track) - 0.07, T3 - 0.07, max(K9, local_track) + 0.07, T4 + 0.07, name)
     canvas.via(local_track, T4, net=name)
@@ -252,7 +255,10 @@ def draw_nets(canvas, spec):
             canvas.via(clock, PAD_P, along="y", net="CLK")
     canvas.pin("CLK", "met2", clock - 0.07, 0, clock + 0.07, height)
 
-    # Foot: the dummy's columns, then across to the false branch
+    # Foot: the dummy's columns, then across to the false branch. The
+    # risers join narrow columns to the strap and its mcon at any width.
+    for x in (K2, K3):
+        canvas.box("li1", x - 0.085, 0.70, x + 0.085, 1.155, "foot")
     canvas.box("li1", K2 - 0.085, 0.985, K3 + 0.085, 1.155, "foot")
     canvas.mcon(K2, T2, net="foot")
     canvas.hwire("met1", T2, foot_track, K2, net="foot")

@@ -79,6 +79,13 @@ def build(cell_dir, sizes, spec_path="spec/kirpa.toml"):
     # Size the schematic
     subckt = netlist.size(netlist.parse(netlist.cell_netlist(cell_dir)), sizes, spec)
 
+    # Keep each device within the widest the slice's rows take
+    for device in subckt.devices:
+        widest = spec.slice.nfet_width_max if device.kind == "nfet" else spec.slice.pfet_width_max
+        if device.width > widest + 1e-9:
+            raise LayoutError(f"{subckt.name}: {device.name} is {device.width:g} um wide, wider than "
+                              f"slice.{device.kind}_width_max {widest:g} um")
+
     # Draw the layout source on a slice-high canvas
     source = load_source(cell_dir)
     width = round(source.WIDTH_PITCHES * spec.slice.width_step, 4)

@@ -44,6 +44,9 @@ nwell_inset_min = "0.64 um"
 implant_inset_min = "0.19 um"
 clk_track = 2
 
+nfet_width_max = "0.87 um"
+pfet_width_max = "0.63 um"
+
 # Energy and timing benches
 [bench]
 cycle = "4 ns"
@@ -98,3 +101,11 @@ settle = "3 ns"
 settled_within = "10 %"
 leakage_time = "20 us"
 workers = 2
+
+[sizing]
+seed = 1
+population = 18
+generations = 5
+workers = 2
+width_grid = "0.01 um"
+penalty_weight = 10
