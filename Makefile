@@ -37,7 +37,7 @@ ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
 ARRAY_LEF := $(foreach name,$(ARRAY_NAMES),build/lef/$(name).lef)
 ARRAY_VERILOG := $(foreach name,$(ARRAY_NAMES),build/verilog/$(name).v)
 
-.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets energy mutants clean
+.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets energy size mutants datasheets clean
 
 # Network checks first, so that a failing network stops make before any layout
 all: dpdn build
@@ -110,9 +110,23 @@ lib-ff: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF)
 offsets: build/extracted/kirpa_and2_1.spice
 	$(PY) -m kirpa.offsets
 
-# Energy benches of every cell at the CI corners, as the sign-off runs them
+# Energy benches of every cell at the CI corners, as the sign-off runs them,
+# each writing reports/energy/CELL.md once its bench has passed
 energy: $(STAMP) $(EXTRACTED)
-	@for dir in $(CELL_DIRS); do $(PY) -m kirpa.energy $$dir || exit 1; done
+	@for entry in $(CELLS); do $(PY) -m kirpa.energy cells/$${entry%%:*} --report reports/energy/$${entry#*:}.md || exit 1; done
+
+# Widths of one cell by the sizing loop, as make size CELL=kirpa_and2_1. It
+# writes sizes/CELL.toml and reports/sizing/CELL.md and takes most of an hour
+# on eight cores, so neither make nor make test runs it.
+size: $(STAMP)
+	@test -n "$(CELL)" || { echo "make: name the cell, as in make size CELL=kirpa_and2_1" >&2; exit 1; }
+	@test -n "$(filter %:$(CELL),$(CELLS))" || { echo "make: $(CELL) is not a cell of CELLS" >&2; exit 1; }
+	@start=$$(date +%s); $(PY) -m kirpa.sizing $(call cell_dir,$(CELL)) && echo "make: size took $$(( $$(date +%s) - start )) s"
+
+# One-page datasheets from the committed Liberty, LEF and reports and the built
+# GDS, written to doc/datasheets/ with their pictures and to build/datasheets/
+datasheets: $(STAMP) $(GDS)
+	$(PY) -m kirpa.datasheet $(CELL_DIRS)
 
 # The 17 core mutants of the design review, applied to copies of the extracted
 # AND2 and run through the energy bench at tt. It takes minutes, so neither

@@ -20,7 +20,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from kirpa import dpdn
+from kirpa import dpdn, records
 from kirpa import netlist as netlist_module
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -461,20 +461,6 @@ def figure_cells(figures):
     return [style.format(figures[name]) for name, _, style in SHOWN]
 
 
-def source_state():
-    """Return the commit of the sources, and whether the tree held uncommitted changes."""
-    def git(*arguments):
-        completed = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        if completed.returncode != 0:
-            raise MutantError(f"git {' '.join(arguments)} failed: {completed.stderr.strip()}")
-        return completed.stdout.strip()
-
-    commit = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", "kirpa", "cells", "sizes", "spec",
-                  "benches", "tests/cases/mutants", "signoff/kirpa.toml")
-    return f"commit {commit}" + (" with uncommitted changes to its sources" if changed else "")
-
-
 def report_text(mappings, outcomes, rows, intact):
     """Return the generated report."""
     lines = [
@@ -490,7 +476,7 @@ def report_text(mappings, outcomes, rows, intact):
         "moved (to A, VSS or dy)\" is read as XN3 or XN4 deleted, the source of XN3 on A or VSS, and the "
         "source of XN4 on dy or VSS. \"A foot device\" is read as XNF1.",
         "",
-        f"Made by make mutants at tt on the extracted netlist of {source_state()}.",
+        f"Made by make mutants at tt on the extracted netlist of {records.source_state(('tests/cases/mutants',))}.",
         "",
         "## How a mutant is judged",
         "",
@@ -581,7 +567,7 @@ def main(argv=None):
             copies[mapping.mutant.name] = write_copy(extracted, mapping, work / mapping.mutant.name)
             say(f"{mapping.mutant.name}: {mapping.describe()} on {mapping.device.name}{twins}, "
                 f"wrote {netlist_module.shown(copies[mapping.mutant.name])}")
-    except (MutantError, dpdn.DpdnError, netlist_module.NetlistError) as error:
+    except (MutantError, dpdn.DpdnError, netlist_module.NetlistError, records.RecordError) as error:
         print(f"mutants: error: {error}", file=sys.stderr)
         return 1
 

@@ -67,7 +67,7 @@ No check compares how a CLK arc's energy splits between evaluation (rise) and pr
 
 ## Energy and rail balance
 
-The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the bench `energy_and2`. `make energy` runs the same bench on `build/extracted/` and prints its figures.
+The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the bench `energy_and2`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
 
 One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for the AND2, so that every ordered pair of vectors follows once. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise the spec's rise offset after CLK rises and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss), and the three decks run side by side. Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
 
@@ -146,7 +146,8 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `make lib-ff` | measures the ff library into `views/lib/` |
 | `make dpdn` | checks every cell's network against its function and the fully connected and equal-width rules; no view waits on it, so that a schematic fault still builds |
 | `make offsets` | measures the input offsets of the benches on the extracted kirpa_and2_1 (see `reports/offsets.md`) |
-| `make energy` | runs the energy bench of every cell at tt and ss on `build/extracted/` |
+| `make energy` | runs the energy bench of every cell at tt and ss on `build/extracted/` and writes `reports/energy/CELL.md` |
+| `make datasheets` | writes the one-page datasheet of every cell to `doc/datasheets/` (rst and layout picture) and `build/datasheets/` (PDF) from the committed Liberty, LEF, energy and sizing reports and the built GDS |
 | `make mutants` | runs the 17 core mutants through the energy bench at tt and writes `reports/core_mutants.md` |
 | `make clean` | removes `build/` |
 
@@ -157,10 +158,10 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `spec/kirpa.toml` | supply, corners, width bounds, slice geometry, bench settings and targets |
 | `cells/NAME/` | hand-written CDL with widths as parameters, `cell.toml` (ports, rail pairs, functions) and the layout source |
 | `sizes/` | chosen widths of each cell |
-| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog, energy, raw, balance, mutants |
+| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog, energy, raw, balance, mutants, datasheet |
 | `benches/` | ngspice deck templates of the characteriser, the energy bench and the offsets bench, and the early-evaluation bench |
 | `views/` | committed LEF, sized CDL, Liberty and Verilog |
-| `doc/` | the design review table |
+| `doc/` | the design review table, and the datasheets that `make datasheets` writes |
 | `reports/` | short reports |
 | `signoff/` | the sign-off configuration and the pending list |
 | `tests/` | pytest, with own inputs in `tests/cases/` and fault patches in `tests/faults/` |
