@@ -52,12 +52,12 @@ def test_groups_follow_the_schematic(problem, spec):
 
 
 def test_widths_go_on_the_grid_inside_the_bounds(problem):
-    vector = numpy.array([0.4234, 0.999, 0.5, 0.6, 0.55, 0.444, 0.9, 0.627, 0.42])
+    vector = numpy.array([0.4234, 0.999, 0.5, 0.6, 0.55, 0.444, 1.3, 0.627, 0.42])
     widths = sizing.widths_of(problem, vector)
     print(f"widths {widths}")
     assert widths["w_precharge"] == 0.42
     assert widths["w_cross_p"] == 0.63
-    assert widths["w_foot"] == 0.87
+    assert widths["w_foot"] == 1.19
     assert widths["w_bridge"] == 0.44
     assert widths["w_out_p"] == 0.63
 

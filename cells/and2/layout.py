@@ -3,6 +3,7 @@
 from contextlib import nullcontext
 
 from kirpa.layout import LayoutError
+from kirpa.layout.rules import rule
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
@@ -72,6 +73,11 @@ def check_tracks(spec):
             raise LayoutError(f"kirpa_and2_1: track at {value} um is off the met1 grid of slice.met1_pitch {pitch} um")
 
 
+def nfet_top(spec):
+    """Return the height of the nsdm band over the nfet row's base: the widest nfet and its implant enclosure."""
+    return round(spec.slice.nfet_width_max + rule("implant_enclose_diff"), 3)
+
+
 def half(canvas, upper):
     """Return the drawing context of one half."""
     return canvas.mirrored() if upper else nullcontext()
@@ -122,7 +128,7 @@ def draw_supplies(canvas, spec):
     for upper in (False, True):
         with half(canvas, upper):
             canvas.box("met1", 0, 0, width, vss, "VSS")
-            canvas.box("nsdm", 0, 0.275, TAP_LEFT - 0.125, 1.40)
+            canvas.box("nsdm", 0, 0.275, TAP_LEFT - 0.125, NFET_BASE + nfet_top(spec))
             canvas.box("psdm", 0, 2.75, K3 + 0.145 + 0.125, 3.63)
 
     # Sources and taps to the VSS half rails

@@ -44,7 +44,7 @@ nwell_inset_min = "0.64 um"
 implant_inset_min = "0.19 um"
 clk_track = 1
 
-nfet_width_max = "0.87 um"
+nfet_width_max = "1.19 um"
 pfet_width_max = "0.63 um"
 
 # Energy and timing benches
@@ -104,8 +104,8 @@ workers = 2
 
 [sizing]
 seed = 1
-population = 18
-generations = 5
+population = 20
+generations = 9
 workers = 2
 width_grid = "0.01 um"
 penalty_weight = 10

@@ -104,8 +104,8 @@ workers = 2
 
 [sizing]
 seed = 1
-population = 18
-generations = 5
+population = 20
+generations = 9
 workers = 2
 width_grid = "0.01 um"
 penalty_weight = 10
