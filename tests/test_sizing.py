@@ -7,6 +7,7 @@ import numpy
 import pytest
 
 from kirpa import characterise, dpdn, liberty, netlist, ngspice, sizing
+from kirpa.layout import __main__ as layout_main
 from kirpa import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -296,3 +297,15 @@ def test_one_candidate_end_to_end_at_tt(tmp_path, problem, spec):
     assert figures["tt"]["delay_ns"] == pytest.approx(max(rises), rel=0.01)
     assert 0 < figures["tt"]["ned_pct"] < 10
     assert figures["tt"]["mean_fj"] > 0
+
+
+@pytest.mark.parametrize("corner", ["narrowest", "widest"])
+def test_layout_source_draws_the_corners_of_the_width_bounds(tmp_path, problem, corner):
+    # Every free width at its bound, which the orders and ties keep legal
+    vector = numpy.array([bound[0 if corner == "narrowest" else 1] for bound in problem.bounds()])
+    widths = sizing.widths_of(problem, vector)
+    sizes = tmp_path / "sizes.toml"
+    sizes.write_text(sizing.sizes_text(problem, widths, [f"{corner} widths"]))
+    canvas, _ = layout_main.build(CELL, sizes, ROOT / "spec" / "kirpa.toml")
+    print(f"{corner}: {widths}, {len(canvas.shapes)} shapes")
+    assert canvas.width == pytest.approx(5.98)
