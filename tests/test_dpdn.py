@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "and2"
 SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
 CASES = ROOT / "tests" / "cases" / "dpdn"
+CASE_SIZES = ROOT / "tests" / "cases" / "starting_sizes.toml"
 
 CHECKS = ("function", "exclusivity", "connected", "gate width")
 
@@ -119,7 +120,7 @@ def test_symbolic_width_imbalance(case, true_width, false_width):
     ids=["false_side_heavier", "true_side_heavier"],
 )
 def test_sized_width_imbalance(case, true_width, false_width):
-    found = results(*load(CASES / case, SIZES))
+    found = results(*load(CASES / case, CASE_SIZES))
     assert found["gate width"].failures == [dpdn.Imbalance(("A", "A_N"), true_width, false_width)]
 
 

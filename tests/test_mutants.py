@@ -6,12 +6,14 @@ from pathlib import Path
 import pytest
 
 from kirpa import mutants, netlist
+from kirpa import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mutants"
 BROKEN = CASES / "broken"
 EXTRACTED = ROOT / "build" / "extracted" / "kirpa_and2_1.spice"
 SCHEMATIC = ROOT / "build" / "cdl" / "kirpa_and2_1.cdl"
+STARTING_SIZES = ROOT / "tests" / "cases" / "starting_sizes.toml"
 CELL = "kirpa_and2_1"
 
 MUTANT_FILES = sorted(CASES.glob("*.toml"))
@@ -36,6 +38,13 @@ UNMAPPED = [
 @pytest.fixture(scope="module")
 def schematic():
     return netlist.parse(SCHEMATIC)
+
+
+@pytest.fixture(scope="module")
+def starting_schematic():
+    """Return the schematic at the starting widths, which the hand-written netlists in broken/ carry."""
+    spec = spec_module.load(ROOT / "spec" / "kirpa.toml")
+    return netlist.size(netlist.parse(netlist.cell_netlist(ROOT / "cells" / "and2")), STARTING_SIZES, spec)
 
 
 @pytest.fixture(scope="module")
@@ -135,27 +144,27 @@ def test_unmapped_mutant_file_fails(case, words, schematic, extracted):
     assert words in str(error.value)
 
 
-def test_device_matching_nothing_fails(schematic):
+def test_device_matching_nothing_fails(starting_schematic):
     extracted = mutants.read_extracted(BROKEN / "no_match.spice", CELL)
     with pytest.raises(mutants.MutantError) as error:
-        mutants.map_mutant(mutants.read_mutant(CASES / "xn3_deleted.toml"), schematic, extracted)
+        mutants.map_mutant(mutants.read_mutant(CASES / "xn3_deleted.toml"), starting_schematic, extracted)
     print(error.value)
     assert "matches XN3 (dy dyn sy VSS sky130_fd_pr__nfet_01v8 W=0.84)" in str(error.value)
 
 
-def test_second_identical_match_takes_the_first(schematic):
+def test_second_identical_match_takes_the_first(starting_schematic):
     extracted = mutants.read_extracted(BROKEN / "twins.spice", CELL)
-    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), schematic, extracted)
+    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), starting_schematic, extracted)
     print(f"XNF1 on {mapping.device.name}, twins {mapping.twins}")
     assert mapping.device.name == "X7"
     assert mapping.twins == ("X2",)
     assert mapping.weakens_only
 
 
-def test_move_on_swapped_device_renames_the_carrying_terminal(schematic):
+def test_move_on_swapped_device_renames_the_carrying_terminal(starting_schematic):
     # X7 carries the schematic drain net foot on its source position
     extracted = mutants.read_extracted(BROKEN / "twins.spice", CELL)
-    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_drain_b_n.toml"), schematic, extracted)
+    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_drain_b_n.toml"), starting_schematic, extracted)
     line = mutants.mutate(extracted, mapping)[mapping.device.line - 1]
     print(line)
     assert tokens(line)[:5] == ["X7", "VSS", "CLK", "B_N", "VSS"]

@@ -64,8 +64,9 @@ def test_real_cdl_sizes(kirpa_spec):
     sized = netlist.size(netlist.parse(CDL), SIZES, kirpa_spec)
     print(f"sized {len(sized.devices)} devices")
     assert all(device.sized for device in sized.devices)
-    assert sized.device("XMA").width == 0.84
-    assert sized.device("XMBR").width == 0.42
+    widths = netlist.read_sizes(SIZES)
+    assert sized.device("XMA").width == widths["w_a"]
+    assert sized.device("XMBR").width == widths["w_bridge"]
 
 
 @pytest.mark.parametrize("case, words", BROKEN_SIZES, ids=[case for case, _ in BROKEN_SIZES])
