@@ -62,12 +62,13 @@ Findings of the design review
        points in 29 sizings with inputs falling at CLK.
      - The bench lets inputs fall late. The fault is measured at the
        committed widths and becomes a listed miss if it does not show.
-     - Measured at the committed widths with ``python -m kirpa.energy`` on
-       a patched copy. Without the bridge NED is 4.86% at tt and 4.87% at
-       ss, against 1.94% and 2.13% intact. The ``missing_bridge`` entry
-       cannot be credited while the spread row fails at ss without it, so
-       it stands in the pending list. ``missing_bridge_deviation`` catches
-       the same patch by the deviation row (NSD 1.87% against 0.71%).
+     - The ``missing_bridge`` entry in ``signoff run`` at commit 53bb5ba,
+       on the widths that the sizing loop chose. Without the bridge NED is
+       4.12% at tt and 4.16% at ss, against 1.84% and 1.80% intact, and the
+       spread row catches it. ``missing_bridge_deviation`` catches the same
+       patch by the deviation row (NSD 1.63% against 0.55% at tt). At the
+       starting widths the spread row failed at ss without the fault, and
+       the entry stood in the pending list.
    * - R5
      - Inputs fall with CLK in the bench but late in use
      - serious
@@ -104,8 +105,8 @@ Findings of the design review
        failed the plan's own 1.25% point.
      - The spec bounds NSD at 1.0%. The optimiser's penalties at half of
        each bound come with the optimiser.
-     - ``tests/test_spec.py`` reads the bound. The optimiser and its
-       penalty test are pending.
+     - ``tests/test_spec.py`` reads the bound. ``tests/test_sizing.py``
+       checks that each penalty starts just past half of its row's bound.
    * - R9
      - Slice-pitch row fails arrays and the macro
      - moderate
@@ -219,7 +220,16 @@ Findings of the review of the revised plan
      - The fall offsets are fixed in the spec, which checks that each
        corner's sweep holds its measured offset, and
        ``tests/test_offsets.py`` checks that the fresh tt fall offset lies
-       in the sweep. The optimiser is a pending row.
+       in the sweep. The sizing cost takes NED, NSD and the absolute spread
+       as the rows do, the worst over the sweep at tt and ss from six decks
+       run side by side, and ``tests/test_sizing.py`` checks each penalty
+       just past its threshold. After the sizing run of commit cf246b4,
+       ``make offsets`` moved the fall offsets to 335 ps at tt, 475 ps at
+       ss and 240 ps at ff, all inside the fixed sweeps, so the sweep
+       points stayed. The run did not reach the margin it aims for. NED
+       is 1.84% at tt and 1.80% at ss, above the 1.0% where its penalty
+       starts, which the pending list records. The AND2's rows are to be
+       checked again once the other cells are sized.
    * - R16
      - CLK charge over a whole cycle reads about zero
      - moderate
@@ -243,7 +253,11 @@ Findings of the review of the revised plan
      - The ``absolute_spread_and2`` (3 fJ) and ``energy_budget_and2``
        (150 fJ) rows. ``make mutants`` runs the 17 core mutants through
        the energy bench at tt, and ``reports/core_mutants.md`` lists each
-       catch. The optimiser's terms come with the optimiser.
+       catch. At commit 53bb5ba it caught 16 of the 17, and XNF1 deleted,
+       which only weakens the cell, is a listed miss. The sizing cost keeps the energy-delay product and a
+       penalty on the absolute spread above half its bound, and
+       ``reports/sizing/kirpa_and2_1.md`` shows each candidate's energy per
+       evaluation and absolute spread at both corners.
 
 Cases from the second reading
 -----------------------------

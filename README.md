@@ -6,7 +6,7 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 
 | cell | state | layout back end |
 |---|---|---|
-| kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches; widths are starting widths until the sizing loop runs | gdstk |
+| kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
 | kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
 | kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
 
@@ -81,23 +81,23 @@ The energy of a cycle is VDD times the charge of each term, and every window sta
 
 | figure | meaning | kirpa_and2_1 at tt | at ss | spec row |
 |---|---|---|---|---|
-| `mean_fj` | mean energy per cycle | 110.6 fJ | 87.8 fJ | at most 150 fJ |
-| `spread_fj` | Emax - Emin | 1.87 fJ | 1.62 fJ | at most 3 fJ |
-| `ned_pct` | (Emax - Emin) / Emax | 1.94 % | 2.13 % | at most 2.0 %, open |
-| `nsd_pct` | sigma / mean over the 16 cycles | 0.71 % | 0.80 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.37 %, 0.86 % | 2.57 %, 0.96 % | reported |
-| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.115 | 1.114 | at most 1.05, open |
-| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00018 % | 0.00016 % | at most 0.1 % |
+| `mean_fj` | mean energy per cycle | 116.5 fJ | 92.3 fJ | at most 150 fJ |
+| `spread_fj` | Emax - Emin | 2.14 fJ | 1.58 fJ | at most 3 fJ |
+| `ned_pct` | (Emax - Emin) / Emax | 1.84 % | 1.80 % | at most 2.0 % |
+| `nsd_pct` | sigma / mean over the 16 cycles | 0.55 % | 0.61 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.02 %, 0.69 % | 2.25 %, 0.75 % | reported |
+| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.098 | 1.097 | at most 1.05, open |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00015 % | 0.00016 % | at most 0.1 % |
 
-Each figure is the worst over the fall sweep, and the bench also prints every figure of each fall offset. The values are those of `signoff run` at commit c634136. The widths are starting widths, and the two open rows stand in `signoff/pending` until the sizing loop closes them.
+Each figure is the worst over the fall sweep, and the bench also prints every figure of each fall offset. The values are those of `signoff run` at commit 53bb5ba, on the widths that the sizing loop chose. The B pair sets the input ratio (the A pair gives 1.053 at tt and 1.050 at ss), and that open row stands in `signoff/pending`.
 
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
 | pair | kirpa_and2_1 | spec row |
 |---|---|---|
-| Y / Y_N | 0.4297 / 0.4350 fF, 1.0126 | at most 1.05, worse of the two |
-| dy / dyn | 3.7476 / 3.6899 fF, 1.0156 | |
-| sy / syn | 0.5358 / 2.0348 fF, 3.80 | reported, the false top carries more devices |
+| Y / Y_N | 0.4343 / 0.4381 fF, 1.0089 | at most 1.05, worse of the two |
+| dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | |
+| sy / syn | 0.5470 / 2.0452 fF, 3.74 | reported, the false top carries more devices |
 
 ### Checks of the energy figures
 
@@ -119,12 +119,44 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 |---|---|---|
 | `swapped_rails` | A and A_N exchanged in schematic and layout | `logic` |
 | `swapped_rails_dpdn` | the same patch | `make dpdn`, "checks failed: function" |
-| `missing_bridge` | the bridge XMBR removed from schematic and layout | the energy spread row, which already fails at ss without the fault, so the entry stands in `signoff/pending` |
-| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.87 % against 0.71 % intact at tt) |
+| `missing_bridge` | the bridge XMBR removed from schematic and layout | the energy spread row (NED 4.16 % against 1.80 % intact at ss) |
+| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.63 % against 0.55 % intact at tt) |
 | `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
-| `long_rail` | a 1.355 um li1 spur on Y in the layout | the rail-balance row (1.44) |
+| `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41) |
 
-`make mutants` applies the 17 core mutants of the design review to copies of the extracted AND2 and runs the energy bench on each at tt. `reports/core_mutants.md` lists what catches each one. CI does not run it.
+The catches are those of `signoff run` at commit 53bb5ba.
+
+`make mutants` applies the 17 core mutants of the design review to copies of the extracted AND2 and runs the energy bench on each at tt. `reports/core_mutants.md` lists what catches each one. At commit 53bb5ba it caught 16 of the 17. The miss, XNF1 deleted, only weakens the cell because XNF2 stays in parallel, and it stands in `signoff/pending`. CI does not run it.
+
+## Sizing
+
+`make size CELL=kirpa_and2_1` chooses a cell's widths with scipy's differential evolution and writes them to `sizes/CELL.toml`, with the command, seed and counts in its heading. It also writes `reports/sizing/CELL.md`, which lists every candidate, and a plot of NED against energy-delay product beside it. The same command gives the same candidates, since `[sizing]` in `spec/kirpa.toml` fixes the seed, the population and the generation count, and no polishing step follows.
+
+The variables are the schematic's width parameters, on a 0.01 um grid from 0.42 um to the widest device that the slice draws, which the spec gives as `slice.nfet_width_max` (1.19 um) and `slice.pfet_width_max` (0.63 um). The `[sizing]` table of a cell's `cell.toml` names the widths that its layout source ties or orders. For the AND2, w_cross_n follows w_b, and w_a is at least w_b and w_bridge_top. Each pair's rails keep equal gate width because each width parameter sizes both rails' devices.
+
+Every candidate is sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench at every fall offset and through a CLK-to-output delay deck, at tt and ss, eight decks side by side. A candidate whose layout, extraction or bench fails is recorded as failed with its reason and can never be chosen.
+
+| term of the cost | how it is taken |
+|---|---|
+| energy-delay product | mean energy per evaluation times the slowest CLK-to-output rise at 100 ps slew and 5 fF, at the corner where the product is larger |
+| penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio over its bound, each the worst over the fall sweep and both corners |
+
+The run of commit cf246b4 scored 200 candidates in 59 min on eight cores, two candidates at a time, and chose candidate 194.
+
+| | starting widths | chosen widths |
+|---|---|---|
+| energy per evaluation, tt / ss | 110.6 / 87.8 fJ | 116.5 / 92.3 fJ |
+| CLK to Y rise, tt / ss | 237 / 379 ps | 272 / 438 ps |
+| NED, tt / ss | 1.94 / 2.13 % | 1.85 / 1.83 % |
+| NSD, tt / ss | 0.71 / 0.80 % | 0.55 / 0.61 % |
+
+These are the sizing run's own figures, at the input offsets of that run. `make offsets` then moved the rise and fall offsets (`reports/offsets.md`), and the sign-off's figures above are taken at the new ones. NED stays above the 1.0 % at which its penalty starts, which `signoff/pending` records.
+
+After a sizing run you rebuild the cell's views in this order: `make lib`, `make lib-ff`, `make views`, `make offsets` (copy its lines into the spec while the fall offset moves), `make energy`, `make datasheets`, then `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
+
+## Datasheets
+
+`make datasheets` writes `doc/datasheets/CELL.rst` and a layout picture beside it, and renders them to one PDF page in `build/datasheets/`. The page takes its pins, capacitances and CLK-to-output timing from the committed Liberty files, its energy figures from `reports/energy/CELL.md` (written by `make energy`), its size from the LEF, and its widths from the sizing report, and names each source with its run. The generator fails when the page would run past one page, and `tests/test_datasheet.py` checks every number on the committed page against its source.
 
 ## Set up and test
 
@@ -148,6 +180,7 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `make offsets` | measures the input offsets of the benches on the extracted kirpa_and2_1 (see `reports/offsets.md`) |
 | `make energy` | runs the energy bench of every cell at tt and ss on `build/extracted/` and writes `reports/energy/CELL.md` |
 | `make datasheets` | writes the one-page datasheet of every cell to `doc/datasheets/` (rst and layout picture) and `build/datasheets/` (PDF) from the committed Liberty, LEF, energy and sizing reports and the built GDS |
+| `make size CELL=NAME` | runs the sizing loop on one cell and writes `sizes/NAME.toml` and `reports/sizing/NAME.md` |
 | `make mutants` | runs the 17 core mutants through the energy bench at tt and writes `reports/core_mutants.md` |
 | `make clean` | removes `build/` |
 
@@ -158,7 +191,7 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `spec/kirpa.toml` | supply, corners, width bounds, slice geometry, bench settings and targets |
 | `cells/NAME/` | hand-written CDL with widths as parameters, `cell.toml` (ports, rail pairs, functions) and the layout source |
 | `sizes/` | chosen widths of each cell |
-| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog, energy, raw, balance, mutants, datasheet |
+| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog, energy, raw, balance, mutants, sizing, datasheet, records |
 | `benches/` | ngspice deck templates of the characteriser, the energy bench and the offsets bench, and the early-evaluation bench |
 | `views/` | committed LEF, sized CDL, Liberty and Verilog |
 | `doc/` | the design review table, and the datasheets that `make datasheets` writes |

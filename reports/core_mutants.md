@@ -5,7 +5,7 @@ The mutation probe of the design review of the KIRPA plan (section "Mutation pro
 
 The 17 are the project's reading of the review's sentence. "XN3 or XN4 deleted or with its source moved (to A, VSS or dy)" is read as XN3 or XN4 deleted, the source of XN3 on A or VSS, and the source of XN4 on dy or VSS. "A foot device" is read as XNF1.
 
-Made by make mutants at tt on the extracted netlist of commit c634136.
+Made by make mutants at tt on the extracted netlist of commit 53bb5ba.
 
 ## How a mutant is judged
 
@@ -13,35 +13,35 @@ Each file in `tests/cases/mutants/` names a schematic device, and the device is 
 
 | row | figure | bound | intact cell | on the intact cell |
 | --- | --- | --- | --- | --- |
-| energy_spread_and2 | ned_pct | max 2 % | 1.941 | passes |
-| energy_deviation_and2 | nsd_pct | max 1 % | 0.711 | passes |
-| absolute_spread_and2 | spread_fj | max 3 fJ | 1.869 | passes |
-| energy_budget_and2 | mean_fj | max 150 fJ | 110.6 | passes |
-| input_balance_and2 | input_ratio | max 1.05 | 1.115 | fails, so it catches no mutant |
-| numpy_agreement_and2 | numpy_difference_pct | max 0.1 % | 0.0001763 | passes |
+| energy_spread_and2 | ned_pct | max 2 % | 1.839 | passes |
+| energy_deviation_and2 | nsd_pct | max 1 % | 0.5497 | passes |
+| absolute_spread_and2 | spread_fj | max 3 fJ | 2.142 | passes |
+| energy_budget_and2 | mean_fj | max 150 fJ | 116.5 | passes |
+| input_balance_and2 | input_ratio | max 1.05 | 1.098 | fails, so it catches no mutant |
+| numpy_agreement_and2 | numpy_difference_pct | max 0.1 % | 0.0001515 | passes |
 
 ## Results
 
 | mutant | what it does | extracted device | result | caught by | mean fJ | spread fJ | NED % | NSD % | input ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| intact | no change | | reference | | 110.6 | 1.87 | 1.94 | 0.71 | 1.115 |
+| intact | no change | | reference | | 116.5 | 2.14 | 1.84 | 0.55 | 1.098 |
 | xn3_deleted | XN3 deleted | X6 | caught | function check |  |  |  |  |  |
 | xn3_source_a | XN3 source sy to A | X6 | caught | function check |  |  |  |  |  |
 | xn3_source_vss | XN3 source sy to VSS | X6 | caught | function check |  |  |  |  |  |
-| xn4_deleted | XN4 deleted | X2 | caught | function check |  |  |  |  |  |
-| xn4_source_dy | XN4 source syn to dy | X2 | caught | function check |  |  |  |  |  |
-| xn4_source_vss | XN4 source syn to VSS | X2 | caught | function check |  |  |  |  |  |
-| xn5_drain_a | XN5 drain sy to A | X9 | caught | function check |  |  |  |  |  |
-| xn5_drain_dy | XN5 drain sy to dy | X9 | caught | function check |  |  |  |  |  |
-| xn5_gate_dyn | XN5 gate VDD to dyn | X9 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2 | 107.5 | 8.47 | 7.64 | 2.78 | 1.105 |
-| xn5_gate_foot | XN5 gate VDD to foot | X9 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2 | 105.4 | 7.04 | 7.16 | 2.37 | 1.106 |
-| xnf1_deleted | XNF1 deleted | X1 (first of X1, X10) | caught, weakens only (X10 stays in parallel) | energy_spread_and2 | 105.3 | 1.99 | 2.14 | 0.78 | 1.116 |
-| xnf1_drain_b_n | XNF1 drain foot to B_N | X1 (first of X1, X10) | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2, energy_budget_and2 | 750.3 | 1281.62 | 93.07 | 87.01 | 429.076 |
-| xnf1_drain_dy | XNF1 drain foot to dy | X1 (first of X1, X10) | caught | function check |  |  |  |  |  |
-| xnf1_drain_vdd | XNF1 drain foot to VDD | X1 (first of X1, X10) | caught | energy_budget_and2 | 1514.9 | 1.99 | 0.13 | 0.05 | 1.116 |
-| xnf1_source_dy | XNF1 source VSS to dy | X1 (first of X1, X10) | caught | function check |  |  |  |  |  |
-| xnf1_source_syn | XNF1 source VSS to syn | X1 (first of X1, X10) | caught | function check |  |  |  |  |  |
-| xnf1_source_vdd | XNF1 source VSS to VDD | X1 (first of X1, X10) | caught | energy_budget_and2 | 922.1 | 1.75 | 0.19 | 0.05 | 1.111 |
+| xn4_deleted | XN4 deleted | X0 | caught | function check |  |  |  |  |  |
+| xn4_source_dy | XN4 source syn to dy | X0 | caught | function check |  |  |  |  |  |
+| xn4_source_vss | XN4 source syn to VSS | X0 | caught | function check |  |  |  |  |  |
+| xn5_drain_a | XN5 drain sy to A | X8 | caught | function check |  |  |  |  |  |
+| xn5_drain_dy | XN5 drain sy to dy | X8 | caught | function check |  |  |  |  |  |
+| xn5_gate_dyn | XN5 gate VDD to dyn | X8 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2 | 113.1 | 10.08 | 8.64 | 3.31 | 1.089 |
+| xn5_gate_foot | XN5 gate VDD to foot | X8 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2 | 110.2 | 8.93 | 7.87 | 2.95 | 1.122 |
+| xnf1_deleted | XNF1 deleted | X10 (first of X10, X14) | not caught, weakens only (X14 stays in parallel) | none | 109.4 | 1.83 | 1.77 | 0.60 | 1.099 |
+| xnf1_drain_b_n | XNF1 drain foot to B_N | X10 (first of X10, X14) | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2, energy_budget_and2 | 996.2 | 1761.50 | 94.61 | 89.75 | 682.614 |
+| xnf1_drain_dy | XNF1 drain foot to dy | X10 (first of X10, X14) | caught | function check |  |  |  |  |  |
+| xnf1_drain_vdd | XNF1 drain foot to VDD | X10 (first of X10, X14) | caught | energy_budget_and2 | 2086.0 | 1.83 | 0.09 | 0.03 | 1.099 |
+| xnf1_source_dy | XNF1 source VSS to dy | X10 (first of X10, X14) | caught | function check |  |  |  |  |  |
+| xnf1_source_syn | XNF1 source VSS to syn | X10 (first of X10, X14) | caught | function check |  |  |  |  |  |
+| xnf1_source_vdd | XNF1 source VSS to VDD | X10 (first of X10, X14) | caught | energy_budget_and2 | 1285.0 | 1.49 | 0.12 | 0.03 | 1.094 |
 
 ## Wrong outputs
 
@@ -61,4 +61,4 @@ The energy bench stops at the first wrong output, so these mutants have no figur
 
 ## Not caught
 
-Every mutant that the bench could judge is caught.
+xnf1_deleted

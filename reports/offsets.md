@@ -39,4 +39,4 @@ These values are those of the widths that the sizing run of commit cf246b4 chose
 
 ## Checks
 
-`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also checks that a missing extracted netlist, or one without the cell, stops the tool. It runs the tt deck once and compares the output stage with a second simulation. Doubling the load takes the CLK to Y rise at tt from 204.3 ps to 252.4 ps, 48.1 ps more, and a bare output pfet with its gate held low takes 44.5 ps to charge one 5 fF load to VDD/2. The test allows 20 % between the two.
+`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also checks that a missing extracted netlist, or one without the cell, stops the tool. It runs the tt deck once and compares the output stage with a second simulation. In its run with `pytest -s` on the widths of the sizing run of commit cf246b4, doubling the load takes the CLK to Y rise at tt from 239.6 ps to 298.5 ps, 58.9 ps more, and a bare output pfet with its gate held low takes 55.2 ps to charge one 5 fF load to VDD/2. The test allows 20 % between the two.
