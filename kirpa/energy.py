@@ -599,8 +599,7 @@ def models_text(corners, header):
     if header:
         return f"the sign-off's header {header}"
     sections = " and ".join(f"{corner.process} at {corner.name}" for corner in corners)
-    return (f"the kit's combined library $PDK_ROOT/{ngspice.LIBRARY.as_posix()} "
-            f"(PDK_ROOT {os.environ.get('PDK_ROOT', 'not set')}), process section {sections}")
+    return f"the kit's combined library $PDK_ROOT/{ngspice.LIBRARY.as_posix()}, process section {sections}"
 
 
 def spoken(items):

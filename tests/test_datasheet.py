@@ -338,22 +338,16 @@ def test_library_with_another_function_fails(tmp_path):
     assert f"{path}: function of Y is 'CLK & (A | B)'" in message
 
 
-@pytest.mark.parametrize("case, words", BROKEN_ENERGY, ids=[case for case, _ in BROKEN_ENERGY])
-def test_broken_energy_report_fails(tmp_path, case, words):
-    folder = tmp_path / "energy"
+@pytest.mark.parametrize("source, cases, case, words",
+                         [("energy", ENERGY_CASES, case, words) for case, words in BROKEN_ENERGY]
+                         + [("sizing", BROKEN, case, words) for case, words in BROKEN_SIZING],
+                         ids=[f"energy_{case}" for case, _ in BROKEN_ENERGY]
+                         + [f"sizing_{case}" for case, _ in BROKEN_SIZING])
+def test_broken_report_fails(tmp_path, source, cases, case, words):
+    folder = tmp_path / source
     folder.mkdir()
-    shutil.copy(ENERGY_CASES / f"{case}.md", folder / f"{NAME}.md")
-    message = build_fails(case_paths(tmp_path, energy=folder))
-    assert message.startswith(f"{folder / NAME}.md")
-    assert words in message
-
-
-@pytest.mark.parametrize("case, words", BROKEN_SIZING, ids=[case for case, _ in BROKEN_SIZING])
-def test_broken_sizing_report_fails(tmp_path, case, words):
-    folder = tmp_path / "sizing"
-    folder.mkdir()
-    shutil.copy(BROKEN / f"{case}.md", folder / f"{NAME}.md")
-    message = build_fails(case_paths(tmp_path, sizing=folder))
+    shutil.copy(cases / f"{case}.md", folder / f"{NAME}.md")
+    message = build_fails(case_paths(tmp_path, **{source: folder}))
     assert message.startswith(f"{folder / NAME}.md")
     assert words in message
 

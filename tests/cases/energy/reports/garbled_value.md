@@ -4,7 +4,7 @@
 
 Run: python -m kirpa.energy cells/and2 --report reports/energy/kirpa_and2_1.md at commit 31751d5 with uncommitted changes to its sources
 
-Models: the kit's combined library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (PDK_ROOT /opt/pdk), process section tt at tt and ss at ss
+Models: the kit's combined library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, process section tt at tt and ss at ss
 
 Netlist: build/extracted/kirpa_and2_1.spice
 

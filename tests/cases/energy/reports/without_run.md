@@ -3,7 +3,7 @@
 # Energy report of kirpa_and2_1
 
 
-Models: the kit's combined library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice (PDK_ROOT /opt/pdk), process section tt at tt and ss at ss
+Models: the kit's combined library $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice, process section tt at tt and ss at ss
 
 Netlist: build/extracted/kirpa_and2_1.spice
 
