@@ -147,7 +147,15 @@ Findings of the design review
        cycles each, so the energy benches of the five cells are estimated
        at about 4 min of the sign-off on two cores. The adder benches are
        not built, so their share of the 2-core budget stays a pending
-       row.
+       row. The sizing run of commit cf246b4 scored 200 candidates in
+       59 min on eight cores, two candidates at a time, each in 28 to
+       49 s (median 35 s) with its eight decks side by side.
+       ``tests/test_sizing.py`` runs one candidate at tt in CI, which took
+       25 s under ``taskset -c 0,1`` at commit d633ab8. ``make lib`` took
+       191 s and ``make lib-ff`` 186 s side by side at the chosen widths.
+       A clean clone of commit c3b15ef with an empty HOME, run as
+       ``taskset -c 0,1 .ci/run``, took 294 s: 81 s to set up and build
+       and 212 s of tests, of which pytest took 112 s and ``faults`` 59 s.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
