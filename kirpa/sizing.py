@@ -1,10 +1,11 @@
 """KIRPA width optimiser"""
 
 # make size CELL=NAME runs scipy's differential evolution over the width
-# groups of one cell. Every candidate is sized, drawn by the cell's layout
-# source and extracted by signoff extract in its worker's own folder, then
-# run through the energy bench (every fall offset of the spec) and a
-# CLK-to-output delay deck at tt and ss, all eight decks side by side.
+# groups of one cell. Every candidate is checked by kirpa.dpdn, sized,
+# drawn by the cell's layout source and extracted by signoff extract in its
+# worker's own folder, then runs through the energy bench (every fall offset
+# of the spec) and a CLK-to-output delay deck at tt and ss, all eight decks
+# side by side.
 #
 # Cost of a scored candidate, in fJ ns:
 #   energy-delay product  mean energy per evaluation x slowest CLK-to-output
@@ -13,8 +14,9 @@
 #                         spread over half their bounds, and of the input
 #                         ratio over its bound, each the worst over the fall
 #                         sweep and both corners, as the rows take them
-# A candidate whose layout, extraction or bench fails is recorded as failed
-# with its reason and costs FAILED_COST, so that it never wins.
+# A candidate whose network check, layout, extraction or bench fails is
+# recorded as failed with its reason and costs FAILED_COST, so that it never
+# wins.
 
 import argparse
 import math
@@ -325,6 +327,7 @@ class Worker:
         sizes.write_text(sizes_text(self.problem, widths, ["A candidate of the sizing loop"]))
         python = sys.executable
         steps = [
+            ("network", [python, "-m", "kirpa.dpdn", str(self.problem.cell_dir), str(sizes)], ROOT),
             ("netlist", [python, "-m", "kirpa.netlist", str(self.problem.cell_dir), str(sizes),
                          str(self.folder / "build" / "cdl" / f"{name}.cdl")], ROOT),
             ("layout", [python, "-m", "kirpa.layout", str(self.problem.cell_dir), str(sizes),

@@ -309,3 +309,20 @@ def test_layout_source_draws_the_corners_of_the_width_bounds(tmp_path, problem, 
     canvas, _ = layout_main.build(CELL, sizes, ROOT / "spec" / "kirpa.toml")
     print(f"{corner}: {widths}, {len(canvas.shapes)} shapes")
     assert canvas.width == pytest.approx(5.98)
+
+
+def test_failed_network_check_is_recorded(tmp_path, spec):
+    # A copy of the AND2 whose dummy takes the foot's width, so A and A_N differ
+    folder = tmp_path / "and2"
+    shutil.copytree(CELL, folder)
+    schematic = folder / "kirpa_and2_1.cdl"
+    text = schematic.read_text()
+    schematic.write_text(text.replace("XMD foot A foot VSS sky130_fd_pr__nfet_01v8 W={w_bridge}",
+                                      "XMD foot A foot VSS sky130_fd_pr__nfet_01v8 W={w_foot}"))
+    unequal = sizing.load_problem(folder, spec)
+    loop = one_worker_loop(unequal, spec, "ngspice", tmp_path / "work")
+    recorded = sizing.Candidate(1, 0, starting_widths(unequal))
+    loop.evaluate(recorded)
+    print(f"failure {recorded.failure}")
+    assert recorded.failure.startswith("network: ")
+    assert "gate width" in recorded.failure

@@ -134,7 +134,7 @@ The catches are those of `signoff run` at commit 53bb5ba.
 
 The variables are the schematic's width parameters, on a 0.01 um grid from 0.42 um to the widest device that the slice draws, which the spec gives as `slice.nfet_width_max` (1.19 um) and `slice.pfet_width_max` (0.63 um). The `[sizing]` table of a cell's `cell.toml` names the widths that its layout source ties or orders. For the AND2, w_cross_n follows w_b, and w_a is at least w_b and w_bridge_top. Each pair's rails keep equal gate width because each width parameter sizes both rails' devices.
 
-Every candidate is sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench at every fall offset and through a CLK-to-output delay deck, at tt and ss, eight decks side by side. A candidate whose layout, extraction or bench fails is recorded as failed with its reason and can never be chosen.
+Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench at every fall offset and through a CLK-to-output delay deck, at tt and ss, eight decks side by side. A candidate whose network check, layout, extraction or bench fails is recorded as failed with its reason and can never be chosen.
 
 | term of the cost | how it is taken |
 |---|---|
