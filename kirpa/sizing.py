@@ -70,6 +70,7 @@ class Group:
     devices: tuple
     low: float
     high: float
+    length: float
 
 
 @dataclass(frozen=True)
@@ -125,9 +126,13 @@ def groups_of(subckt, spec):
         kinds = {device.kind for device in devices}
         if len(kinds) != 1:
             raise SizingError(f"{subckt.name}: width {name} sizes both nfets and pfets")
+        lengths = {device.length for device in devices}
+        if len(lengths) != 1:
+            raise SizingError(f"{subckt.name}: width {name} sizes devices of different lengths")
         kind = kinds.pop()
         high = spec.slice.nfet_width_max if kind == "nfet" else spec.slice.pfet_width_max
-        groups[name] = Group(name, kind, tuple(device.name for device in devices), spec.devices.width_min, high)
+        groups[name] = Group(name, kind, tuple(device.name for device in devices), spec.devices.width_min, high,
+                             lengths.pop())
     return groups
 
 
@@ -285,8 +290,7 @@ def best(candidates):
 
 def gate_area(problem, widths):
     """Return the summed gate area W x L of every device, in um2."""
-    length = 0.15
-    return sum(widths[name] * length * len(group.devices) for name, group in problem.groups.items())
+    return sum(widths[name] * group.length * len(group.devices) for name, group in problem.groups.items())
 
 
 def sizes_text(problem, widths, heading):

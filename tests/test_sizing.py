@@ -52,6 +52,14 @@ def test_groups_follow_the_schematic(problem, spec):
     assert "w_cross_n" not in problem.free
 
 
+def test_gate_area_against_a_hand_count(problem):
+    # Starting widths: 9 devices at 0.42, 8 at 0.84 and 2 output pfets at 0.63 um, all 0.15 um long
+    widths = netlist.read_sizes(ROOT / "tests" / "cases" / "starting_sizes.toml")
+    hand = (9 * 0.42 + 8 * 0.84 + 2 * 0.63) * 0.15
+    print(f"gate area {sizing.gate_area(problem, widths):.4f} um2, hand count {hand:.4f} um2")
+    assert sizing.gate_area(problem, widths) == pytest.approx(hand)
+
+
 def test_widths_go_on_the_grid_inside_the_bounds(problem):
     vector = numpy.array([0.4234, 0.999, 0.5, 0.6, 0.55, 0.444, 1.3, 0.627, 0.42])
     widths = sizing.widths_of(problem, vector)
@@ -233,7 +241,7 @@ def test_best_skips_failed_candidates_and_breaks_ties_by_number():
 
 # Failed candidates are recorded with their reason
 
-def starting_widths(problem):
+def committed_widths(problem):
     return sizing.widths_of(problem, sizing.vector_of(problem, netlist.read_sizes(SIZES)))
 
 
@@ -247,7 +255,7 @@ def test_failed_extraction_is_recorded(tmp_path, problem, spec, stand_in_program
     # Stand in for signoff with a script that fails as an extraction would
     stand_in_program("signoff", "echo 'lvs: 16 nets in the layout, 15 in the schematic' >&2; exit 1")
     loop = one_worker_loop(problem, spec, "ngspice", tmp_path / "work")
-    outcome = loop.cost(sizing.vector_of(problem, starting_widths(problem)))
+    outcome = loop.cost(sizing.vector_of(problem, committed_widths(problem)))
     recorded = list(loop.candidates.values())
     print(f"cost {outcome}, failure {recorded[0].failure}")
     assert len(recorded) == 1 and recorded[0].failed
@@ -259,7 +267,7 @@ def test_failed_bench_is_recorded(tmp_path, problem, spec, stand_in_ngspice):
     # Stand in for ngspice with a script that exits 3 after a real extraction
     program = stand_in_ngspice("exit 3")
     loop = one_worker_loop(problem, spec, str(program), tmp_path / "work")
-    outcome = loop.cost(sizing.vector_of(problem, starting_widths(problem)))
+    outcome = loop.cost(sizing.vector_of(problem, committed_widths(problem)))
     failure = next(iter(loop.candidates.values())).failure
     print(f"cost {outcome}, failure {failure}")
     assert failure.startswith("bench: tt energy:")
@@ -270,7 +278,7 @@ def test_failed_bench_is_recorded(tmp_path, problem, spec, stand_in_ngspice):
 def test_failed_layout_is_recorded(tmp_path, problem, spec):
     # A pfet width past the slice's bound, which only the layout refuses
     loop = one_worker_loop(problem, spec, "ngspice", tmp_path / "work")
-    widths = starting_widths(problem)
+    widths = committed_widths(problem)
     widths["w_out_p"] = 0.7
     recorded = sizing.Candidate(1, 0, widths)
     loop.evaluate(recorded)
@@ -283,7 +291,7 @@ def test_failed_layout_is_recorded(tmp_path, problem, spec):
 
 def test_one_candidate_end_to_end_at_tt(tmp_path, problem, spec):
     worker = sizing.Worker(tmp_path / "worker1", problem)
-    widths = starting_widths(problem)
+    widths = committed_widths(problem)
     extracted = worker.build(widths)
     figures = sizing.bench_figures(problem, spec, ngspice.program(), extracted, tmp_path / "bench", corners=("tt",))
     print(f"tt figures {figures['tt']}")
@@ -321,7 +329,7 @@ def test_failed_network_check_is_recorded(tmp_path, spec):
                                       "XMD foot A foot VSS sky130_fd_pr__nfet_01v8 W={w_foot}"))
     unequal = sizing.load_problem(folder, spec)
     loop = one_worker_loop(unequal, spec, "ngspice", tmp_path / "work")
-    recorded = sizing.Candidate(1, 0, starting_widths(unequal))
+    recorded = sizing.Candidate(1, 0, committed_widths(unequal))
     loop.evaluate(recorded)
     print(f"failure {recorded.failure}")
     assert recorded.failure.startswith("network: ")
