@@ -631,13 +631,13 @@ def main(argv=None):
         # Read the spec, the cell and its starting widths
         spec = spec_module.load(arguments.spec)
         settings = spec.sizing
-        if arguments.population is not None or arguments.generations is not None:
-            settings = type(settings)(**{**settings.__dict__,
-                                         "population": arguments.population or settings.population,
-                                         "generations": settings.generations if arguments.generations is None
-                                         else arguments.generations})
+        given = {"population": arguments.population, "generations": arguments.generations}
+        settings = spec_module.Sizing(**{**settings.__dict__,
+                                         **{key: value for key, value in given.items() if value is not None}})
         if settings.population < 5:
             raise SizingError(f"population {settings.population} is below the 5 that differential evolution needs")
+        if settings.generations < 0:
+            raise SizingError(f"generations {settings.generations} is below 0")
         problem = load_problem(arguments.cell_dir, spec)
         name = problem.cell.name
         out = Path(arguments.out)

@@ -334,3 +334,17 @@ def test_failed_network_check_is_recorded(tmp_path, spec):
     print(f"failure {recorded.failure}")
     assert recorded.failure.startswith("network: ")
     assert "gate width" in recorded.failure
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--population", "4"], "population 4 is below the 5"),
+    (["--population", "0"], "population 0 is below the 5"),
+    (["--generations", "-1"], "generations -1 is below 0"),
+], ids=["population_4", "population_0", "generations_negative"])
+def test_counts_past_their_limits_fail(tmp_path, capsys, arguments, words):
+    status = sizing.main([str(CELL), *arguments, "--work", str(tmp_path / "work"), "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1
+    assert words in error
+    assert not (tmp_path / "sizes").exists()

@@ -26,6 +26,8 @@ BROKEN = [
     ("pitch_met2_short", "slice.met2_pitches x slice.met2_pitch", "slice.pitch"),
     ("pitch_met1_long", "slice.met1_pitches x slice.met1_pitch", "slice.pitch"),
     ("width_min_past_max", "devices.width_min", "devices.width_max"),
+    ("nfet_width_past_max", "slice.nfet_width_max", "lies outside devices.width_min to devices.width_max"),
+    ("pfet_width_below_min", "slice.pfet_width_max", "lies outside devices.width_min to devices.width_max"),
     ("negative_cycle", "bench.cycle", "greater than 0 ns"),
     ("ratio_below_one", "targets.input_cap_ratio_max", "at least 1"),
     ("offsets_missing", "bench.offsets.ff.rise", "missing key"),
