@@ -37,7 +37,7 @@ ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
 ARRAY_LEF := $(foreach name,$(ARRAY_NAMES),build/lef/$(name).lef)
 ARRAY_VERILOG := $(foreach name,$(ARRAY_NAMES),build/verilog/$(name).v)
 
-.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets energy size mutants datasheets clean
+.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets energy size rebuild mutants datasheets clean
 
 # Network checks first, so that a failing network stops make before any layout
 all: dpdn build
@@ -116,12 +116,23 @@ energy: $(STAMP) $(EXTRACTED)
 	@for entry in $(CELLS); do $(PY) -m kirpa.energy cells/$${entry%%:*} --report reports/energy/$${entry#*:}.md || exit 1; done
 
 # Widths of one cell by the sizing loop, as make size CELL=kirpa_and2_1. It
-# writes sizes/CELL.toml and reports/sizing/CELL.md and takes most of an hour
+# writes sizes/CELL.toml and reports/sizing/CELL.md and takes about two hours
 # on eight cores, so neither make nor make test runs it.
 size: $(STAMP)
 	@test -n "$(CELL)" || { echo "make: name the cell, as in make size CELL=kirpa_and2_1" >&2; exit 1; }
 	@test -n "$(filter %:$(CELL),$(CELLS))" || { echo "make: $(CELL) is not a cell of CELLS" >&2; exit 1; }
 	@start=$$(date +%s); $(PY) -m kirpa.sizing $(call cell_dir,$(CELL)) && echo "make: size took $$(( $$(date +%s) - start )) s"
+
+# Every view after a sizing run: full tables, views, offsets, energy reports
+# and datasheets. It stops after the offsets when the spec's offsets must be
+# renewed, and you run it again once they are.
+rebuild: $(STAMP)
+	@start=$$(date +%s); \
+	$(MAKE) lib && $(MAKE) lib-ff && $(MAKE) views && \
+	$(MAKE) build/extracted/kirpa_and2_1.spice && \
+	{ $(PY) -m kirpa.offsets --check || { echo "make: rebuild stopped at the offsets; renew them in spec/kirpa.toml and run make rebuild again" >&2; exit 1; }; } && \
+	$(MAKE) energy && $(MAKE) datasheets && \
+	echo "make: rebuild took $$(( $$(date +%s) - start )) s; run make test next"
 
 # One-page datasheets from the committed Liberty, LEF and reports and the built
 # GDS, written to doc/datasheets/ with their pictures and to build/datasheets/

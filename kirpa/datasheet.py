@@ -59,6 +59,12 @@ ENERGY_ROWS = (
     ("nsd_pct", "NSD, sigma / mean (%)", 2, "energy_deviation_max", "NSD"),
 )
 
+# Skew rows of the page: report figure, heading, decimals, limit
+SKEW_ROWS = (
+    ("ned_pct", "NED, pair {pair} late (%)", 2, "none"),
+    ("wrong_cycles", "wrong cycles, pair {pair} late", 0, "0"),
+)
+
 # CLK arcs of the page: Liberty delay table, slew table, edge words
 CLOCK_ARCS = (
     ("cell_rise", "rise_transition", "CLK rise to {output} rise, evaluation"),
@@ -526,6 +532,24 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
         sentence = f"{energy.spoken(over)} {'is' if len(over) == 1 else 'are'} over the limit."
         paragraph += f" {sentence[0].upper()}{sentence[1:]}"
     lines += [paragraph, ""]
+
+    # Tabulate the skew cases, recorded without a limit except for wrong cycles
+    rows = [["figure", *corners, "limit"]]
+    for true, _ in cell.pairs:
+        for name, heading, decimals, limit in SKEW_ROWS:
+            key = f"skew_{true.lower()}_{name}"
+            missing = [corner for corner in corners if key not in report.figures[corner]]
+            if missing:
+                raise DatasheetError(f"{report.path}: the energy report has no row {key}")
+            values = [report.figures[corner][key][0] for corner in corners]
+            rows.append([escape(heading.format(pair=true)), *(f"{value:.{decimals}f}" for value in values), limit])
+    lines += list_table("Energy with one input pair late", [52, 16, 16, 16], rows)
+    lines += [
+        "In a skew case one input pair rises the rise offset after CLK and the others with CLK. The bridged "
+        "network evaluates early by design, so its energy follows the late pair, and these figures are recorded "
+        "without a limit. A wrong output under skew is a functional failure, so wrong cycles must stay at 0.",
+        "",
+    ]
 
     # Show the layout beside the widths
     widths = [["group", "devices", "width (um)"]]

@@ -24,6 +24,9 @@ WORKERS = 3
 
 ROUNDING_PS = 5
 
+# Exit status of --check when the spec's offsets must be renewed
+STALE = 3
+
 
 
 class OffsetError(Exception):
@@ -241,6 +244,19 @@ def toml_lines(results):
     return "\n".join(lines)
 
 
+def stale(spec, results):
+    """Return a line for each spec offset that lies more than the rounding step from its measured value."""
+    lines = []
+    for result in results:
+        for edge in ("rise", "fall"):
+            wanted = getattr(spec.bench.offsets[result.corner], edge)
+            measured = getattr(result, edge)[1]
+            if abs(measured - wanted) * 1000 > ROUNDING_PS + 1e-6:
+                lines.append(f"{result.corner} {edge}: the spec holds {wanted * 1000:g} ps, "
+                             f"the cell gives {measured * 1000:.1f} ps")
+    return lines
+
+
 def main(argv=None):
     """Measure the offsets per corner and return the exit status."""
     parser = argparse.ArgumentParser(prog="python -m kirpa.offsets", description=__doc__)
@@ -248,6 +264,8 @@ def main(argv=None):
     parser.add_argument("--spec", default="spec/kirpa.toml", help="spec file")
     parser.add_argument("--out", default="build/offsets", help="folder for the decks and logs")
     parser.add_argument("--netlist", default=str(NETLIST), help="extracted netlist of kirpa_and2_1")
+    parser.add_argument("--check", action="store_true",
+                        help=f"exit {STALE} when a spec offset lies more than {ROUNDING_PS} ps from its measured value")
     arguments = parser.parse_args(argv)
 
     # Read the spec and prepare the decks
@@ -292,6 +310,17 @@ def main(argv=None):
 
     print(f"offsets: spec lines, rounded to {ROUNDING_PS} ps")
     print(toml_lines([results[name] for name in names]), end="")
+
+    # Stop a rebuild while the spec's offsets are stale
+    if arguments.check:
+        lines = stale(spec, [results[name] for name in names])
+        for line in lines:
+            print(f"offsets: {line}", file=sys.stderr)
+        if lines:
+            print(f"offsets: error: renew the offsets: copy the spec lines above into [bench.offsets] of "
+                  f"{arguments.spec}, keeping each falls list, and run the rebuild again", file=sys.stderr)
+            return STALE
+        print(f"offsets: every spec offset lies within {ROUNDING_PS} ps of its measured value")
     return 0
 
 

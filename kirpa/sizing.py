@@ -3,17 +3,18 @@
 # make size CELL=NAME runs scipy's differential evolution over the width
 # groups of one cell. Every candidate is checked by kirpa.dpdn, sized,
 # drawn by the cell's layout source and extracted by signoff extract in its
-# worker's own folder, then runs through the energy bench (every fall offset
-# of the spec) and a CLK-to-output delay deck at tt and ss, all eight decks
-# side by side.
+# worker's own folder, then runs through the energy bench (both bounded
+# arrival cases at every fall offset of the spec) and a CLK-to-output delay
+# deck at tt and ss, all fourteen decks side by side.
 #
 # Cost of a scored candidate, in fJ ns:
 #   energy-delay product  mean energy per evaluation x slowest CLK-to-output
 #                         rise, at the corner where it is larger
 #   penalty factor        1 + weight x the excess of NED, NSD and the absolute
 #                         spread over half their bounds, and of the input
-#                         ratio over its bound, each the worst over the fall
-#                         sweep and both corners, as the rows take them
+#                         ratio over its bound, each the worst over both
+#                         arrival cases, the fall sweep and both corners, as
+#                         the rows take them
 # A candidate whose network check, layout, extraction or bench fails is
 # recorded as failed with its reason and costs FAILED_COST, so that it never
 # wins.
@@ -357,12 +358,16 @@ def bench_figures(problem, spec, program, cell_netlist, folder, corners=CORNERS)
     cell = problem.cell
     folder = Path(folder)
     jobs = []
-    with ThreadPoolExecutor(max_workers=len(corners) * (len(spec.bench.offsets[corners[0]].falls) + 1)) as pool:
+    decks = len(energy.BOUNDED) * len(spec.bench.offsets[corners[0]].falls) + 1
+    with ThreadPoolExecutor(max_workers=len(corners) * decks) as pool:
         for name in corners:
             corner = spec.corners[name]
-            for number, fall in enumerate(spec.bench.offsets[name].falls, start=1):
-                deck = energy.write_deck(cell, corner, spec, cell_netlist, folder / name / f"fall{number}", fall)
-                jobs.append((name, "energy", pool.submit(energy.run_deck, program, deck, spec.bench)))
+            bounded = [arrival for arrival in energy.arrivals(cell, spec, name) if arrival.name in energy.BOUNDED]
+            for arrival in bounded:
+                for number, fall in enumerate(spec.bench.offsets[name].falls, start=1):
+                    deck = energy.write_deck(cell, corner, spec, cell_netlist,
+                                             folder / name / arrival.name / f"fall{number}", fall, arrival)
+                    jobs.append((name, "energy", pool.submit(energy.run_deck, program, deck, spec.bench)))
             jobs.append((name, "delay", pool.submit(characterise.clock_delays, cell, corner, spec, program,
                                                     cell_netlist, folder / name / "delay")))
 
@@ -537,7 +542,8 @@ def report_text(problem, spec, candidates, chosen, run_line, plot_name):
         "Energy is the mean energy per evaluation with every charge counted. Delay is the slowest CLK-to-output "
         f"rise at {spec.characterise.slews[characterise.centre(spec.characterise)[0]] * 1000:g} ps input slew and "
         f"{spec.bench.load:g} fF load. The penalty factor is 1 plus {spec.sizing.penalty_weight:g} times the sum of "
-        "each row's excess, taken as the rows take it (worst over the fall sweep and both corners).",
+        "each row's excess, taken as the rows take it (worst over both arrival cases, the fall sweep and both "
+        "corners).",
         "",
     ]
     lines += table(["row", "bound", "penalty starts above"], [
@@ -605,7 +611,7 @@ def plot(candidates, chosen, path):
         axes.scatter([figures["mean_fj"] * figures["delay_ns"]], [figures["ned_pct"]], s=60, marker=marker,
                      facecolors="none", edgecolors="black")
     axes.set_xlabel("energy-delay product (fJ ns)")
-    axes.set_ylabel("NED, worst over the fall sweep (%)")
+    axes.set_ylabel("NED, worst over arrival cases and fall sweep (%)")
     axes.legend(title="corner (circled: chosen)", fontsize=8, title_fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=100)

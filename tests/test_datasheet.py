@@ -10,7 +10,7 @@ import pypdf
 import pytest
 from docutils import nodes
 
-from kirpa import datasheet, energy, liberty, spec
+from kirpa import datasheet, dpdn, energy, liberty, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "and2"
@@ -169,6 +169,13 @@ def check_page(text, paths):
         for corner, shown in zip(corners, rows[heading]):
             shown_as(shown, report.figures[corner.name][name][0], decimals)
         assert float(rows[heading][-1]) == limits[name]
+    skews = {row[0]: row[1:] for row in found["Energy with one input pair late"][1:]}
+    for true, _ in dpdn.load_cell(ROOT / "cells" / "and2").pairs:
+        for name, heading, decimals, limit in datasheet.SKEW_ROWS:
+            shown = skews[heading.format(pair=true)]
+            for corner, value in zip(corners, shown):
+                shown_as(value, report.figures[corner.name][f"skew_{true.lower()}_{name}"][0], decimals)
+            assert shown[-1] == limit
     words = plain_text(text)
     assert "{" not in words and "}" not in words, "a placeholder was left unfilled"
     assert report.run.rstrip(".") in words

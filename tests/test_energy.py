@@ -49,9 +49,20 @@ def cell():
 
 
 @pytest.fixture(scope="module")
-def timing(values, cell):
+def offset_case(values, cell):
+    return next(arrival for arrival in energy.arrivals(cell, values, "tt") if arrival.name == "offset")
+
+
+@pytest.fixture(scope="module")
+def timing(values, cell, offset_case):
     _, count = energy.vector_sequence(cell, values.bench.warmup_cycles)
-    return energy.timing_of(values, "tt", values.bench.offsets["tt"].falls[1], count)
+    return energy.timing_of(values, "tt", values.bench.offsets["tt"].falls[1], count,
+                            energy.rail_rises(cell, offset_case))
+
+
+def rises_of(cell, offsets):
+    """Return rail -> rise offset from true rail -> rise offset."""
+    return energy.rail_rises(cell, energy.Arrival("given", offsets))
 
 
 def complete_values(cell, timing):
@@ -87,14 +98,85 @@ def test_warmup_past_the_sequence_fails(cell):
         energy.vector_sequence(cell, 17)
 
 
-def test_fall_offset_just_past_the_next_rise_fails(values):
-    # Rise 205 ps and a 50 ps ramp leave the fall offset 2155 ps at most
-    offsets = values.bench.offsets["tt"]
-    limit = values.bench.cycle / 2 + offsets.rise - values.bench.ramp
-    print(f"largest fall offset {limit * 1000:.0f} ps")
-    energy.timing_of(values, "tt", limit, 16)
+@pytest.mark.parametrize("late", ["A", "B"])
+def test_fall_offset_just_past_the_next_rise_fails(values, cell, late):
+    # The earliest rise sets the limit: with one pair at 0 ps and a 50 ps
+    # ramp the fall offset may reach 1950 ps, whichever pair is late
+    rise = values.bench.offsets["tt"].rise
+    rises = rises_of(cell, {true: rise if true == late else 0.0 for true, _ in cell.pairs})
+    limit = values.bench.cycle / 2 - values.bench.ramp
+    print(f"pair {late} late: largest fall offset {limit * 1000:.0f} ps")
+    energy.timing_of(values, "tt", limit, 16, rises)
     with pytest.raises(energy.EnergyError, match="meets the next rise"):
-        energy.timing_of(values, "tt", limit + 0.005, 16)
+        energy.timing_of(values, "tt", limit + 0.005, 16, rises)
+
+
+@pytest.mark.parametrize("late", ["A", "B"])
+def test_late_rise_just_past_the_sample_fails(values, cell, late):
+    # The latest rise must end its ramp sample_before ahead of the CLK fall:
+    # 2000 - 25 - 100 = 1875 ps at tt
+    bench = values.bench
+    limit = bench.cycle / 2 - bench.ramp / 2 - bench.sample_before
+    fall = bench.offsets["tt"].falls[-1]
+    print(f"pair {late} late: latest rise offset {limit * 1000:.0f} ps")
+    energy.timing_of(values, "tt", fall, 16, rises_of(cell, {"A": 0.0, "B": 0.0, late: limit}))
+    with pytest.raises(energy.EnergyError, match="leaves no time to sample the outputs"):
+        energy.timing_of(values, "tt", fall, 16, rises_of(cell, {"A": 0.0, "B": 0.0, late: limit + 0.005}))
+
+
+def test_late_rise_just_past_the_fall_fails(values, cell):
+    # With the spec's 100 ps sample the sample check binds first, so take a
+    # 10 ps sample: inputs falling 0 ps after CLK then let the latest rise
+    # reach 2000 - 50 = 1950 ps before they have no time high
+    settings = replace(values, bench=replace(values.bench, sample_before=0.01))
+    limit = settings.bench.cycle / 2 - settings.bench.ramp
+    print(f"latest rise offset {limit * 1000:.0f} ps with inputs falling with CLK")
+    energy.timing_of(settings, "tt", 0.0, 16, rises_of(cell, {"A": 0.0, "B": limit}))
+    with pytest.raises(energy.EnergyError, match="leaves the inputs no time high"):
+        energy.timing_of(settings, "tt", 0.0, 16, rises_of(cell, {"A": 0.0, "B": limit + 0.005}))
+
+
+def test_rise_before_clock_fails(values, cell):
+    with pytest.raises(energy.EnergyError, match="comes before CLK rises"):
+        energy.timing_of(values, "tt", 0.45, 16, rises_of(cell, {"A": -0.005, "B": 0.0}))
+
+
+def test_arrival_without_a_pair_fails(cell):
+    with pytest.raises(energy.EnergyError, match="arrival given gives no rise offset for pair B"):
+        rises_of(cell, {"A": 0.0})
+
+
+def test_arrival_cases_of_the_and2(values, cell):
+    rise = values.bench.offsets["tt"].rise
+    cases = {arrival.name: arrival for arrival in energy.arrivals(cell, values, "tt")}
+    print("; ".join(f"{name} {arrival.rises}" for name, arrival in cases.items()))
+    assert list(cases) == ["clock", "offset", "skew_a", "skew_b"]
+    assert cases["clock"].rises == {"A": 0.0, "B": 0.0} and not cases["clock"].skewed
+    assert cases["offset"].rises == {"A": rise, "B": rise} and not cases["offset"].skewed
+    assert cases["skew_a"].rises == {"A": rise, "B": 0.0} and cases["skew_a"].late == "A"
+    assert cases["skew_b"].rises == {"A": 0.0, "B": rise} and cases["skew_b"].late == "B"
+
+
+def test_late_pair_window_starts_at_its_own_rise(values, cell):
+    # Hand count at tt: cycle 2 starts at 8 ns, CLK rises at 10 ns, the
+    # ramp starts 25 ps early, so B's window opens at 10 + 0.240 - 0.025 ns
+    # and A's at 10 - 0.025 ns; both close at 12 + 0.450 - 0.025 ns
+    rise = values.bench.offsets["tt"].rise
+    skew = energy.timing_of(values, "tt", 0.45, 16, rises_of(cell, {"A": 0.0, "B": rise}))
+    first = {window.term: window for window in energy.windows(cell, skew) if window.cycle == 2}
+    print("; ".join(f"{term} {window.start:.4f} to {window.end:.4f} ns" for term, window in first.items()))
+    assert first["in_a"].start == pytest.approx(9.975)
+    assert first["in_a_n"].start == pytest.approx(9.975)
+    assert first["in_b"].start == pytest.approx(9.975 + rise)
+    assert first["in_b_n"].start == pytest.approx(9.975 + rise)
+    assert first["in_b"].end == first["in_a"].end == pytest.approx(12.425)
+
+    # Check that the PWL of B rises at the same time
+    vectors, _ = energy.vector_sequence(cell, 2)
+    rail = "B" if vectors[2]["B"] else "B_N"
+    points = energy.rail_points(skew, vectors, rail, 1.8).split()
+    starts = [float(points[index]) for index in range(2, len(points), 2) if float(points[index + 1]) == 0.0]
+    assert any(abs(start - (9.975 + rise) * 1e-9) < 1e-15 for start in starts)
 
 
 def test_windows_follow_the_edges(cell, timing):
@@ -108,7 +190,7 @@ def test_windows_follow_the_edges(cell, timing):
     assert by_term["supply"].start == pytest.approx(2 * 4.0 + 2.0 - 0.025)
     assert by_term["supply"].end - by_term["supply"].start == pytest.approx(timing.cycle)
     assert by_term["clock"].end == pytest.approx(3 * 4.0 - 0.025)
-    assert by_term["in_a"].start == pytest.approx(2 * 4.0 + 2.0 + timing.rise - 0.025)
+    assert by_term["in_a"].start == pytest.approx(2 * 4.0 + 2.0 + timing.rises["A"] - 0.025)
     assert by_term["in_a"].end == pytest.approx(3 * 4.0 + timing.fall - 0.025)
 
 
@@ -131,9 +213,9 @@ def test_broken_log_fails(cell, timing, case, words):
 
 # Function check
 
-def deck_for(cell, timing, vectors=None):
+def deck_for(cell, timing, vectors=None, arrival=energy.Arrival("offset", {})):
     sequence, _ = energy.vector_sequence(cell, timing.warmup)
-    return energy.Deck(cell, "tt", 1.8, Path("energy.sp"), timing, vectors or sequence, {}, 0.0)
+    return energy.Deck(cell, "tt", 1.8, Path("energy.sp"), timing, vectors or sequence, {}, 0.0, arrival)
 
 
 def test_complete_log_outputs_are_right(values, cell, timing):
@@ -222,9 +304,14 @@ def test_input_rail_never_high_fails(cell):
         energy.input_ratios(cell, cycles)
 
 
-def result_with(timing, fall, figures):
-    deck = energy.Deck(None, "tt", 1.8, Path("energy.sp"), replace(timing, fall=fall), (), {}, 0.0)
-    return energy.Result(deck, [], figures)
+def result_with(timing, fall, figures, case="offset", wrong=()):
+    arrival = energy.Arrival(case, {}, case.removeprefix("skew_").upper() if case.startswith("skew_") else "")
+    deck = energy.Deck(None, "tt", 1.8, Path("energy.sp"), replace(timing, fall=fall), (), {}, 0.0, arrival)
+    return energy.Result(deck, [], figures, wrong)
+
+
+def wrong_at(cycle):
+    return energy.Wrong(cycle, {"A": 1}, "Y", 0.2, "evaluation", True)
 
 
 @pytest.mark.parametrize("first, second", [(1.2, 2.4), (2.4, 1.2)], ids=["worse_last", "worse_first"])
@@ -233,8 +320,70 @@ def test_worst_over_the_sweep_takes_the_largest(timing, first, second):
                result_with(timing, 0.45, {"ned_pct": second, "mean_fj": first})]
     chosen = energy.worst(results)
     print(f"NED {first} and {second} %: worst {chosen['ned_pct']}")
-    assert chosen["ned_pct"] == (2.4, 0.45 if second > first else 0.0)
-    assert chosen["mean_fj"] == (2.4, 0.0 if second > first else 0.45)
+    assert chosen["ned_pct"] == (2.4, 0.45 if second > first else 0.0, "offset")
+    assert chosen["mean_fj"] == (2.4, 0.0 if second > first else 0.45, "offset")
+
+
+@pytest.mark.parametrize("clock_ned, offset_ned", [(2.2, 1.8), (1.8, 2.2)], ids=["clock_worse", "offset_worse"])
+def test_bounded_figures_take_the_worse_arrival_case(timing, clock_ned, offset_ned):
+    results = [result_with(timing, 0.0, {"ned_pct": clock_ned}, "clock"),
+               result_with(timing, 0.0, {"ned_pct": offset_ned}, "offset"),
+               result_with(timing, 0.0, {"ned_pct": 5.5, "nsd_pct": 1.0, "spread_fj": 6.0}, "skew_b")]
+    chosen = energy.corner_figures(results)
+    print(f"clock {clock_ned} %, offset {offset_ned} %: {chosen['ned_pct']}")
+    assert chosen["ned_pct"] == (2.2, 0.0, "clock" if clock_ned > offset_ned else "offset")
+
+    # Check that the skew case binds nothing and gives figures of its own
+    assert chosen["skew_b_ned_pct"] == (5.5, 0.0, "skew_b")
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 3.0), (3.0, 1.0)], ids=["worse_last", "worse_first"])
+def test_skew_figures_take_the_worst_fall(timing, first, second):
+    figures = [{"ned_pct": first, "nsd_pct": second, "spread_fj": first},
+               {"ned_pct": second, "nsd_pct": first, "spread_fj": second}]
+    results = [result_with(timing, 0.0, {"ned_pct": 1.0}, "clock"), result_with(timing, 0.0, {"ned_pct": 1.0}),
+               result_with(timing, 0.0, figures[0], "skew_a"), result_with(timing, 0.45, figures[1], "skew_a")]
+    chosen = energy.corner_figures(results)
+    print({name: value for name, value in chosen.items() if name.startswith("skew")})
+    assert chosen["skew_a_ned_pct"] == (3.0, 0.45 if second > first else 0.0, "skew_a")
+    assert chosen["skew_a_nsd_pct"] == (3.0, 0.0 if second > first else 0.45, "skew_a")
+
+
+@pytest.mark.parametrize("counts", [(0, 2, 1), (1, 2, 0)], ids=["later_falls", "earlier_fall"])
+def test_skew_wrong_cycles_are_summed(timing, counts):
+    results = [result_with(timing, 0.0, {"ned_pct": 1.0}, "clock"), result_with(timing, 0.0, {"ned_pct": 1.0})]
+    for fall, count in zip((0.0, 0.45, 0.9), counts):
+        wrong = tuple(wrong_at(cycle) for cycle in range(2, 2 + count))
+        results.append(result_with(timing, fall, {"ned_pct": 1.0, "nsd_pct": 0.5, "spread_fj": 1.0}, "skew_b", wrong))
+    results.append(result_with(timing, 0.0, {"ned_pct": 1.0, "nsd_pct": 0.5, "spread_fj": 1.0}, "skew_a"))
+    chosen = energy.corner_figures(results)
+    print(f"wrong cycles per fall {counts}: {chosen['skew_b_wrong_cycles']}, total {chosen['skew_wrong_cycles']}")
+    assert chosen["skew_b_wrong_cycles"] == (3, 0.45, "skew_b")
+    assert chosen["skew_a_wrong_cycles"][0] == 0
+    assert chosen["skew_wrong_cycles"][0] == 3
+
+
+def test_wrong_outputs_of_one_cycle_count_once(timing):
+    wrong = (wrong_at(4), energy.Wrong(4, {"A": 1}, "Y_N", 1.7, "evaluation", False), wrong_at(9))
+    result = result_with(timing, 0.0, {}, "skew_a", wrong)
+    assert result.wrong_cycles == 2
+
+
+def test_corner_without_a_bounded_case_fails(timing):
+    with pytest.raises(energy.EnergyError, match="arrival case clock was not run"):
+        energy.corner_figures([result_with(timing, 0.0, {"ned_pct": 1.0})])
+
+
+def test_skew_case_collects_every_wrong_cycle(values, cell, timing):
+    # Swap the A rails of the vectors, as a skew case with wrong outputs sees them
+    deck = deck_for(cell, timing)
+    swapped = tuple({**vector, "A": vector["A_N"], "A_N": vector["A"]} for vector in deck.vectors)
+    wrong = energy.wrong_outputs(replace(deck, vectors=swapped), complete_values(cell, timing), values.bench)
+    cycles = sorted({entry.cycle for entry in wrong})
+    print(f"{len(wrong)} wrong samples in cycles {cycles}")
+    assert cycles and cycles == sorted(cycles)
+    assert wrong[0].describe(deck).endswith("Y = 1.800 V near the end of evaluation, expected low")
+    assert wrong[0].cycle == 2
 
 
 def test_worst_of_no_run_fails():
@@ -258,11 +407,22 @@ def test_numpy_difference_takes_the_largest(cell, shifted):
     assert difference == pytest.approx(100 * 0.1 / total)
 
 
-def test_figure_lines_name_each_fall_and_the_worst(timing):
-    results = [result_with(timing, 0.0, {"ned_pct": 1.5}), result_with(timing, 0.45, {"ned_pct": 1.9})]
-    lines = energy.figure_lines(results)
+def test_figure_lines_name_each_case_fall_and_the_worst(timing):
+    results = [result_with(timing, 0.0, {"ned_pct": 1.5}, "clock"), result_with(timing, 0.45, {"ned_pct": 1.9}),
+               result_with(timing, 0.0, {"ned_pct": 5.0, "nsd_pct": 1.5, "spread_fj": 4.0}, "skew_a",
+                           (wrong_at(3),))]
+    lines = energy.figure_lines(results, (0.0, 0.45))
     print("\n".join(lines))
-    assert lines == ["fall1_ps = 0", "ned_pct_fall1 = 1.5", "fall2_ps = 450", "ned_pct_fall2 = 1.9", "ned_pct = 1.9"]
+    assert lines == ["fall1_ps = 0", "fall2_ps = 450", "ned_pct_clock_fall1 = 1.5", "ned_pct_offset_fall2 = 1.9",
+                     "ned_pct_skew_a_fall1 = 5", "nsd_pct_skew_a_fall1 = 1.5", "spread_fj_skew_a_fall1 = 4",
+                     "wrong_cycles_skew_a_fall1 = 1", "ned_pct = 1.9", "skew_a_ned_pct = 5", "skew_a_nsd_pct = 1.5",
+                     "skew_a_spread_fj = 4", "skew_a_wrong_cycles = 1", "skew_wrong_cycles = 1"]
+
+
+def test_figure_line_of_a_fall_outside_the_sweep_fails(timing):
+    results = [result_with(timing, 0.0, {"ned_pct": 1.5}, "clock"), result_with(timing, 0.3, {"ned_pct": 1.9})]
+    with pytest.raises(energy.EnergyError, match="fall offset 300 ps is not in the sweep"):
+        energy.figure_lines(results, (0.0, 0.45))
 
 
 # Generated report
@@ -273,19 +433,22 @@ BROKEN_REPORTS = [
     ("missing_row", "the table has no row for nsd_pct"),
     ("without_run", "expected one 'Run: ' line, found 0"),
     ("garbled_heading", "garbled table heading"),
+    ("without_arrival", "line 18: nsd_pct at ss names no arrival case"),
 ]
 
 
-def report_worsts(values):
+def report_worsts(values, cell):
     """Return the worst figures of tt and ss, each figure a number of its own."""
-    return {name: {figure: (1.0 + place / 10 + index / 100, values.bench.offsets[name].falls[index % 3])
-                   for index, figure in enumerate(energy.FIGURES)}
+    names = list(energy.FIGURES) + [name for name, _, _ in energy.reported_rows(cell) if name not in energy.FIGURES]
+    return {name: {figure: (1.0 + place / 10 + index / 100, values.bench.offsets[name].falls[index % 3],
+                            ("clock", "offset")[index % 2] if not figure.startswith("skew") else figure[:6])
+                   for index, figure in enumerate(names)}
             for place, name in enumerate(("tt", "ss"))}
 
 
 def test_report_reads_back(tmp_path, values, cell):
     corners = [values.corners["tt"], values.corners["ss"]]
-    worsts = report_worsts(values)
+    worsts = report_worsts(values, cell)
     run = "python -m kirpa.energy cells/and2 at commit 0123abc"
     text = energy.report_text(cell, values, corners, worsts, run, energy.models_text(corners, None),
                               Path("build/extracted/kirpa_and2_1.spice"))
@@ -298,14 +461,16 @@ def test_report_reads_back(tmp_path, values, cell):
     assert report.netlist == "build/extracted/kirpa_and2_1.spice"
     assert "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" in report.models
     for corner in corners:
-        for name, _, _ in energy.REPORTED:
-            value, fall = worsts[corner.name][name]
-            assert report.figures[corner.name][name] == pytest.approx((value, fall * 1000))
+        for name, _, _ in energy.reported_rows(cell):
+            value, fall, arrival = worsts[corner.name][name]
+            assert report.figures[corner.name][name][:2] == pytest.approx((value, fall * 1000))
+            assert report.figures[corner.name][name][2] == arrival
+    assert "skew_b_wrong_cycles" in report.figures["ss"]
 
 
 def test_report_without_a_figure_fails(values, cell):
     corners = [values.corners["tt"], values.corners["ss"]]
-    worsts = report_worsts(values)
+    worsts = report_worsts(values, cell)
     del worsts["ss"]["nsd_pct"]
     with pytest.raises(energy.EnergyError, match="the report needs nsd_pct at ss"):
         energy.report_text(cell, values, corners, worsts, "run", "models", Path("netlist.spice"))
@@ -313,7 +478,7 @@ def test_report_without_a_figure_fails(values, cell):
 
 def test_report_of_a_corner_that_did_not_run_fails(values, cell):
     corners = [values.corners["tt"], values.corners["ss"]]
-    worsts = report_worsts(values)
+    worsts = report_worsts(values, cell)
     del worsts["tt"]
     with pytest.raises(energy.EnergyError, match="the report needs mean_fj, .* at tt"):
         energy.report_text(cell, values, corners, worsts, "run", "models", Path("netlist.spice"))
@@ -502,7 +667,7 @@ def clock_hand_count(sized, wiring_ff):
 
 
 @pytest.fixture(scope="module")
-def physics(tmp_path_factory, values, cell):
+def physics(tmp_path_factory, values, cell, offset_case):
     """Run the bench deck, both loads plus 5 fF, Y alone doubled and 5 fF more on CLK."""
     corner = values.corners["tt"]
     fall = values.bench.offsets["tt"].falls[1]
@@ -516,7 +681,7 @@ def physics(tmp_path_factory, values, cell):
         "y_doubled": {"loads": {"Y": 2 * load}},
         "clock": {"clock_load": load},
     }
-    decks = {name: energy.write_deck(cell, corner, values, cell_netlist, folder / name, fall, **options)
+    decks = {name: energy.write_deck(cell, corner, values, cell_netlist, folder / name, fall, offset_case, **options)
              for name, options in variants.items()}
     print(f"running {len(decks)} decks in {folder}")
     with ThreadPoolExecutor(max_workers=2) as pool:

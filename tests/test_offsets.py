@@ -72,6 +72,27 @@ def test_rounding_to_five_picoseconds():
     assert offsets.rounded(0.4002144) == 400
 
 
+def measured_result(rise_ps, fall_ps):
+    delays = {"rise_11_y": rise_ps / 1000, "fall_00_y_n": fall_ps / 1000}
+    return offsets.Result("tt", 0.0, 0.0, delays)
+
+
+@pytest.mark.parametrize("rise_move, fall_move, stale_edges", [
+    (5.0, -5.0, []),
+    (5.01, 0.0, ["rise"]),
+    (0.0, -5.01, ["fall"]),
+    (-5.01, 5.01, ["rise", "fall"]),
+], ids=["at_the_step", "rise_just_past", "fall_just_past", "both_past"])
+def test_stale_offsets_just_past_the_rounding_step(rise_move, fall_move, stale_edges):
+    # A measured offset may lie 5 ps from the spec's before a rebuild stops
+    values = spec.load(SPEC)
+    wanted = values.bench.offsets["tt"]
+    result = measured_result(wanted.rise * 1000 + rise_move, wanted.fall * 1000 + fall_move)
+    lines = offsets.stale(values, [result])
+    print(lines)
+    assert [line.split()[1].rstrip(":") for line in lines] == stale_edges
+
+
 def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     status = offsets.main(["--corner", "tt", "--spec", str(SPEC), "--out", str(tmp_path / "out")])
