@@ -25,6 +25,15 @@ VALUE = re.compile(
     re.IGNORECASE,
 )
 
+# A resistance takes the same scale factors and no unit
+RESISTANCE = re.compile(
+    rf"({netlist_module.NUMBER.pattern})({'|'.join(SCALES)})?",
+    re.IGNORECASE,
+)
+
+# Magic names each piece of an RC-extracted net NET__SUFFIX
+PIECE_MARK = "__"
+
 # Element letters that carry no capacitance and are passed over
 DEVICES = ("x", "m")
 
@@ -45,6 +54,38 @@ class Capacitor:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    name: str
+    first: str
+    second: str
+    ohms: float
+    line: int
+
+
+@dataclass(frozen=True)
+class Net:
+    """One named net with the pieces and resistors that its wiring joins."""
+
+    name: str
+    pieces: tuple
+    resistors: tuple
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    """The elements of one subcircuit, its nets and the net of each piece.
+
+    Nets and pieces are keyed in lower case, since SPICE names are not
+    case-sensitive.
+    """
+
+    capacitors: list
+    resistors: list
+    nets: dict
+    owner: dict
+
+
+@dataclass(frozen=True)
 class Pair:
     """Summed capacitance of two nets, in F, and their ratio."""
 
@@ -59,16 +100,26 @@ class Pair:
         return max(self.true_sum, self.false_sum) / min(self.true_sum, self.false_sum)
 
 
-def value(text):
-    """Return a SPICE capacitor value in F, failing on anything else."""
-    match = VALUE.fullmatch(text)
+def scaled(text, pattern):
+    """Return a SPICE number with its scale factor applied, failing on anything else."""
+    match = pattern.fullmatch(text)
     if not match:
         raise BalanceError(f"garbled value {text!r}")
     scale = SCALES[match.group(2).lower()] if match.group(2) else 1.0
-    farads = float(match.group(1)) * scale
-    if farads < 0:
+    number = float(match.group(1)) * scale
+    if number < 0:
         raise BalanceError(f"negative value {text!r}")
-    return farads
+    return number
+
+
+def value(text):
+    """Return a SPICE capacitor value in F, failing on anything else."""
+    return scaled(text, VALUE)
+
+
+def resistance(text):
+    """Return a SPICE resistor value in ohms, failing on anything else."""
+    return scaled(text, RESISTANCE)
 
 
 def subcircuit_lines(path, cell_name):
@@ -115,10 +166,10 @@ def subcircuit_lines(path, cell_name):
     return body, others
 
 
-def read_capacitors(path, cell_name):
-    """Return the capacitors of the cell's subcircuit in the netlist."""
+def read_elements(path, cell_name):
+    """Return the capacitors and resistors of the cell's subcircuit in the netlist."""
     body, others = subcircuit_lines(path, cell_name)
-    capacitors = []
+    capacitors, resistors = [], []
     for number, line in body:
         words = line.split()
         letter = words[0][0].lower()
@@ -132,27 +183,118 @@ def read_capacitors(path, cell_name):
             continue
 
         # Read name, two nets and a value
-        if letter != "c":
+        if letter not in ("c", "r"):
             raise BalanceError(f"{path}: line {number}: cannot read: {line}")
+        kind = "capacitor" if letter == "c" else "resistor"
         if len(words) != 4:
-            raise BalanceError(f"{path}: line {number}: capacitor line needs name, two nets and a value: {line}")
+            raise BalanceError(f"{path}: line {number}: {kind} line needs name, two nets and a value: {line}")
         try:
-            farads = value(words[3])
+            amount = value(words[3]) if letter == "c" else resistance(words[3])
         except BalanceError as error:
-            raise BalanceError(f"{path}: line {number}: capacitor {words[0]}: {error}") from None
-        capacitors.append(Capacitor(words[0], words[1], words[2], farads, number))
-    return capacitors
+            raise BalanceError(f"{path}: line {number}: {kind} {words[0]}: {error}") from None
+
+        if letter == "c":
+            capacitors.append(Capacitor(words[0], words[1], words[2], amount, number))
+        else:
+            resistors.append(Resistor(words[0], words[1], words[2], amount, number))
+    return capacitors, resistors
 
 
-def net_sums(capacitors):
+def plural(count, word):
+    """Return a count and its word, in the plural unless the count is 1."""
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
+def cited(resistors, most=3):
+    """Return the first few resistors as words for a message."""
+    if not resistors:
+        return "no resistor"
+    words = ", ".join(f"{resistor.name} on line {resistor.line}" for resistor in resistors[:most])
+    if len(resistors) > most:
+        words += f" and {len(resistors) - most} more"
+    return words
+
+
+def join_pieces(capacitors, resistors):
+    """Return the nets that the resistors join, and the net of each piece.
+
+    A piece belongs to the net its resistors join it to. Each group of pieces
+    must hold exactly one named net, a name without the piece mark, and every
+    other piece's name must begin with that net's name and the mark.
+    """
+    # Spell each piece as the netlist first does
+    spelled = {}
+    for element in (*resistors, *capacitors):
+        for piece in (element.first, element.second):
+            spelled.setdefault(piece.lower(), piece)
+
+    # Join the two pieces of every resistor
+    parent = {piece: piece for piece in spelled}
+
+    def root(piece):
+        while parent[piece] != piece:
+            parent[piece] = parent[parent[piece]]
+            piece = parent[piece]
+        return piece
+
+    for resistor in resistors:
+        parent[root(resistor.first.lower())] = root(resistor.second.lower())
+
+    # Group the pieces and the resistors of each group
+    groups = defaultdict(list)
+    for piece in sorted(spelled):
+        groups[root(piece)].append(piece)
+    inside = defaultdict(list)
+    for resistor in resistors:
+        inside[root(resistor.first.lower())].append(resistor)
+
+    nets, owner = {}, {}
+    for key in sorted(groups, key=lambda key: groups[key][0]):
+        pieces, joined = groups[key], inside[key]
+        named = [piece for piece in pieces if PIECE_MARK not in piece]
+
+        # Refuse two named nets in one group, or none
+        if len(named) > 1:
+            raise BalanceError(f"resistors join the named nets {' and '.join(spelled[net] for net in named)} "
+                               f"into one ({cited(joined)})")
+        if not named:
+            raise BalanceError(f"piece {spelled[pieces[0]]} is joined to no named net "
+                               f"(group of {plural(len(pieces), 'piece')}, {cited(joined)})")
+        net = named[0]
+
+        # Check that every piece's name agrees with its net
+        for piece in pieces:
+            prefix = piece.split(PIECE_MARK)[0]
+            if piece != net and prefix != net:
+                touching = [resistor for resistor in joined if piece in (resistor.first.lower(), resistor.second.lower())]
+                raise BalanceError(f"piece {spelled[piece]} is named for net {spelled.get(prefix, prefix)} "
+                                   f"but its resistors join it to {spelled[net]} ({cited(touching)})")
+            owner[piece] = net
+        nets[net] = Net(spelled[net], tuple(spelled[piece] for piece in pieces),
+                        tuple(resistor.name for resistor in joined))
+    return nets, owner
+
+
+def read_parasitics(path, cell_name):
+    """Return the Parasitics of the cell's subcircuit in the netlist."""
+    capacitors, resistors = read_elements(path, cell_name)
+    try:
+        nets, owner = join_pieces(capacitors, resistors)
+    except BalanceError as error:
+        raise BalanceError(f"{path}: {error}") from None
+    return Parasitics(capacitors, resistors, nets, owner)
+
+
+def net_sums(capacitors, owner):
     """Return net -> (summed F, count) and the capacitors from a net to itself.
 
-    SPICE net names are not case-sensitive, so nets are keyed in lower case.
+    Owner gives the lower-case net of each lower-case piece, and a capacitor
+    between two pieces of one net joins that net to itself.
     """
     sums = defaultdict(lambda: [0.0, 0])
     looped = []
     for capacitor in capacitors:
-        first, second = capacitor.first.lower(), capacitor.second.lower()
+        first, second = owner[capacitor.first.lower()], owner[capacitor.second.lower()]
         if first == second:
             looped.append(capacitor)
             continue
@@ -182,12 +324,20 @@ def output_nets(cell):
 
 def measure(cell, path):
     """Return the output, dynamic-node and network-top pairs of a cell, and the capacitor count."""
-    capacitors = read_capacitors(path, cell.name)
-    sums, looped = net_sums(capacitors)
+    parasitics = read_parasitics(path, cell.name)
+    sums, looped = net_sums(parasitics.capacitors, parasitics.owner)
+    joining = "joins" if len(parasitics.resistors) == 1 else "join"
+    print(f"balance: {plural(len(parasitics.resistors), 'resistor')} {joining} {plural(len(parasitics.owner), 'piece')} "
+          f"into {plural(len(parasitics.nets), 'net')}", file=sys.stderr)
 
     # Report capacitors that join a net to itself
     for capacitor in looped:
-        print(f"balance: {capacitor.name} on line {capacitor.line} joins {capacitor.first} to itself, "
+        if capacitor.first.lower() == capacitor.second.lower():
+            joined = f"{capacitor.first} to itself"
+        else:
+            net = parasitics.nets[parasitics.owner[capacitor.first.lower()]].name
+            joined = f"{capacitor.first} and {capacitor.second}, two pieces of {net}"
+        print(f"balance: {capacitor.name} on line {capacitor.line} joins {joined}, "
               f"{capacitor.farads / FEMTO:.4g} fF left out", file=sys.stderr)
 
     pairs = [
@@ -196,13 +346,15 @@ def measure(cell, path):
         pair("top", sums, cell.network.true_top, cell.network.false_top),
     ]
 
-    # Report the sums of each pair
+    # Report the sums of each pair, with the pieces and resistors of each net
     for entry in pairs:
-        for net in (entry.true_net, entry.false_net):
-            farads, count = sums[net.lower()]
-            print(f"balance: {entry.name} {net}: {farads / FEMTO:.4f} fF from {count} "
-                  f"capacitor{'' if count == 1 else 's'}", file=sys.stderr)
-    return pairs, len(capacitors)
+        for name in (entry.true_net, entry.false_net):
+            farads, count = sums[name.lower()]
+            net = parasitics.nets[name.lower()]
+            print(f"balance: {entry.name} {name}: {farads / FEMTO:.4f} fF from {plural(count, 'capacitor')} "
+                  f"on {plural(len(net.pieces), 'piece')} joined by {plural(len(net.resistors), 'resistor')}",
+                  file=sys.stderr)
+    return pairs, len(parasitics.capacitors)
 
 
 def figures(pairs):

@@ -560,8 +560,8 @@ def test_half_cycle_shift_moves_cycles_but_not_their_sum(physics):
 
 
 def test_clock_term_matches_hand_count(physics, values):
-    capacitors = balance.read_capacitors(energy.extracted(dpdn.load_cell(CELL)), "kirpa_and2_1")
-    sums, _ = balance.net_sums(capacitors)
+    parasitics = balance.read_parasitics(energy.extracted(dpdn.load_cell(CELL)), "kirpa_and2_1")
+    sums, _ = balance.net_sums(parasitics.capacitors, parasitics.owner)
     wiring = sums["clk"][0] * 1e15
     hand = clock_hand_count(SIZED, wiring) * values.corners["tt"].vdd ** 2
     measured = physics["base"].figures["clock_fj"]
