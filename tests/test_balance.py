@@ -26,6 +26,21 @@ EXTRACTED = ROOT / "build" / "extracted" / "kirpa_and2_1.spice"
 HAND_SUMS = {"Y": 0.5, "Y_N": 0.6, "dy": 2.5, "dyn": 2.0, "sy": 0.8, "syn": 1.4}
 HAND_RATIOS = {"output": 1.2, "dynamic": 1.25, "top": 1.75}
 
+# Sums of rc.spice, whose nets come in pieces joined by resistors, in fF:
+#   Y   = C1 0.5 (Y) + C2 0.3 (Y__label7xt0) + C3 0.2 + C4 0.051 (Y__label7xt1) = 1.051
+#   Y_N = C5 0.5 (Y_N) + C6 0.3 (Y_N__label8xt0) + C3 0.2 (Y_N__label8xt1)      = 1.0, ratio 1.051
+#   dy  = C7 1.0 + C8 1.5 + C9 0.5    = 3.0 (C10 joins two pieces of dy and is left out)
+#   dyn = C11 2.0 + C12 0.6 + C9 0.5  = 3.1, ratio 1.0333
+#   sy  = C13 0.6                     = 0.6
+#   syn = C14 1.2 + C15 0.2           = 1.4, ratio 2.3333
+# C4 is the added capacitor, on a piece of Y, which takes the output ratio
+# just past the bound. The named pieces alone hold Y 0.5 and Y_N 0.5.
+RC_SUMS = {"Y": 1.051, "Y_N": 1.0, "dy": 3.0, "dyn": 3.1, "sy": 0.6, "syn": 1.4}
+RC_RATIOS = {"output": 1.051, "dynamic": 3.1 / 3.0, "top": 1.4 / 0.6}
+
+# Pieces and resistors of each net of rc.spice
+RC_SHAPES = {"Y": (3, 2), "Y_N": (3, 2), "dy": (4, 4), "dyn": (2, 1), "sy": (1, 0), "syn": (2, 1)}
+
 # Values in SPICE notation and in F
 VALUES = [
     ("4.92e-18", 4.92e-18),
@@ -42,6 +57,16 @@ VALUES = [
 ]
 GARBLED = ["1.0.1f", "1x", "f", "", "1e", "-1f", "nan"]
 
+# Resistor values in SPICE notation and in ohms; a resistance takes no unit
+RESISTANCES = [
+    ("553.064", 553.064),
+    ("1.44855e+06", 1.44855e6),
+    ("0.759k", 759.0),
+    ("0.5meg", 5e5),
+    ("0", 0.0),
+]
+GARBLED_RESISTANCES = ["759..433", "1x", "k", "", "1e", "-5", "nan", "1kf", "5ohm"]
+
 # Broken netlists: case file, words the message must hold
 BROKEN = [
     ("garbled", "capacitor C2: garbled value '1.0.1f'"),
@@ -49,7 +74,13 @@ BROKEN = [
     ("zero_sum", "output pair: net Y_N sums to zero"),
     ("other_cell", "holds no kirpa_and2_1 subcircuit"),
     ("hierarchical", "X1 calls subcircuit output_wire of this file"),
-    ("resistor", "line 3: cannot read: R1 Y Y__1 12.5"),
+    ("unknown_element", "line 3: cannot read: L1 Y Y__1 1n"),
+    ("garbled_resistor", "line 4: resistor Rw1: garbled value '759..433'"),
+    ("short_resistor", "line 3: resistor line needs name, two nets and a value: Rw0 Y Y__label7xt0"),
+    ("two_nets", "resistors join the named nets Y and Y_N into one (Rw0 on line 3, Rw1 on line 4)"),
+    ("misnamed_piece", "piece Y_N__label8xt0 is named for net Y_N but its resistors join it to Y (Rw0 on line 3)"),
+    ("dangling_piece", "piece Y__label7xt1 is joined to no named net (group of 2 pieces, Rw1 on line 4)"),
+    ("lone_piece", "piece Y__label7xt1 is joined to no named net (group of 1 piece, no resistor)"),
 ]
 
 FIGURE = re.compile(r"(\w+) = ([0-9.]+)")
@@ -78,6 +109,20 @@ def test_garbled_value_fails(text):
     assert repr(text) in str(error.value)
 
 
+@pytest.mark.parametrize("text, ohms", RESISTANCES, ids=[text for text, _ in RESISTANCES])
+def test_resistance_reads_spice_notation(text, ohms):
+    print(f"{text} reads as {balance.resistance(text):g} ohms")
+    assert balance.resistance(text) == pytest.approx(ohms, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("text", GARBLED_RESISTANCES)
+def test_garbled_resistance_fails(text):
+    with pytest.raises(balance.BalanceError) as error:
+        balance.resistance(text)
+    print(f"{text!r}: {error.value}")
+    assert repr(text) in str(error.value)
+
+
 def test_fixture_matches_hand_sums(cell, capsys):
     pairs, count = balance.measure(cell, CASES / "and2.spice")
     report = capsys.readouterr()
@@ -96,6 +141,69 @@ def test_fixture_matches_hand_sums(cell, capsys):
     # Check that the capacitor from dy to itself is reported
     assert "C8 on line 23 joins dy to itself, 3 fF left out" in report.err
     assert report.out == ""
+
+
+def test_rc_fixture_sums_every_piece(cell, capsys):
+    pairs, count = balance.measure(cell, CASES / "rc.spice")
+    report = capsys.readouterr()
+    print(report.err)
+
+    # Check the sums, the ratios and the capacitor count
+    sums = {}
+    for entry in pairs:
+        sums[entry.true_net] = entry.true_sum * 1e15
+        sums[entry.false_net] = entry.false_sum * 1e15
+    assert sums == pytest.approx(RC_SUMS)
+    assert ratios(pairs) == pytest.approx(RC_RATIOS)
+    assert count == 16
+
+    # Check the pieces and resistors reported for each net
+    assert "balance: 11 resistors join 18 pieces into 8 nets" in report.err
+    for net, (pieces, resistors) in RC_SHAPES.items():
+        line = re.search(rf"balance: \w+ {net}: [0-9.]+ fF from \d+ capacitors? on (\d+) pieces? "
+                         rf"joined by (\d+) resistors?", report.err)
+        assert line, f"no line for {net}"
+        assert (int(line.group(1)), int(line.group(2))) == (pieces, resistors)
+
+    # Check that the capacitor between two pieces of dy is reported
+    assert "C10 on line 36 joins dy__a_107_54n2 and dy__a_107_54t0, two pieces of dy, 2 fF left out" in report.err
+
+
+def test_rc_fixture_nets_and_owners():
+    parasitics = balance.read_parasitics(CASES / "rc.spice", "kirpa_and2_1")
+    for net in ("y", "y_n", "dy"):
+        print(f"{net}: {', '.join(parasitics.nets[net].pieces)} by {', '.join(parasitics.nets[net].resistors)}")
+    assert parasitics.nets["y"].pieces == ("Y", "Y__label7xt0", "Y__label7xt1")
+    assert parasitics.nets["y_n"].pieces == ("Y_N", "Y_N__label8xt0", "Y_N__label8xt1")
+    assert parasitics.nets["dy"].resistors == ("Rw4", "Rw5", "Rw6", "Rw7")
+    assert parasitics.owner["y__label7xt1"] == "y"
+    assert parasitics.owner["y_n__label8xt1"] == "y_n"
+
+
+def test_named_pieces_alone_miss_the_added_capacitor():
+    # Sum each piece as its own net, as a reader that only passed over the
+    # resistors would, and compare with the joined sums against the bound
+    bound = spec.load(SPEC).targets.output_cap_ratio_max
+    parasitics = balance.read_parasitics(CASES / "rc.spice", "kirpa_and2_1")
+    alone, _ = balance.net_sums(parasitics.capacitors, {piece: piece for piece in parasitics.owner})
+    joined, _ = balance.net_sums(parasitics.capacitors, parasitics.owner)
+    alone_ratio = alone["y"][0] / alone["y_n"][0]
+    joined_ratio = joined["y"][0] / joined["y_n"][0]
+    print(f"named pieces alone: ratio {alone_ratio:.4f}; every piece: ratio {joined_ratio:.4f}; bound {bound}")
+    assert alone["y"][0] * 1e15 == pytest.approx(0.5)
+    assert alone_ratio <= bound
+    assert joined_ratio == pytest.approx(1.051)
+    assert joined_ratio > bound
+
+
+def test_resistor_case_counts_the_piece(cell, capsys):
+    # R1 joins Y__1 to Y, so C1 on Y__1 counts for Y
+    pairs, _ = balance.measure(cell, CASES / "resistor.spice")
+    report = capsys.readouterr()
+    print(report.err)
+    assert pairs[0].true_sum * 1e15 == pytest.approx(1.0)
+    assert "balance: output Y: 1.0000 fF from 1 capacitor on 2 pieces joined by 1 resistor" in report.err
+    assert "balance: 1 resistor joins 8 pieces into 7 nets" in report.err
 
 
 @pytest.mark.parametrize("case", ["true_larger", "false_larger"])
@@ -194,3 +302,8 @@ def test_extracted_and2_ratios():
     print(f"output {figures['output_ratio']}, dynamic {figures['dynamic_ratio']}, top {figures['top_ratio']}")
     assert min(figures["output_ratio"], figures["dynamic_ratio"], figures["top_ratio"]) >= 1
     assert figures["ratio"] == max(figures["output_ratio"], figures["dynamic_ratio"])
+
+    # Check that each net of the pairs is reported with its pieces and resistors
+    for net in ("Y", "Y_N", "dy", "dyn", "sy", "syn"):
+        assert re.search(rf"balance: \w+ {net}: [0-9.]+ fF from \d+ capacitors? on \d+ pieces? joined by \d+ resistors?",
+                         result.stderr), f"no pieces reported for {net}"

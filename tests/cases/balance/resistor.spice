@@ -1,4 +1,4 @@
-* Broken kirpa_and2_1: a resistor of an RC extraction, which splits Y in two
+* kirpa_and2_1 with a resistor of an RC extraction, which splits Y in two and leaves its capacitor on the piece Y__1
 .subckt kirpa_and2_1 A A_N B B_N CLK Y Y_N VDD VSS
 R1 Y Y__1 12.5
 C1 Y__1 VSS 1f

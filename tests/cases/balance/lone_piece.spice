@@ -1,0 +1,10 @@
+* Broken kirpa_and2_1: a capacitor on a piece of Y that no resistor joins to anything
+.subckt kirpa_and2_1 A A_N B B_N CLK Y Y_N VDD VSS
+C1 Y VSS 1f
+C2 Y__label7xt1 VSS 0.1f
+C3 Y_N VSS 1f
+C4 dy VSS 1f
+C5 dyn VSS 1f
+C6 sy VSS 1f
+C7 syn VSS 1f
+.ends kirpa_and2_1
