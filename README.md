@@ -93,11 +93,15 @@ Each figure is the worst over the fall sweep, and the bench also prints every fi
 
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
-| pair | kirpa_and2_1 | spec row |
-|---|---|---|
-| Y / Y_N | 0.4343 / 0.4381 fF, 1.0089 | at most 1.05, worse of the two |
-| dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | |
-| sy / syn | 0.5470 / 2.0452 fF, 3.74 | reported, the false top carries more devices |
+The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y`, `Y__label7xt0` and `Y__label7xt1`, joined by resistors. The reader gives each piece to the named net that its resistors join it to, and sums the capacitors of every piece. It stops with an error when a piece's resistors join two named nets, when they join it to none, and when a piece's name begins with another net's name. A capacitor between two pieces of one net is left out and reported.
+
+| pair | kirpa_and2_1 | pieces | resistors | spec row |
+|---|---|---|---|---|
+| Y / Y_N | 0.4343 / 0.4381 fF, 1.0089 | 3 / 3 | 2 / 2 | at most 1.05, worse of the two |
+| dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | 10 / 10 | 11 / 11 | |
+| sy / syn | 0.5470 / 2.0452 fF, 3.74 | 4 / 6 | 3 / 7 | reported, the false top carries more devices |
+
+These are the figures of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance.
 
 ### Checks of the energy figures
 
@@ -122,9 +126,9 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 | `missing_bridge` | the bridge XMBR removed from schematic and layout | the energy spread row (NED 4.16 % against 1.80 % intact at ss) |
 | `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.63 % against 0.55 % intact at tt) |
 | `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
-| `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41) |
+| `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41, Y 0.6305 fF against Y_N 0.4457 fF) |
 
-The catches are those of `signoff run` at commit 53bb5ba.
+The catches are those of `signoff run` at commit 53bb5ba. The `long_rail` figures are those of `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532, on the netlist extracted with wire resistance. The `faults` check has not planted it on that netlist yet.
 
 `make mutants` applies the 17 core mutants of the design review to copies of the extracted AND2 and runs the energy bench on each at tt. `reports/core_mutants.md` lists what catches each one. At commit 53bb5ba it caught 16 of the 17. The miss, XNF1 deleted, only weakens the cell because XNF2 stays in parallel, and it stands in `signoff/pending`. CI does not run it.
 
