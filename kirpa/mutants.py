@@ -4,11 +4,21 @@
 # sense-amplifier core of kirpa_and2_1: a schematic device deleted, or one
 # of its terminals moved to another net. The schematic device is found in
 # the extracted netlist by its type, terminal nets and width, the change is
-# made in a copy, and the energy bench runs the copy at tt. A mutant is
-# caught by the bench's function check, or by an energy row of the sign-off
-# configuration that passes on the intact cell and fails on the mutant.
+# made in a copy, and the energy bench and the CLK-to-output delay deck run
+# the copy at tt.
+#
+# The extracted netlist carries wire resistance, so a net comes in pieces,
+# NET__SUFFIX, joined to the net's own node NET by resistors. A device
+# terminal on a piece counts as on its net.
+#
+# A mutant is caught by the energy bench's function check, by a bounding
+# energy row of the sign-off configuration that passes on the intact cell
+# and fails on the mutant, or by a CLK-to-output rise delay that moves more
+# than the sign-off's arcs tolerance from the intact cell's. Stretch rows
+# bind nothing and catch nothing.
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -20,8 +30,9 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from kirpa import dpdn, records
+from kirpa import characterise, dpdn, ngspice, records
 from kirpa import netlist as netlist_module
+from kirpa import spec as spec_module
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL_DIR = ROOT / "cells" / "and2"
@@ -29,6 +40,7 @@ MUTANTS = ROOT / "tests" / "cases" / "mutants"
 SCHEMATIC = ROOT / "build" / "cdl" / "kirpa_and2_1.cdl"
 EXTRACTED = ROOT / "build" / "extracted" / "kirpa_and2_1.spice"
 SIGNOFF = ROOT / "signoff" / "kirpa.toml"
+SPEC = ROOT / "spec" / "kirpa.toml"
 WORK = ROOT / "build" / "mutants"
 REPORT = ROOT / "reports" / "core_mutants.md"
 
@@ -36,9 +48,15 @@ BENCH = "energy_and2"
 CORNER = "tt"
 INTACT = "intact"
 
-# Each bench runs its three fall offsets side by side, so two benches at
-# once keep to six ngspice processes
-WORKERS = 2
+# ngspice processes at once. Each energy bench runs bench.workers decks of
+# the spec side by side and each delay deck one, so one bench beside one
+# delay deck keeps to four with the spec's three.
+PROCESSES = 4
+WORKERS = 1
+DELAY_WORKERS = 1
+
+# Relative delay move that catches a mutant, the arcs check's tolerance
+DELAY_TOLERANCE = 0.05
 
 ACTIONS = ("delete", "move")
 TERMINALS = ("drain", "gate", "source")
@@ -50,9 +68,21 @@ POSITIONS = {"drain": 1, "gate": 2, "source": 3, "body": 4}
 # Widths agree to the nm; the layout grid is 5 nm
 WIDTH_TOLERANCE = 1e-3
 
+# Separator between a net's name and the suffix of one of its pieces
+PIECE = "__"
+
 # Energy bench message of a wrong output
 FUNCTION_ERROR = re.compile(r".*: cycle \d+, vector [^:]+: \w+ = \S+ V near the end of \w+, expected (high|low)")
 FIGURE = re.compile(r"(\w+) = (\S+)")
+
+# Delay deck messages of an output that did not switch: a measure that
+# never triggered, an output left away from its rail, or an edge outside
+# its window. Any other failure is a deck that could not run or be read.
+NO_SWITCH = re.compile(
+    r"measure \w+ did not trigger"
+    r"|\w+_level is \S+ V, more than \S+ V from (VDD|ground)"
+    r"|(rise|fall) (delay|slew) \S+ ps lies outside"
+)
 
 # Figures shown for each mutant: figure, heading, format
 SHOWN = (
@@ -61,6 +91,7 @@ SHOWN = (
     ("ned_pct", "NED %", "{:.2f}"),
     ("nsd_pct", "NSD %", "{:.2f}"),
     ("input_ratio", "input ratio", "{:.3f}"),
+    ("skew_wrong_cycles", "skew wrong cycles", "{:.0f}"),
 )
 
 
@@ -82,7 +113,7 @@ class Mutant:
 
 @dataclass(frozen=True)
 class Device:
-    """One transistor line of the extracted netlist."""
+    """One transistor line of the extracted netlist: the nets of its terminals and its nodes as written."""
 
     name: str
     line: int
@@ -92,26 +123,38 @@ class Device:
     source: str
     body: str
     width: float
+    nodes: tuple
 
 
 @dataclass(frozen=True)
 class Extracted:
-    """The physical lines of an extracted netlist, its devices and its nets by lower-case name."""
+    """The physical lines of an extracted netlist, its devices, its nets and the net of each node.
+
+    nets maps a lower-case net name to the net as written, and pieces maps
+    every lower-case node name, a net's own node or a piece, to its net.
+    """
 
     path: Path
     lines: tuple
     devices: tuple
     nets: dict
+    pieces: dict
 
 
 @dataclass(frozen=True)
 class Mapping:
-    """A mutant, its schematic device and the extracted device that stands for it."""
+    """A mutant, its schematic device, the extracted device that stands for it, and every match in file order."""
 
     mutant: Mutant
     schematic: netlist_module.Device
     device: Device
-    twins: tuple
+    matches: tuple
+    siblings: tuple
+
+    @property
+    def twins(self):
+        """Return the other matching extracted devices, which stay in parallel."""
+        return tuple(name for name in self.matches if name != self.device.name)
 
     def describe(self):
         """Return the change in schematic terms, such as XN3 source sy to A."""
@@ -119,6 +162,13 @@ class Mapping:
             return f"{self.mutant.device} deleted"
         old = getattr(self.schematic, self.mutant.terminal)
         return f"{self.mutant.device} {self.mutant.terminal} {old} to {self.mutant.net}"
+
+    def where(self):
+        """Return the extracted device, with its place among identical matches."""
+        if not self.twins:
+            return self.device.name
+        place = self.matches.index(self.device.name) + 1
+        return f"{self.device.name} (match {place} of {', '.join(self.matches)})"
 
     @property
     def weakens_only(self):
@@ -138,20 +188,41 @@ class Outcome:
 
 
 @dataclass(frozen=True)
+class Delay:
+    """What the delay deck made of one netlist: the slowest CLK-to-output rise in ns and its arc.
+
+    stuck holds the message of an output that did not switch, error that of
+    a deck that could not run or be read.
+    """
+
+    name: str
+    ns: float | None
+    arc: str | None
+    stuck: str | None
+    error: str | None
+    seconds: float
+
+
+@dataclass(frozen=True)
 class Row:
-    """One energy row of the sign-off configuration."""
+    """One row of the sign-off configuration on a figure of the energy bench."""
 
     name: str
     figure: str
     minimum: float | None
     maximum: float | None
     unit: str
+    stretch: bool = False
 
     def passes(self, figures):
         value = figures[self.figure]
         if self.minimum is not None and value < self.minimum:
             return False
         return self.maximum is None or value <= self.maximum
+
+    def catches(self, intact, figures):
+        """Return whether the row binds, passes on the intact cell and fails on the mutant."""
+        return not self.stretch and self.passes(intact) and not self.passes(figures)
 
     def bound(self):
         unit = f" {self.unit}" if self.unit else ""
@@ -160,6 +231,8 @@ class Row:
             parts.append(f"min {self.minimum:g}{unit}")
         if self.maximum is not None:
             parts.append(f"max {self.maximum:g}{unit}")
+        if self.stretch:
+            parts.append("stretch")
         return ", ".join(parts)
 
 
@@ -226,13 +299,64 @@ def parse_width(path, number, name, tokens):
     return float(values["w"])
 
 
+def piece_nets(nodes, resistors):
+    """Return lower-case node name -> net for every node, joining each piece to its net through the resistors.
+
+    nodes holds node names as written, resistors (name, node, node). Every
+    group of nodes that resistors join must hold one node without a piece
+    suffix, the net's own node, and every piece of the group must carry
+    that net's name before its suffix.
+    """
+    written, parent = {}, {}
+
+    def find(key):
+        while parent[key] != key:
+            parent[key] = parent[parent[key]]
+            key = parent[key]
+        return key
+
+    def add(name):
+        key = name.lower()
+        written.setdefault(key, name)
+        parent.setdefault(key, key)
+        return key
+
+    # Join the nodes of each resistor
+    for name in nodes:
+        add(name)
+    for _, first, second in resistors:
+        first, second = find(add(first)), find(add(second))
+        if first != second:
+            parent[first] = second
+
+    # Name the net of each group, checking its pieces' names
+    groups = {}
+    for key in written:
+        groups.setdefault(find(key), []).append(key)
+    nets = {}
+    for members in groups.values():
+        own = sorted(written[key] for key in members if PIECE not in key)
+        pieces = sorted(written[key] for key in members if PIECE in key)
+        if len(own) > 1:
+            raise MutantError(f"resistors join the nets {', '.join(own)} into one")
+        if not own:
+            raise MutantError(f"no resistor joins {', '.join(pieces)} to a net's own node")
+        net = own[0]
+        for piece in pieces:
+            prefix = piece.split(PIECE, 1)[0]
+            if prefix.lower() != net.lower():
+                raise MutantError(f"piece {piece} is named for net {prefix}, but resistors join it to net {net}")
+        nets.update((key, net) for key in members)
+    return nets
+
+
 def read_extracted(path, cell_name):
     """Read the cell's subcircuit from an extracted netlist, failing on any line it cannot read."""
     path = Path(path)
     if not path.is_file():
         raise MutantError(f"{path} is missing; write it with signoff extract signoff/kirpa.toml {cell_name}")
     lines = tuple(path.read_text().splitlines())
-    devices, nets = [], {}
+    transistors, nodes, resistors = [], [], []
     found, inside = False, False
     for number, line in enumerate(lines, start=1):
         words = line.split()
@@ -247,7 +371,7 @@ def read_extracted(path, cell_name):
             if len(words) < 2 or words[1].lower() != cell_name.lower():
                 raise MutantError(f"{path}: line {number}: subcircuit {' '.join(words[1:2])} is not {cell_name}")
             found, inside = True, True
-            nets.update((port.lower(), port) for port in words[2:])
+            nodes.extend(words[2:])
             continue
         if keyword == ".ends" and inside:
             inside = False
@@ -260,13 +384,23 @@ def read_extracted(path, cell_name):
             if len(words) < 6 or words[5] not in netlist_module.MODELS:
                 raise MutantError(f"{path}: line {number}: not a transistor of a known model: {line.strip()}")
             width = parse_width(path, number, words[0], words[6:])
-            devices.append(Device(words[0], number, words[5], *words[1:5], width))
-            nets.update((net.lower(), net) for net in words[1:5])
+            transistors.append((words[0], number, words[5], tuple(words[1:5]), width))
+            nodes.extend(words[1:5])
             continue
 
-        # Read a capacitor's nets
+        # Read a capacitor's nodes
         if keyword.startswith("c") and len(words) == 4:
-            nets.update((net.lower(), net) for net in words[1:3])
+            nodes.extend(words[1:3])
+            continue
+
+        # Read a wire resistor's nodes
+        if keyword.startswith("r"):
+            if len(words) != 4:
+                raise MutantError(f"{path}: line {number}: a resistor line needs a name, two nodes and a value: "
+                                  f"{line.strip()}")
+            if not netlist_module.NUMBER.fullmatch(words[3]):
+                raise MutantError(f"{path}: line {number}: resistor {words[0]}: {words[3]} is not a number")
+            resistors.append(tuple(words[:3]))
             continue
 
         raise MutantError(f"{path}: line {number}: cannot read: {line.strip()}")
@@ -275,13 +409,22 @@ def read_extracted(path, cell_name):
         raise MutantError(f"{path} holds no {cell_name} subcircuit")
     if inside:
         raise MutantError(f"{path}: subcircuit {cell_name} has no .ends")
-    if not devices:
+    if not transistors:
         raise MutantError(f"{path}: subcircuit {cell_name} has no transistors")
-    return Extracted(path, lines, tuple(devices), nets)
+
+    # Map every node to its net
+    try:
+        pieces = piece_nets(nodes, resistors)
+    except MutantError as error:
+        raise MutantError(f"{path}: {error}") from None
+    devices = tuple(Device(name, number, model, *(pieces[node.lower()] for node in written), width, written)
+                    for name, number, model, written, width in transistors)
+    nets = {net.lower(): net for net in pieces.values()}
+    return Extracted(path, lines, devices, nets, pieces)
 
 
 def same_device(schematic, device):
-    """Return whether an extracted device has the schematic device's type, nets and width."""
+    """Return whether a device has the schematic device's type, nets and width; the nets of pieces count."""
     def names(*nets):
         return sorted(net.lower() for net in nets)
 
@@ -295,7 +438,12 @@ def same_device(schematic, device):
 
 
 def map_mutant(mutant, schematic, extracted):
-    """Return the mapping of a mutant onto the first matching extracted device in file order."""
+    """Return the mapping of a mutant onto its extracted device.
+
+    Identical schematic devices, such as XNF1 and XNF2, match the same
+    extracted devices. They are paired in order: the schematic's first
+    stands for the first match in file order, its second for the second.
+    """
     try:
         device = schematic.device(mutant.device)
     except KeyError:
@@ -309,13 +457,24 @@ def map_mutant(mutant, schematic, extracted):
             f"({device.drain} {device.gate} {device.source} {device.body} {device.model} W={device.width:g})"
         )
 
+    # Pair the identical schematic devices with the matches in order
+    siblings = [other for other in schematic.devices if same_device(other, device)]
+    if len(siblings) != len(matches):
+        raise MutantError(
+            f"{mutant.path}: {len(matches)} devices of {extracted.path} ({', '.join(match.name for match in matches)}) "
+            f"match {mutant.device}, whose identical schematic devices are {len(siblings)} "
+            f"({', '.join(sibling.name for sibling in siblings)}); they can only be paired one to one"
+        )
+    chosen = matches[[sibling.name for sibling in siblings].index(device.name)]
+
     # Check the new net of a moved terminal
     if mutant.action == "move":
         if mutant.net.lower() not in extracted.nets:
             raise MutantError(f"{mutant.path}: net {mutant.net} is not a net of {extracted.path}")
         if mutant.net.lower() == getattr(device, mutant.terminal).lower():
             raise MutantError(f"{mutant.path}: the {mutant.terminal} of {mutant.device} is already on {mutant.net}")
-    return Mapping(mutant, device, matches[0], tuple(match.name for match in matches[1:]))
+    return Mapping(mutant, device, chosen, tuple(match.name for match in matches),
+                   tuple(sibling.name for sibling in siblings))
 
 
 def moved_position(mapping):
@@ -343,7 +502,10 @@ def mutate(extracted, mapping):
         del lines[index]
         return lines
 
-    # Replace the one token in place, keeping the rest of the line as it is
+    # Put the moved terminal on the new net's own node, not on one of its
+    # pieces. Every net has that node, it keeps its name when a new
+    # extraction numbers the pieces differently, and a wrong connection in
+    # a layout could land on any piece, so none is more right than another.
     position = moved_position(mapping)
     spans = [match.span() for match in re.finditer(r"\S+", lines[index])]
     start, end = spans[position]
@@ -354,14 +516,20 @@ def mutate(extracted, mapping):
 
 def header(mapping):
     """Return the comment lines that open a mutated copy."""
-    twins = ""
-    if mapping.twins:
-        twins = f", the first of {mapping.device.name} and {', '.join(mapping.twins)} in file order"
-    return [
+    device = mapping.device
+    lines = [
         f"* Deliberate test bug: {mapping.describe()}, written by python -m kirpa.mutants",
         f"* from {netlist_module.shown(mapping.mutant.path)}. The schematic's {mapping.mutant.device} is "
-        f"{mapping.device.name} on line {mapping.device.line}{twins}.",
+        f"{device.name} on line {device.line}.",
     ]
+    if mapping.twins:
+        place = mapping.siblings.index(mapping.mutant.device) + 1
+        lines.append(f"* {', '.join(mapping.siblings)} are identical and match {', '.join(mapping.matches)}, "
+                     f"paired in order, so {mapping.mutant.device} (number {place}) is {device.name}.")
+    if mapping.mutant.action == "move":
+        old = device.nodes[moved_position(mapping) - 1]
+        lines.append(f"* Its node {old} is now {mapping.mutant.net}, the new net's own node.")
+    return lines
 
 
 def write_copy(extracted, mapping, folder):
@@ -376,7 +544,7 @@ def write_copy(extracted, mapping, folder):
 
 
 def read_rows(path=SIGNOFF, bench=BENCH):
-    """Return the rows of the sign-off configuration that bind the bench's figures."""
+    """Return the rows of the sign-off configuration on the bench's figures, stretch rows included."""
     raw = read_toml(path)
 
     rows = []
@@ -384,10 +552,24 @@ def read_rows(path=SIGNOFF, bench=BENCH):
         owner, _, figure = entry.get("figure", "").partition(".")
         if owner != bench:
             continue
-        if "min" not in entry and "max" not in entry:
-            raise MutantError(f"{path}: row {entry.get('name')} binds {bench}.{figure} with no min or max")
-        rows.append(Row(entry["name"], figure, entry.get("min"), entry.get("max"), entry.get("unit", "")))
-    if not rows:
+        name = entry.get("name")
+        if not isinstance(name, str) or not name:
+            raise MutantError(f"{path}: a row on {bench}.{figure} has no name")
+
+        # Check the stretch flag, the bounds and the unit
+        stretch = entry.get("stretch", False)
+        if not isinstance(stretch, bool):
+            raise MutantError(f"{path}: row {name}: stretch = {stretch!r} is not true or false")
+        for key in ("min", "max"):
+            if key in entry and (isinstance(entry[key], bool) or not isinstance(entry[key], (int, float))):
+                raise MutantError(f"{path}: row {name}: {key} = {entry[key]!r} is not a number")
+        if not stretch and "min" not in entry and "max" not in entry:
+            raise MutantError(f"{path}: row {name} binds {bench}.{figure} with no min or max")
+        unit = entry.get("unit", "")
+        if not isinstance(unit, str):
+            raise MutantError(f"{path}: row {name}: unit = {unit!r} is not a word")
+        rows.append(Row(name, figure, entry.get("min"), entry.get("max"), unit, stretch))
+    if not any(not row.stretch for row in rows):
         raise MutantError(f"{path}: no row binds a figure of {bench}")
     return rows
 
@@ -439,18 +621,79 @@ def run_bench(name, cell_netlist, folder):
     return Outcome(name, None, None, f"{message}, see {log}", seconds)
 
 
-def judge(outcome, rows, intact):
-    """Return (result, caught by) of a mutant against the rows that pass on the intact cell."""
+def finite(value):
+    """Return whether a value is a finite number."""
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def run_delay(name, cell, corner, spec, program, cell_netlist, folder):
+    """Run the CLK-to-output delay deck at the grid's centre on one netlist and return its Delay.
+
+    The deck is kirpa.characterise's, as the sizing loop runs it, and the
+    delay is its slowest rise over both outputs and every side state.
+    """
+    started = time.monotonic()
+    try:
+        figures = characterise.clock_delays(cell, corner, spec, program, cell_netlist, folder)
+    except characterise.CharacteriseError as error:
+        seconds = time.monotonic() - started
+        if NO_SWITCH.search(str(error)):
+            return Delay(name, None, None, str(error), None, seconds)
+        return Delay(name, None, None, None, str(error), seconds)
+    except (ngspice.NgspiceError, OSError) as error:
+        return Delay(name, None, None, None, str(error), time.monotonic() - started)
+    seconds = time.monotonic() - started
+
+    # Take the rise, failing on a missing or garbled value
+    entry = figures.get("rise_delay") if isinstance(figures, dict) else None
+    if not isinstance(entry, tuple) or len(entry) != 2:
+        return Delay(name, None, None, None, f"the delay deck gave no rise delay, but {entry!r}", seconds)
+    arc, value = entry
+    if not finite(value):
+        return Delay(name, None, None, None, f"the delay deck gave a garbled rise delay {value!r}", seconds)
+    return Delay(name, value, arc, None, None, seconds)
+
+
+def delay_moved(delay_ns, intact_ns):
+    """Return whether a delay lies more than the tolerance from the intact cell's, failing on a garbled value."""
+    if not finite(intact_ns) or intact_ns <= 0:
+        raise MutantError(f"the intact cell's delay {intact_ns!r} is not a delay")
+    if not finite(delay_ns):
+        raise MutantError(f"the mutant's delay {delay_ns!r} is not a delay")
+    return abs(delay_ns - intact_ns) > DELAY_TOLERANCE * intact_ns
+
+
+def judge(outcome, rows, intact, delay, intact_delay):
+    """Return (result, caught by) of a mutant against the intact cell's figures and delay in ns.
+
+    A deck in which the output does not switch catches the mutant as a delay
+    move, unless the function check has caught it already.
+    """
     if outcome.bench_error:
         return "bench failed", "none"
+
+    # Judge the function check, or the binding rows on the figures
+    caught = []
     if outcome.function_error:
-        return "caught", "function check"
-    missing = [row.figure for row in rows if row.figure not in outcome.figures]
-    if missing:
-        raise MutantError(f"{outcome.name}: the bench printed no {', '.join(missing)}")
-    caught = [row.name for row in rows if row.passes(intact) and not row.passes(outcome.figures)]
+        caught.append("function check")
+    else:
+        missing = [row.figure for row in rows if row.figure not in outcome.figures]
+        if missing:
+            raise MutantError(f"{outcome.name}: the bench printed no {', '.join(missing)}")
+        caught += [row.name for row in rows if row.catches(intact, outcome.figures)]
+
+    # Judge the delay
+    if delay.error is None:
+        if delay.stuck is not None:
+            if not outcome.function_error:
+                caught.append("delay")
+        elif delay_moved(delay.ns, intact_delay):
+            caught.append("delay")
+
     if caught:
         return "caught", ", ".join(caught)
+    if delay.error is not None:
+        return "bench failed", "none"
     return "not caught", "none"
 
 
@@ -458,86 +701,135 @@ def figure_cells(figures):
     """Return the shown figures as table cells."""
     if figures is None:
         return ["" for _ in SHOWN]
+    missing = [name for name, _, _ in SHOWN if name not in figures]
+    if missing:
+        raise MutantError(f"the bench printed no {', '.join(missing)}")
     return [style.format(figures[name]) for name, _, style in SHOWN]
 
 
-def report_text(mappings, outcomes, rows, intact):
+def delay_cells(delay, intact_ns):
+    """Return the delay in ps and its change in % as table cells."""
+    if delay.error is not None:
+        return ["bench failed", ""]
+    if delay.stuck is not None:
+        return ["does not switch", ""]
+    if delay.name == INTACT:
+        return [f"{delay.ns * 1000:.1f}", ""]
+    return [f"{delay.ns * 1000:.1f}", f"{(delay.ns / intact_ns - 1) * 100:+.2f}"]
+
+
+def row_state(row, intact):
+    """Return what a row does on the intact cell."""
+    if row.stretch:
+        return "stretch row, binds nothing"
+    return "passes" if row.passes(intact) else "fails, so it catches no mutant"
+
+
+def report_text(mappings, outcomes, delays, rows, intact, spec, state):
     """Return the generated report."""
+    intact_delay = delays[INTACT]
+    settings = spec.characterise
+    slew_index, load_index = characterise.centre(settings)
     lines = [
         "<!-- Generated by python -m kirpa.mutants; do not edit -->",
         "# Core mutants of kirpa_and2_1",
         "",
         "The mutation probe of the design review of the KIRPA plan (section \"Mutation probe at the same "
         "review\") left 17 single-device mutations of the AND2 schematic that the network checks do not "
-        "catch, all in the sense-amplifier core. This report applies each of them to a copy of the "
-        "extracted kirpa_and2_1 and runs the energy bench on it at tt.",
+        "catch, all in the sense-amplifier core. This report applies each of them, and XNF2 deleted, to a "
+        "copy of the extracted kirpa_and2_1 and runs the energy bench and the CLK-to-output delay deck on "
+        "it at tt.",
         "",
         "The 17 are the project's reading of the review's sentence. \"XN3 or XN4 deleted or with its source "
         "moved (to A, VSS or dy)\" is read as XN3 or XN4 deleted, the source of XN3 on A or VSS, and the "
-        "source of XN4 on dy or VSS. \"A foot device\" is read as XNF1.",
+        "source of XN4 on dy or VSS. \"A foot device\" is read as XNF1. XNF2 deleted is added so that each "
+        "of the two identical foot devices is deleted once.",
         "",
-        f"Made by make mutants at tt on the extracted netlist of {records.source_state(('tests/cases/mutants',))}.",
+        f"Made by make mutants at tt on the extracted netlist of {state}.",
         "",
         "## How a mutant is judged",
         "",
         "Each file in `tests/cases/mutants/` names a schematic device, and the device is found in the "
-        "extracted netlist by its type, gate, body, drain and source (in either order) and width. "
-        "XNF1 and XNF2 are identical, so XNF1 stands for the first match in file order. A moved terminal "
-        "renames the extracted terminal that carries the schematic's net. The energy bench checks every "
-        "cycle's outputs against the cell's function, and a wrong output catches the mutant. Otherwise "
-        "a mutant is caught by each energy row that passes on the intact cell and fails on the mutant. "
-        "Each figure is the worst over the spec's three fall offsets.",
+        "extracted netlist by its type, gate, body, drain and source (in either order) and width. The "
+        "extracted netlist carries wire resistance, so a terminal may sit on a piece of its net, named "
+        "NET__SUFFIX, which resistors join to the net's own node NET. A piece counts as its net. XNF1 and "
+        "XNF2 are identical and match the same two extracted devices, so they are paired in order: XNF1 "
+        "stands for the first match in file order and XNF2 for the second. A moved terminal goes to the "
+        "new net's own node.",
+        "",
+        "| check | catches a mutant when |",
+        "| --- | --- |",
+        "| function check | the energy bench finds a wrong output in the clock or offset arrival case |",
+        "| an energy row | the row has a bound, passes on the intact cell and fails on the mutant |",
+        f"| delay | the CLK-to-output rise moves more than {DELAY_TOLERANCE * 100:g} % from the intact "
+        "cell's, or an output of the delay deck does not switch where the function check passed |",
+        "",
+        "Each energy figure is the worst over the clock and offset arrival cases and the spec's three fall "
+        "offsets, and skew_wrong_cycles counts the wrong cycles of every skew case. Stretch rows have no "
+        "bound and catch nothing. The delay is kirpa.characterise's slowest CLK-to-output rise over both "
+        f"outputs and every side state, at the centre of the Liberty grid ({settings.slews[slew_index] * 1000:g} "
+        f"ps input slew, {settings.loads[load_index]:g} fF load), as the sizing loop measures it. "
+        f"{DELAY_TOLERANCE * 100:g} % is the relative tolerance of the sign-off's arcs check. On the intact "
+        f"cell it is {intact_delay.ns * 1000:.1f} ps, on {intact_delay.arc}.",
         "",
         "| row | figure | bound | intact cell | on the intact cell |",
         "| --- | --- | --- | --- | --- |",
     ]
     for row in rows:
-        state = "passes" if row.passes(intact) else "fails, so it catches no mutant"
-        lines.append(f"| {row.name} | {row.figure} | {row.bound()} | {intact[row.figure]:.4g} | {state} |")
+        lines.append(f"| {row.name} | {row.figure} | {row.bound()} | {intact[row.figure]:.4g} | "
+                     f"{row_state(row, intact)} |")
 
     # Tabulate the mutants
     lines += [
         "",
         "## Results",
         "",
-        "| mutant | what it does | extracted device | result | caught by | "
+        "| mutant | what it does | extracted device | result | caught by | delay ps | delay change % | "
         + " | ".join(heading for _, heading, _ in SHOWN) + " |",
-        "| --- " * (5 + len(SHOWN)) + "|",
-        "| intact | no change | | reference | | " + " | ".join(figure_cells(intact)) + " |",
+        "| --- " * (7 + len(SHOWN)) + "|",
+        "| intact | no change | | reference | | " + " | ".join(delay_cells(intact_delay, intact_delay.ns)) + " | "
+        + " | ".join(figure_cells(intact)) + " |",
     ]
     for mapping in mappings:
-        outcome = outcomes[mapping.mutant.name]
-        result, caught_by = judge(outcome, rows, intact)
+        name = mapping.mutant.name
+        outcome, delay = outcomes[name], delays[name]
+        result, caught_by = judge(outcome, rows, intact, delay, intact_delay.ns)
         if mapping.weakens_only:
             result += f", weakens only ({', '.join(mapping.twins)} stays in parallel)"
-        device = mapping.device.name
-        if mapping.twins:
-            device += f" (first of {device}, {', '.join(mapping.twins)})"
-        lines.append(f"| {mapping.mutant.name} | {mapping.describe()} | {device} | {result} | {caught_by} | "
+        lines.append(f"| {name} | {mapping.describe()} | {mapping.where()} | {result} | {caught_by} | "
+                     + " | ".join(delay_cells(delay, intact_delay.ns)) + " | "
                      + " | ".join(figure_cells(outcome.figures)) + " |")
 
-    # Give the bench's messages
-    caught = [mapping for mapping in mappings if outcomes[mapping.mutant.name].function_error]
-    if caught:
+    # Give the benches' messages
+    wrong = [mapping.mutant.name for mapping in mappings if outcomes[mapping.mutant.name].function_error]
+    if wrong:
         lines += ["", "## Wrong outputs", "",
-                  "The energy bench stops at the first wrong output, so these mutants have no figures.", ""]
-        lines += [f"* {mapping.mutant.name}: {outcomes[mapping.mutant.name].function_error}" for mapping in caught]
-    failed = [mapping for mapping in mappings if outcomes[mapping.mutant.name].bench_error]
+                  "The energy bench stops at the first wrong output, so these mutants have no energy figures.", ""]
+        lines += [f"* {name}: {outcomes[name].function_error}" for name in wrong]
+    stuck = [mapping.mutant.name for mapping in mappings if delays[mapping.mutant.name].stuck]
+    if stuck:
+        lines += ["", "## Delay decks whose outputs do not switch", ""]
+        lines += [f"* {name}: {delays[name].stuck}" for name in stuck]
+    failed = [(mapping.mutant.name, message) for mapping in mappings
+              for message in (outcomes[mapping.mutant.name].bench_error, delays[mapping.mutant.name].error)
+              if message]
     if failed:
         lines += ["", "## Bench failures", "",
-                  "The bench could not judge these mutants, so they count as neither caught nor passed.", ""]
-        lines += [f"* {mapping.mutant.name}: {outcomes[mapping.mutant.name].bench_error}" for mapping in failed]
+                  "These benches could not run or be read, and a mutant that nothing else caught counts as "
+                  "neither caught nor passed.", ""]
+        lines += [f"* {name}: {message}" for name, message in failed]
 
     # List the survivors
     survivors = [mapping.mutant.name for mapping in mappings
-                 if judge(outcomes[mapping.mutant.name], rows, intact)[0] == "not caught"]
+                 if judge(outcomes[mapping.mutant.name], rows, intact, delays[mapping.mutant.name],
+                          intact_delay.ns)[0] == "not caught"]
     lines += ["", "## Not caught", ""]
-    lines.append(", ".join(survivors) if survivors else "Every mutant that the bench could judge is caught.")
+    lines.append(", ".join(survivors) if survivors else "Every mutant that the benches could judge is caught.")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    """Run every core mutant through the energy bench and return the exit status."""
+    """Run every core mutant through the energy bench and the delay deck and return the exit status."""
     parser = argparse.ArgumentParser(prog="python -m kirpa.mutants", description=__doc__)
     parser.add_argument("--netlist", default=str(EXTRACTED), help="extracted netlist of kirpa_and2_1")
     parser.add_argument("--work", default=str(WORK), help="folder for the mutated copies and bench runs")
@@ -550,65 +842,89 @@ def main(argv=None):
 
     started = time.monotonic()
     try:
-        # Read the cell, the schematic, the netlist, the rows and the mutants
+        # Read the spec, the cell, the schematic, the netlist, the rows and the mutants
+        spec = spec_module.load(SPEC)
+        if WORKERS * spec.bench.workers + DELAY_WORKERS > PROCESSES:
+            raise MutantError(f"{WORKERS} energy benches of {spec.bench.workers} decks and {DELAY_WORKERS} delay "
+                              f"decks at once exceed {PROCESSES} ngspice processes; lower WORKERS")
+        corner = spec.corners[CORNER]
+        program = ngspice.program()
         cell = dpdn.load_cell(CELL_DIR)
         schematic = netlist_module.parse(SCHEMATIC)
         extracted = read_extracted(arguments.netlist, cell.name)
         rows = read_rows()
         mutants = read_mutants()
+        state = records.source_state(("tests/cases/mutants",))
         say(f"{len(mutants)} mutants of {cell.name} from {netlist_module.shown(MUTANTS)}, "
-            f"netlist {netlist_module.shown(extracted.path)}")
+            f"netlist {netlist_module.shown(extracted.path)}, sources of {state}")
 
         # Map every mutant before anything runs
         mappings = [map_mutant(mutant, schematic, extracted) for mutant in mutants]
-        copies = {}
+        copies = {INTACT: extracted.path.resolve()}
         for mapping in mappings:
-            twins = f" (first of {mapping.device.name}, {', '.join(mapping.twins)})" if mapping.twins else ""
-            copies[mapping.mutant.name] = write_copy(extracted, mapping, work / mapping.mutant.name)
-            say(f"{mapping.mutant.name}: {mapping.describe()} on {mapping.device.name}{twins}, "
-                f"wrote {netlist_module.shown(copies[mapping.mutant.name])}")
-    except (MutantError, dpdn.DpdnError, netlist_module.NetlistError, records.RecordError) as error:
+            path = write_copy(extracted, mapping, work / mapping.mutant.name)
+            copies[mapping.mutant.name] = path.resolve()
+            say(f"{mapping.mutant.name}: {mapping.describe()} on {mapping.where()}, "
+                f"wrote {netlist_module.shown(path)}")
+    except (MutantError, dpdn.DpdnError, netlist_module.NetlistError, records.RecordError,
+            spec_module.SpecError, ngspice.NgspiceError) as error:
         print(f"mutants: error: {error}", file=sys.stderr)
         return 1
 
-    # Run the intact netlist and every copy, two benches at a time
-    outcomes = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = {pool.submit(run_bench, INTACT, extracted.path.resolve(), work / INTACT): INTACT}
+    # Run the energy benches and the delay decks, one of each at a time
+    outcomes, delays = {}, {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as benches, \
+            ThreadPoolExecutor(max_workers=DELAY_WORKERS) as decks:
+        jobs = []
         for name, path in copies.items():
-            jobs[pool.submit(run_bench, name, path.resolve(), work / name)] = name
+            jobs.append(benches.submit(run_bench, name, path, work / name))
+            jobs.append(decks.submit(run_delay, name, cell, corner, spec, program, path, work / name / "delay"))
         for job in as_completed(jobs):
-            outcome = job.result()
-            outcomes[outcome.name] = outcome
-            if outcome.bench_error:
-                state = f"bench failed: {outcome.bench_error}"
-            elif outcome.function_error:
-                state = f"wrong output: {outcome.function_error}"
+            result = job.result()
+            if isinstance(result, Delay):
+                delays[result.name] = result
+                if result.error:
+                    state_line = f"delay deck failed: {result.error}"
+                elif result.stuck:
+                    state_line = f"delay deck: an output does not switch: {result.stuck}"
+                else:
+                    state_line = f"delay {result.ns * 1000:.1f} ps on {result.arc}"
             else:
-                state = "figures " + ", ".join(f"{name} {outcome.figures[name]:.4g}" for name, _, _ in SHOWN)
-            say(f"{outcome.name}: {state} ({outcome.seconds:.1f} s)")
+                outcomes[result.name] = result
+                if result.bench_error:
+                    state_line = f"bench failed: {result.bench_error}"
+                elif result.function_error:
+                    state_line = f"wrong output: {result.function_error}"
+                else:
+                    state_line = "figures " + ", ".join(f"{name} {result.figures[name]:.4g}" for name, _, _ in SHOWN
+                                                        if name in result.figures)
+            say(f"{result.name}: {state_line} ({result.seconds:.1f} s)")
 
     # Judge against the intact cell
-    intact = outcomes[INTACT]
+    intact, intact_delay = outcomes[INTACT], delays[INTACT]
     try:
         if intact.figures is None:
             raise MutantError(f"the intact cell gives no figures: {intact.bench_error or intact.function_error}")
+        if intact_delay.ns is None:
+            raise MutantError(f"the intact cell gives no delay: {intact_delay.error or intact_delay.stuck}")
         missing = [row.figure for row in rows if row.figure not in intact.figures]
         if missing:
             raise MutantError(f"the bench printed no {', '.join(missing)} for the intact cell")
         for mapping in mappings:
-            result, caught_by = judge(outcomes[mapping.mutant.name], rows, intact.figures)
-            say(f"{mapping.mutant.name}: {result}, by {caught_by}")
-        text = report_text(mappings, outcomes, rows, intact.figures)
+            name = mapping.mutant.name
+            result, caught_by = judge(outcomes[name], rows, intact.figures, delays[name], intact_delay.ns)
+            say(f"{name}: {result}, by {caught_by}")
+        text = report_text(mappings, outcomes, delays, rows, intact.figures, spec, state)
     except MutantError as error:
         print(f"mutants: error: {error}", file=sys.stderr)
         return 1
     Path(arguments.report).write_text(text)
     say(f"wrote {netlist_module.shown(arguments.report)} after {time.monotonic() - started:.1f} s")
 
-    failed = [name for name, outcome in outcomes.items() if outcome.bench_error]
+    failed = sorted({name for name, outcome in outcomes.items() if outcome.bench_error}
+                    | {name for name, delay in delays.items() if delay.error})
     if failed:
-        print(f"mutants: error: the bench failed on {', '.join(sorted(failed))}", file=sys.stderr)
+        print(f"mutants: error: a bench failed on {', '.join(failed)}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,0 +1,5 @@
+* Small netlist for tests/test_mutants.py: a resistor whose value is garbled.
+.subckt kirpa_and2_1 A A_N B B_N CLK Y Y_N VDD VSS
+X1 foot CLK VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1 pd=1 as=0.1 ps=1 w=0.84 l=0.15
+R1 Y Y__1 12.5.3
+.ends kirpa_and2_1
