@@ -126,7 +126,17 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 
 The catches are those of `signoff run` at commit 53bb5ba.
 
-`make mutants` applies the 17 core mutants of the design review to copies of the extracted AND2 and runs the energy bench on each at tt. `reports/core_mutants.md` lists what catches each one. At commit 53bb5ba it caught 16 of the 17. The miss, XNF1 deleted, only weakens the cell because XNF2 stays in parallel, and it stands in `signoff/pending`. CI does not run it.
+`make mutants` applies the 17 core mutants of the design review, and XNF2 deleted, to copies of the extracted AND2. It runs each copy at tt through the energy bench and through the CLK-to-output delay deck of `kirpa.characterise`, which the sizing loop also uses, at the centre of the Liberty grid, 100 ps input slew and the spec load. `reports/core_mutants.md` lists what catches each one and names the commit it ran at. CI does not run it.
+
+Each mutant names a schematic device, which the run finds in the extracted netlist by type, terminal nets and width. A terminal on a piece of a net (`NET__SUFFIX`, joined to `NET` by the extraction's resistors) counts as on that net, and a moved terminal goes to the new net's own node. XNF1 and XNF2 are identical, so they are paired with the two matching foot devices in file order. XNF1 deleted removes the first and XNF2 deleted the second.
+
+| check | catches a mutant when |
+|---|---|
+| function check | the energy bench finds a wrong output in the clock or offset arrival case |
+| an energy row with a bound | the row passes on the intact cell and fails on the mutant, which a stretch row never does |
+| delay | the slowest CLK-to-output rise moves more than 5 % (the arcs check's relative tolerance) from the intact cell's, or an output of the delay deck does not switch where the function check passed |
+
+The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit 062a05f all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. Both are caught by the energy spread row (NED 2.12 % and 2.22 % against 1.92 % intact) and by the delay (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %). That run took 1657 s with at most four ngspice processes on a shared machine.
 
 ## Sizing
 
