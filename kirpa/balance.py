@@ -215,18 +215,21 @@ def cited(resistors, most=3):
     return words
 
 
-def join_pieces(capacitors, resistors):
+def join_pieces(capacitors, resistors, nodes=()):
     """Return the nets that the resistors join, and the net of each piece.
 
     A piece belongs to the net its resistors join it to. Each group of pieces
     must hold exactly one named net, a name without the piece mark, and every
-    other piece's name must begin with that net's name and the mark.
+    other piece's name must begin with that net's name and the mark. Nodes
+    adds pieces that only devices touch, such as the ports of a subcircuit.
     """
     # Spell each piece as the netlist first does
     spelled = {}
     for element in (*resistors, *capacitors):
         for piece in (element.first, element.second):
             spelled.setdefault(piece.lower(), piece)
+    for piece in nodes:
+        spelled.setdefault(piece.lower(), piece)
 
     # Join the two pieces of every resistor
     parent = {piece: piece for piece in spelled}

@@ -30,7 +30,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
-from kirpa import characterise, dpdn, ngspice, records
+from kirpa import balance, characterise, dpdn, ngspice, records
 from kirpa import netlist as netlist_module
 from kirpa import spec as spec_module
 
@@ -69,7 +69,6 @@ POSITIONS = {"drain": 1, "gate": 2, "source": 3, "body": 4}
 WIDTH_TOLERANCE = 1e-3
 
 # Separator between a net's name and the suffix of one of its pieces
-PIECE = "__"
 
 # Energy bench message of a wrong output
 FUNCTION_ERROR = re.compile(r".*: cycle \d+, vector [^:]+: \w+ = \S+ V near the end of \w+, expected (high|low)")
@@ -300,54 +299,16 @@ def parse_width(path, number, name, tokens):
 
 
 def piece_nets(nodes, resistors):
-    """Return lower-case node name -> net for every node, joining each piece to its net through the resistors.
+    """Return lower-case node name -> net as written, joining each piece to its net through the resistors.
 
-    nodes holds node names as written, resistors (name, node, node). Every
-    group of nodes that resistors join must hold one node without a piece
-    suffix, the net's own node, and every piece of the group must carry
-    that net's name before its suffix.
+    The rail-balance reader's rules apply: every group of joined nodes holds
+    one net's own node, and every piece carries that net's name.
     """
-    written, parent = {}, {}
-
-    def find(key):
-        while parent[key] != key:
-            parent[key] = parent[parent[key]]
-            key = parent[key]
-        return key
-
-    def add(name):
-        key = name.lower()
-        written.setdefault(key, name)
-        parent.setdefault(key, key)
-        return key
-
-    # Join the nodes of each resistor
-    for name in nodes:
-        add(name)
-    for _, first, second in resistors:
-        first, second = find(add(first)), find(add(second))
-        if first != second:
-            parent[first] = second
-
-    # Name the net of each group, checking its pieces' names
-    groups = {}
-    for key in written:
-        groups.setdefault(find(key), []).append(key)
-    nets = {}
-    for members in groups.values():
-        own = sorted(written[key] for key in members if PIECE not in key)
-        pieces = sorted(written[key] for key in members if PIECE in key)
-        if len(own) > 1:
-            raise MutantError(f"resistors join the nets {', '.join(own)} into one")
-        if not own:
-            raise MutantError(f"no resistor joins {', '.join(pieces)} to a net's own node")
-        net = own[0]
-        for piece in pieces:
-            prefix = piece.split(PIECE, 1)[0]
-            if prefix.lower() != net.lower():
-                raise MutantError(f"piece {piece} is named for net {prefix}, but resistors join it to net {net}")
-        nets.update((key, net) for key in members)
-    return nets
+    try:
+        nets, owner = balance.join_pieces((), resistors, nodes)
+    except balance.BalanceError as error:
+        raise MutantError(str(error)) from None
+    return {node: nets[net].name for node, net in owner.items()}
 
 
 def read_extracted(path, cell_name):
@@ -398,9 +359,11 @@ def read_extracted(path, cell_name):
             if len(words) != 4:
                 raise MutantError(f"{path}: line {number}: a resistor line needs a name, two nodes and a value: "
                                   f"{line.strip()}")
-            if not netlist_module.NUMBER.fullmatch(words[3]):
-                raise MutantError(f"{path}: line {number}: resistor {words[0]}: {words[3]} is not a number")
-            resistors.append(tuple(words[:3]))
+            try:
+                ohms = balance.resistance(words[3])
+            except balance.BalanceError as error:
+                raise MutantError(f"{path}: line {number}: resistor {words[0]}: {error}") from None
+            resistors.append(balance.Resistor(words[0], words[1], words[2], ohms, number))
             continue
 
         raise MutantError(f"{path}: line {number}: cannot read: {line.strip()}")

@@ -41,10 +41,10 @@ UNMAPPED = [
 # Hand-written netlists that cannot be read: case, words the message must hold
 UNREADABLE = [
     ("resistor", "line 4: a resistor line needs a name, two nodes and a value: R1 Y Y__1"),
-    ("resistor_value", "line 4: resistor R1: 12.5.3 is not a number"),
-    ("piece_prefix", "piece dy__a_3_2t0 is named for net dy, but resistors join it to net dyn"),
-    ("piece_unjoined", "no resistor joins sy__a_5_7t0 to a net's own node"),
-    ("pieces_two_nets", "resistors join the nets dy, dyn into one"),
+    ("resistor_value", "line 4: resistor R1: garbled value '12.5.3'"),
+    ("piece_prefix", "piece dy__a_3_2t0 is named for net dy but its resistors join it to dyn"),
+    ("piece_unjoined", "piece sy__a_5_7t0 is joined to no named net"),
+    ("pieces_two_nets", "resistors join the named nets dy and dyn into one"),
 ]
 
 # Broken sign-off rows: case, words the message must hold
