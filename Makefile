@@ -139,9 +139,10 @@ rebuild: $(STAMP)
 datasheets: $(STAMP) $(GDS)
 	$(PY) -m kirpa.datasheet $(CELL_DIRS)
 
-# The 17 core mutants of the design review, applied to copies of the extracted
-# AND2 and run through the energy bench at tt. It takes minutes, so neither
-# make nor make test runs it.
+# The core mutants of the design reviews, applied to copies of the extracted
+# AND2 and run through the energy bench and a CLK-to-output delay deck at tt.
+# It takes a quarter of an hour on eight cores, so neither make nor make test
+# runs it.
 mutants: build/extracted/kirpa_and2_1.spice $(STAMP)
 	@start=$$(date +%s); $(PY) -m kirpa.mutants && echo "make: mutants took $$(( $$(date +%s) - start )) s"
 

@@ -48,12 +48,12 @@ BENCH = "energy_and2"
 CORNER = "tt"
 INTACT = "intact"
 
-# ngspice processes at once. Each energy bench runs bench.workers decks of
-# the spec side by side and each delay deck one, so one bench beside one
-# delay deck keeps to four with the spec's three.
-PROCESSES = 4
-WORKERS = 1
-DELAY_WORKERS = 1
+# ngspice processes at once, one a core of the 8. Each energy bench runs
+# bench.workers decks of the spec side by side and each delay deck one, so
+# two benches beside two delay decks keep to eight with the spec's three.
+PROCESSES = 8
+WORKERS = 2
+DELAY_WORKERS = 2
 
 # Relative delay move that catches a mutant, the arcs check's tolerance
 DELAY_TOLERANCE = 0.05
