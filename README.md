@@ -69,7 +69,17 @@ No check compares how a CLK arc's energy splits between evaluation (rise) and pr
 
 The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the bench `energy_and2`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
 
-One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for the AND2, so that every ordered pair of vectors follows once. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise the spec's rise offset after CLK rises and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss), and the three decks run side by side. Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
+One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for the AND2, so that every ordered pair of vectors follows once. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
+
+A block holds first-level cells, whose inputs rise with CLK, and cells driven by a first-level cell, whose inputs rise one cell delay later. So the bench runs each fall offset in several arrival cases. The rise offset r is that cell delay, which `make offsets` measures and the spec holds per corner.
+
+| arrival case | inputs rise after CLK | rows |
+|---|---|---|
+| `clock` | every pair at 0 ps | bounded, the worst of both cases |
+| `offset` | every pair at r | bounded, the worst of both cases |
+| `skew_a`, `skew_b` | the named pair at r, the other at 0 ps | stretch rows for NED, NSD and absolute spread, and a bounded count of wrong cycles |
+
+The bridged AND2 fires Y_N on A_N alone, so under skew the late pair meets a network that the data has already chosen, and its energy follows the late pair. That is early evaluation by design, and the skew figures are recorded without a bound. A wrong output under skew is a functional failure, so each skew deck checks every cycle, counts the cycles with a wrong output and names the first of them, and the row `skew_wrong_cycles_and2` allows none. The twelve decks of a corner run three at a time.
 
 | term | source | window |
 |---|---|---|
@@ -77,7 +87,7 @@ One transient runs two warm-up cycles and then a de Bruijn sequence of the cell'
 | inputs | each rail's source | from the rail's rise to its fall |
 | clock | CLK's source | from the CLK rise to the CLK fall |
 
-The energy of a cycle is VDD times the charge of each term, and every window starts at the beginning of a ramp. An ideal source takes back on its fall what it gave on its rise, so the input and clock terms stop at the fall, where a driver on the same supply would stop drawing. Each window is the difference of the source's running integral, ngspice's `integ()`, at its two ends. The bench checks both outputs of every cycle near the end of evaluation (high above 80 % of VDD or low below 20 %) and near the end of precharge, and stops with the cycle and vector named on a wrong output. A separate reader integrates the same windows from the binary raw file with numpy.
+The energy of a cycle is VDD times the charge of each term, and every window starts at the beginning of a ramp. A late pair's input window starts at its own rise. An ideal source takes back on its fall what it gave on its rise, so the input and clock terms stop at the fall, where a driver on the same supply would stop drawing. Each window is the difference of the source's running integral, ngspice's `integ()`, at its two ends. The bench checks both outputs of every cycle near the end of evaluation (high above 80 % of VDD or low below 20 %) and near the end of precharge. In the `clock` and `offset` cases it stops with the cycle and vector named on a wrong output. A separate reader integrates the same windows from the binary raw file with numpy.
 
 | figure | meaning | kirpa_and2_1 at tt | at ss | spec row |
 |---|---|---|---|---|
@@ -148,12 +158,12 @@ The report's delay column gives each mutant's rise delay in ps and its change fr
 
 The variables are the schematic's width parameters, on a 0.01 um grid from 0.42 um to the widest device that the slice draws, which the spec gives as `slice.nfet_width_max` (1.19 um) and `slice.pfet_width_max` (0.63 um). The `[sizing]` table of a cell's `cell.toml` names the widths that its layout source ties or orders. For the AND2, w_cross_n follows w_b, and w_a is at least w_b and w_bridge_top. Each pair's rails keep equal gate width because each width parameter sizes both rails' devices.
 
-Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench at every fall offset and through a CLK-to-output delay deck, at tt and ss, eight decks side by side. A candidate whose network check, layout, extraction or bench fails is recorded as failed with its reason and can never be chosen.
+Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench's `clock` and `offset` arrival cases at every fall offset and through a CLK-to-output delay deck, at tt and ss, fourteen decks side by side. A candidate whose network check, layout, extraction or bench fails is recorded as failed with its reason and can never be chosen.
 
 | term of the cost | how it is taken |
 |---|---|
 | energy-delay product | mean energy per evaluation times the slowest CLK-to-output rise at 100 ps slew and 5 fF, at the corner where the product is larger |
-| penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio over its bound, each the worst over the fall sweep and both corners |
+| penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio over its bound, each the worst over both arrival cases, the fall sweep and both corners, as the rows take them |
 
 The run of commit cf246b4 scored 200 candidates in 59 min on eight cores, two candidates at a time, and chose candidate 194.
 
@@ -166,7 +176,7 @@ The run of commit cf246b4 scored 200 candidates in 59 min on eight cores, two ca
 
 These are the sizing run's own figures, at the input offsets of that run. `make offsets` then moved the rise and fall offsets (`reports/offsets.md`), and the sign-off's figures above are taken at the new ones. NED stays above the 1.0 % at which its penalty starts, which `signoff/pending` records.
 
-After a sizing run you rebuild the cell's views in this order: `make lib`, `make lib-ff`, `make views`, `make offsets` (copy its lines into the spec while the fall offset moves), `make energy`, `make datasheets`, then `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
+After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`, and you run `make rebuild` again. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
 
 ## Datasheets
 
@@ -195,7 +205,8 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `make energy` | runs the energy bench of every cell at tt and ss on `build/extracted/` and writes `reports/energy/CELL.md` |
 | `make datasheets` | writes the one-page datasheet of every cell to `doc/datasheets/` (rst and layout picture) and `build/datasheets/` (PDF) from the committed Liberty, LEF, energy and sizing reports and the built GDS |
 | `make size CELL=NAME` | runs the sizing loop on one cell and writes `sizes/NAME.toml` and `reports/sizing/NAME.md` |
-| `make mutants` | runs the 17 core mutants through the energy bench at tt and writes `reports/core_mutants.md` |
+| `make rebuild` | renews every view after a sizing run (full tables, views, offsets, energy reports, datasheets), and stops where the spec's offsets must be renewed |
+| `make mutants` | runs the core mutants through the energy bench and the delay deck at tt and writes `reports/core_mutants.md` |
 | `make clean` | removes `build/` |
 
 ## Repository
