@@ -519,8 +519,9 @@ def report_text(problem, spec, candidates, chosen, run_line, plot_name):
         f"# Sizing of {name}",
         "",
         f"This report lists every candidate that `make size CELL={name}` scored. Each candidate was sized, drawn by "
-        "the layout source, extracted by `signoff extract` and run through the energy bench at every fall offset of "
-        "the spec and through a CLK-to-output delay deck, at tt and ss, with the kit's combined models.",
+        "the layout source, extracted by `signoff extract` and run through the energy bench's clock and offset "
+        "arrival cases at every fall offset of the spec and through a CLK-to-output delay deck, at tt and ss, with "
+        "the kit's combined models.",
         "",
         f"Run: {run_line}",
         "",
