@@ -5,7 +5,7 @@ The mutation probe of the design review of the KIRPA plan (section "Mutation pro
 
 The 17 are the project's reading of the review's sentence. "XN3 or XN4 deleted or with its source moved (to A, VSS or dy)" is read as XN3 or XN4 deleted, the source of XN3 on A or VSS, and the source of XN4 on dy or VSS. "A foot device" is read as XNF1. XNF2 deleted is added so that each of the two identical foot devices is deleted once.
 
-Made by make mutants at tt on the extracted netlist of commit 062a05f.
+Made by make mutants at tt on the extracted netlist of commit e5f6aa1.
 
 ## How a mutant is judged
 
