@@ -125,12 +125,13 @@ size: $(STAMP)
 
 # Every view after a sizing run: full tables, views, offsets, energy reports
 # and datasheets. It stops after the offsets when the spec's offsets must be
-# renewed, and you run it again once they are.
+# renewed, and once they are, make rebuild FROM=offsets goes on from there,
+# since the tables do not depend on the offsets.
 rebuild: $(STAMP)
 	@start=$$(date +%s); \
-	$(MAKE) lib && $(MAKE) lib-ff && $(MAKE) views && \
+	if [ "$(FROM)" != offsets ]; then $(MAKE) lib && $(MAKE) lib-ff && $(MAKE) views || exit 1; fi && \
 	$(MAKE) build/extracted/kirpa_and2_1.spice && \
-	{ $(PY) -m kirpa.offsets --check || { echo "make: rebuild stopped at the offsets; renew them in spec/kirpa.toml and run make rebuild again" >&2; exit 1; }; } && \
+	{ $(PY) -m kirpa.offsets --check || { echo "make: rebuild stopped at the offsets; renew them in spec/kirpa.toml and run make rebuild FROM=offsets" >&2; exit 1; }; } && \
 	$(MAKE) energy && $(MAKE) datasheets && \
 	echo "make: rebuild took $$(( $$(date +%s) - start )) s; run make test next"
 

@@ -318,7 +318,7 @@ def main(argv=None):
             print(f"offsets: {line}", file=sys.stderr)
         if lines:
             print(f"offsets: error: renew the offsets: copy the spec lines above into [bench.offsets] of "
-                  f"{arguments.spec}, keeping each falls list, and run the rebuild again", file=sys.stderr)
+                  f"{arguments.spec}, keeping each falls list, and measure again", file=sys.stderr)
             return STALE
         print(f"offsets: every spec offset lies within {ROUNDING_PS} ps of its measured value")
     return 0

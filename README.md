@@ -176,7 +176,7 @@ The run of commit cf246b4 scored 200 candidates in 59 min on eight cores, two ca
 
 These are the sizing run's own figures, at the input offsets of that run. `make offsets` then moved the rise and fall offsets (`reports/offsets.md`), and the sign-off's figures above are taken at the new ones. NED stays above the 1.0 % at which its penalty starts, which `signoff/pending` records.
 
-After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`, and you run `make rebuild` again. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
+After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`. Then you run `make rebuild FROM=offsets`, which skips the tables and views, since they do not depend on the offsets. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
 
 ## Datasheets
 
