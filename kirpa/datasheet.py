@@ -59,11 +59,8 @@ ENERGY_ROWS = (
     ("nsd_pct", "NSD, sigma / mean (%)", 2, "energy_deviation_max", "NSD"),
 )
 
-# Skew rows of the page: report figure, heading, decimals, limit
-SKEW_ROWS = (
-    ("ned_pct", "NED, pair {pair} late (%)", 2, "none"),
-    ("wrong_cycles", "wrong cycles, pair {pair} late", 0, "0"),
-)
+# Skew row of the energy table, the worst pair arriving late
+SKEW_HEADING = "NED, one pair late, worst pair (%)"
 
 # CLK arcs of the page: Liberty delay table, slew table, edge words
 CLOCK_ARCS = (
@@ -517,6 +514,21 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
         values = [report.figures[corner][name][0] for corner in corners]
         rows.append([escape(heading), *(f"{value:.{decimals}f}" for value in values), f"{limits[name]:g}"])
         over += [f"{short} at {corner}" for corner, value in zip(corners, values) if value > limits[name]]
+
+    # Add the worst skew case, recorded without a limit, and count its wrong cycles
+    skew, wrong = {}, {}
+    for corner in corners:
+        keys = [(f"skew_{true.lower()}_ned_pct", f"skew_{true.lower()}_wrong_cycles") for true, _ in cell.pairs]
+        missing = [key for pair in keys for key in pair if key not in report.figures[corner]]
+        if missing:
+            raise DatasheetError(f"{report.path}: the energy report has no row {missing[0]} at {corner}")
+        skew[corner] = max(report.figures[corner][ned][0] for ned, _ in keys)
+        wrong[corner] = sum(report.figures[corner][count][0] for _, count in keys)
+    rows.append([escape(SKEW_HEADING), *(f"{skew[corner]:.2f}" for corner in corners), "none"])
+    over += [f"the wrong cycles under skew at {corner}" for corner in corners if wrong[corner] > 0]
+    counted = ("no skew case gave a wrong output" if not any(wrong.values()) else
+               energy.spoken(f"{wrong[corner]:.0f} wrong cycles under skew at {corner}" for corner in corners))
+
     bench_load = ("at the load of the timing table" if abs(spec.bench.load - load_ff) < 1e-9
                   else f"with {spec.bench.load:g} fF on each output")
     lines += section("Energy")
@@ -524,7 +536,9 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
     paragraph = (
         "A cycle of the energy bench is one evaluation and one precharge, and every ordered pair of input "
         f"vectors follows once, {bench_load}. The energy counts the supply, the input rails and {cell.clock}. "
-        "Each figure is the worst over the input-fall sweep of its corner. The figures come from the energy "
+        "Each figure is the worst over the input-fall sweep and two arrival cases, all pairs with CLK or one cell "
+        f"delay after it. The skew row has one pair late, which the early-evaluating network follows, and {counted}. "
+        "The figures come from the energy "
         f"report of {escape(report.cell)}, which names its run as \"{quoted_run(report.run)}\", and the limits "
         "from the KIRPA specification, section targets."
     )
@@ -532,24 +546,6 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
         sentence = f"{energy.spoken(over)} {'is' if len(over) == 1 else 'are'} over the limit."
         paragraph += f" {sentence[0].upper()}{sentence[1:]}"
     lines += [paragraph, ""]
-
-    # Tabulate the skew cases, recorded without a limit except for wrong cycles
-    rows = [["figure", *corners, "limit"]]
-    for true, _ in cell.pairs:
-        for name, heading, decimals, limit in SKEW_ROWS:
-            key = f"skew_{true.lower()}_{name}"
-            missing = [corner for corner in corners if key not in report.figures[corner]]
-            if missing:
-                raise DatasheetError(f"{report.path}: the energy report has no row {key}")
-            values = [report.figures[corner][key][0] for corner in corners]
-            rows.append([escape(heading.format(pair=true)), *(f"{value:.{decimals}f}" for value in values), limit])
-    lines += list_table("Energy with one input pair late", [52, 16, 16, 16], rows)
-    lines += [
-        "In a skew case one input pair rises the rise offset after CLK and the others with CLK. The bridged "
-        "network evaluates early by design, so its energy follows the late pair, and these figures are recorded "
-        "without a limit. A wrong output under skew is a functional failure, so wrong cycles must stay at 0.",
-        "",
-    ]
 
     # Show the layout beside the widths
     widths = [["group", "devices", "width (um)"]]

@@ -37,6 +37,7 @@ BROKEN_ENERGY = [
     ("missing_row", "the table has no row for nsd_pct"),
     ("without_run", "expected one 'Run: ' line, found 0"),
     ("garbled_heading", "garbled table heading"),
+    ("without_skew", "the energy report has no row skew_a_ned_pct at tt"),
 ]
 
 
@@ -169,13 +170,14 @@ def check_page(text, paths):
         for corner, shown in zip(corners, rows[heading]):
             shown_as(shown, report.figures[corner.name][name][0], decimals)
         assert float(rows[heading][-1]) == limits[name]
-    skews = {row[0]: row[1:] for row in found["Energy with one input pair late"][1:]}
-    for true, _ in dpdn.load_cell(ROOT / "cells" / "and2").pairs:
-        for name, heading, decimals, limit in datasheet.SKEW_ROWS:
-            shown = skews[heading.format(pair=true)]
-            for corner, value in zip(corners, shown):
-                shown_as(value, report.figures[corner.name][f"skew_{true.lower()}_{name}"][0], decimals)
-            assert shown[-1] == limit
+    pairs = dpdn.load_cell(ROOT / "cells" / "and2").pairs
+    shown = rows[datasheet.SKEW_HEADING]
+    for corner, value in zip(corners, shown):
+        shown_as(value, max(report.figures[corner.name][f"skew_{true.lower()}_ned_pct"][0] for true, _ in pairs), 2)
+    assert shown[-1] == "none"
+    wrong = sum(report.figures[corner.name][f"skew_{true.lower()}_wrong_cycles"][0]
+                for true, _ in pairs for corner in corners)
+    assert ("no skew case gave a wrong output" in plain_text(text)) == (wrong == 0)
     words = plain_text(text)
     assert "{" not in words and "}" not in words, "a placeholder was left unfilled"
     assert report.run.rstrip(".") in words

@@ -29,13 +29,13 @@ You get these values by running `make offsets` from the repository root, with `$
 
 | Corner | Process, VDD, temp | Spec rise, fall | Measured rise | Measured fall |
 | --- | --- | --- | --- | --- |
-| tt | tt, 1.80 V, 25 C | 240 ps, 335 ps | 239.6 ps | 337.0 ps |
-| ss | ss, 1.60 V, 100 C | 375 ps, 475 ps | 375.0 ps | 472.4 ps |
-| ff | ff, 1.95 V, -40 C | 165 ps, 240 ps | 164.6 ps | 242.3 ps |
+| tt | tt, 1.80 V, 25 C | 265 ps, 350 ps | 264.9 ps | 350.8 ps |
+| ss | ss, 1.60 V, 100 C | 405 ps, 485 ps | 402.8 ps | 482.6 ps |
+| ff | ff, 1.95 V, -40 C | 185 ps, 255 ps | 187.3 ps | 258.2 ps |
 
 The slowest rise is always vector 11 on Y, through the two series network devices. The slowest fall is always vector 00 on Y_N.
 
-These values are those of the widths that the sizing run of commit cf246b4 chose (`reports/sizing/kirpa_and2_1.md`). The fall offset took four runs to settle, each with the spec's fall offset set to the last run's value. At ss it then swings between 470 and 475 ps, because the measured value lies near 472.5 ps, and the spec holds 475 ps. The precharge of dy through P1 sets most of the fall offset. At the starting widths, with P1 at 0.42 um, the spec held 205 and 435 ps at tt, 320 and 650 ps at ss, and 140 and 310 ps at ff. The chosen 0.53 um P1 precharges faster, and the narrower XMB (0.6 um) and output pfet (0.51 um) slow the evaluation, so the fall offsets dropped and the rise offsets grew. The fall sweep of each corner stays as the spec fixed it and still holds the new fall offset. The extracted cell is slower than its schematic, which gave 129 ps and 233 ps at tt at the starting widths in the same tool at commit 749c357, because the schematic carries no junction or wiring capacitance. The offsets move whenever the widths change, and `tests/test_offsets.py` then fails until you run `make offsets` again.
+These values come from `python -m kirpa.offsets --check` at commit 67f1153, which `make rebuild FROM=offsets` ran, on the netlist that `signoff extract` writes with wire resistance, at the widths that the sizing run of commit ab5919a chose (the same widths as the run of commit cf246b4). The first pass of `make rebuild` found every offset more than 5 ps from the spec's, because the spec held the offsets of the netlist without wire resistance (240 and 335 ps at tt, 375 and 475 ps at ss, 165 and 240 ps at ff). Wire resistance slows the evaluation by about 25 ps at tt. The offsets took two more runs to settle within 5 ps, each with the spec set to the last run's rounded values. The fall sweep of each corner stays as the spec fixed it and still holds the new fall offset. The extracted cell is slower than its schematic, which gave 129 ps and 233 ps at tt at the starting widths in the same tool at commit 749c357, because the schematic carries no junction or wiring capacitance. The offsets move whenever the widths or the extraction change, and `tests/test_offsets.py` then fails until you renew them.
 
 ## Checks
 
