@@ -30,7 +30,15 @@ The cell is 5.98 um wide (13 met2 pitches) and 7.82 um high. The true half (Y) l
 
 ## Liberty and Verilog
 
-`views/lib/` holds one Liberty file per corner, measured by `kirpa.characterise` in ngspice on the netlist that `signoff extract` writes, with the kit's combined models.
+`views/lib/` holds one Liberty file per corner, measured by `kirpa.characterise` in ngspice on the netlist that `signoff extract` writes, with the kit's combined models. The sign-off configuration sets `parasitics = "rc"` for every cell and array, so that netlist carries wire resistance, and the characteriser, the energy bench, the sizing loop and the sign-off's own simulations all read it. Capacitance alone makes the cell look fast.
+
+| arc at 100 ps slew and 5 fF | capacitance only | with wire resistance |
+|---|---|---|
+| CLK rise to Y rise, tt | 271.6 ps | 298.7 ps |
+| CLK rise to Y rise, ss | 438.0 ps | 469.6 ps |
+| CLK fall to Y_N fall, tt | 357.2 ps | 370.5 ps |
+
+A scratch run at commit 1ed1762 made these, at the widths that the tables use. It extracted kirpa_and2_1 once with `parasitics = "c"` and once with `"rc"` and ran the characteriser's CLK arcs at the centre grid point on each.
 
 | file | corner |
 |---|---|
@@ -55,13 +63,15 @@ CI re-measures the five grid points that `ci_points` names (the four corners and
 
 ### Checks of the figures
 
-The sign-off's `arcs` check re-simulates one grid point of every delay and slew table within 5 %, and the pin capacitances, leakage states and the sum of each CLK arc's rise and fall energy within a factor of 1.35. The tests add second opinions, with these results in the pytest run of commit 32b4296 at tt.
+The sign-off's `arcs` check re-simulates one grid point of every delay and slew table within 5 %, and the pin capacitances, leakage states and the sum of each CLK arc's rise and fall energy within a factor of 1.35. The tests add second opinions at tt on the tables of the netlist with wire resistance.
 
 | figure | second opinion | result | allowed |
 |---|---|---|---|
-| delay | the delay that the last load step (20 to 40 fF) adds, against the bare output device moving 20 fF from its rail to VDD/2 | rises add 171.5 to 172.3 ps against 172.4 ps, falls 112.7 to 113.7 ps against 105.2 ps | 15 % |
-| pin capacitance | a second run with a 5 fF capacitor added on A | A grows by 4.993 fF, the other pins by less than 0.001 fF | 2 % on A, 0.05 fF on the others |
-| internal energy | every energy table from 0.5 to 40 fF, against the CV2 of that load step | moves by 0.65 fJ at most, against 128 fJ | 10 % of the CV2 |
+| delay | the delay that the last load step (20 to 40 fF) adds, against the bare output device moving 20 fF from its rail to VDD/2 through the drain and source wire resistance that the extraction gives it | rises add 238.3 to 239.6 ps against 240.4 ps, falls 91.2 to 92.0 ps against 81.4 ps | 15 % |
+| pin capacitance | a second run with a 5 fF capacitor added on A | A grows by 4.992 fF, the other pins by less than 0.001 fF | 2 % on A, 0.05 fF on the others |
+| internal energy | every energy table from 0.5 to 40 fF, against the CV2 of that load step | moves by 0.90 fJ at most, against 128 fJ | 10 % of the CV2 |
+
+The delay row comes from `pytest -s` at commit 6db1f9e, the pin row from `pytest -s` at commit b7f4c37, and the energy row from reading the committed tt tables at commit 6db1f9e. The output's wires are an effective resistance, solved over the extracted resistor network of Y and of the rail, 759 and 725 ohms for the pfet and 325 and 162 ohms for the nfet. The fall agrees less closely, since dy rises slowly and the nfet's gate lags.
 
 No check compares how a CLK arc's energy splits between evaluation (rise) and precharge (fall), or the data arcs' energies, with a second simulation. Only the load test above reads them.
 
@@ -91,15 +101,23 @@ The energy of a cycle is VDD times the charge of each term, and every window sta
 
 | figure | meaning | kirpa_and2_1 at tt | at ss | spec row |
 |---|---|---|---|---|
-| `mean_fj` | mean energy per cycle | 116.5 fJ | 92.3 fJ | at most 150 fJ |
-| `spread_fj` | Emax - Emin | 2.14 fJ | 1.58 fJ | at most 3 fJ |
-| `ned_pct` | (Emax - Emin) / Emax | 1.84 % | 1.80 % | at most 2.0 % |
-| `nsd_pct` | sigma / mean over the 16 cycles | 0.55 % | 0.61 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.02 %, 0.69 % | 2.25 %, 0.75 % | reported |
-| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.098 | 1.097 | at most 1.05, open |
-| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00015 % | 0.00016 % | at most 0.1 % |
+| `mean_fj` | mean energy per cycle | 113.0 fJ | 89.2 fJ | at most 150 fJ |
+| `spread_fj` | Emax - Emin | 2.13 fJ | 1.60 fJ | at most 3 fJ |
+| `ned_pct` | (Emax - Emin) / Emax | 1.92 % | 2.04 % | at most 2.0 %, open at ss |
+| `nsd_pct` | sigma / mean over the 16 cycles | 0.63 % | 0.67 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.31 %, 0.79 % | 2.44 %, 0.84 % | reported |
+| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.106 | 1.103 | at most 1.05, open |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00016 % | 0.00016 % | at most 0.1 % |
+| `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | at most 0 |
 
-Each figure is the worst over the fall sweep, and the bench also prints every figure of each fall offset. The values are those of `signoff run` at commit 53bb5ba, on the widths that the sizing loop chose. The B pair sets the input ratio (the A pair gives 1.053 at tt and 1.050 at ss), and that open row stands in `signoff/pending`.
+Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. The values are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance, at the widths that the sizing run of commit ab5919a chose. The `clock` case is the worse of the two at both corners, with inputs falling 0 ps after CLK. The `offset` case alone gives NED 1.63 % at tt and 1.69 % at ss. NED at ss and the input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss).
+
+| skew case | NED tt / ss | NSD tt / ss | Emax - Emin tt / ss |
+|---|---|---|---|
+| `skew_a`, A late | 3.21 / 2.78 % | 1.32 / 1.18 % | 3.18 / 2.38 fJ |
+| `skew_b`, B late | 5.46 / 5.79 % | 2.04 / 2.15 % | 5.60 / 4.70 fJ |
+
+These come from the same run. Every skew figure is worst with inputs falling 0 ps after CLK, except the absolute spread of `skew_a` at ss, which is worst at 1300 ps. With B late the cell fires Y_N on A_N alone whenever A is low, so the late pair meets a network that the data has already chosen.
 
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
@@ -115,14 +133,14 @@ These are the figures of `signoff sim signoff/kirpa.toml balance_and2` at commit
 
 ### Checks of the energy figures
 
-`tests/test_energy.py` runs second simulations of the AND2 at tt with inputs falling 450 ps after CLK. These results come from its run with `pytest -s` at commit ee92a83.
+`tests/test_energy.py` runs second simulations of the AND2 at tt with inputs falling 450 ps after CLK, in arrival case `offset`. These results come from its run with `pytest -s` at commit b7f4c37, on the netlist with wire resistance.
 
 | check | result | allowed |
 |---|---|---|
-| 5 fF more on both outputs, where one output rises per cycle | every cycle gains 16.386 to 16.393 fJ against C V2 = 16.2 fJ | 10 % |
-| Y's load alone doubled | the cycles that raise Y gain 16.387 fJ, the others 0.000 fJ | 10 % |
-| supply windows shifted by half a cycle | single cycles move by up to 2.09 fJ, the sum over 16 cycles stays at 1290.321 fJ | cycles must move, the sum within 0.1 % |
-| clock term against a hand count of the clocked gate areas, overlaps and the 2.436 fF of extracted CLK wiring | 20.29 fJ measured against 20.97 fJ | 20 % |
+| 5 fF more on both outputs, where one output rises per cycle | every cycle gains 16.045 to 16.080 fJ against C V2 = 16.2 fJ | 10 % |
+| Y's load alone doubled | the cycles that raise Y gain 16.067 to 16.071 fJ, the others -0.005 to 0.002 fJ | 10 % |
+| supply windows shifted by half a cycle | single cycles move by up to 1.57 fJ, the sum over 16 cycles stays at 1268.075 fJ | cycles must move, the sum within 0.1 % |
+| clock term against a hand count of the clocked gate areas, overlaps and the 2.328 fF of extracted CLK wiring | 23.50 fJ measured against 25.07 fJ | 20 % |
 | 5 fF more on CLK | the clock term of every cycle gains 16.200 fJ, the supply term 0.000 fJ | 10 % |
 
 ### Faults and core mutants
@@ -133,12 +151,12 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 |---|---|---|
 | `swapped_rails` | A and A_N exchanged in schematic and layout | `logic` |
 | `swapped_rails_dpdn` | the same patch | `make dpdn`, "checks failed: function" |
-| `missing_bridge` | the bridge XMBR removed from schematic and layout | the energy spread row (NED 4.16 % against 1.80 % intact at ss) |
-| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.63 % against 0.55 % intact at tt) |
+| `missing_bridge` | the bridge XMBR removed from schematic and layout | not credited, since the energy spread row fails at ss on the intact cell; NED 4.35 % at tt and 4.39 % at ss against 1.92 % and 2.04 % intact |
+| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.74 % against 0.63 % intact at tt) |
 | `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
 | `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41, Y 0.6305 fF against Y_N 0.4457 fF) |
 
-The catches are those of `signoff run` at commit 53bb5ba. The `long_rail` figures are those of `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532, on the netlist extracted with wire resistance. The `faults` check has not planted it on that netlist yet.
+The catches are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance. The `long_rail` sums come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532. `missing_bridge` stands in `signoff/pending` until the spread row passes at ss.
 
 `make mutants` applies the 17 core mutants of the design review, and XNF2 deleted, to copies of the extracted AND2. It runs each copy at tt through the energy bench and through the CLK-to-output delay deck of `kirpa.characterise`, which the sizing loop also uses, at the centre of the Liberty grid, 100 ps input slew and the spec load. `reports/core_mutants.md` lists what catches each one and names the commit it ran at. CI does not run it.
 
@@ -150,7 +168,7 @@ Each mutant names a schematic device, which the run finds in the extracted netli
 | an energy row with a bound | the row passes on the intact cell and fails on the mutant, which a stretch row never does |
 | delay | the slowest CLK-to-output rise moves more than 5 % (the arcs check's relative tolerance) from the intact cell's, or an output of the delay deck does not switch where the function check passed |
 
-The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit 062a05f all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. Both are caught by the energy spread row (NED 2.12 % and 2.22 % against 1.92 % intact) and by the delay (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %). That run took 1657 s with at most four ngspice processes on a shared machine.
+The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit b7f4c37, at the widths of the sizing run of commit ab5919a, all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. Both are caught by the energy spread row (NED 2.12 % and 2.22 % against 1.92 % intact) and by the delay (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %). The run took 817 s on eight cores, two benches and two delay decks at once.
 
 ## Sizing
 

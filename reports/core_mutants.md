@@ -5,7 +5,7 @@ The mutation probe of the design review of the KIRPA plan (section "Mutation pro
 
 The 17 are the project's reading of the review's sentence. "XN3 or XN4 deleted or with its source moved (to A, VSS or dy)" is read as XN3 or XN4 deleted, the source of XN3 on A or VSS, and the source of XN4 on dy or VSS. "A foot device" is read as XNF1. XNF2 deleted is added so that each of the two identical foot devices is deleted once.
 
-Made by make mutants at tt on the extracted netlist of commit e5f6aa1.
+Made by make mutants at tt on the extracted netlist of commit b7f4c37.
 
 ## How a mutant is judged
 
@@ -28,12 +28,12 @@ Each energy figure is the worst over the clock and offset arrival cases and the 
 | input_balance_and2 | input_ratio | max 1.05 | 1.106 | fails, so it catches no mutant |
 | numpy_agreement_and2 | numpy_difference_pct | max 0.1 % | 0.0001608 | passes |
 | skew_wrong_cycles_and2 | skew_wrong_cycles | max 0 | 0 | passes |
-| skew_spread_and2_a | skew_a_ned_pct | stretch | 3.183 | stretch row, binds nothing |
-| skew_deviation_and2_a | skew_a_nsd_pct | stretch | 1.303 | stretch row, binds nothing |
-| skew_absolute_spread_and2_a | skew_a_spread_fj | stretch | 3.151 | stretch row, binds nothing |
-| skew_spread_and2_b | skew_b_ned_pct | stretch | 5.413 | stretch row, binds nothing |
-| skew_deviation_and2_b | skew_b_nsd_pct | stretch | 2.015 | stretch row, binds nothing |
-| skew_absolute_spread_and2_b | skew_b_spread_fj | stretch | 5.547 | stretch row, binds nothing |
+| skew_spread_and2_a | skew_a_ned_pct | stretch | 3.212 | stretch row, binds nothing |
+| skew_deviation_and2_a | skew_a_nsd_pct | stretch | 1.316 | stretch row, binds nothing |
+| skew_absolute_spread_and2_a | skew_a_spread_fj | stretch | 3.181 | stretch row, binds nothing |
+| skew_spread_and2_b | skew_b_ned_pct | stretch | 5.464 | stretch row, binds nothing |
+| skew_deviation_and2_b | skew_b_nsd_pct | stretch | 2.037 | stretch row, binds nothing |
+| skew_absolute_spread_and2_b | skew_b_spread_fj | stretch | 5.602 | stretch row, binds nothing |
 
 ## Results
 
@@ -48,7 +48,7 @@ Each energy figure is the worst over the clock and offset arrival cases and the 
 | xn4_source_vss | XN4 source syn to VSS | X0 | caught | function check | does not switch |  |  |  |  |  |  |  |
 | xn5_drain_a | XN5 drain sy to A | X8 | caught | function check | does not switch |  |  |  |  |  |  |  |
 | xn5_drain_dy | XN5 drain sy to dy | X8 | caught | function check | does not switch |  |  |  |  |  |  |  |
-| xn5_gate_dyn | XN5 gate VDD to dyn | X8 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2 | 303.1 | +1.49 | 109.6 | 10.45 | 9.26 | 3.51 | 1.096 | 0 |
+| xn5_gate_dyn | XN5 gate VDD to dyn | X8 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2 | 303.1 | +1.49 | 109.6 | 10.47 | 9.28 | 3.52 | 1.096 | 0 |
 | xn5_gate_foot | XN5 gate VDD to foot | X8 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2, delay | 278.5 | -6.75 | 106.7 | 8.74 | 8.00 | 3.00 | 1.129 | 0 |
 | xnf1_deleted | XNF1 deleted | X10 (match 1 of X10, X14) | caught, weakens only (X14 stays in parallel) | energy_spread_and2, delay | 330.6 | +10.69 | 105.8 | 2.01 | 2.12 | 0.68 | 1.107 | 0 |
 | xnf1_drain_b_n | XNF1 drain foot to B_N | X10 (match 1 of X10, X14) | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2, energy_budget_and2, delay | 330.5 | +10.64 | 1005.1 | 1789.98 | 94.92 | 90.28 | 657.820 | 0 |
