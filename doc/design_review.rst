@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This table keeps the findings of the plan's design review, of the review
-of the revised plan and of a second reading of the plan, in the project's
-own words. Each row names the test or
+of the revised plan, of the review after the sized AND2 and of a second
+reading of the plan, in the project's own words. Each row names the test or
 run that covers it. A row whose part is not built yet says so, and the part
 stands in ``signoff/pending``.
 
@@ -62,13 +62,13 @@ Findings of the design review
        points in 29 sizings with inputs falling at CLK.
      - The bench lets inputs fall late. The fault is measured at the
        committed widths and becomes a listed miss if it does not show.
-     - The ``missing_bridge`` entry in ``signoff run`` at commit 53bb5ba,
-       on the widths that the sizing loop chose. Without the bridge NED is
-       4.12% at tt and 4.16% at ss, against 1.84% and 1.80% intact, and the
-       spread row catches it. ``missing_bridge_deviation`` catches the same
-       patch by the deviation row (NSD 1.63% against 0.55% at tt). At the
-       starting widths the spread row failed at ss without the fault, and
-       the entry stood in the pending list.
+     - The ``missing_bridge`` entry in ``signoff run`` at commit b7f4c37,
+       on the netlist with wire resistance and both arrival cases. Without
+       the bridge NED is 4.35% at tt and 4.39% at ss, against 1.92% and
+       2.04% intact, so the fault shows clearly, but the spread row fails
+       at ss without it and the sign-off cannot credit the catch. The entry
+       stands in the pending list. ``missing_bridge_deviation`` catches the
+       same patch by the deviation row (NSD 1.74% against 0.63% at tt).
    * - R5
      - Inputs fall with CLK in the bench but late in use
      - serious
@@ -194,10 +194,12 @@ Findings of the review of the revised plan
        before the GDS exists, and the sign-off counts a crash as no catch.
      - View targets do not depend on the dpdn target, each schematic
        fault remakes only its cell, and a twin entry runs ``make dpdn``.
-     - The ``faults`` check of ``signoff run``: ``swapped_rails`` (caught
-       by ``logic``), ``long_rail`` (rail balance 1.44), the two
-       ``make dpdn`` twins and ``missing_bridge_deviation`` are caught;
-       ``missing_bridge`` stands in the pending list (R4).
+     - The ``faults`` check of ``signoff run`` at commit b7f4c37, on the
+       netlist with wire resistance: ``swapped_rails`` (caught by
+       ``logic``), ``long_rail`` (rail balance 1.41), the two ``make dpdn``
+       twins and ``missing_bridge_deviation`` are caught.
+       ``missing_bridge`` stands in the pending list, because the spread
+       row it names fails at ss on the intact cell (R4).
    * - R13
      - The lock freezes rows that must change
      - serious
@@ -229,14 +231,16 @@ Findings of the review of the revised plan
        corner's sweep holds its measured offset, and
        ``tests/test_offsets.py`` checks that the fresh tt fall offset lies
        in the sweep. The sizing cost takes NED, NSD and the absolute spread
-       as the rows do, the worst over the sweep at tt and ss from six decks
-       run side by side, and ``tests/test_sizing.py`` checks each penalty
-       just past its threshold. After the sizing run of commit cf246b4,
-       ``make offsets`` moved the fall offsets to 335 ps at tt, 475 ps at
-       ss and 240 ps at ff, all inside the fixed sweeps, so the sweep
-       points stayed. The run did not reach the margin it aims for. NED
-       is 1.84% at tt and 1.80% at ss, above the 1.0% where its penalty
-       starts, which the pending list records. The AND2's rows are to be
+       as the rows do, the worst over both arrival cases and the sweep at
+       tt and ss from twelve decks run side by side (R22), and
+       ``tests/test_sizing.py`` checks each penalty just past its
+       threshold. After the sizing run of commit ab5919a on the netlist
+       with wire resistance, ``make rebuild`` stopped at the offsets and
+       they settled at 350 ps at tt, 485 ps at ss and 255 ps at ff, all
+       inside the fixed sweeps, so the sweep points stayed. The run did
+       not reach the margin it aims for. NED is 1.92% at tt and 2.04% at
+       ss, above the 1.0% where its penalty starts and over its bound at
+       ss, which the pending list records. The AND2's rows are to be
        checked again once the other cells are sized.
    * - R16
      - CLK charge over a whole cycle reads about zero
@@ -262,10 +266,150 @@ Findings of the review of the revised plan
        (150 fJ) rows. ``make mutants`` runs the 17 core mutants through
        the energy bench at tt, and ``reports/core_mutants.md`` lists each
        catch. At commit 53bb5ba it caught 16 of the 17, and XNF1 deleted,
-       which only weakens the cell, is a listed miss. The sizing cost keeps the energy-delay product and a
+       which only weakens the cell, was a listed miss. With the delay
+       column of R20 the run of commit b7f4c37 caught all 18, XNF2 deleted
+       included. The sizing cost keeps the energy-delay product and a
        penalty on the absolute spread above half its bound, and
        ``reports/sizing/kirpa_and2_1.md`` shows each candidate's energy per
        evaluation and absolute spread at both corners.
+
+Findings of the review after the sized AND2
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 24 22 25
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R18
+     - Energy rows bind one arrival time only
+     - serious
+     - With every pair rising with CLK the AND2's NED was 2.19% at tt
+       against 2.0%, and with B rising 240 ps after A it was 5.49%.
+     - The bounded rows take the worst over two arrival cases, every pair
+       rising with CLK and every pair rising the spec's rise offset after
+       it, each at the three fall offsets. A skew case per pair gives NED,
+       NSD and absolute spread of its own on stretch rows.
+     - The energy bench runs the ``clock`` and ``offset`` arrival cases and
+       a ``skew_a`` and ``skew_b`` case at every fall offset, 12 decks per
+       corner. ``tests/test_energy.py`` checks the cases, the timing limits
+       just past each one with either pair late, the worst of both cases
+       and of the skew falls in both orders, and by hand that a late
+       pair's input window opens at its own rise. In the ``signoff run`` of
+       commit b7f4c37 the ``clock`` case binds NED at both corners, 1.92%
+       at tt and 2.04% at ss, where the ``offset`` case gives 1.63% and
+       1.69%. NED at ss stands in the pending list.
+   * - R19
+     - Capacitance-only extraction makes the views fast
+     - moderate
+     - CLK to Y rise was 278 ps on the RC netlist against 253 ps with
+       capacitance alone.
+     - ``parasitics = "rc"`` for the library and both arrays, so that the
+       characteriser, the energy bench, the sizing loop and the sign-off
+       read one netlist.
+     - ``signoff/kirpa.toml``. A scratch run at commit 1ed1762 extracted
+       kirpa_and2_1 once with ``parasitics = "c"`` and once with ``"rc"``
+       and ran the characteriser's CLK arcs at 100 ps slew and 5 fF on
+       each. CLK to Y rise was 271.6 ps and 298.7 ps at tt, 438.0 ps and
+       469.6 ps at ss. The Liberty tables, offsets, energy report and
+       sizing run now come from the RC netlist.
+   * - R20
+     - A weakened foot passes the mutant run
+     - moderate
+     - XNF2 deleted kept the function and the energy rows, while CLK to Y
+       rise grew by 9.0%.
+     - The mutant run measures each mutant's CLK-to-output rise at the
+       centre of the Liberty grid and counts a move beyond 5% as a catch.
+       XNF2 deleted is a mutant case.
+     - ``reports/core_mutants.md`` with its delay column, and
+       ``tests/test_mutants.py`` with moves just past 5% in both
+       directions. In the ``make mutants`` run of commit b7f4c37 all 18
+       mutants were caught. XNF1 deleted and XNF2 deleted are caught by
+       the delay, +10.7% and +8.9%, and by the spread row, 2.12% and
+       2.22% against 1.92% intact.
+   * - R21
+     - Wire resistance splits the nets that rail balance sums
+     - serious
+     - The balance reader stopped at the first resistor line, and a reader
+       that skipped them would sum one piece of a net.
+     - ``kirpa.balance`` gives each piece to the net that its resistors
+       join it to and sums every piece. The mutant run maps device
+       terminals through the same function.
+     - ``tests/test_balance.py``, whose netlist ``rc.spice`` puts a
+       capacitor on a piece of Y that takes the ratio just past 1.05, and
+       cases of a piece joined to two nets, to none and named for another
+       net. ``tests/test_mutants.py`` maps a device on a piece. On the RC
+       netlist the ``long_rail`` fault gives a ratio of 1.41 against the
+       1.05 bound in the ``faults`` check of the ``signoff run`` of commit
+       b7f4c37.
+   * - R22
+     - The optimiser's cost scores one arrival case of two
+     - serious
+     - A candidate with margin in the scored case could fail the other.
+     - The cost takes both arrival cases, 12 energy decks and 2 delay
+       decks a candidate.
+     - The sizing run of commit ab5919a scored 112 candidates in 91 min
+       on eight cores, each with 12 energy decks and 2 delay decks. It
+       chose candidate 1, the widths it started from, whose worst NED
+       over both cases and the sweep is 1.92% at tt and 2.04% at ss. No
+       candidate met 2.0% at both corners, and the next closest gave
+       2.09% at ss. The spread row at ss stands in the pending list.
+       ``tests/test_sizing.py`` runs one candidate end to end at tt.
+   * - R23
+     - Adder inputs are timed from the wrong clock
+     - serious
+     - The cells see CLK about 0.25 ns after the macro's port at ss.
+     - The adder and column benches time their inputs from the CLK at the
+       bottom cell.
+     - Not built yet. The adder, the clock driver and the column bench
+       are pending rows.
+   * - R24
+     - Skew is measured where it costs least
+     - moderate
+     - Skew at the middle fall offset gave 1.25% where the earliest fall
+       gave 5.49%.
+     - Each skew case runs at all three fall offsets.
+     - The skew stretch rows of ``energy_and2`` take the worst over the
+       sweep, and the energy report names the fall offset of each worst.
+       In the ``signoff run`` of commit b7f4c37 every skew NED and NSD is
+       worst at the earliest fall, with B late 5.46% at tt and 5.79% at
+       ss.
+   * - R25
+     - The two-core budget did not add up
+     - moderate
+     - Every CI time so far was measured on capacitance-only netlists.
+     - Measure the CI on the RC netlists under two cores.
+     - R10 gives the two-core time of the CI on the RC netlists.
+   * - R26
+     - A late pair at the bottom of a complete tree gives wrong outputs
+     - serious
+     - With the bottom pair 240 ps late and inputs falling at the CLK
+       fall, a complete XOR2 tree gave wrong outputs in 8 of 17 cycles.
+     - Every skew case checks both outputs of every cycle and counts its
+       wrong cycles in a bounded row, at most 0, naming the first wrong
+       cycle and vector instead of stopping.
+     - The ``skew_wrong_cycles_and2`` row. ``tests/test_energy.py`` checks
+       that a skew deck collects every wrong cycle and that a cycle with
+       two wrong outputs counts once. No skew case of the AND2 gave a wrong
+       cycle in the ``signoff run`` of commit b7f4c37. The complete trees of
+       the XOR2, carry and sum are not built yet.
+   * - R27
+     - A complete tree's internal nodes go uncharged when inputs fall with
+       CLK
+     - serious
+     - A complete XOR3 tree gave wrong outputs in 2 of 64 cycles at tt and
+       16 at ss with every pair arriving together and inputs falling at
+       the CLK fall.
+     - Every internal node is charged in every precharge whatever the
+       input fall.
+     - Not built yet. The function check of the energy bench runs at
+       every arrival case and fall offset, and will judge the XOR2, carry
+       and sum when they are built.
 
 Cases from the second reading
 -----------------------------

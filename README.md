@@ -183,16 +183,14 @@ Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source an
 | energy-delay product | mean energy per evaluation times the slowest CLK-to-output rise at 100 ps slew and 5 fF, at the corner where the product is larger |
 | penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio over its bound, each the worst over both arrival cases, the fall sweep and both corners, as the rows take them |
 
-The run of commit cf246b4 scored 200 candidates in 59 min on eight cores, two candidates at a time, and chose candidate 194.
+The run of commit ab5919a scored 112 candidates in 91 min on eight cores, two candidates at a time, each in 81 to 186 s. It started from the widths that the run of commit cf246b4 had chosen on the netlist without wire resistance, and chose them again, candidate 1 of 112. No candidate met the 2.0 % spread bound at both corners.
 
-| | starting widths | chosen widths |
-|---|---|---|
-| energy per evaluation, tt / ss | 110.6 / 87.8 fJ | 116.5 / 92.3 fJ |
-| CLK to Y rise, tt / ss | 237 / 379 ps | 272 / 438 ps |
-| NED, tt / ss | 1.94 / 2.13 % | 1.85 / 1.83 % |
-| NSD, tt / ss | 0.71 / 0.80 % | 0.55 / 0.61 % |
+| candidate | widths (w_precharge to w_out_n, um) | NED tt / ss | energy tt / ss | CLK to Y rise tt / ss |
+|---|---|---|---|---|
+| 1, chosen | 0.53 0.5 0.6 0.51 1.18 0.6 0.42 1.15 0.51 0.58 | 1.92 / 2.04 % | 113.0 / 89.2 fJ | 299 / 470 ps |
+| 97, next in NED | 0.57 0.45 0.6 0.51 1.17 0.6 0.42 1.04 0.44 0.58 | 1.95 / 2.09 % | 111.3 / 87.9 fJ | 314 / 496 ps |
 
-These are the sizing run's own figures, at the input offsets of that run. `make offsets` then moved the rise and fall offsets (`reports/offsets.md`), and the sign-off's figures above are taken at the new ones. NED stays above the 1.0 % at which its penalty starts, which `signoff/pending` records.
+These are the sizing run's own figures, at the input offsets of that run (240 ps at tt and 375 ps at ss). `make rebuild` then moved the offsets (`reports/offsets.md`), and the sign-off's figures above are taken at the new ones. The `clock` arrival case binds NED, and it does not depend on the rise offset, so the figures agree. NED stays above the 1.0 % at which its penalty starts and over its bound at ss, which `signoff/pending` records.
 
 After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`. Then you run `make rebuild FROM=offsets`, which skips the tables and views, since they do not depend on the offsets. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
 
