@@ -299,7 +299,7 @@ Findings of the review after the sized AND2
        a ``skew_a`` and ``skew_b`` case at every fall offset, 12 decks per
        corner. ``tests/test_energy.py`` checks the cases, the timing limits
        just past each one with either pair late, the worst of both cases
-       and of the skew falls in both orders, and by hand that a late
+       and of the skew falls in both orders, and with a hand count that a late
        pair's input window opens at its own rise. In the ``signoff run`` of
        commit b7f4c37 the ``clock`` case binds NED at both corners, 1.92%
        at tt and 2.04% at ss, where the ``offset`` case gives 1.63% and

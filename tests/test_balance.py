@@ -123,16 +123,22 @@ def test_garbled_resistance_fails(text):
     assert repr(text) in str(error.value)
 
 
+def sums_in_ff(pairs):
+    """Return net -> summed capacitance in fF of every pair."""
+    sums = {}
+    for entry in pairs:
+        sums[entry.true_net] = entry.true_sum * 1e15
+        sums[entry.false_net] = entry.false_sum * 1e15
+    return sums
+
+
 def test_fixture_matches_hand_sums(cell, capsys):
     pairs, count = balance.measure(cell, CASES / "and2.spice")
     report = capsys.readouterr()
     print(report.err)
 
     # Check the sums, the ratios and the capacitor count
-    sums = {}
-    for entry in pairs:
-        sums[entry.true_net] = entry.true_sum * 1e15
-        sums[entry.false_net] = entry.false_sum * 1e15
+    sums = sums_in_ff(pairs)
     assert sums == pytest.approx(HAND_SUMS)
     assert ratios(pairs) == pytest.approx(HAND_RATIOS)
     assert count == 11
@@ -149,10 +155,7 @@ def test_rc_fixture_sums_every_piece(cell, capsys):
     print(report.err)
 
     # Check the sums, the ratios and the capacitor count
-    sums = {}
-    for entry in pairs:
-        sums[entry.true_net] = entry.true_sum * 1e15
-        sums[entry.false_net] = entry.false_sum * 1e15
+    sums = sums_in_ff(pairs)
     assert sums == pytest.approx(RC_SUMS)
     assert ratios(pairs) == pytest.approx(RC_RATIOS)
     assert count == 16
