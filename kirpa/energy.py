@@ -633,9 +633,10 @@ def corner_figures(results):
         raise EnergyError(f"arrival case {', '.join(missing)} was not run")
     chosen = worst(bounded)
 
-    # Take each skew case's worst and its wrong cycles
+    # Take each skew case's worst and its wrong cycles, leaving the total out when no skew case ran
     total = 0
-    for name in dict.fromkeys(result.deck.arrival.name for result in results if result.deck.arrival.skewed):
+    names = list(dict.fromkeys(result.deck.arrival.name for result in results if result.deck.arrival.skewed))
+    for name in names:
         skewed = [result for result in results if result.deck.arrival.name == name]
         figures = worst(skewed)
         for figure in SKEW_FIGURES:
@@ -644,7 +645,8 @@ def corner_figures(results):
         count = sum(result.wrong_cycles for result in skewed)
         chosen[f"{name}_wrong_cycles"] = (count, counted.deck.timing.fall, name)
         total += count
-    chosen["skew_wrong_cycles"] = (total, 0.0, "skew")
+    if names:
+        chosen["skew_wrong_cycles"] = (total, 0.0, "skew")
     return chosen
 
 

@@ -349,16 +349,17 @@ def test_skew_figures_take_the_worst_fall(timing, first, second):
     assert chosen["skew_a_nsd_pct"] == (3.0, 0.0 if second > first else 0.45, "skew_a")
 
 
-@pytest.mark.parametrize("counts", [(0, 2, 1), (1, 2, 0)], ids=["later_falls", "earlier_fall"])
-def test_skew_wrong_cycles_are_summed(timing, counts):
+@pytest.mark.parametrize("counts, fall", [((0, 1, 2), 0.9), ((2, 1, 0), 0.0)], ids=["most_last", "most_first"])
+def test_skew_wrong_cycles_are_summed(timing, counts, fall):
     results = [result_with(timing, 0.0, {"ned_pct": 1.0}, "clock"), result_with(timing, 0.0, {"ned_pct": 1.0})]
-    for fall, count in zip((0.0, 0.45, 0.9), counts):
+    for offset, count in zip((0.0, 0.45, 0.9), counts):
         wrong = tuple(wrong_at(cycle) for cycle in range(2, 2 + count))
-        results.append(result_with(timing, fall, {"ned_pct": 1.0, "nsd_pct": 0.5, "spread_fj": 1.0}, "skew_b", wrong))
+        results.append(result_with(timing, offset, {"ned_pct": 1.0, "nsd_pct": 0.5, "spread_fj": 1.0}, "skew_b",
+                                   wrong))
     results.append(result_with(timing, 0.0, {"ned_pct": 1.0, "nsd_pct": 0.5, "spread_fj": 1.0}, "skew_a"))
     chosen = energy.corner_figures(results)
     print(f"wrong cycles per fall {counts}: {chosen['skew_b_wrong_cycles']}, total {chosen['skew_wrong_cycles']}")
-    assert chosen["skew_b_wrong_cycles"] == (3, 0.45, "skew_b")
+    assert chosen["skew_b_wrong_cycles"] == (3, fall, "skew_b")
     assert chosen["skew_a_wrong_cycles"][0] == 0
     assert chosen["skew_wrong_cycles"][0] == 3
 
@@ -367,6 +368,14 @@ def test_wrong_outputs_of_one_cycle_count_once(timing):
     wrong = (wrong_at(4), energy.Wrong(4, {"A": 1}, "Y_N", 1.7, "evaluation", False), wrong_at(9))
     result = result_with(timing, 0.0, {}, "skew_a", wrong)
     assert result.wrong_cycles == 2
+
+
+def test_corner_without_a_skew_case_gives_no_wrong_cycle_count(timing):
+    # A count of 0 would pass the row, so a run without skew cases leaves it out
+    chosen = energy.corner_figures([result_with(timing, 0.0, {"ned_pct": 1.0}, "clock"),
+                                    result_with(timing, 0.0, {"ned_pct": 1.0})])
+    print(sorted(chosen))
+    assert "skew_wrong_cycles" not in chosen
 
 
 def test_corner_without_a_bounded_case_fails(timing):
