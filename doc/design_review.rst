@@ -156,6 +156,20 @@ Findings of the design review
        A clean clone of commit c3b15ef with an empty HOME, run as
        ``taskset -c 0,1 .ci/run``, took 294 s: 81 s to set up and build
        and 212 s of tests, of which pytest took 112 s and ``faults`` 59 s.
+       On the netlists with wire resistance and with the arrival and skew
+       cases (R18, R25), a clean clone of commit 920ccb6 with an empty
+       HOME took 803 s the same way: 140 s to set up and build, 167 s of
+       pytest and 496 s of ``signoff run``, whose ``spec`` check took
+       168 s and ``faults`` 297 s. ``.ci/run`` printed the energy bench,
+       now twelve decks a corner, at 129 s for tt and 128 s for ss.
+       Scaled by decks times cycles, a three-pair cell's fifteen decks of
+       66 cycles take about 4.6 times as long, near 10 min per corner on
+       two cores, so the five central cells would pass 60 minutes with
+       every skew case in CI. The pending list says so. The sizing run of
+       commit ab5919a scored 112 candidates in 91 min on eight cores, 81
+       to 186 s each with two at once. ``make lib`` took 665 s on the RC
+       netlist beside a mutant run, and ``make mutants`` 817 s on eight
+       cores.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
