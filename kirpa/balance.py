@@ -8,6 +8,8 @@ from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from kirpa import dpdn
 from kirpa import netlist as netlist_module
 
@@ -198,6 +200,73 @@ def read_elements(path, cell_name):
         else:
             resistors.append(Resistor(words[0], words[1], words[2], amount, number))
     return capacitors, resistors
+
+
+def effective_resistance(parasitics, start, end):
+    """Return the effective resistance in ohms between two pieces of the resistor network.
+
+    A rail's wiring holds loops, so this solves the network's node
+    equations with 1 A into start and end held at 0 V. A piece to itself
+    is 0 ohms, and two pieces that no resistor path joins fail.
+    """
+    if start.lower() == end.lower():
+        return 0.0
+
+    # Take the pieces that the resistors join to start
+    neighbours = defaultdict(set)
+    for resistor in parasitics.resistors:
+        first, second = resistor.first.lower(), resistor.second.lower()
+        neighbours[first].add(second)
+        neighbours[second].add(first)
+    joined, waiting = {start.lower()}, [start.lower()]
+    while waiting:
+        for other in neighbours[waiting.pop()]:
+            if other not in joined:
+                joined.add(other)
+                waiting.append(other)
+    if end.lower() not in joined:
+        raise BalanceError(f"no resistor path joins {start} to {end}")
+    nodes = sorted(joined)
+    place = {node: index for index, node in enumerate(nodes)}
+
+    # Solve the node equations of that network
+    conductance = numpy.zeros((len(nodes), len(nodes)))
+    for resistor in parasitics.resistors:
+        if resistor.first.lower() not in joined:
+            continue
+        if resistor.ohms <= 0:
+            raise BalanceError(f"resistor {resistor.name} on line {resistor.line} has no resistance")
+        first, second = place[resistor.first.lower()], place[resistor.second.lower()]
+        for one, other in ((first, second), (second, first)):
+            conductance[one, one] += 1 / resistor.ohms
+            conductance[one, other] -= 1 / resistor.ohms
+    current = numpy.zeros(len(nodes))
+    current[place[start.lower()]] = 1.0
+
+    # Hold end at 0 V by dropping its row and column
+    keep = [index for index in range(len(nodes)) if index != place[end.lower()]]
+    voltages = numpy.linalg.solve(conductance[numpy.ix_(keep, keep)], current[keep])
+    return float(voltages[keep.index(place[start.lower()])])
+
+
+def device_wires(path, cell_name, output, kind, rail):
+    """Return the output-side and rail-side wire resistance in ohms of the one device of a kind from output to rail."""
+    parasitics = read_parasitics(path, cell_name)
+    model = f"sky130_fd_pr__{kind}_01v8"
+    found = []
+    body, _ = subcircuit_lines(path, cell_name)
+    for _, line in body:
+        words = line.split()
+        if words[0][0].lower() != "x" or len(words) < 6 or words[5] != model:
+            continue
+        ends = {parasitics.owner.get(words[1].lower()): words[1], parasitics.owner.get(words[3].lower()): words[3]}
+        if output.lower() in ends and rail.lower() in ends:
+            found.append(ends)
+    if len(found) != 1:
+        raise BalanceError(f"{path}: expected one {kind} from {output} to {rail}, found {len(found)}")
+    ends = found[0]
+    return (effective_resistance(parasitics, ends[output.lower()], output),
+            effective_resistance(parasitics, ends[rail.lower()], rail))
 
 
 def plural(count, word):

@@ -310,3 +310,44 @@ def test_extracted_and2_ratios():
     for net in ("Y", "Y_N", "dy", "dyn", "sy", "syn"):
         assert re.search(rf"balance: \w+ {net}: [0-9.]+ fF from \d+ capacitors? on \d+ pieces? joined by \d+ resistors?",
                          result.stderr), f"no pieces reported for {net}"
+
+
+# Wire resistance of the output devices
+
+def test_effective_resistance_by_hand(capsys):
+    # Y__1 reaches Y__3 through two 100 ohm wires in parallel, then Y
+    # through 50, so 100 ohms; Y__2 hangs off Y by 25. VDD__1 reaches VDD
+    # through 40 ohms beside 20 + 20, so 20 ohms.
+    parasitics = balance.read_parasitics(CASES / "wires.spice", "kirpa_and2_1")
+    values = {(start, end): balance.effective_resistance(parasitics, start, end)
+              for start, end in (("Y__1", "Y"), ("Y__2", "Y__1"), ("VDD__1", "VDD"))}
+    print(values)
+    assert values[("Y__1", "Y")] == pytest.approx(100.0)
+    assert values[("Y__2", "Y__1")] == pytest.approx(125.0)
+    assert values[("VDD__1", "VDD")] == pytest.approx(20.0)
+    assert balance.effective_resistance(parasitics, "VSS", "VSS") == 0.0
+
+
+@pytest.mark.parametrize("start, end", [("Y__1", "Y_N"), ("Y__1", "VSS")], ids=["other_net", "no_resistor"])
+def test_effective_resistance_without_a_path_fails(start, end):
+    parasitics = balance.read_parasitics(CASES / "wires.spice", "kirpa_and2_1")
+    with pytest.raises(balance.BalanceError, match=f"no resistor path joins {start} to {end}"):
+        balance.effective_resistance(parasitics, start, end)
+
+
+def test_device_wires_of_the_output_devices():
+    pfet = balance.device_wires(CASES / "wires.spice", "kirpa_and2_1", "Y", "pfet", "VDD")
+    print(f"pfet {pfet[0]:g} and {pfet[1]:g} ohms")
+    assert pfet == pytest.approx((100.0, 20.0))
+
+    # Check a source on the rail's own node, which has no wire
+    nfet = balance.device_wires(CASES / "wires.spice", "kirpa_and2_1", "Y", "nfet", "VSS")
+    print(f"nfet {nfet[0]:g} and {nfet[1]:g} ohms")
+    assert nfet == pytest.approx((25.0, 0.0))
+
+
+@pytest.mark.parametrize("output, kind, rail, count", [("Y", "nfet", "VDD", 0), ("Y_N", "nfet", "VSS", 0)],
+                         ids=["wrong_rail", "no_device"])
+def test_device_wires_without_one_device_fails(output, kind, rail, count):
+    with pytest.raises(balance.BalanceError, match=f"expected one {kind} from {output} to {rail}, found {count}"):
+        balance.device_wires(CASES / "wires.spice", "kirpa_and2_1", output, kind, rail)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kirpa import netlist, ngspice, offsets, spec
+from kirpa import balance, netlist, ngspice, offsets, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "kirpa.toml"
@@ -25,13 +25,15 @@ BROKEN = [
 ]
 
 # Bare output pfet charging one spec load, gate held low
-PFET_DECK = """* output pfet charging the load, corner {name}
+PFET_DECK = """* output pfet charging the load through its extracted wires, corner {name}
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice {process}
 .temp {temp:g}
 VDD vdd 0 {vdd:g}
-XP y 0 vdd vdd sky130_fd_pr__pfet_01v8 W={width:g} L=0.15
+XP drain 0 source vdd sky130_fd_pr__pfet_01v8 W={width:g} L=0.15
+RD drain y {drain:g}
+RS source vdd {source:g}
 CY y 0 {load:g}f
-.ic v(y)=0
+.ic v(y)=0 v(drain)=0
 .tran 1p 500p 0 1p uic
 .meas tran charge trig at=0 targ v(y) val={half:g} rise=1
 .control
@@ -139,9 +141,12 @@ def tt_runs(tmp_path_factory):
     double = offsets.write_deck(values, "tt", folder / "double", cell_netlist, load=2 * values.bench.load)
     pfet = folder / "pfet" / "pfet.sp"
     pfet.parent.mkdir()
+    drain, source = balance.device_wires(cell_netlist, "kirpa_and2_1", "Y", "pfet", "VDD")
+    print(f"output pfet wires {drain:.1f} and {source:.1f} ohms")
     pfet.write_text(PFET_DECK.format(
         name=corner.name, process=corner.process, temp=corner.temp, vdd=corner.vdd,
         width=netlist.read_sizes(SIZES)["w_out_p"], load=values.bench.load, half=corner.vdd / 2,
+        drain=drain, source=source,
     ))
 
     # Run them side by side, one thread each

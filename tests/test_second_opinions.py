@@ -3,7 +3,6 @@
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy
 import pytest
 
 from kirpa import balance, characterise, dpdn, liberty, netlist, ngspice, offsets, spec
@@ -43,91 +42,14 @@ set num_threads=1
 """
 
 
-def wire_resistance(parasitics, start, end):
-    """Return the effective resistance in ohms between two pieces of the resistor network, failing when none joins them.
-
-    A rail's wiring holds loops, so this solves the network's node
-    equations with 1 A into start and end held at 0 V.
-    """
-    # Take the pieces that the resistors join to start
-    neighbours = {}
-    for resistor in parasitics.resistors:
-        first, second = resistor.first.lower(), resistor.second.lower()
-        neighbours.setdefault(first, set()).add(second)
-        neighbours.setdefault(second, set()).add(first)
-    joined, waiting = {start.lower()}, [start.lower()]
-    while waiting:
-        for other in neighbours.get(waiting.pop(), ()):
-            if other not in joined:
-                joined.add(other)
-                waiting.append(other)
-    if end.lower() not in joined or start.lower() == end.lower():
-        raise AssertionError(f"no resistor path joins {start} to {end}")
-    nodes = sorted(joined)
-    place = {node: index for index, node in enumerate(nodes)}
-
-    # Solve the node equations of that network
-    conductance = numpy.zeros((len(nodes), len(nodes)))
-    for resistor in parasitics.resistors:
-        if resistor.first.lower() not in joined:
-            continue
-        first, second = place[resistor.first.lower()], place[resistor.second.lower()]
-        for one, other in ((first, second), (second, first)):
-            conductance[one, one] += 1 / resistor.ohms
-            conductance[one, other] -= 1 / resistor.ohms
-    current = numpy.zeros(len(nodes))
-    current[place[start.lower()]] = 1.0
-
-    # Hold end at 0 V by dropping its row and column
-    keep = [index for index in range(len(nodes)) if index != place[end.lower()]]
-    voltages = numpy.linalg.solve(conductance[numpy.ix_(keep, keep)], current[keep])
-    return float(voltages[keep.index(place[start.lower()])])
-
-
-def output_wires(path, output, kind, rail):
-    """Return the drain-side and rail-side wire resistance of the output device that drives output."""
-    parasitics = balance.read_parasitics(path, AND2.name)
-    owner = parasitics.owner
-    model = f"sky130_fd_pr__{kind}_01v8"
-    found = []
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x") or words[5] != model:
-            continue
-        ends = {owner.get(words[1].lower()): words[1], owner.get(words[3].lower()): words[3]}
-        if output.lower() in ends and rail.lower() in ends:
-            found.append(ends)
-    assert len(found) == 1, f"expected one {kind} from {output} to {rail}, found {len(found)}"
-    ends = found[0]
-    return (wire_resistance(parasitics, ends[output.lower()], output),
-            wire_resistance(parasitics, ends[rail.lower()], rail))
-
-
-def test_wire_resistance_of_a_network_by_hand(tmp_path):
-    # Hand count: Y__1 reaches Y__3 through 100 and 100 ohms in parallel,
-    # then Y through 50, so 100 ohms; Y__2 hangs off Y by 25
-    path = tmp_path / "wires.spice"
-    path.write_text(".subckt kirpa_and2_1 A A_N B B_N CLK Y Y_N VDD VSS\n"
-                    "R1 Y__1 Y__3 100\nR4 Y__1 Y__3 100\nR2 Y__3 Y 50\nR3 Y Y__2 25\n"
-                    "R5 Y_N Y_N__1 10\nC1 Y__2 VSS 1f\nC2 Y_N VSS 1f\n.ends\n")
-    parasitics = balance.read_parasitics(path, AND2.name)
-    print(f"Y__1 to Y {wire_resistance(parasitics, 'Y__1', 'Y'):g} ohms")
-    assert wire_resistance(parasitics, "Y__1", "Y") == pytest.approx(100.0)
-    assert wire_resistance(parasitics, "Y__2", "Y__1") == pytest.approx(125.0)
-    with pytest.raises(AssertionError, match="no resistor path joins Y__1 to Y_N"):
-        wire_resistance(parasitics, "Y__1", "Y_N")
-    with pytest.raises(AssertionError, match="no resistor path joins Y__1 to VSS"):
-        wire_resistance(parasitics, "Y__1", "VSS")
-
-
 @pytest.fixture(scope="module")
 def bare_times(tmp_path_factory):
     """Run the bare pfet and nfet with the load step of the last two table columns."""
     grid = liberty.grid_of(VALUES.characterise)
     added = grid.loads[-1] - grid.loads[-2]
     extracted = ROOT / "build" / "extracted" / f"{AND2.name}.spice"
-    pfet_drain, pfet_source = output_wires(extracted, "Y", "pfet", "VDD")
-    nfet_drain, nfet_source = output_wires(extracted, "Y", "nfet", "VSS")
+    pfet_drain, pfet_source = balance.device_wires(extracted, AND2.name, "Y", "pfet", "VDD")
+    nfet_drain, nfet_source = balance.device_wires(extracted, AND2.name, "Y", "nfet", "VSS")
     print(f"Y pfet wires {pfet_drain:.1f} and {pfet_source:.1f} ohms, nfet {nfet_drain:.1f} and {nfet_source:.1f} ohms")
     deck = tmp_path_factory.mktemp("bare") / "bare.sp"
     deck.write_text(BARE_DECK.format(process=TT.process, temp=TT.temp, vdd=TT.vdd, pfet=SIZES["w_out_p"],

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from kirpa import characterise, dpdn, liberty, netlist, ngspice, sizing
+from kirpa import characterise, dpdn, energy, liberty, netlist, ngspice, sizing
 from kirpa.layout import __main__ as layout_main
 from kirpa import spec as spec_module
 
@@ -305,6 +305,13 @@ def test_one_candidate_end_to_end_at_tt(tmp_path, problem, spec):
     assert figures["tt"]["delay_ns"] == pytest.approx(max(rises), rel=0.01)
     assert 0 < figures["tt"]["ned_pct"] < 10
     assert figures["tt"]["mean_fj"] > 0
+
+    # Compare the cost's figures with the energy report, worst over both arrival cases
+    report = energy.read_report(ROOT / "reports" / "energy" / "kirpa_and2_1.md")
+    for name in ("ned_pct", "nsd_pct", "spread_fj", "mean_fj", "input_ratio"):
+        value, fall, arrival = report.figures["tt"][name]
+        print(f"{name}: sizing {figures['tt'][name]:.6g}, report {value:.6g} ({arrival}, fall {fall:g} ps)")
+        assert figures["tt"][name] == pytest.approx(value, rel=1e-4)
 
 
 @pytest.mark.parametrize("corner", ["narrowest", "widest"])
