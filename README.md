@@ -71,7 +71,7 @@ The sign-off's `arcs` check re-simulates one grid point of every delay and slew 
 | pin capacitance | a second run with a 5 fF capacitor added on A | A grows by 4.992 fF, the other pins by less than 0.001 fF | 2 % on A, 0.05 fF on the others |
 | internal energy | every energy table from 0.5 to 40 fF, against the CV2 of that load step | moves by 0.90 fJ at most, against 128 fJ | 10 % of the CV2 |
 
-The delay row comes from `pytest -s` at commit 6db1f9e, the pin row from `pytest -s` at commit b7f4c37, and the energy row from reading the committed tt tables at commit 6db1f9e. The output's wires are an effective resistance, solved over the extracted resistor network of Y and of the rail, 759 and 725 ohms for the pfet and 325 and 162 ohms for the nfet. The fall agrees less closely, since dy rises slowly and the nfet's gate lags.
+The delay row comes from `pytest -s` at commit 158aa63, the pin row from `pytest -s` at commit b7f4c37, and the energy row from reading the committed tt tables at commit 6db1f9e. The output's wires are effective resistances that `kirpa.balance` solves over the extracted resistor network of Y and of the rail, 759 and 725 ohms for the pfet and 325 and 162 ohms for the nfet. The fall agrees less closely, since dy rises slowly and the nfet's gate lags.
 
 No check compares how a CLK arc's energy splits between evaluation (rise) and precharge (fall), or the data arcs' energies, with a second simulation. Only the load test above reads them.
 

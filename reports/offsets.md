@@ -39,4 +39,4 @@ These values come from `python -m kirpa.offsets --check` at commit 67f1153, whic
 
 ## Checks
 
-`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also checks that a missing extracted netlist, or one without the cell, stops the tool. It runs the tt deck once and compares the output stage with a second simulation. In its run with `pytest -s` on the widths of the sizing run of commit cf246b4, doubling the load takes the CLK to Y rise at tt from 239.6 ps to 298.5 ps, 58.9 ps more, and a bare output pfet with its gate held low takes 55.2 ps to charge one 5 fF load to VDD/2. The test allows 20 % between the two.
+`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also checks that a missing extracted netlist, or one without the cell, stops the tool. It runs the tt deck once and compares the output stage with a second simulation. In its run with `pytest -s` at commit 158aa63, on the netlist with wire resistance, doubling the load takes the CLK to Y rise at tt from 264.9 ps to 330.7 ps, 65.8 ps more, and a bare output pfet with its gate held low takes 61.9 ps to charge one 5 fF load to VDD/2 through the 759 ohms of drain wire and 725 ohms of source wire that `kirpa.balance` solves from the extracted resistor network. The test allows 20 % between the two.
