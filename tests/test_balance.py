@@ -335,6 +335,12 @@ def test_effective_resistance_without_a_path_fails(start, end):
         balance.effective_resistance(parasitics, start, end)
 
 
+def test_effective_resistance_of_a_zero_resistor_fails():
+    parasitics = balance.read_parasitics(CASES / "zero_resistor.spice", "kirpa_and2_1")
+    with pytest.raises(balance.BalanceError, match="resistor R6 on line 11 has no resistance"):
+        balance.effective_resistance(parasitics, "VDD__1", "VDD")
+
+
 def test_device_wires_of_the_output_devices():
     pfet = balance.device_wires(CASES / "wires.spice", "kirpa_and2_1", "Y", "pfet", "VDD")
     print(f"pfet {pfet[0]:g} and {pfet[1]:g} ohms")
