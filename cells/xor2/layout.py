@@ -19,7 +19,8 @@ WIDTH_PITCHES = 15
 # Contact columns of the network row; K3 and K5 sit on met2 tracks 4 and 8
 K0, K1, K2, K3, K4, K5 = 0.33, 0.89, 1.45, 2.07, 2.99, 3.91
 
-# Contact columns of the strip (bridge and cross-coupled nfet) and the pfet row
+# Contact columns of the strip (bridge and cross-coupled nfet) and the pfet
+# row; S0 sits on met2 track 10
 S0, S1, S2 = 4.55, 5.11, 5.72
 P2, P3, P4 = 1.45, 2.01, 2.57
 
@@ -192,8 +193,8 @@ def draw_supplies(canvas, spec):
             # Run the via's met2 landing to the edge, so that stacked landings merge
             canvas.box("met2", strap - 0.13, 0, strap + 0.13, 0.345, "VSS")
 
-    # VDD strap, so that stacked slices share one VDD
-    vdd_strap = track_x(spec, WIDTH_PITCHES - 1)
+    # VDD strap on the AND2's track, so that stacked slices share one VDD
+    vdd_strap = track_x(spec, 12)
     canvas.box("met2", vdd_strap - 0.07, 0, vdd_strap + 0.07, height, "VDD")
     canvas.via(vdd_strap, middle, net="VDD")
 
@@ -280,7 +281,7 @@ def draw_nets(canvas, spec):
     clock = track_x(spec, spec.slice.clk_track)
     foot_track, n1_track, n2_track = track_x(spec, 1), track_x(spec, 4), track_x(spec, 8)
     sy_track, syn_track = track_x(spec, 9), track_x(spec, 11)
-    dy_track, dyn_track = track_x(spec, 12), track_x(spec, 13)
+    dy_track, dyn_track = track_x(spec, 13), track_x(spec, 14)
 
     # Dynamic nodes: dy drives the upper half's gates, dyn the lower half's
     reach = max(dy_track, dyn_track)
@@ -351,7 +352,7 @@ def draw_nets(canvas, spec):
         canvas.mcon(K4, R2, net="syn")
         reach_row(canvas, S1, R2, "syn")
         canvas.mcon(S1, R2, net="syn")
-        canvas.hwire("met1", R2, K4, syn_track, net="syn")
+        canvas.hwire("met1", R2, K4, max(S1, syn_track), net="syn")
         canvas.via(syn_track, R2, net="syn")
     reach_row(canvas, S0, R3, "syn")
     canvas.mcon(S0, R3, net="syn")
