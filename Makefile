@@ -29,8 +29,10 @@ BUILT_LIBS := $(foreach name,$(LIB_CI),build/lib/$(name).lib)
 COMMITTED_LIBS := $(foreach name,$(LIB_CI),views/lib/$(name).lib)
 CHARACTERISER := $(SOURCES) benches/characterise.sp.in $(DESCRIPTIONS)
 
-# Arrays of abutted slices, as name:cell:rows:columns
-ARRAYS := kirpa_and2_1_stack2:kirpa_and2_1:2:1 kirpa_and2_1_row2:kirpa_and2_1:1:2
+# Arrays of abutted slices, as name:cells:rows:columns, where cells is one
+# cell for every instance or one for each, joined by +, bottom left first
+ARRAYS := kirpa_and2_1_stack2:kirpa_and2_1:2:1 kirpa_and2_1_row2:kirpa_and2_1:1:2 \
+	kirpa_xor2_1_by_and2:kirpa_and2_1+kirpa_xor2_1:1:2
 ARRAY_NAMES := $(foreach entry,$(ARRAYS),$(word 1,$(subst :, ,$(entry))))
 ARRAY_CDL := $(foreach name,$(ARRAY_NAMES),build/cdl/$(name).cdl)
 ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
@@ -70,12 +72,15 @@ build/gds/%.gds build/lef/%.lef: $(STAMP) $(SOURCES) sizes/%.toml $$(wildcard ce
 	mkdir -p build/lef
 	$(PY) -m kirpa.layout $(call cell_dir,$*) sizes/$*.toml --gds build/gds/$*.gds --lef build/lef/$*.lef
 
-# Array layouts, abstracts and schematics; LVS reads the cell's subcircuit from its sized CDL
+# Array layouts, abstracts and schematics; LVS reads each cell's subcircuit from its sized CDL
 field = $(word $(2),$(subst :, ,$(1)))
+array_cells = $(subst +, ,$(1))
+array_inputs = $(foreach cell,$(sort $(call array_cells,$(1))),sizes/$(cell).toml build/cdl/$(cell).cdl $(call cell_dir,$(cell))/cell.toml $(call cell_dir,$(cell))/layout.py)
+array_arguments = $(foreach cell,$(call array_cells,$(1)),$(call cell_dir,$(cell)) sizes/$(cell).toml)
 
 define array_rule
-build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef build/verilog/$(1).v &: $(STAMP) $(SOURCES) sizes/$(2).toml build/cdl/$(2).cdl $(call cell_dir,$(2))/cell.toml $(call cell_dir,$(2))/layout.py
-	$(PY) -m kirpa.array $(1) $(call cell_dir,$(2)) sizes/$(2).toml --rows $(3) --columns $(4) --gds build/gds/$(1).gds --cdl build/cdl/$(1).cdl --lef build/lef/$(1).lef --verilog build/verilog/$(1).v
+build/gds/$(1).gds build/cdl/$(1).cdl build/lef/$(1).lef build/verilog/$(1).v &: $(STAMP) $(SOURCES) $(call array_inputs,$(2))
+	$(PY) -m kirpa.array $(1) $(call array_arguments,$(2)) --rows $(3) --columns $(4) --gds build/gds/$(1).gds --cdl build/cdl/$(1).cdl --lef build/lef/$(1).lef --verilog build/verilog/$(1).v
 endef
 
 $(foreach entry,$(ARRAYS),$(eval $(call array_rule,$(call field,$(entry),1),$(call field,$(entry),2),$(call field,$(entry),3),$(call field,$(entry),4))))

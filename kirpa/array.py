@@ -1,14 +1,17 @@
 """Arrays of abutted KIRPA slices"""
 
-# An array places one cell R x C times, unflipped, at the cell's own width
-# and height. Instance 0 is bottom left, and numbers run left to right,
-# then up. Abutment joins a port of two neighbours where metal of that net
-# meets on the common edge, and each group of joined instances is one
-# array port. A port with one group keeps the cell's name, and a port with
-# several gets the group number, counted in instance order (CLK_0, CLK_1
-# for the spines of two columns). Supply and ground must each come out as
-# one group. The array's CDL names the cell's subcircuit without holding
-# it, and LVS takes that from the cell's own sized CDL.
+# An array places cells unflipped in R rows of C columns. Instance 0 is
+# bottom left, and numbers run left to right, then up. Each instance names
+# its cell, or one cell stands for every instance. Every row is one slice
+# high, and each column is as wide as its widest cell, so a narrower cell in
+# a stacked column leaves empty space on its right. Abutment joins a port of
+# two neighbours where metal of that net meets on the common edge, and each
+# group of joined instances is one array port. A port with one group keeps
+# the cell's name, and a port with several gets the group number, counted in
+# instance order (CLK_0, CLK_1 for the spines of two columns). Supply and
+# ground must each come out as one group. The array's CDL names each cell's
+# subcircuit without holding it, and LVS takes that from the cell's own
+# sized CDL.
 
 import argparse
 import sys
@@ -25,7 +28,7 @@ from kirpa.layout.rules import LABELS, LAYERS, PINS, snap
 
 
 class ArrayError(Exception):
-    """An array that cannot be built from its cell."""
+    """An array that cannot be built from its cells."""
 
 
 @dataclass
@@ -35,12 +38,13 @@ class Instance:
     column: int
     x: float
     y: float
+    canvas: object
+    description: dict
 
 
 @dataclass
 class Array:
     name: str
-    cell: str
     width: float
     height: float
     instances: list
@@ -55,10 +59,34 @@ def check_shape(rows, columns):
             raise ArrayError(f"{word} must be a whole number of at least 1, not {count}")
 
 
-def place(canvas, rows, columns):
+def check_count(count, rows, columns):
+    """Fail unless there is one cell for all instances or one for each."""
+    if count not in (1, rows * columns):
+        raise ArrayError(f"{count} cells for {rows} x {columns} instances; "
+                         f"name one cell for all of them or one for each of the {rows * columns}")
+
+
+def distinct(instances):
+    """Return each instance's cell once, as (canvas, description), in instance order."""
+    found = {}
+    for instance in instances:
+        found.setdefault(instance.canvas.name, (instance.canvas, instance.description))
+    return list(found.values())
+
+
+def place(cells, rows, columns):
     """Return the instances, bottom row first and left to right in a row."""
-    return [Instance(row * columns + column, row, column, snap(column * canvas.width), snap(row * canvas.height))
-            for row in range(rows) for column in range(columns)]
+    cells = cells * (rows * columns) if len(cells) == 1 else cells
+    widths = [max(cells[row * columns + column][0].width for row in range(rows)) for column in range(columns)]
+    height = cells[0][0].height
+    instances = []
+    for row in range(rows):
+        for column in range(columns):
+            index = row * columns + column
+            canvas, description = cells[index]
+            x = snap(sum(widths[:column]))
+            instances.append(Instance(index, row, column, x, snap(row * height), canvas, description))
+    return instances
 
 
 def shifted(box, instance):
@@ -87,35 +115,40 @@ def edge_shapes(canvas):
     }
 
 
-def group(canvas, instances):
-    """Return, for each cell port, the instance numbers that abutment joins, in groups."""
-    ports = list(dict.fromkeys(pin.name for pin in canvas.pins))
-    parent = {(port, instance.index): (port, instance.index) for instance in instances for port in ports}
+def group(instances):
+    """Return, for each port, the instance numbers that abutment joins, in groups."""
+    ports = list(dict.fromkeys(pin.name for instance in instances for pin in instance.canvas.pins))
+    parent = {(pin.name, instance.index): (pin.name, instance.index)
+              for instance in instances for pin in instance.canvas.pins}
 
     def root(key):
         while parent[key] != key:
             key = parent[key]
         return key
 
+    # Find each cell's edge metal once
+    edges = {canvas.name: edge_shapes(canvas) for canvas, _ in distinct(instances)}
+
     # Join the nets of neighbours whose metal meets on the common edge
-    edges = edge_shapes(canvas)
     by_place = {(instance.row, instance.column): instance for instance in instances}
     for instance in instances:
         for neighbour, near, far in ((by_place.get((instance.row, instance.column + 1)), "right", "left"),
                                      (by_place.get((instance.row + 1, instance.column)), "top", "bottom")):
             if neighbour is None:
                 continue
-            for net, layer, box in edges[near]:
-                for other_net, other_layer, other_box in edges[far]:
-                    if layer != other_layer or not meet(shifted(box, instance), shifted(other_box, neighbour)):
+            for net, layer, box in edges[instance.canvas.name][near]:
+                for other_net, other_layer, other_box in edges[neighbour.canvas.name][far]:
+                    first, second = shifted(box, instance), shifted(other_box, neighbour)
+                    if layer != other_layer or not meet(first, second):
                         continue
                     if net != other_net:
                         raise ArrayError(
-                            f"{canvas.name}: {layer} of {net} in instance {instance.index} meets {other_net} "
-                            f"in instance {neighbour.index}, a short")
-                    if net not in ports:
+                            f"{instance.canvas.name}: {layer} of {net} at {first} in instance {instance.index} "
+                            f"meets {other_net} of {neighbour.canvas.name} at {second} in instance "
+                            f"{neighbour.index}, a short")
+                    if (net, instance.index) not in parent or (net, neighbour.index) not in parent:
                         raise ArrayError(
-                            f"{canvas.name}: inner net {net} meets itself across the edge between "
+                            f"{instance.canvas.name}: inner net {net} meets itself across the edge between "
                             f"instances {instance.index} and {neighbour.index}")
                     parent[root((net, neighbour.index))] = root((net, instance.index))
 
@@ -124,24 +157,57 @@ def group(canvas, instances):
     for port in ports:
         found = {}
         for instance in instances:
-            found.setdefault(root((port, instance.index)), []).append(instance.index)
+            if (port, instance.index) in parent:
+                found.setdefault(root((port, instance.index)), []).append(instance.index)
         groups[port] = list(found.values())
     return groups
 
 
-def plan(name, canvas, description, rows, columns):
-    """Return the array's instances, port order and net of each instance's port."""
-    check_shape(rows, columns)
-    if name == canvas.name:
-        raise ArrayError(f"{name}: an array needs a name other than its cell's")
-    instances = place(canvas, rows, columns)
-    groups = group(canvas, instances)
+def check_cells(name, cells):
+    """Fail unless the cells can share an array of the given name."""
+    canvases = {}
+    for canvas, description in cells:
+        if name == canvas.name:
+            raise ArrayError(f"{name}: an array needs a name other than its cell's")
+        if canvases.setdefault(canvas.name, canvas) is not canvas:
+            raise ArrayError(f"{name}: two different drawings of {canvas.name}, which one GDS cannot hold")
 
-    # Name each group, in the cell's port order
+        # Match pins and ports
+        pins = {pin.name for pin in canvas.pins}
+        for port in description["ports"]:
+            if port not in pins:
+                raise ArrayError(f"{canvas.name}: port {port} has no pin shape")
+        for pin in sorted(pins - set(description["ports"])):
+            raise ArrayError(f"{canvas.name}: pin {pin} is no port of the cell description")
+
+    # Keep one slice height and one pair of rails
+    first, first_description = cells[0]
+    for canvas, description in cells[1:]:
+        if abs(canvas.height - first.height) > 1e-9:
+            raise ArrayError(f"{name}: {canvas.name} is {canvas.height} um high and {first.name} "
+                             f"{first.height} um, but every row of an array is one height")
+        for rail in ("supply", "ground"):
+            if description[rail] != first_description[rail]:
+                raise ArrayError(f"{name}: {canvas.name} names its {rail} {description[rail]} and "
+                                 f"{first.name} {first_description[rail]}")
+
+
+def plan(name, cells, rows, columns):
+    """Return the array's instances, port order and net of each instance's port.
+
+    cells holds a (canvas, description) pair for each instance, or one pair
+    that every instance takes.
+    """
+    check_shape(rows, columns)
+    check_count(len(cells), rows, columns)
+    check_cells(name, cells)
+    instances = place(cells, rows, columns)
+    groups = group(instances)
+
+    # Name each group, in the cells' port order
     ports, nets = [], {}
-    for port in description["ports"]:
-        if port not in groups:
-            raise ArrayError(f"{canvas.name}: port {port} has no pin shape")
+    order = dict.fromkeys(port for _, description in distinct(instances) for port in description["ports"])
+    for port in order:
         for number, members in enumerate(groups[port]):
             net = port if len(groups[port]) == 1 else f"{port}_{number}"
             ports.append(net)
@@ -149,24 +215,35 @@ def plan(name, canvas, description, rows, columns):
                 nets[(port, index)] = net
 
     # Keep supply and ground whole
+    description = instances[0].description
     for rail in (description["supply"], description["ground"]):
         if len(groups[rail]) > 1:
-            raise ArrayError(f"{canvas.name}: {rail} pins do not meet across every junction, "
-                             f"so the array would have {len(groups[rail])} {rail} nets")
-    return Array(name, canvas.name, snap(columns * canvas.width), snap(rows * canvas.height), instances, ports, nets)
+            split = ", ".join(str(members) for members in groups[rail])
+            raise ArrayError(f"{name}: {rail} pins do not meet across every junction, so the array would have "
+                             f"{len(groups[rail])} {rail} nets, of instances {split}")
+
+    # Bound the array by its widest row
+    width = snap(max(instance.x + instance.canvas.width for instance in instances))
+    return Array(name, width, snap(rows * instances[0].canvas.height), instances, ports, nets)
 
 
-def render(canvas, array):
-    """Return a gdstk library with the cell placed in the array's top cell."""
-    library = gdstk_backend.render(canvas)
-    cell = library.cells[0]
+def render(array):
+    """Return a gdstk library with the cells placed in the array's top cell."""
+    library, cells = None, {}
+    for canvas, _ in distinct(array.instances):
+        drawn = gdstk_backend.render(canvas)
+        if library is None:
+            library = drawn
+        else:
+            library.add(*drawn.cells)
+        cells[canvas.name] = drawn.cells[0]
     top = library.new_cell(array.name)
     for instance in array.instances:
-        top.add(gdstk.Reference(cell, (instance.x, instance.y)))
+        top.add(gdstk.Reference(cells[instance.canvas.name], (instance.x, instance.y)))
 
     # Draw the array's pins and labels in the top cell
     for instance in array.instances:
-        for pin in canvas.pins:
+        for pin in instance.canvas.pins:
             x0, y0, x1, y1 = shifted(pin.box, instance)
             layer, datatype = PINS[pin.layer]
             top.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer, datatype=datatype))
@@ -180,23 +257,37 @@ def render(canvas, array):
     return library
 
 
-def cdl_text(array, description, generator):
+def cdl_text(array, generator):
     """Return the array's CDL."""
     lines = [f"* Generated by {generator}; do not edit", "", f".SUBCKT {array.name} {' '.join(array.ports)}"]
     for instance in array.instances:
-        nets = " ".join(array.nets[(port, instance.index)] for port in description["ports"])
-        lines.append(f"X{instance.index} {nets} {array.cell}")
+        nets = " ".join(array.nets[(port, instance.index)] for port in instance.description["ports"])
+        lines.append(f"X{instance.index} {nets} {instance.canvas.name}")
     lines += [f".ENDS {array.name}", ""]
     return "\n".join(lines)
 
 
-def verilog_text(array, description, generator):
-    """Return the array's Verilog, one instance of the cell's model per slice."""
+def directions(array):
+    """Return the LEF direction of each array port, which every cell on it must give alike."""
+    cell_directions = {canvas.name: lef.directions(description) for canvas, description in distinct(array.instances)}
+    result, source = {}, {}
+    for instance in array.instances:
+        name = instance.canvas.name
+        for port in instance.description["ports"]:
+            if port not in cell_directions[name]:
+                raise ArrayError(f"{name}: port {port} has no direction in the cell description")
+            net, direction = array.nets[(port, instance.index)], cell_directions[name][port]
+            if result.setdefault(net, direction) != direction:
+                raise ArrayError(f"{array.name}: {net} is {direction} in {name} and {result[net]} in {source[net]}")
+            source.setdefault(net, name)
+    return result
+
+
+def verilog_text(array, generator):
+    """Return the array's Verilog, one instance of its cell's model per slice."""
+    description = array.instances[0].description
     supplies = {description["supply"], description["ground"]}
-    cell_directions = lef.directions(description)
-    direction = {}
-    for (port, _), net in array.nets.items():
-        direction[net] = cell_directions[port]
+    direction = directions(array)
     ports = [port for port in array.ports if port not in supplies and direction[port] != "INOUT"]
     inputs = [port for port in ports if direction[port] == "INPUT"]
     outputs = [port for port in ports if direction[port] == "OUTPUT"]
@@ -210,38 +301,37 @@ def verilog_text(array, description, generator):
     ]
     for instance in array.instances:
         connections = ", ".join(f".{port}({array.nets[(port, instance.index)]})"
-                                for port in description["ports"] if port not in supplies)
-        lines.append(f"  {array.cell} slice_{instance.index} ({connections});")
+                                for port in instance.description["ports"] if port not in supplies)
+        lines.append(f"  {instance.canvas.name} slice_{instance.index} ({connections});")
     lines += ["", "endmodule", ""]
     return "\n".join(lines)
 
 
-def lef_text(canvas, description, array, generator):
+def lef_text(array, generator):
     """Return the array's LEF: labelled metal as pins, all other metal as obstructions."""
-    cell_directions = lef.directions(description)
+    direction = directions(array)
     placed = [(array.nets[(pin.name, instance.index)], replace(pin, box=shifted(pin.box, instance)))
-              for instance in array.instances for pin in canvas.pins]
+              for instance in array.instances for pin in instance.canvas.pins]
 
     # Collect the pins in port order
     pins = []
     for port in array.ports:
         shapes = [pin for net, pin in placed if net == port]
-        if shapes[0].name not in cell_directions:
-            raise ArrayError(f"{canvas.name}: port {shapes[0].name} has no direction in the cell description")
-        pins.append((port, cell_directions[shapes[0].name], shapes[0].use, [(pin.layer, pin.box) for pin in shapes]))
+        pins.append((port, direction[port], shapes[0].use, [(pin.layer, pin.box) for pin in shapes]))
 
-    # Repeat the cell's obstructions, found once on the cell
-    inner = lef.obstructions(canvas)
-    blocked = {layer: [shifted(box, instance) for instance in array.instances for box in boxes]
-               for layer, boxes in inner.items()}
+    # Repeat each cell's obstructions, found once on the cell
+    inner = {canvas.name: lef.obstructions(canvas) for canvas, _ in distinct(array.instances)}
+    blocked = {layer: [shifted(box, instance) for instance in array.instances
+                       for box in inner[instance.canvas.name][layer]]
+               for layer in lef.METALS}
     return lef.macro_text(array.name, (array.width, array.height), pins, blocked, generator)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kirpa.array", description=__doc__)
     parser.add_argument("name")
-    parser.add_argument("cell_dir")
-    parser.add_argument("sizes")
+    parser.add_argument("cells", nargs="+", metavar="cell_dir sizes",
+                        help="a cell folder and its sizes, once for every instance or once for all")
     parser.add_argument("--rows", type=int, required=True)
     parser.add_argument("--columns", type=int, required=True)
     parser.add_argument("--gds", required=True)
@@ -250,42 +340,50 @@ def main(argv=None):
     parser.add_argument("--verilog")
     parser.add_argument("--spec", default="spec/kirpa.toml")
     arguments = parser.parse_args(argv)
-    generator = (f"python -m kirpa.array {arguments.name} {arguments.cell_dir} {arguments.sizes} "
+    generator = (f"python -m kirpa.array {arguments.name} {' '.join(arguments.cells)} "
                  f"--rows {arguments.rows} --columns {arguments.columns}")
 
     try:
-        # Check the shape and the cell
+        # Check the shape and the cells
         check_shape(arguments.rows, arguments.columns)
-        if not (Path(arguments.cell_dir) / "cell.toml").is_file():
-            raise ArrayError(f"{arguments.cell_dir}: no cell.toml, so there is no cell to place")
+        if len(arguments.cells) % 2:
+            raise ArrayError(f"{len(arguments.cells)} cell arguments; give a cell folder and its sizes for each cell")
+        pairs = list(zip(arguments.cells[::2], arguments.cells[1::2]))
+        check_count(len(pairs), arguments.rows, arguments.columns)
+        for cell_dir, _ in pairs:
+            if not (Path(cell_dir) / "cell.toml").is_file():
+                raise ArrayError(f"{cell_dir}: no cell.toml, so there is no cell to place")
 
-        # Draw the cell once and plan the array
-        print(f"array: drawing {arguments.cell_dir} for {arguments.name}, "
-              f"{arguments.rows} x {arguments.columns}")
-        canvas, description = build(arguments.cell_dir, arguments.sizes, arguments.spec)
-        array = plan(arguments.name, canvas, description, arguments.rows, arguments.columns)
+        # Draw each cell once and plan the array
+        print(f"array: drawing {', '.join(dict.fromkeys(cell_dir for cell_dir, _ in pairs))} "
+              f"for {arguments.name}, {arguments.rows} x {arguments.columns}")
+        drawn = {}
+        for pair in pairs:
+            if pair not in drawn:
+                drawn[pair] = build(pair[0], pair[1], arguments.spec)
+        array = plan(arguments.name, [drawn[pair] for pair in pairs], arguments.rows, arguments.columns)
         print(f"array: ports {' '.join(array.ports)}")
 
         # Write GDS
         Path(arguments.gds).parent.mkdir(parents=True, exist_ok=True)
-        render(canvas, array).write_gds(arguments.gds)
+        render(array).write_gds(arguments.gds)
         print(f"array: wrote {arguments.gds} ({array.width} x {array.height} um)")
 
         # Write CDL
         Path(arguments.cdl).parent.mkdir(parents=True, exist_ok=True)
-        Path(arguments.cdl).write_text(cdl_text(array, description, generator))
+        Path(arguments.cdl).write_text(cdl_text(array, generator))
         print(f"array: wrote {arguments.cdl}")
 
         # Write LEF
         if arguments.lef:
             Path(arguments.lef).parent.mkdir(parents=True, exist_ok=True)
-            Path(arguments.lef).write_text(lef_text(canvas, description, array, generator))
+            Path(arguments.lef).write_text(lef_text(array, generator))
             print(f"array: wrote {arguments.lef}")
 
         # Write Verilog
         if arguments.verilog:
             Path(arguments.verilog).parent.mkdir(parents=True, exist_ok=True)
-            Path(arguments.verilog).write_text(verilog_text(array, description, generator))
+            Path(arguments.verilog).write_text(verilog_text(array, generator))
             print(f"array: wrote {arguments.verilog}")
     except (ArrayError, LayoutError, spec_module.SpecError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"array: {error}", file=sys.stderr)

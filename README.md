@@ -9,8 +9,11 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 | kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
 | kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
 | kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
+| kirpa_xor2_1_by_and2 | kirpa_and2_1 with kirpa_xor2_1 on its right in one slice, 12.88 x 7.82 um, for abutment checks | gdstk |
 
 Every other cell of the plan, and every unmet figure, is listed in `signoff/pending`.
+
+An array may mix cells. You list it in the Makefile's `ARRAYS` as `name:cells:rows:columns`, where cells is one cell for every instance or one cell for each, joined by `+`, bottom left first, left to right and then up. Every row is one slice high, and each column is as wide as its widest cell, so a narrower cell in a stacked column leaves empty space on its right. Abutment joins a port of two neighbours where metal of that net meets on their common edge. A port that comes out in several groups takes the group number, as CLK_0 and CLK_1 for the two spines of kirpa_xor2_1_by_and2, and VDD and VSS must each come out as one net. The array's CDL names each cell's subcircuit without holding it, and LVS reads it from that cell's sized CDL.
 
 ## kirpa_and2_1
 
