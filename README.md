@@ -9,6 +9,7 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 | kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
 | kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
 | kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
+| kirpa_xor2_1_on_and2 | kirpa_xor2_1 stacked on kirpa_and2_1, 6.9 x 15.64 um, for abutment checks | gdstk |
 | kirpa_xor2_1_by_and2 | kirpa_and2_1 with kirpa_xor2_1 on its right in one slice, 12.88 x 7.82 um, for abutment checks | gdstk |
 
 Every other cell of the plan, and every unmet figure, is listed in `signoff/pending`.
