@@ -12,6 +12,8 @@ from kirpa import dpdn, netlist, spec
 ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "and2"
 SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
+XOR2 = ROOT / "cells" / "xor2"
+XOR2_SIZES = ROOT / "sizes" / "kirpa_xor2_1.toml"
 CASES = ROOT / "tests" / "cases" / "dpdn"
 CASE_SIZES = ROOT / "tests" / "cases" / "starting_sizes.toml"
 
@@ -27,6 +29,7 @@ BROKEN = [
     ("short_on_b", {"exclusivity", "function"}, {"connected"}),
     ("open_false", {"exclusivity", "function"}, {"connected"}),
     ("or2_no_bridge", {"connected"}, {"function", "exclusivity", "gate width"}),
+    ("xor2_crossed", {"function", "exclusivity", "connected"}, {"gate width"}),
 ]
 
 
@@ -44,8 +47,9 @@ def results(subckt, cell):
     return {result.name: result for result in dpdn.run_checks(subckt, cell, report=print)}
 
 
-@pytest.mark.parametrize("cell_dir, sizes", [(CELL, None), (CELL, SIZES), (CASES / "or2", None)],
-                         ids=["and2_symbolic", "and2_sized", "or2_symbolic"])
+@pytest.mark.parametrize("cell_dir, sizes", [(CELL, None), (CELL, SIZES), (CASES / "or2", None),
+                                             (XOR2, None), (XOR2, XOR2_SIZES)],
+                         ids=["and2_symbolic", "and2_sized", "or2_symbolic", "xor2_symbolic", "xor2_sized"])
 def test_good_cell_passes_all_checks(cell_dir, sizes):
     found = results(*load(cell_dir, sizes))
     assert tuple(found) == CHECKS
@@ -71,6 +75,22 @@ def test_dpdn_devices_of_and2():
     assert names == ["XMA", "XMB", "XMAN", "XMBN", "XMBR", "XMD"]
     assert switches == names[:-1]
     assert dpdn.internal_nodes(subckt, cell) == ["n1"]
+
+
+def test_dpdn_devices_of_xor2():
+    subckt, cell = load(XOR2)
+    names = [device.name for device in dpdn.network_devices(subckt, cell)]
+    print(f"DPDN devices {names}")
+    assert names == ["XMB", "XMBN", "XMAN", "XMA", "XMANF", "XMAF"]
+    assert dpdn.internal_nodes(subckt, cell) == ["n1", "n2"]
+
+    # Join each internal node to exactly one top in every vector
+    devices = dpdn.switches(subckt, cell)
+    for values in dpdn.vectors(cell.pairs):
+        group = dpdn.groups(devices, values)
+        for node in ("n1", "n2"):
+            tops = [top for top in ("sy", "syn") if group[top] == group[node]]
+            assert len(tops) == 1, (dpdn.describe(values), node, tops)
 
 
 @pytest.mark.parametrize("case, failing, passing", BROKEN, ids=[case for case, _, _ in BROKEN])

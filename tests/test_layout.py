@@ -67,6 +67,45 @@ def test_and2_halves_mirror_the_output_lanes():
     assert upper == (lower[0], round(7.82 - lower[3], 4), lower[2], round(7.82 - lower[1], 4))
 
 
+def test_xor2_builds_with_every_device_placed():
+    print("building kirpa_xor2_1")
+    cell = ROOT / "cells" / "xor2"
+    spec = spec_module.load(SPEC)
+    canvas, description = build(cell, ROOT / "sizes" / "kirpa_xor2_1.toml", SPEC)
+    subckt = netlist.parse(cell / "kirpa_xor2_1.cdl")
+    assert set(canvas.placed) == {device.name for device in subckt.devices}
+    assert (canvas.width, canvas.height) == (6.9, 7.82)
+    assert {pin.name for pin in canvas.pins} == set(description["ports"])
+    check_slice(canvas, spec)
+
+
+def test_xor2_rails_of_each_pair_carry_equal_wire():
+    canvas, _ = build(ROOT / "cells" / "xor2", ROOT / "sizes" / "kirpa_xor2_1.toml", SPEC)
+
+    # Sum each net's drawn area per layer
+    def area(net, layer):
+        return round(sum((s.box[2] - s.box[0]) * (s.box[3] - s.box[1])
+                         for s in canvas.shapes if s.net == net and s.layer == layer), 6)
+
+    for first, second in (("A", "A_N"), ("Y", "Y_N"), ("dy", "dyn")):
+        for layer in ("li1", "met1", "met2"):
+            print(f"{layer} {first} {area(first, layer)} um2, {second} {area(second, layer)} um2")
+            assert area(first, layer) == area(second, layer), (first, second, layer)
+
+
+def test_xor2_shares_the_and2_spines():
+    and2, _ = build(CELL, SIZES, SPEC)
+    xor2, _ = build(ROOT / "cells" / "xor2", ROOT / "sizes" / "kirpa_xor2_1.toml", SPEC)
+
+    # Return the met2 boxes that run the full height, by net
+    def spines(canvas):
+        return {(s.net, s.box[0], s.box[2]) for s in canvas.shapes
+                if s.layer == "met2" and s.box[1] == 0 and s.box[3] == canvas.height}
+
+    print(f"AND2 spines {sorted(spines(and2))}, XOR2 spines {sorted(spines(xor2))}")
+    assert spines(and2) == spines(xor2)
+
+
 def test_slice_check_limits():
     spec = spec_module.load(SPEC)
     canvas, _ = build(CELL, SIZES, SPEC)

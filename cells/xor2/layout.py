@@ -266,8 +266,8 @@ def draw_far_gates(canvas, name, cross_track, reach):
     canvas.mcon(GS1, PAD_P, along="y", net=name)
     canvas.via(cross_track, T5, net=name)
 
-    # Fill the notch between the pad riser and the via landing
-    canvas.box("met1", min(GS1, cross_track), T5 - 0.13, max(GS1, cross_track), T5 + 0.13, name)
+    # Fill the notch between the pad riser and the via landing, on to reach in both halves
+    canvas.box("met1", min(GS1, cross_track), T5 - 0.13, max(GS1, cross_track, reach), T5 + 0.13, name)
 
 
 def reach_row(canvas, x, row, net):
