@@ -21,6 +21,14 @@ DESCRIPTIONS := $(foreach dir,$(CELL_DIRS),$(dir)/cell.toml)
 EXTRACTED := $(foreach name,$(NAMES),build/extracted/$(name).spice)
 VERILOG := $(foreach name,$(NAMES),build/verilog/$(name).v)
 
+# Pairs of the kit comparison as KIRPA cell:kit cell, the same as the table in
+# kirpa/compare.py. The kit cells are extracted by the sign-off command like
+# the project's cells.
+KIT_PAIRS := kirpa_xor2_1:sky130_fd_sc_hd__xor2_1 kirpa_and2_1:sky130_fd_sc_hd__and2_1
+KIT_CELLS := $(foreach entry,$(KIT_PAIRS),$(word 2,$(subst :, ,$(entry))))
+KIT_EXTRACTED := $(foreach name,$(KIT_CELLS),build/extracted/$(name).spice)
+COMPARED := $(filter $(foreach entry,$(KIT_PAIRS),$(word 1,$(subst :, ,$(entry)))),$(NAMES))
+
 # Liberty libraries. CI re-measures the tt and ss tables at the spec's
 # ci_points; make lib and make lib-ff write every grid point.
 LIB_CI := kirpa__tt_025C_1v80 kirpa__ss_100C_1v60
@@ -37,7 +45,7 @@ ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
 ARRAY_LEF := $(foreach name,$(ARRAY_NAMES),build/lef/$(name).lef)
 ARRAY_VERILOG := $(foreach name,$(ARRAY_NAMES),build/verilog/$(name).v)
 
-.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets energy size rebuild mutants datasheets clean
+.PHONY: all venv dpdn build views lib lib-ff test pytest signoff offsets energy compare compare-built size rebuild mutants datasheets clean
 
 # Network checks first, so that a failing network stops make before any layout
 all: dpdn build
@@ -91,6 +99,10 @@ views: build
 build/extracted/%.spice: build/gds/%.gds build/cdl/%.cdl signoff/kirpa.toml
 	signoff extract signoff/kirpa.toml $*
 
+# Extracted kit cells, which have no layout or schematic in build/
+$(KIT_EXTRACTED): build/extracted/%.spice: signoff/kirpa.toml
+	signoff extract signoff/kirpa.toml $*
+
 # Liberty on the CI path: the committed tables with the ci_points measured again
 $(BUILT_LIBS) &: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF) $(COMMITTED_LIBS)
 	$(PY) -m kirpa.characterise $(CELL_DIRS) --corner tt --corner ss --points ci --committed views/lib --out build/lib --work build/characterise/ci
@@ -114,6 +126,16 @@ offsets: build/extracted/kirpa_and2_1.spice
 # each writing reports/energy/CELL.md once its bench has passed
 energy: $(STAMP) $(EXTRACTED)
 	@for entry in $(CELLS); do $(PY) -m kirpa.energy cells/$${entry%%:*} --report reports/energy/$${entry#*:}.md || exit 1; done
+
+# Every KIRPA cell of the comparison's pairs beside its kit cell at tt and ss,
+# written to reports/kit_comparison.md
+compare: $(STAMP) $(KIT_EXTRACTED)
+	@start=$$(date +%s); $(PY) -m kirpa.compare --report reports/kit_comparison.md && echo "make: compare took $$(( $$(date +%s) - start )) s"
+
+# The pairs of the cells built so far, as make test runs them, written to build/
+compare-built: $(STAMP) $(KIT_EXTRACTED)
+	@test -n "$(COMPARED)" || { echo "make: no cell of CELLS has a kit pair" >&2; exit 1; }
+	@start=$$(date +%s); $(PY) -m kirpa.compare $(foreach name,$(COMPARED),--cells $(name)) --report build/compare/kit_comparison.md && echo "make: compare-built took $$(( $$(date +%s) - start )) s"
 
 # Widths of one cell by the sizing loop, as make size CELL=kirpa_and2_1. It
 # writes sizes/CELL.toml and reports/sizing/CELL.md and takes about two hours
@@ -148,9 +170,9 @@ mutants: build/extracted/kirpa_and2_1.spice $(STAMP)
 	@start=$$(date +%s); $(PY) -m kirpa.mutants && echo "make: mutants took $$(( $$(date +%s) - start )) s"
 
 # Tests and sign-off
-test: dpdn pytest signoff
+test: dpdn pytest compare-built signoff
 
-pytest: build build/extracted/kirpa_and2_1.spice
+pytest: build build/extracted/kirpa_and2_1.spice $(KIT_EXTRACTED)
 	@start=$$(date +%s); $(PY) -m pytest -q tests && echo "make: pytest took $$(( $$(date +%s) - start )) s"
 
 signoff: build
