@@ -527,7 +527,7 @@ def delays_of(deck, values, settings):
 
 
 def slowest(delays):
-    """Return the arc of the largest delay."""
+    """Return the key of the largest delay."""
     if not delays:
         raise CompareError("no delay was measured")
     return max(delays, key=lambda arc: delays[arc])
@@ -780,7 +780,7 @@ def kirpa_delay(path, description):
                 arcs[f"{timing.related} rise to {timing.output} {edge}"] = timing.tables[table][point]
     if not arcs:
         raise CompareError(f"{path}: {description.name} has no delay table from a data input")
-    arc = max(arcs, key=lambda name: arcs[name])
+    arc = slowest(arcs)
     return arcs[arc], arc, figures.area
 
 
