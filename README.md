@@ -194,6 +194,44 @@ These are the sizing run's own figures, at the input offsets of that run (240 ps
 
 After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`. Then you run `make rebuild FROM=offsets`, which skips the tables and views, since they do not depend on the offsets. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
 
+## Kit comparison
+
+`make compare` puts each KIRPA cell beside the sky130_fd_sc_hd cell of the same function at tt and ss and writes `reports/kit_comparison.md`. The pairs are one table, `PAIRS` in `kirpa/compare.py`. The Makefile lists them again as `KIT_PAIRS` for the rule that extracts the kit cells with `signoff extract signoff/kirpa.toml CELL`, and a test checks that both lists agree.
+
+| KIRPA cell | kit cell |
+|---|---|
+| kirpa_xor2_1 | sky130_fd_sc_hd__xor2_1 |
+| kirpa_and2_1 | sky130_fd_sc_hd__and2_1 |
+
+The KIRPA figures are read from committed files and the kit figures are measured on the extracted kit netlists, with the kit's combined models, as the energy bench does.
+
+| figure | KIRPA cell | kit cell |
+|---|---|---|
+| energy per operation, NED, NSD | the bounded rows `mean_fj`, `ned_pct` and `nsd_pct` of its energy report at tt and ss | the kit energy bench |
+| delay at 100 ps input slew and 5 fF | its Liberty, the slowest data arc (a rail's rise with CLK high) | the kit delay bench, the slowest arc over both input edges and every state of the other input in which the output follows |
+| area | its Liberty | the kit Liberty of the corner |
+
+For a KIRPA cell one operation is one evaluation cycle, a precharge and an evaluation with one output rising. For a kit cell it is one change of the input vector, or none. The kit energy bench runs the KIRPA bench's 16-cycle de Bruijn order over the four vectors of (A, B) after two warm-up cycles, with the same 4 ns cycle, 50 ps ramp and 5 fF load. A cycle that changes both inputs ramps them at once. The energy of a cycle is VDD times the charge from VPWR (which also feeds VPB) over the cycle, plus VDD times the charge from each input source in the cycles that leave that input high. That is what a driver on the same supply draws, as the KIRPA bench counts its rails from rise to fall. The four cycles without a change draw leakage alone, so a kit cell's NED is close to 100 %.
+
+The delay point, 100 ps and 5 fF, is the centre of the KIRPA grid and lies inside the kit's tables. The kit delay bench drives each input with a straight ramp from rail to rail, as the characteriser does, and measures between the 50 % points. The kit netlists carry wiring capacitance and no wire resistance, while the KIRPA figures come from netlists with both.
+
+### Second opinion on the kit delay
+
+The run looks up the slowest arc of each kit cell in the kit's own Liberty table, interpolated at the same slew and load, and fails when the tt delay lies more than 10 % from it. The ss difference is printed and reported, and not judged, because the process section ss of the combined library is faster than the models that the kit's ss Liberty follows. A scratch run at commit 2ac32bb ran the kit delay decks once with the combined library and once with the kit's `libs.tech/ngspice` library.
+
+| kit cell, slowest arc | corner | combined library | ngspice library | kit Liberty |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__and2_1, B fall to X fall (A=1) | tt | 192.6 ps, +3.5 % | 178.9 ps, -3.8 % | 186.0 ps |
+| sky130_fd_sc_hd__and2_1, B fall to X fall (A=1) | ss | 291.5 ps, -16.5 % | 338.3 ps, -3.1 % | 349.1 ps |
+| sky130_fd_sc_hd__xor2_1, A fall to X rise (B=1) | tt | 203.7 ps, +4.9 % | 191.2 ps, -1.5 % | 194.2 ps |
+| sky130_fd_sc_hd__xor2_1, A fall to X rise (B=1) | ss | 284.7 ps, -5.6 % | 323.0 ps for A fall to X fall (B=0), +0.0 % against 322.9 ps | 301.5 ps |
+
+### Running it
+
+`make compare` compares every pair and fails with a message while a KIRPA cell of a pair has no cell folder, energy report or Liberty cell, so it fails until kirpa_xor2_1 is built. To compare some pairs you name their KIRPA cells, as in `.venv/bin/python -m kirpa.compare --cells kirpa_and2_1 --report reports/kit_comparison.md`. The report lists the pairs that were left out. The committed report compares kirpa_and2_1 alone, and its first lines name the command and the commit.
+
+`make test` runs `make compare-built`, which compares the pairs of the cells in `CELLS` and writes `build/compare/kit_comparison.md`. At commit 2ac32bb it took 37 s on two cores for the AND2 pair, and reading one kit Liberty file takes about 9 s of that. `tests/test_compare.py` checks the figures and picks with hand-made cases, and counts one switching cycle of the extracted kit AND2 against C V2 from its extracted wiring, gate areas and load.
+
 ## Datasheets
 
 `make datasheets` writes `doc/datasheets/CELL.rst` and a layout picture beside it, and renders them to one PDF page in `build/datasheets/`. The page takes its pins, capacitances and CLK-to-output timing from the committed Liberty files, its energy figures from `reports/energy/CELL.md` (written by `make energy`), its size from the LEF, and its widths from the sizing report, and names each source with its run. The generator fails when the page would run past one page, and `tests/test_datasheet.py` checks every number on the committed page against its source.
@@ -205,7 +243,7 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | command | what it does |
 |---|---|
 | `make` | creates `.venv`, installs the Python packages of `requirements.txt`, runs the network checks, and builds the sized CDL, GDS, LEF, extracted netlist, CI copy of the Liberty tables and Verilog of every cell into `build/` |
-| `make test` | runs the network checks, pytest, then `signoff run signoff/kirpa.toml` |
+| `make test` | runs the network checks, pytest, the kit comparison of the built cells, then `signoff run signoff/kirpa.toml` |
 
 `signoff` is the project's sign-off command and a tool that this project needs. It is not part of the repository. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason.
 
@@ -223,6 +261,7 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `make size CELL=NAME` | runs the sizing loop on one cell and writes `sizes/NAME.toml` and `reports/sizing/NAME.md` |
 | `make rebuild` | renews every view after a sizing run (full tables, views, offsets, energy reports, datasheets), and stops where the spec's offsets must be renewed |
 | `make mutants` | runs the core mutants through the energy bench and the delay deck at tt and writes `reports/core_mutants.md` |
+| `make compare` | compares every KIRPA cell of the kit comparison's pairs with its kit cell at tt and ss and writes `reports/kit_comparison.md` |
 | `make clean` | removes `build/` |
 
 ## Repository
@@ -232,8 +271,8 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `spec/kirpa.toml` | supply, corners, width bounds, slice geometry, bench settings and targets |
 | `cells/NAME/` | hand-written CDL with widths as parameters, `cell.toml` (ports, rail pairs, functions) and the layout source |
 | `sizes/` | chosen widths of each cell |
-| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog, energy, raw, balance, mutants, sizing, datasheet, records |
-| `benches/` | ngspice deck templates of the characteriser, the energy bench and the offsets bench, and the early-evaluation bench |
+| `kirpa/` | the Python package: spec, netlist, dpdn, layout (rule table, gdstk and PDKMaster back ends), lef, array, offsets, characterise, liberty, verilog, energy, raw, balance, mutants, sizing, datasheet, compare, records |
+| `benches/` | ngspice deck templates of the characteriser, the energy bench, the offsets bench and the kit comparison's benches, and the early-evaluation bench |
 | `views/` | committed LEF, sized CDL, Liberty and Verilog |
 | `doc/` | the design review table, and the datasheets that `make datasheets` writes |
 | `reports/` | short reports |
