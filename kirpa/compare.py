@@ -1033,7 +1033,10 @@ def main(argv=None):
         # Read the KIRPA side first, so that a missing file stops the run early
         kirpas = {}
         for pair in pairs:
-            kirpas[pair.kirpa] = read_kirpa(pair.kirpa, corners)
+            try:
+                kirpas[pair.kirpa] = read_kirpa(pair.kirpa, corners)
+            except CompareError as error:
+                raise CompareError(f"{error}; name the pairs that can run with --cells") from None
             report(f"read {pair.kirpa}: energy report and Liberty at {', '.join(c.name for c in corners)}")
 
         # Read the kit Liberty of each corner once
