@@ -590,7 +590,8 @@ def parse_file(path):
     try:
         return parse_liberty(text)
     except Exception as error:
-        raise CompareError(f"{path}: garbled Liberty: {str(error).splitlines()[0] if str(error) else error!r}") from None
+        first = str(error).splitlines()[0] if str(error) else repr(error)
+        raise CompareError(f"{path}: garbled Liberty: {first}") from None
 
 
 def check_units(path, library, settings):
@@ -940,8 +941,8 @@ def report_text(run, spec, corners, pairs, left_out, kirpas, kits, kit_areas):
         "## Differences between the two sides",
         "",
         "The kit netlists that signoff extract writes carry the wiring capacitance and no wire resistance, while "
-        "the KIRPA figures were made on netlists with wire resistance. A KIRPA cell drives two outputs and takes two rails per input and a clock, and a kit cell "
-        "drives one output from single-rail inputs.",
+        "the KIRPA figures were made on netlists with wire resistance. A KIRPA cell drives two outputs and takes "
+        "two rails per input and a clock, and a kit cell drives one output from single-rail inputs.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -985,8 +986,9 @@ def kit_figures(pair, corner, results, kit_liberty, settings, report):
     check_energy_outputs(deck, values, settings)
     chosen = operations(deck, values)
     for operation in chosen:
+        inputs = sum(operation.inputs.values())
         report(f"{pair.kit.name} {corner.name} cycle {operation.index:2d} {operation.describe()}: "
-               f"{operation.total:8.3f} fJ (supply {operation.supply:.3f}, inputs {sum(operation.inputs.values()):.3f})")
+               f"{operation.total:8.3f} fJ (supply {operation.supply:.3f}, inputs {inputs:.3f})")
     mean, ned, nsd, worst, least = energy_figures(chosen)
 
     deck, values = results[(pair.kit.name, corner.name, "delay")]

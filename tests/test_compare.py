@@ -84,7 +84,8 @@ def test_sensitive_states_of_both_functions():
     assert xor2 == [("A", {"B": 0}), ("A", {"B": 1}), ("B", {"A": 0}), ("B", {"A": 1})]
     arcs = compare.slot_arcs(XOR2, 1, "A", {"B": 1})
     assert [arc.describe() for arc in arcs] == ["A rise to X fall (B=1)", "A fall to X rise (B=1)"]
-    assert [(arc.sense, arc.table) for arc in arcs] == [("negative_unate", "cell_fall"), ("negative_unate", "cell_rise")]
+    assert [(arc.sense, arc.table) for arc in arcs] == [("negative_unate", "cell_fall"),
+                                                        ("negative_unate", "cell_rise")]
 
 
 # Figures and picks
