@@ -11,7 +11,8 @@
 #   energy-delay product  mean energy per evaluation x slowest CLK-to-output
 #                         rise, at the corner where it is larger
 #   penalty factor        1 + weight x the excess of NED, NSD and the absolute
-#                         spread over half their bounds, and of the input
+#                         spread over half their bounds, and of the mean
+#                         energy and the input
 #                         ratio over its bound, each the worst over both
 #                         arrival cases, the fall sweep and both corners, as
 #                         the rows take them
@@ -98,6 +99,7 @@ class Limits:
     nsd_pct: float
     spread_fj: float
     input_ratio: float
+    mean_fj: float
 
 
 @dataclass
@@ -252,21 +254,23 @@ def limits_of(spec, cell):
     """Return the row bounds of a cell with two or three input pairs."""
     targets = spec.targets
     spreads = {2: targets.absolute_spread_max_two_pairs, 3: targets.absolute_spread_max_three_pairs}
+    budgets = {2: targets.energy_max_two_pairs, 3: targets.energy_max_three_pairs}
     if len(cell.pairs) not in spreads:
         raise SizingError(f"{cell.name} has {len(cell.pairs)} input pairs; the spec bounds cells of two or three")
     return Limits(targets.energy_spread_max, targets.energy_deviation_max, spreads[len(cell.pairs)],
-                  targets.input_cap_ratio_max)
+                  targets.input_cap_ratio_max, budgets[len(cell.pairs)])
 
 
 def excesses(figures, limits):
     """Return row -> its worst figure over the corners beyond the point where its penalty starts, as a share."""
     worst = {name: max(figures[corner][name] for corner in CORNERS)
-             for name in ("ned_pct", "nsd_pct", "spread_fj", "input_ratio")}
+             for name in ("ned_pct", "nsd_pct", "spread_fj", "input_ratio", "mean_fj")}
     starts = {
         "ned_pct": limits.ned_pct / 2,
         "nsd_pct": limits.nsd_pct / 2,
         "spread_fj": limits.spread_fj / 2,
         "input_ratio": limits.input_ratio,
+        "mean_fj": limits.mean_fj,
     }
     return {name: max(0.0, worst[name] / starts[name] - 1.0) for name in starts}
 
@@ -552,6 +556,7 @@ def report_text(problem, spec, candidates, chosen, run_line, plot_name):
         ["energy deviation (NSD)", f"{limits.nsd_pct:g} %", f"{limits.nsd_pct / 2:g} %"],
         ["absolute spread", f"{limits.spread_fj:g} fJ", f"{limits.spread_fj / 2:g} fJ"],
         ["input balance", f"{limits.input_ratio:g}", f"{limits.input_ratio:g}"],
+        ["energy budget", f"{limits.mean_fj:g} fJ", f"{limits.mean_fj:g} fJ"],
     ])
     lines += [
         "",

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CELL = ROOT / "cells" / "and2"
 SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
 CASES = ROOT / "tests" / "cases" / "sizing"
-LIMITS = sizing.Limits(ned_pct=2.0, nsd_pct=1.0, spread_fj=3.0, input_ratio=1.05)
+LIMITS = sizing.Limits(ned_pct=2.0, nsd_pct=1.0, spread_fj=3.0, input_ratio=1.05, mean_fj=150.0)
 
 
 @pytest.fixture(scope="module")
@@ -179,6 +179,7 @@ def test_cost_inside_every_threshold_is_the_energy_delay_product():
     ("nsd_pct", 0.5, 0.505),
     ("spread_fj", 1.5, 1.515),
     ("input_ratio", 1.05, 1.0605),
+    ("mean_fj", 150.0, 151.5),
 ])
 def test_penalty_starts_just_past_its_threshold(name, at, past):
     # At the threshold no penalty, 1 % past it a tenth of the weight
@@ -211,8 +212,10 @@ def test_missing_figure_fails():
 def test_spread_bound_follows_the_pairs(spec, problem):
     limits = sizing.limits_of(spec, problem.cell)
     assert limits.spread_fj == spec.targets.absolute_spread_max_two_pairs
+    assert limits.mean_fj == spec.targets.energy_max_two_pairs
     three = dpdn.Cell(**{**problem.cell.__dict__, "pairs": (("A", "A_N"), ("B", "B_N"), ("C", "C_N"))})
     assert sizing.limits_of(spec, three).spread_fj == spec.targets.absolute_spread_max_three_pairs
+    assert sizing.limits_of(spec, three).mean_fj == spec.targets.energy_max_three_pairs
     one = dpdn.Cell(**{**problem.cell.__dict__, "pairs": (("A", "A_N"),)})
     with pytest.raises(sizing.SizingError, match="1 input pairs"):
         sizing.limits_of(spec, one)

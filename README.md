@@ -7,6 +7,7 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 | cell | state | layout back end |
 |---|---|---|
 | kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
+| kirpa_xor2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
 | kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
 | kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
 | kirpa_xor2_1_on_and2 | kirpa_xor2_1 stacked on kirpa_and2_1, 6.9 x 15.64 um, for abutment checks | gdstk |
@@ -31,6 +32,31 @@ While CLK is low the cell precharges and both outputs are low. While CLK is high
 | VSS | ground | met1 half rails on both edges, met2 strap | |
 
 The cell is 5.98 um wide (13 met2 pitches) and 7.82 um high. The true half (Y) lies below the VDD rail and the false half (Y_N) above it as its mirror image. The CLK spine and the VDD and VSS straps reach both edges, so a column of stacked slices shares them.
+
+## kirpa_xor2_1
+
+The XOR2 works as the AND2 does, with the same precharge, cross-coupled and output stages. Its pull-down network is the complete XOR2 tree, which needs no bridge, since every path crosses one device of each pair and each internal node meets one network top in every evaluation.
+
+| pin | direction | layer | function while CLK is high |
+|---|---|---|---|
+| A, A_N | input | li1 pad, on a met2 track through both halves | true and false rail of A |
+| B, B_N | input | li1 | true and false rail of B |
+| CLK | input | met2 spine, full height | precharge while low, evaluate while high |
+| Y | output | li1 | A & B_N \| A_N & B |
+| Y_N | output | li1 | A & B \| A_N & B_N |
+| VDD | supply | met1 rail on the mid-line, met2 strap | |
+| VSS | ground | met1 half rails on both edges, met2 strap | |
+
+| network device | joins | gate |
+|---|---|---|
+| XMB, XMBN | n1 and n2 to the foot | B, B_N |
+| XMAN, XMA | the true top sy to n1 and n2 | A_N, A |
+| XMANF, XMAF | the false top syn to n2 and n1 | A_N, A |
+| XP5, XP6 | n1 and n2 to VDD while CLK is low | CLK |
+
+The two pfets XP5 and XP6 charge both internal nodes in every precharge, whenever the inputs fall. Without them a node that no input joined to a top during precharge starts the evaluation low, and its charge sharing can tip the sense pair before the late pair arrives (design review, R26 and R27). Since exactly one node discharges in every evaluation, they draw the same charge whatever the data.
+
+The cell is 6.9 um wide (15 met2 pitches). Each half holds the same network row, so both A rails sit on met2 tracks of their own (5 and 7) and rise straight from the lower pad to the upper one, while n1 and n2 swap columns between the halves and jog once in the upper half. The CLK spine and the VSS strap sit on the AND2's tracks 2 and 0, and the VDD strap on its track 12, so the two cells stack in one column. dy and dyn cross on tracks 13 and 14 beside the VDD strap.
 
 ## Liberty and Verilog
 
@@ -185,7 +211,7 @@ Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source an
 | term of the cost | how it is taken |
 |---|---|
 | energy-delay product | mean energy per evaluation times the slowest CLK-to-output rise at 100 ps slew and 5 fF, at the corner where the product is larger |
-| penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio over its bound, each the worst over both arrival cases, the fall sweep and both corners, as the rows take them |
+| penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio and the mean energy over their bounds, each the worst over both arrival cases, the fall sweep and both corners, as the rows take them |
 
 The run of commit ab5919a scored 112 candidates in 91 min on eight cores, two candidates at a time, each in 81 to 186 s. It started from the widths that the run of commit cf246b4 had chosen on the netlist without wire resistance, and chose them again, candidate 1 of 112. No candidate met the 2.0 % spread bound at both corners.
 
