@@ -407,11 +407,14 @@ Findings of the review after the sized AND2
      - Every skew case checks both outputs of every cycle and counts its
        wrong cycles in a bounded row, at most 0, naming the first wrong
        cycle and vector instead of stopping.
-     - The ``skew_wrong_cycles_and2`` row. ``tests/test_energy.py`` checks
-       that a skew deck collects every wrong cycle and that a cycle with
-       two wrong outputs counts once. No skew case of the AND2 gave a wrong
-       cycle in the ``signoff run`` of commit b7f4c37. The complete trees of
-       the XOR2, carry and sum are not built yet.
+     - The ``skew_wrong_cycles_and2`` and ``skew_wrong_cycles_xor2``
+       rows. ``tests/test_energy.py`` checks that a skew deck collects
+       every wrong cycle and that a cycle with two wrong outputs counts
+       once. No skew case of the AND2 gave a wrong cycle in the ``signoff
+       run`` of commit b7f4c37, and none of the XOR2 in ``make energy`` at
+       commit 8ad5c13, with either pair late. The XOR2 gets through a late
+       bottom pair by its node precharge (R27). The complete trees of the
+       carry and sum are not built yet.
    * - R27
      - A complete tree's internal nodes go uncharged when inputs fall with
        CLK
@@ -421,9 +424,15 @@ Findings of the review after the sized AND2
        the CLK fall.
      - Every internal node is charged in every precharge whatever the
        input fall.
-     - Not built yet. The function check of the energy bench runs at
-       every arrival case and fall offset, and will judge the XOR2, carry
-       and sum when they are built.
+     - kirpa_xor2_1 charges its two internal nodes from VDD through two
+       pfets on CLK, XP5 and XP6, in every precharge. Exactly one node
+       discharges in each evaluation, so they draw the same charge for
+       every vector. The fault ``missing_node_precharge`` removes them,
+       and the row ``skew_wrong_cycles_xor2`` is to catch it. In a scratch
+       run at the starting widths of commit 1f6cbb3, the extracted XOR2
+       without them gave 2 wrong cycles at tt with B late and inputs
+       falling 0 ps after CLK, and NED 6.13 % in that skew case. The carry
+       and sum are not built yet.
 
 Cases from the second reading
 -----------------------------

@@ -529,6 +529,8 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
     counted = ("no skew case gave a wrong output" if not any(wrong.values()) else
                energy.spoken(f"{wrong[corner]:.0f} wrong cycles under skew at {corner}" for corner in corners))
 
+    late = ("which the early-evaluating network follows" if dpdn.evaluates_early(cell)
+            else "for which the network waits")
     bench_load = ("at the load of the timing table" if abs(spec.bench.load - load_ff) < 1e-9
                   else f"with {spec.bench.load:g} fF on each output")
     lines += section("Energy")
@@ -537,7 +539,7 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
         "A cycle of the energy bench is one evaluation and one precharge, and every ordered pair of input "
         f"vectors follows once, {bench_load}. The energy counts the supply, the input rails and {cell.clock}. "
         "Each figure is the worst over the input-fall sweep and two arrival cases, all pairs with CLK or one cell "
-        f"delay after it. The skew row has one pair late, which the early-evaluating network follows, and {counted}. "
+        f"delay after it. The skew row has one pair late, {late}, and {counted}. "
         "The figures come from the energy "
         f"report of {escape(report.cell)}, which names its run as \"{quoted_run(report.run)}\", and the limits "
         "from the KIRPA specification, section targets."

@@ -281,6 +281,15 @@ def vectors(pairs):
         yield {rail: value for pair, values in zip(pairs, choice) for rail, value in zip(pair, values)}
 
 
+def evaluates_early(cell):
+    """Return whether an output's function holds in some state with a pair not yet arrived."""
+    for values in states(cell.pairs):
+        waiting = any(not values[true] and not values[false] for true, false in cell.pairs)
+        if waiting and any(evaluate(output.expression, values) for output in cell.outputs.values()):
+            return True
+    return False
+
+
 def describe(values):
     """Format rail values as A=1 A_N=0."""
     return " ".join(f"{rail}={value}" for rail, value in values.items())

@@ -77,6 +77,14 @@ def test_dpdn_devices_of_and2():
     assert dpdn.internal_nodes(subckt, cell) == ["n1"]
 
 
+@pytest.mark.parametrize("cell_dir, early", [(CELL, True), (XOR2, False), (CASES / "or2", True)],
+                         ids=["and2", "xor2", "or2"])
+def test_early_evaluation_follows_the_functions(cell_dir, early):
+    cell = dpdn.load_cell(cell_dir)
+    print(f"{cell.name}: evaluates early {dpdn.evaluates_early(cell)}")
+    assert dpdn.evaluates_early(cell) is early
+
+
 def test_dpdn_devices_of_xor2():
     subckt, cell = load(XOR2)
     names = [device.name for device in dpdn.network_devices(subckt, cell)]

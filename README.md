@@ -107,9 +107,9 @@ No check compares how a CLK arc's energy splits between evaluation (rise) and pr
 
 ## Energy and rail balance
 
-The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the bench `energy_and2`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
+The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the benches `energy_and2` and `energy_xor2`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
 
-One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for the AND2, so that every ordered pair of vectors follows once. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
+One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
 
 A block holds first-level cells, whose inputs rise with CLK, and cells driven by a first-level cell, whose inputs rise one cell delay later. So the bench runs each fall offset in several arrival cases. The rise offset r is that cell delay, which `make offsets` measures and the spec holds per corner.
 
@@ -129,37 +129,39 @@ The bridged AND2 fires Y_N on A_N alone, so under skew the late pair meets a net
 
 The energy of a cycle is VDD times the charge of each term, and every window starts at the beginning of a ramp. A late pair's input window starts at its own rise. An ideal source takes back on its fall what it gave on its rise, so the input and clock terms stop at the fall, where a driver on the same supply would stop drawing. Each window is the difference of the source's running integral, ngspice's `integ()`, at its two ends. The bench checks both outputs of every cycle near the end of evaluation (high above 80 % of VDD or low below 20 %) and near the end of precharge. In the `clock` and `offset` cases it stops with the cycle and vector named on a wrong output. A separate reader integrates the same windows from the binary raw file with numpy.
 
-| figure | meaning | kirpa_and2_1 at tt | at ss | spec row |
-|---|---|---|---|---|
-| `mean_fj` | mean energy per cycle | 113.0 fJ | 89.2 fJ | at most 150 fJ |
-| `spread_fj` | Emax - Emin | 2.13 fJ | 1.60 fJ | at most 3 fJ |
-| `ned_pct` | (Emax - Emin) / Emax | 1.92 % | 2.04 % | at most 2.0 %, open at ss |
-| `nsd_pct` | sigma / mean over the 16 cycles | 0.63 % | 0.67 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.31 %, 0.79 % | 2.44 %, 0.84 % | reported |
-| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.106 | 1.103 | at most 1.05, open |
-| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00016 % | 0.00016 % | at most 0.1 % |
-| `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | at most 0 |
+| figure | meaning | kirpa_and2_1 at tt | at ss | kirpa_xor2_1 at tt | at ss | spec row |
+|---|---|---|---|---|---|---|
+| `mean_fj` | mean energy per cycle | 113.0 fJ | 89.2 fJ | 146.9 fJ | 117.9 fJ | at most 150 fJ |
+| `spread_fj` | Emax - Emin | 2.13 fJ | 1.60 fJ | 1.20 fJ | 0.96 fJ | at most 3 fJ |
+| `ned_pct` | (Emax - Emin) / Emax | 1.92 % | 2.04 % | 0.82 % | 0.82 % | at most 2.0 %, open at ss for the AND2 |
+| `nsd_pct` | sigma / mean over the 16 cycles | 0.63 % | 0.67 % | 0.30 % | 0.30 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.31 %, 0.79 % | 2.44 %, 0.84 % | 1.01 %, 0.37 % | 1.00 %, 0.37 % | reported |
+| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.106 | 1.103 | 1.012 | 1.011 | at most 1.05, open for the AND2 |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00016 % | 0.00016 % | 0.00067 % | 0.00013 % | at most 0.1 % |
+| `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | 0 | 0 | at most 0 |
 
-Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. The values are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance, at the widths that the sizing run of commit ab5919a chose. The `clock` case is the worse of the two at both corners, with inputs falling 0 ps after CLK. The `offset` case alone gives NED 1.63 % at tt and 1.69 % at ss. NED at ss and the input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss).
+Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. The AND2's values are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance, at the widths that the sizing run of commit ab5919a chose. The XOR2's are those of `make energy` at commit 8ad5c13 (`reports/energy/kirpa_xor2_1.md`), at the widths that the sizing run of commit ff934c3 chose. Its worst NED comes from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss. The `clock` case is the worse of the two at both corners, with inputs falling 0 ps after CLK. The `offset` case alone gives NED 1.63 % at tt and 1.69 % at ss. NED at ss and the input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss).
 
 | skew case | NED tt / ss | NSD tt / ss | Emax - Emin tt / ss |
 |---|---|---|---|
 | `skew_a`, A late | 3.21 / 2.78 % | 1.32 / 1.18 % | 3.18 / 2.38 fJ |
 | `skew_b`, B late | 5.46 / 5.79 % | 2.04 / 2.15 % | 5.60 / 4.70 fJ |
+| kirpa_xor2_1, `skew_a`, A late | 1.26 / 1.22 % | 0.43 / 0.40 % | 1.79 / 1.39 fJ |
+| kirpa_xor2_1, `skew_b`, B late | 0.83 / 0.84 % | 0.34 / 0.33 % | 1.22 / 0.98 fJ |
 
-These come from the same run. Every skew figure is worst with inputs falling 0 ps after CLK, except the absolute spread of `skew_a` at ss, which is worst at 1300 ps. With B late the cell fires Y_N on A_N alone whenever A is low, so the late pair meets a network that the data has already chosen.
+The first two rows are the AND2's and come from the same run. Every AND2 skew figure is worst with inputs falling 0 ps after CLK, except the absolute spread of `skew_a` at ss, which is worst at 1300 ps. With B late the AND2 fires Y_N on A_N alone whenever A is low, so the late pair meets a network that the data has already chosen. The XOR2's complete tree waits for both pairs, so its skew figures stay near its bounded ones. With A late it is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
 
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
 The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y`, `Y__label7xt0` and `Y__label7xt1`, joined by resistors. The reader gives each piece to the named net that its resistors join it to, and sums the capacitors of every piece. It stops with an error when a piece's resistors join two named nets, when they join it to none, and when a piece's name begins with another net's name. A capacitor between two pieces of one net is left out and reported.
 
-| pair | kirpa_and2_1 | pieces | resistors | spec row |
-|---|---|---|---|---|
-| Y / Y_N | 0.4343 / 0.4381 fF, 1.0089 | 3 / 3 | 2 / 2 | at most 1.05, worse of the two |
-| dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | 10 / 10 | 11 / 11 | |
-| sy / syn | 0.5470 / 2.0452 fF, 3.74 | 4 / 6 | 3 / 7 | reported, the false top carries more devices |
+| pair | kirpa_and2_1 | pieces | resistors | kirpa_xor2_1 | spec row |
+|---|---|---|---|---|---|
+| Y / Y_N | 0.4343 / 0.4381 fF, 1.0089 | 3 / 3 | 2 / 2 | 0.4355 / 0.4355 fF, 1.0000 | at most 1.05, worse of the two |
+| dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | 10 / 10 | 11 / 11 | 4.6338 / 4.5135 fF, 1.0266 | |
+| sy / syn | 0.5470 / 2.0452 fF, 3.74 | 4 / 6 | 3 / 7 | 2.0988 / 2.2593 fF, 1.0765 | reported |
 
-These are the figures of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance.
+The AND2's figures are those of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance. The AND2's false top carries more devices. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
 
 ### Checks of the energy figures
 
@@ -221,6 +223,15 @@ The run of commit ab5919a scored 112 candidates in 91 min on eight cores, two ca
 | 97, next in NED | 0.57 0.45 0.6 0.51 1.17 0.6 0.42 1.04 0.44 0.58 | 1.95 / 2.09 % | 111.3 / 87.9 fJ | 314 / 496 ps |
 
 These are the sizing run's own figures, at the input offsets of that run (240 ps at tt and 375 ps at ss). `make rebuild` then moved the offsets (`reports/offsets.md`), and the sign-off's figures above are taken at the new ones. The `clock` arrival case binds NED, and it does not depend on the rise offset, so the figures agree. NED stays above the 1.0 % at which its penalty starts and over its bound at ss, which `signoff/pending` records.
+
+The run of commit ff934c3 scored 112 candidates of kirpa_xor2_1 in 66 min on eight cores, two at a time, each in 57 to 86 s while other runs shared the machine. Every candidate met the NED, NSD, spread and input bounds (NED 0.64 to 1.55 %), and 55 of them drew more than 150 fJ at tt. It chose candidate 65.
+
+| candidate | widths (w_precharge to w_out_n, um) | NED tt / ss | energy tt / ss | CLK to Y rise tt / ss |
+|---|---|---|---|---|
+| 65, chosen | 0.44 0.48 0.74 0.42 0.78 0.73 0.43 1.11 0.57 0.62 | 0.82 / 0.82 % | 146.9 / 117.9 fJ | 346 / 555 ps |
+| 59, next in cost | 0.43 0.48 0.61 0.42 0.83 0.83 0.42 1.12 0.57 0.6 | 0.79 / 0.78 % | 148.8 / 119.4 fJ | 347 / 555 ps |
+
+The XOR2's widths list w_b before w_a, in the order of its schematic. A first XOR2 run at commit 1f6cbb3 had a cost that left out the energy budget. It was stopped after 62 candidates, leading with a candidate that drew 154.7 fJ at tt, and the budget joined the penalty before this run. The AND2's run predates that change, and each of its candidates drew less than 150 fJ, so its penalty stays the same.
 
 After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`. Then you run `make rebuild FROM=offsets`, which skips the tables and views, since they do not depend on the offsets. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
 
