@@ -428,9 +428,10 @@ Findings of the review after the sized AND2
        pfets on CLK, XP5 and XP6, in every precharge. Exactly one node
        discharges in each evaluation, so they draw the same charge for
        every vector. The fault ``missing_node_precharge`` removes them,
-       and the row ``skew_wrong_cycles_xor2`` is to catch it. In a scratch
-       run at the starting widths of commit 1f6cbb3, the extracted XOR2
-       without them gave 2 wrong cycles at tt with B late and inputs
+       and the row ``skew_wrong_cycles_xor2`` caught it in the ``signoff
+       run`` of commit 9d1d448, with 1 wrong cycle at tt and 1 at ss. In a
+       scratch run at the starting widths of commit 1f6cbb3, the extracted
+       XOR2 without them gave 2 wrong cycles at tt with B late and inputs
        falling 0 ps after CLK, and NED 6.13 % in that skew case. The carry
        and sum are not built yet.
 

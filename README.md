@@ -187,8 +187,9 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 | `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.74 % against 0.63 % intact at tt) |
 | `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
 | `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41, Y 0.6305 fF against Y_N 0.4457 fF) |
+| `missing_node_precharge` | the XOR2's node precharge XP5 and XP6 removed from schematic, layout and widths | `skew_wrong_cycles_xor2` (1 wrong cycle at tt and 1 at ss) |
 
-The catches are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance. The `long_rail` sums come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532. `missing_bridge` stands in `signoff/pending` until the spread row passes at ss.
+The catches are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance, and for `missing_node_precharge` at commit 9d1d448. The `long_rail` sums come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532. `missing_bridge` stands in `signoff/pending` until the spread row passes at ss.
 
 `make mutants` applies the 17 core mutants of the design review, and XNF2 deleted, to copies of the extracted AND2. It runs each copy at tt through the energy bench and through the CLK-to-output delay deck of `kirpa.characterise`, which the sizing loop also uses, at the centre of the Liberty grid, 100 ps input slew and the spec load. `reports/core_mutants.md` lists what catches each one and names the commit it ran at. CI does not run it.
 
@@ -269,7 +270,16 @@ The run looks up the slowest arc of each kit cell in the kit's own Liberty table
 
 ### Running it
 
-`make compare` compares every pair and fails with a message while a KIRPA cell of a pair has no cell folder, energy report or Liberty cell, so it fails until kirpa_xor2_1 is built. To compare some pairs you name their KIRPA cells, as in `.venv/bin/python -m kirpa.compare --cells kirpa_and2_1 --report reports/kit_comparison.md`. The report lists the pairs that were left out. The committed report compares kirpa_and2_1 alone, and its first lines name the command and the commit.
+`make compare` compares every pair and fails with a message while a KIRPA cell of a pair has no cell folder, energy report or Liberty cell. To compare some pairs you name their KIRPA cells, as in `.venv/bin/python -m kirpa.compare --cells kirpa_and2_1 --report reports/kit_comparison.md`. The report lists the pairs that were left out. The committed report compares both pairs, and its first lines name the command and the commit.
+
+| cell | area | energy per operation tt / ss | NED tt | NSD tt | delay tt / ss |
+|---|---|---|---|---|---|
+| kirpa_xor2_1 | 53.958 um2 | 146.9 / 117.9 fJ | 0.82 % | 0.30 % | 339.5 / 533.4 ps |
+| sky130_fd_sc_hd__xor2_1 | 8.758 um2 | 18.4 / 14.7 fJ | 100 % | 70.5 % | 203.7 / 284.7 ps |
+| kirpa_and2_1 | 46.764 um2 | 113.0 / 89.2 fJ | 1.92 % | 0.63 % | 292.6 / 447.9 ps |
+| sky130_fd_sc_hd__and2_1 | 6.256 um2 | 9.5 / 7.5 fJ | 100 % | 116.7 % | 192.6 / 291.5 ps |
+
+These come from `make compare` at commit 2514744. A KIRPA cell draws eight to twelve times the energy of the kit cell for one operation, on six to eight times its area, and takes 1.5 to 1.9 times as long from its slowest input. In exchange its energy per operation varies by 2.04 % at most (the AND2 at ss), where the kit cell's runs from leakage alone to its full switching energy.
 
 `make test` runs `make compare-built`, which compares the pairs of the cells in `CELLS` and writes `build/compare/kit_comparison.md`. At commit 2ac32bb it took 37 s on two cores for the AND2 pair, and reading one kit Liberty file takes about 9 s of that. `tests/test_compare.py` checks the figures and picks with hand-made cases, and counts one switching cycle of the extracted kit AND2 against C V2 from its extracted wiring, gate areas and load.
 
