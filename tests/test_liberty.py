@@ -28,6 +28,13 @@ def test_library_names():
     assert names == {"tt": "kirpa__tt_025C_1v80", "ss": "kirpa__ss_100C_1v60", "ff": "kirpa__ff_n40C_1v95"}
 
 
+# Functions of every committed cell, as the Liberty writes them
+FUNCTIONS = {
+    "kirpa_and2_1": {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"},
+    "kirpa_xor2_1": {"Y": "CLK & (A & B_N | A_N & B)", "Y_N": "CLK & (A & B | A_N & B_N)"},
+}
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
 def test_committed_library(corner):
     library, grid, cells = liberty.read(LIBRARIES[corner])
@@ -41,22 +48,26 @@ def test_committed_library(corner):
 
     # Check the limits that keep tools inside the tables
     assert float(library["default_max_transition"]) == GRID.slews[-1]
-    for pin in library.get_group("cell").get_groups("pin"):
-        if pin["direction"] == "output":
-            assert float(pin["max_capacitance"]) * 1e3 == pytest.approx(GRID.loads[-1])
+    for group in library.get_groups("cell"):
+        for pin in group.get_groups("pin"):
+            if pin["direction"] == "output":
+                assert float(pin["max_capacitance"]) * 1e3 == pytest.approx(GRID.loads[-1])
 
-    # Check the functions and the tables of each arc
-    cell = cells["kirpa_and2_1"]
-    assert cell.outputs == {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"}
-    assert len(cell.leakage) == 3
-    for timing in cell.timings:
-        expected = ({"cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"}
-                    if timing.related == "CLK" else {"cell_rise", "rise_transition", "rise_power"})
-        assert set(timing.tables) == expected, f"{timing.output} from {timing.related}"
-        for name, table in timing.tables.items():
-            assert len(table) == len(GRID.slews) * len(GRID.loads)
-            if not name.endswith("_power"):
-                assert all(value > 0 for value in table.values()), f"{timing.output} from {timing.related} {name}"
+    # Check the functions and the tables of each arc of every cell
+    assert set(cells) == set(FUNCTIONS)
+    for name, functions in FUNCTIONS.items():
+        cell = cells[name]
+        assert cell.outputs == functions
+        assert len(cell.leakage) == 3
+        for timing in cell.timings:
+            expected = ({"cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_power", "fall_power"}
+                        if timing.related == "CLK" else {"cell_rise", "rise_transition", "rise_power"})
+            assert set(timing.tables) == expected, f"{name} {timing.output} from {timing.related}"
+            for table_name, table in timing.tables.items():
+                assert len(table) == len(GRID.slews) * len(GRID.loads)
+                if not table_name.endswith("_power"):
+                    assert all(value > 0 for value in table.values()), \
+                        f"{name} {timing.output} from {timing.related} {table_name}"
 
 
 def test_functions_use_rails_alone():
