@@ -1,9 +1,7 @@
 """kirpa_and2_1 layout"""
 
-from contextlib import nullcontext
-
 from kirpa.layout import LayoutError
-from kirpa.layout.rules import rule
+from kirpa.layout.slice import half, nfet_top, track_x
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
@@ -59,11 +57,6 @@ UPPER_PADS = [
 ]
 
 
-def track_x(spec, index):
-    """Return the x of a met2 track."""
-    return round(spec.slice.met2_pitch / 2 + index * spec.slice.met2_pitch, 4)
-
-
 def check_tracks(spec):
     """Fail if the spec's met1 grid no longer holds the tracks drawn here."""
     pitch = spec.slice.met1_pitch
@@ -71,16 +64,6 @@ def check_tracks(spec):
         index = (value - pitch / 2) / pitch
         if abs(index - round(index)) > 1e-6:
             raise LayoutError(f"kirpa_and2_1: track at {value} um is off the met1 grid of slice.met1_pitch {pitch} um")
-
-
-def nfet_top(spec):
-    """Return the height of the nsdm band over the nfet row's base: the widest nfet and its implant enclosure."""
-    return round(spec.slice.nfet_width_max + rule("implant_enclose_diff"), 3)
-
-
-def half(canvas, upper):
-    """Return the drawing context of one half."""
-    return canvas.mirrored() if upper else nullcontext()
 
 
 def draw_devices(canvas):

@@ -1,9 +1,8 @@
 """kirpa_xor2_1 layout"""
 
-from contextlib import nullcontext
-
 from kirpa.layout import LayoutError
 from kirpa.layout.rules import rule
+from kirpa.layout.slice import half, nfet_top, track_x
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
@@ -69,11 +68,6 @@ UPPER_PADS = [
 ]
 
 
-def track_x(spec, index):
-    """Return the x of a met2 track."""
-    return round(spec.slice.met2_pitch / 2 + index * spec.slice.met2_pitch, 4)
-
-
 def check_tracks(spec):
     """Fail if the spec's grids no longer hold the rows and stacked columns drawn here."""
     pitch = spec.slice.met1_pitch
@@ -84,16 +78,6 @@ def check_tracks(spec):
     for value, index in ((K3, 4), (G3, 5), (G4, 7), (K5, 8)):
         if abs(track_x(spec, index) - value) > 1e-6:
             raise LayoutError(f"kirpa_xor2_1: column at {value} um is off met2 track {index}")
-
-
-def nfet_top(spec):
-    """Return the height of the nsdm band over the nfet row's base: the widest nfet and its implant enclosure."""
-    return round(spec.slice.nfet_width_max + rule("implant_enclose_diff"), 3)
-
-
-def half(canvas, upper):
-    """Return the drawing context of one half."""
-    return canvas.mirrored() if upper else nullcontext()
 
 
 def draw_devices(canvas):
