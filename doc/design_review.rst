@@ -169,7 +169,16 @@ Findings of the design review
        commit ab5919a scored 112 candidates in 91 min on eight cores, 81
        to 186 s each with two at once. ``make lib`` took 665 s on the RC
        netlist beside a mutant run, and ``make mutants`` 817 s on eight
-       cores.
+       cores. With kirpa_xor2_1, its two arrays and the kit comparison
+       in CI, a clean clone of commit 267b730 with an empty HOME took
+       1075 s the same way: 192 s to set up and build, 155 s of pytest,
+       43 s of ``make compare-built`` and 682 s of ``signoff run``, whose
+       ``spec`` check took 217 s and ``faults`` 386 s for seven entries.
+       The energy benches took 82 s (tt) and 91 s (ss) for the AND2 and
+       101 s and 99 s for the XOR2. The XOR2's sizing run of commit
+       ff934c3 scored 112 candidates in 66 min on eight cores, 57 to 86 s
+       each with two at once, and ``make lib`` took 914 s for both cells
+       beside ``make lib-ff`` (500 s) and the energy benches.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
