@@ -6,12 +6,13 @@ from kirpa.layout.slice import half, nfet_top, track_x
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
-# the false half under a mirror about the VDD line. Both halves hold the
-# same network row, foot, B device, A_N device, top, A device, so the A and
-# A_N gates sit on one met2 track each and rise straight through the
-# middle. The internal nodes swap columns between the halves instead: n1
-# is the lower half's third column and the upper half's fifth, so both
-# nodes jog once in the upper half, on rows that are 0.68 um apart.
+# the false half under a mirror about the VDD line. Both halves order
+# their network row the same way (foot, then the B device, the A_N device,
+# the top and the A device), so the A and A_N gates sit on one met2 track
+# each and rise straight through the middle. The internal nodes swap
+# columns between the halves instead. n1 sits on K3 below and on K5 above,
+# n2 the other way round, so both nodes jog once in the upper half, on
+# rows that are 0.68 um apart.
 
 WIDTH_PITCHES = 15
 
