@@ -12,10 +12,22 @@
 # ground must each come out as one group. The array's CDL names each cell's
 # subcircuit without holding it, and LVS takes that from the cell's own
 # sized CDL.
+#
+# A cell's [ripple] table declares ripple joins. CO = "CI" says that the
+# output at its top edge feeds that input at the bottom edge of the cell
+# above, and only the lower cell's table counts at a junction. Where
+# their metals meet, abutment joins the two into one net, which belongs to
+# the output's groups, so it takes the output's name, numbered with the
+# output's other groups in the order of their lowest instances. Two carries
+# stacked give CI at the bottom, CO_0 from instance 0 into instance 1 and
+# CO_1 at the top. The joined net is an array port with the output's
+# direction. A declared pair whose metals do not meet is an error, and so
+# is every other meeting of two different nets.
 
 import argparse
+import re
 import sys
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import gdstk
@@ -50,6 +62,7 @@ class Array:
     instances: list
     ports: list
     nets: dict
+    joins: list = field(default_factory=list)
 
 
 def check_shape(rows, columns):
@@ -115,8 +128,41 @@ def edge_shapes(canvas):
     }
 
 
+def ripple_joins(description, name):
+    """Return a cell's declared ripple joins, output to input, failing on a garbled table."""
+    table = description.get("ripple", {})
+    if not isinstance(table, dict):
+        raise ArrayError(f"{name}: ripple must be a table of output = input, not {table!r}")
+    ports = description["ports"]
+
+    # Check each entry names two different ports
+    for output, target in table.items():
+        if not isinstance(target, str) or not re.fullmatch(r"[A-Za-z_]\w*", target):
+            raise ArrayError(f"{name}: ripple.{output} = {target!r} is not a port name")
+        if output not in ports:
+            raise ArrayError(f"{name}: ripple output {output} is no port of the cell")
+        if target not in ports:
+            raise ArrayError(f"{name}: ripple input {target} of {output} is no port of the cell")
+        if target == output:
+            raise ArrayError(f"{name}: ripple output {output} feeds itself")
+
+    # Keep outputs and inputs apart, each input fed once
+    fed = {}
+    for output, target in table.items():
+        if output in table.values():
+            raise ArrayError(f"{name}: ripple port {output} is both an output and an input")
+        if target in fed:
+            raise ArrayError(f"{name}: ripple input {target} is fed by both {fed[target]} and {output}")
+        fed[target] = output
+    return dict(table)
+
+
 def group(instances):
-    """Return, for each port, the instance numbers that abutment joins, in groups."""
+    """Return the groups of (port, instance number) that abutment joins, by owning port, and the ripple joins.
+
+    A group belongs to the port of its members, or to the output of the
+    first ripple join in it.
+    """
     ports = list(dict.fromkeys(pin.name for instance in instances for pin in instance.canvas.pins))
     parent = {(pin.name, instance.index): (pin.name, instance.index)
               for instance in instances for pin in instance.canvas.pins}
@@ -126,20 +172,29 @@ def group(instances):
             key = parent[key]
         return key
 
-    # Find each cell's edge metal once
+    # Find each cell's edge metal and ripple joins once
     edges = {canvas.name: edge_shapes(canvas) for canvas, _ in distinct(instances)}
+    ripples = {canvas.name: ripple_joins(description, canvas.name) for canvas, description in distinct(instances)}
 
     # Join the nets of neighbours whose metal meets on the common edge
+    joins = []
     by_place = {(instance.row, instance.column): instance for instance in instances}
     for instance in instances:
         for neighbour, near, far in ((by_place.get((instance.row, instance.column + 1)), "right", "left"),
                                      (by_place.get((instance.row + 1, instance.column)), "top", "bottom")):
             if neighbour is None:
                 continue
+            ripple = ripples[instance.canvas.name] if near == "top" else {}
+            met = set()
             for net, layer, box in edges[instance.canvas.name][near]:
                 for other_net, other_layer, other_box in edges[neighbour.canvas.name][far]:
                     first, second = shifted(box, instance), shifted(other_box, neighbour)
                     if layer != other_layer or not meet(first, second):
+                        continue
+                    joined = (net, instance.index) in parent and (other_net, neighbour.index) in parent
+                    if net != other_net and ripple.get(net) == other_net and joined:
+                        met.add(net)
+                        parent[root((other_net, neighbour.index))] = root((net, instance.index))
                         continue
                     if net != other_net:
                         raise ArrayError(
@@ -152,15 +207,28 @@ def group(instances):
                             f"instances {instance.index} and {neighbour.index}")
                     parent[root((net, neighbour.index))] = root((net, instance.index))
 
+            # Fail on a declared join whose metals miss
+            for output, target in ripple.items():
+                if output not in met:
+                    raise ArrayError(
+                        f"{instance.canvas.name}: ripple output {output} of instance {instance.index} meets no "
+                        f"{target} of {neighbour.canvas.name} in instance {neighbour.index} on the edge between them")
+                joins.append(((output, instance.index), (target, neighbour.index)))
+
+    # Give each joined group to its output
+    owner = {}
+    for output_key, _ in joins:
+        owner.setdefault(root(output_key), output_key[0])
+
     # Collect groups in instance order
-    groups = {}
-    for port in ports:
-        found = {}
-        for instance in instances:
-            if (port, instance.index) in parent:
-                found.setdefault(root((port, instance.index)), []).append(instance.index)
-        groups[port] = list(found.values())
-    return groups
+    groups = {port: {} for port in ports}
+    for instance in instances:
+        for port in ports:
+            key = (port, instance.index)
+            if key in parent:
+                top = root(key)
+                groups[owner.get(top, port)].setdefault(top, []).append(key)
+    return {port: list(found.values()) for port, found in groups.items()}, joins
 
 
 def check_cells(name, cells):
@@ -202,7 +270,7 @@ def plan(name, cells, rows, columns):
     check_count(len(cells), rows, columns)
     check_cells(name, cells)
     instances = place(cells, rows, columns)
-    groups = group(instances)
+    groups, joins = group(instances)
 
     # Name each group, in the cells' port order
     ports, nets = [], {}
@@ -211,20 +279,20 @@ def plan(name, cells, rows, columns):
         for number, members in enumerate(groups[port]):
             net = port if len(groups[port]) == 1 else f"{port}_{number}"
             ports.append(net)
-            for index in members:
-                nets[(port, index)] = net
+            for key in members:
+                nets[key] = net
 
     # Keep supply and ground whole
     description = instances[0].description
     for rail in (description["supply"], description["ground"]):
         if len(groups[rail]) > 1:
-            split = ", ".join(str(members) for members in groups[rail])
+            split = ", ".join(str([index for _, index in members]) for members in groups[rail])
             raise ArrayError(f"{name}: {rail} pins do not meet across every junction, so the array would have "
                              f"{len(groups[rail])} {rail} nets, of instances {split}")
 
     # Bound the array by its widest row
     width = snap(max(instance.x + instance.canvas.width for instance in instances))
-    return Array(name, width, snap(rows * instances[0].canvas.height), instances, ports, nets)
+    return Array(name, width, snap(rows * instances[0].canvas.height), instances, ports, nets, joins)
 
 
 def render(array):
@@ -268,15 +336,31 @@ def cdl_text(array, generator):
 
 
 def directions(array):
-    """Return the LEF direction of each array port, which every cell on it must give alike."""
+    """Return the LEF direction of each array port, which every cell on it must give alike.
+
+    A ripple input reads its joined net, which takes the direction of the
+    output that drives it.
+    """
     cell_directions = {canvas.name: lef.directions(description) for canvas, description in distinct(array.instances)}
+    drivers = {output for output, _ in array.joins}
+    readers = {target for _, target in array.joins}
     result, source = {}, {}
     for instance in array.instances:
         name = instance.canvas.name
         for port in instance.description["ports"]:
             if port not in cell_directions[name]:
                 raise ArrayError(f"{name}: port {port} has no direction in the cell description")
-            net, direction = array.nets[(port, instance.index)], cell_directions[name][port]
+            key = (port, instance.index)
+            net, direction = array.nets[key], cell_directions[name][port]
+
+            # Check both ends of each ripple join
+            if key in drivers and direction != "OUTPUT":
+                raise ArrayError(f"{name}: ripple output {port} is {direction}, not OUTPUT")
+            if key in readers:
+                if direction != "INPUT":
+                    raise ArrayError(f"{name}: ripple input {port} is {direction}, not INPUT")
+                continue
+
             if result.setdefault(net, direction) != direction:
                 raise ArrayError(f"{array.name}: {net} is {direction} in {name} and {result[net]} in {source[net]}")
             source.setdefault(net, name)

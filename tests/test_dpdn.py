@@ -14,6 +14,8 @@ CELL = ROOT / "cells" / "and2"
 SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
 XOR2 = ROOT / "cells" / "xor2"
 XOR2_SIZES = ROOT / "sizes" / "kirpa_xor2_1.toml"
+CARRY = ROOT / "cells" / "carry"
+CARRY_SIZES = ROOT / "sizes" / "kirpa_carry_1.toml"
 CASES = ROOT / "tests" / "cases" / "dpdn"
 CASE_SIZES = ROOT / "tests" / "cases" / "starting_sizes.toml"
 
@@ -48,8 +50,9 @@ def results(subckt, cell):
 
 
 @pytest.mark.parametrize("cell_dir, sizes", [(CELL, None), (CELL, SIZES), (CASES / "or2", None),
-                                             (XOR2, None), (XOR2, XOR2_SIZES)],
-                         ids=["and2_symbolic", "and2_sized", "or2_symbolic", "xor2_symbolic", "xor2_sized"])
+                                             (XOR2, None), (XOR2, XOR2_SIZES), (CARRY, CARRY_SIZES)],
+                         ids=["and2_symbolic", "and2_sized", "or2_symbolic", "xor2_symbolic", "xor2_sized",
+                              "carry_sized"])
 def test_good_cell_passes_all_checks(cell_dir, sizes):
     found = results(*load(cell_dir, sizes))
     assert tuple(found) == CHECKS

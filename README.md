@@ -17,6 +17,8 @@ Every other cell of the plan, and every unmet figure, is listed in `signoff/pend
 
 An array may mix cells. You list it in the Makefile's `ARRAYS` as `name:cells:rows:columns`, where cells is one cell for every instance or one cell for each, joined by `+`, bottom left first, left to right and then up. Every row is one slice high, and each column is as wide as its widest cell, so a narrower cell in a stacked column leaves empty space on its right. Abutment joins a port of two neighbours where metal of that net meets on their common edge. A port that comes out in several groups takes the group number, as CLK_0 and CLK_1 for the two spines of kirpa_xor2_1_by_and2, and VDD and VSS must each come out as one net. The array's CDL names each cell's subcircuit without holding it, and LVS reads it from that cell's sized CDL.
 
+A cell passes signals up through the slice edge by declaring them in the `[ripple]` table of its `cell.toml`. Each entry, as `CO = "CI"` in kirpa_carry_1, says that the output at the cell's top edge feeds that input at the bottom edge of the cell above. Where their metals meet, the two become one net, which takes the lower instance's output name and is numbered with that output's other groups. Two carries stacked thus have CI and CI_N at the bottom, CO_0 and CO_N_0 between the instances, and CO_1 and CO_N_1 at the top. The joined net is an array port with the output's direction in the LEF and Verilog. Only the lower cell's table counts. The build fails when a declared output's metal misses the input above it, and on every other meeting of two different nets.
+
 ## kirpa_and2_1
 
 While CLK is low the cell precharges and both outputs are low. While CLK is high, once each input pair has one rail high, exactly one output rises.
