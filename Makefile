@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/installed
 
 # Cells of the first release that are built so far, as folder:cell
-CELLS := and2:kirpa_and2_1 xor2:kirpa_xor2_1
+CELLS := and2:kirpa_and2_1 xor2:kirpa_xor2_1 carry:kirpa_carry_1
 NAMES := $(foreach entry,$(CELLS),$(word 2,$(subst :, ,$(entry))))
 
 CDL := $(foreach name,$(NAMES),build/cdl/$(name).cdl)

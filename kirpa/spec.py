@@ -61,6 +61,14 @@ KEYS = {
     "slice.clk_track": Key("integer", at_least=0),
     "slice.nfet_width_max": Key("length", above=0),
     "slice.pfet_width_max": Key("length", above=0),
+    "slice.ripple_true_track": Key("integer", at_least=0),
+    "slice.ripple_false_track": Key("integer", at_least=0),
+    "slice.handoff.A": Key("length", above=0),
+    "slice.handoff.A_N": Key("length", above=0),
+    "slice.handoff.B": Key("length", above=0),
+    "slice.handoff.B_N": Key("length", above=0),
+    "slice.handoff.CI": Key("length", above=0),
+    "slice.handoff.CI_N": Key("length", above=0),
     "bench.cycle": Key("time", above=0),
     "bench.load": Key("capacitance", above=0),
     "bench.max_step": Key("time", above=0),
@@ -137,6 +145,9 @@ class Slice:
     clk_track: int
     nfet_width_max: float
     pfet_width_max: float
+    ripple_true_track: int
+    ripple_false_track: int
+    handoff: dict
 
 
 @dataclass(frozen=True)
@@ -503,7 +514,7 @@ def load(path="spec/kirpa.toml"):
         vdd=values["supply.vdd"],
         corners={name: Corner(name=name, **section(f"corners.{name}")) for name in corners},
         devices=Devices(**section("devices")),
-        slice=Slice(**section("slice")),
+        slice=Slice(**section("slice"), handoff=section("slice.handoff")),
         bench=Bench(
             **section("bench"),
             offsets={name: Offsets(**section(f"bench.offsets.{name}")) for name in corners},

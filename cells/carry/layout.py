@@ -1,0 +1,412 @@
+"""kirpa_carry_1 layout"""
+
+from kirpa.layout import LayoutError
+from kirpa.layout.rules import rule
+from kirpa.layout.slice import frame, half, nfet_top, track_x
+
+# The true half (dy, sy, CO) lies below the VDD rail and the false half
+# (dyn, syn, CO_N) above it, as its mirror image. The inverter and the foot
+# sit on the left, the network in the middle, and the strip (top bridge and
+# cross-coupled nfet) with its pfet on the right, so that the six input
+# rails leave through the right edge on met1 rows that cross no core wiring.
+#
+# Each input pair has gates in both halves at mirrored columns, a true gate
+# below where the false rail has one above. Both rails of a pair cross on
+# met2 tracks between their gate columns, and each runs one stub in each
+# half, so every rail carries the same met1 and met2 lengths.
+#
+# The ripple pair follows the floorplan: CI and CI_N enter at the bottom
+# edge on met2 tracks 5 and 4, and CO and CO_N leave at the top edge on the
+# same tracks, each straight up from its stub. CI jogs over the bottom rail
+# to track 6, and CI_N moves to track 3 at its lower gate. Dummy met1 on
+# CO_N's lane and on CI makes up for the differences.
+
+WIDTH_PITCHES = 22
+
+# Contact columns of the network row
+K0, K1, K2, K3, K4, K5 = 0.33, 0.89, 1.45, 3.01, 3.57, 4.25
+K6, K7, K8, K9 = 4.81, 5.37, 5.93, 6.93
+
+# Contact columns of the strip and the pfet rows
+S0, S1, S2 = 7.57, 8.17, 8.77
+Q0, Q1, Q2 = 4.37, 4.83, 5.29
+
+# Gates, midway between their contacts
+G0, G1, G2, G3, G4, G5, G6, G7, G8 = [
+    round((a + b) / 2, 3)
+    for a, b in ((K0, K1), (K1, K2), (K2, K3), (K3, K4), (K4, K5), (K5, K6), (K6, K7), (K7, K8), (K8, K9))]
+GS0, GS1 = round((S0 + S1) / 2, 3), round((S1 + S2) / 2, 3)
+GQ0, GQ1 = round((Q0 + Q1) / 2, 3), round((Q1 + Q2) / 2, 3)
+
+# Diffusion edges and pad rows
+NFET_BASE = 0.40
+PFET_BASE = 3.495
+INVERTER_PAD = 0.71
+PAD_HALF = 0.175
+
+# Met1 rows, 0.34 um apart from 0.17 um, and the row of the node
+# precharge drains, off the grid to clear the B pads' mcons on row 8
+R1, R2, R3, R4, R5, R6, R7, R8, R9 = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89, 3.23
+NODE_ROW = 3.35
+
+# Where CO_N's met2 starts in the lower half, clear of CI_N on the same
+# track, and the dummy met1 on CO_N's lane that balances CO's longer route
+CO_N_START = 2.31
+CO_N_DUMMY = 1.5
+
+# CI's row 6 runs on to the left by this much, the length that CI_N's
+# lower stub has over CI's jog and upper stub
+CI_EXTRA = 0.78
+
+# Taps
+TAP_LEFT, TAP_RIGHT = 9.185, 9.455
+
+# Met2 tracks by use
+TRACKS = {"CO": 5, "CO_N": 4, "CI_N_inner": 3, "CI_inner": 6, "n2": 9, "n1": 11, "A_N": 14,
+          "sy": 16, "syn": 17, "dy": 19, "dyn": 20}
+VDD_TRACK = 15
+
+# Met2 wires off the track grid: the foot between the network's first
+# columns, and A where its via clears the B_N pad's mcon
+FOOT_X = 3.84
+A_X = 6.11
+
+# Gate pads of the lower half: gate x, pad row, row of its mcon (None for
+# none), side of the device it serves, net; the upper half takes the same
+# rows with its own nets
+PADS = [
+    (G1, R7, R7, "n", ("CLK", "CLK")),
+    (G2, R5, R5, "n", ("CI_N", "CI")),
+    (G3, R7, R8, "n", ("B", "B_N")),
+    (G4, R5, R5, "n", ("A", "A_N")),
+    (G5, R5, R6, "n", ("CI", "CI_N")),
+    (G6, R5, R5, "n", ("A", "A_N")),
+    (G7, R7, R8, "n", ("B", "B_N")),
+    (G8, R5, R7, "n", ("A_N", "A")),
+    (GS1, R5, R5, "n", ("dyn", "dy")),
+]
+
+
+def check_tracks(spec):
+    """Fail if the spec's grids no longer hold the rows and tracks drawn here."""
+    pitch = spec.slice.met1_pitch
+    for value in (R1, R2, R3, R4, R5, R6, R7, R8, R9):
+        index = (value - pitch / 2) / pitch
+        if abs(index - round(index)) > 1e-6:
+            raise LayoutError(f"kirpa_carry_1: row at {value} um is off the met1 grid of slice.met1_pitch {pitch} um")
+    handoff = spec.slice.handoff
+    expected = {"CI": R6, "A_N": R7, "B": R8}
+    for rail, row in expected.items():
+        if abs(handoff[rail] - row) > 1e-6:
+            raise LayoutError(f"kirpa_carry_1: {rail} leaves the right edge on row {row} um, "
+                              f"but slice.handoff puts it at {handoff[rail]} um")
+    height = spec.slice.pitch
+    for rail, row in {"CI_N": R6, "A": R7, "B_N": R8}.items():
+        if abs(handoff[rail] - (height - row)) > 1e-6:
+            raise LayoutError(f"kirpa_carry_1: {rail} leaves the right edge on row {height - row:.2f} um, "
+                              f"but slice.handoff puts it at {handoff[rail]} um")
+    for rail, index in (("CO", spec.slice.ripple_true_track), ("CO_N", spec.slice.ripple_false_track)):
+        if TRACKS[rail] != index:
+            raise LayoutError(f"kirpa_carry_1: the ripple pair crosses the slice edge on met2 track "
+                              f"{TRACKS[rail]}, but the spec puts it on {index}")
+
+
+def tracks(spec):
+    """Return the x of every met2 wire by use."""
+    found = {name: track_x(spec, index) for name, index in TRACKS.items()}
+    return {**found, "foot": FOOT_X, "A": A_X}
+
+
+def draw_devices(canvas):
+    """Place every schematic device in its half."""
+
+    # Lower half: the true branch
+    canvas.row("n", NFET_BASE, +1,
+               ["CO", "XNCO", "VSS", "XNF1", "foot", "XBC1", "n2", "XMB2", "foot", "XMA2", "n2", "XMC", "sy",
+                "XMA1", "n1", "XMB1", "foot", "XBA1", "n1"],
+               [K0, K1, K2, K3, K4, K5, K6, K7, K8, K9])
+    canvas.row("n", NFET_BASE, +1, ["syn", "XN5", "sy", "XN3", "dy"], [S0, S1, S2])
+    canvas.row("p", PFET_BASE, -1, ["CO", "XPCO", "VDD", "XP1", "dy"], [K0, K1, K2])
+    canvas.row("p", PFET_BASE, -1, ["n2", "XP7", "VDD", "XP5", "n1"], [Q0, Q1, Q2])
+    canvas.row("p", PFET_BASE, -1, ["VDD", "XP3", "dy"], [S1, S2])
+
+    # Upper half: the false branch
+    with canvas.mirrored():
+        canvas.row("n", NFET_BASE, +1,
+                   ["CO_N", "XNCON", "VSS", "XNF2", "foot", "XBC2", "n4", "XMBN2", "foot", "XMAN2", "n4", "XMCN",
+                    "syn", "XMAN1", "n3", "XMBN1", "foot", "XBA2", "n3"],
+                   [K0, K1, K2, K3, K4, K5, K6, K7, K8, K9])
+        canvas.row("n", NFET_BASE, +1, ["sy", "XN6", "syn", "XN4", "dyn"], [S0, S1, S2])
+        canvas.row("p", PFET_BASE, -1, ["CO_N", "XPCON", "VDD", "XP2", "dyn"], [K0, K1, K2])
+        canvas.row("p", PFET_BASE, -1, ["n4", "XP8", "VDD", "XP6", "n3"], [Q0, Q1, Q2])
+        canvas.row("p", PFET_BASE, -1, ["VDD", "XP4", "dyn"], [S1, S2])
+
+
+def draw_gates(canvas):
+    """Draw the gate pads, the poly that reaches them, the CLK bar and the top bridges' VDD gate."""
+    middle = canvas.height / 2
+    bar = rule("poly_width") / 2
+    for upper in (False, True):
+        with half(canvas, upper):
+            for x, row, contact, side, nets in PADS:
+                net = nets[1] if upper else nets[0]
+                canvas.poly_contact(x, row, net)
+                canvas.gate_link(x, NFET_BASE, row)
+                if contact != row:
+                    canvas.box("li1", x - 0.085, row, x + 0.085, contact + 0.175, net)
+
+            # Inverter pad, and the gates that nfet and pfet share
+            canvas.poly_contact(INVERTER_PAD, R5, "dyn" if upper else "dy")
+            canvas.gate_link(G0, NFET_BASE, PFET_BASE)
+            canvas.gate_link(G1, NFET_BASE, PFET_BASE)
+            canvas.gate_link(GS1, NFET_BASE, PFET_BASE)
+
+            # Run the precharge gates up to the bar
+            for x in (G1, GQ0, GQ1):
+                canvas.gate_link(x, PFET_BASE, middle + bar)
+
+    # Join the precharge gates on the VDD line, under the rail
+    canvas.box("poly", G1 - bar, middle - bar, GQ1 + bar, middle + bar, "CLK")
+
+    # Run the top bridges' gates through the middle to one contact under the VDD rail
+    canvas.gate_link(GS0, NFET_BASE, canvas.height - NFET_BASE)
+    canvas.poly_contact(GS0, middle, "VDD")
+    canvas.box("li1", GS0 - 0.085, middle - 0.265, S1 + 0.085, middle + 0.265, "VDD")
+
+
+def draw_supplies(canvas, spec):
+    """Draw the slice frame, the implants and the source contacts."""
+    height = canvas.height
+    middle = height / 2
+    implant = rule("implant_enclose_diff")
+    frame(canvas, spec, TAP_LEFT, TAP_RIGHT, vdd_track=VDD_TRACK)
+
+    # Implants
+    pfet_bottom = PFET_BASE - spec.slice.pfet_width_max - implant
+    for upper in (False, True):
+        with half(canvas, upper):
+            canvas.box("nsdm", 0, 0.275, TAP_LEFT - implant, NFET_BASE + nfet_top(spec))
+            canvas.box("psdm", 0, pfet_bottom, S2 + rule("licon") / 2 + rule("diff_enclose_contact_end") + implant,
+                       PFET_BASE + implant)
+
+    # Sources to the VSS half rails
+    for upper in (False, True):
+        with half(canvas, upper):
+            canvas.mcon(K1, 0.17, net="VSS")
+            canvas.box("li1", K1 - 0.085, 0.085, K1 + 0.085, 0.60, "VSS")
+
+    # Sources to the VDD rail
+    for upper in (False, True):
+        with half(canvas, upper):
+            for x in (K1, Q1, S1):
+                canvas.box("li1", x - 0.085, 3.05, x + 0.085, middle + 0.085, "VDD")
+    for x in (K1, Q1, S1):
+        canvas.mcon(x, middle, net="VDD")
+
+
+def draw_inputs(canvas, spec):
+    """Route the three input pairs: crossings, stubs, handoffs to the right edge and pins."""
+    width, height = canvas.width, canvas.height
+    t = tracks(spec)
+    ci_n_edge = t["CO_N"]
+
+    # Pad mcons, both halves
+    for upper in (False, True):
+        with half(canvas, upper):
+            for x, row, contact, side, nets in PADS[1:8]:
+                canvas.mcon(x, contact, net=nets[1] if upper else nets[0])
+
+    # A pair: the link over the A gates on row 5 and the stub from the A_N gate on row 7
+    canvas.hwire("met1", R5, G4, t["A"], net="A")
+    canvas.via(t["A"], R5, net="A")
+    canvas.hwire("met1", R7, G8, width, net="A_N")
+    canvas.via(t["A_N"], R7, net="A_N")
+    canvas.vwire("met2", t["A"], R5, height - R7, net="A")
+    canvas.vwire("met2", t["A_N"], R7, height - R5, net="A_N")
+    with canvas.mirrored():
+        canvas.hwire("met1", R5, G4, t["A_N"], net="A_N")
+        canvas.via(t["A_N"], R5, net="A_N")
+        canvas.hwire("met1", R7, t["A"] - (t["A_N"] - G8), width, net="A")
+        strap(canvas, t["A"], G8, R7, "A")
+        canvas.via(t["A"], R7, net="A")
+
+    # B pair: each rail stays in its half, on row 8 to the right edge
+    canvas.hwire("met1", R8, G3, width, net="B")
+    with canvas.mirrored():
+        canvas.hwire("met1", R8, G3, width, net="B_N")
+
+    # CI: in on its edge track, over the bottom rail to its inner track,
+    # row 6 to the right edge below and row 5 to its gate above
+    ci_edge, ci_inner = t["CO"], t["CI_inner"]
+    canvas.box("met2", ci_edge - 0.07, 0, ci_edge + 0.07, R1, "CI")
+    canvas.via(ci_edge, R1, net="CI")
+    canvas.hwire("met1", R1, ci_edge, ci_inner, net="CI")
+    canvas.via(ci_inner, R1, net="CI")
+    canvas.vwire("met2", ci_inner, R1, height - R5, net="CI")
+    canvas.hwire("met1", R6, ci_inner - CI_EXTRA, width, net="CI")
+    canvas.via(ci_inner, R6, net="CI")
+    with canvas.mirrored():
+        strap(canvas, G2, ci_inner, R5, "CI")
+        canvas.via(ci_inner, R5, net="CI")
+
+    # CI_N: up its edge track to its lower gate on row 5, on to the inner
+    # track, which runs to row 6 above and on as far as CI's inner track
+    inner = t["CI_N_inner"]
+    canvas.box("met2", ci_n_edge - 0.07, 0, ci_n_edge + 0.07, R5, "CI_N")
+    canvas.via(ci_n_edge, R5, net="CI_N")
+    canvas.hwire("met1", R5, inner, G2, net="CI_N")
+    canvas.via(inner, R5, net="CI_N")
+    canvas.vwire("met2", inner, R5, height - R5, net="CI_N")
+    with canvas.mirrored():
+        canvas.hwire("met1", R6, inner, width, net="CI_N")
+        canvas.via(inner, R6, net="CI_N")
+
+    # Pins: the ripple inputs on the bottom edge, the handoffs on the right edge
+    canvas.pin("CI", "met2", ci_edge - 0.07, 0, ci_edge + 0.07, 0.5)
+    canvas.pin("CI_N", "met2", ci_n_edge - 0.07, 0, ci_n_edge + 0.07, 0.5)
+    for name, row in (("CI", R6), ("A_N", R7), ("B", R8)):
+        canvas.pin(name, "met1", width - 0.3, row - 0.07, width, row + 0.07)
+    with canvas.mirrored():
+        for name, row in (("CI_N", R6), ("A", R7), ("B_N", R8)):
+            canvas.pin(name, "met1", width - 0.3, row - 0.07, width, row + 0.07)
+
+
+def strap(canvas, x0, x1, y, net):
+    """Join an mcon and a via on one row with met1 as tall as the mcon's, so that no notch stays between them."""
+    canvas.box("met1", min(x0, x1) - 0.145, y - 0.115, max(x0, x1) + 0.145, y + 0.115, net)
+
+
+def draw_outputs(canvas, spec):
+    """Draw the output lanes, their stubs and the ripple pair's exit through the top edge."""
+    height = canvas.height
+    top = PFET_BASE + 0.02
+    t = tracks(spec)
+
+    # Lanes on li1, with a stub on row 3 from each to its track
+    for upper, name in ((False, "CO"), (True, "CO_N")):
+        with half(canvas, upper):
+            canvas.box("li1", K0 - 0.085, 0.445, K0 + 0.085, top, name)
+            canvas.mcon(K0, R3, net=name)
+            canvas.hwire("met1", R3, K0, t[name], net=name)
+            canvas.via(t[name], R3, net=name)
+
+    # Both run straight to the top edge, CO_N from the lower half as well
+    canvas.vwire("met2", t["CO"], R3, height, net="CO")
+    canvas.vwire("met2", t["CO_N"], CO_N_START, height, net="CO_N")
+
+    # Dummy met1 on CO_N's lane
+    with canvas.mirrored():
+        canvas.vwire("met1", K0, R3, R3 + CO_N_DUMMY, net="CO_N")
+
+    # Pins on the top edge
+    canvas.pin("CO", "met2", t["CO"] - 0.07, height - 0.5, t["CO"] + 0.07, height)
+    canvas.pin("CO_N", "met2", t["CO_N"] - 0.07, height - 0.5, t["CO_N"] + 0.07, height)
+
+
+def draw_dynamic(canvas, spec):
+    """Route dy and dyn: inverter pad, pfet drains, strip drain and the far gates."""
+    height = canvas.height
+    t = tracks(spec)
+    reach = max(t["dy"], t["dyn"])
+    for upper, name, own, far in ((False, "dy", "dy", "dyn"), (True, "dyn", "dyn", "dy")):
+        with half(canvas, upper):
+            # Inverter pad up to the left pfet's drain on row 9
+            canvas.mcon(INVERTER_PAD, R5, net=name)
+            canvas.vwire("met1", INVERTER_PAD, R4, R9, net=name)
+            canvas.hwire("met1", R9, INVERTER_PAD, K2, net=name)
+            canvas.mcon(K2, R9, net=name)
+
+            # Row 4 across the cell, up from the strip's drain
+            canvas.hwire("met1", R4, INVERTER_PAD, reach, net=name)
+            canvas.mcon(S2, R1, net=name)
+            canvas.vwire("met1", S2, R1, R4, net=name)
+
+            # Strip pfet's drain on row 9
+            canvas.mcon(S2, R9, net=name)
+            canvas.hwire("met1", R9, S2, reach, net=name)
+
+            # Far gate pad of the strip, run to the far node's track
+            canvas.mcon(GS1, R5, net=far)
+            canvas.hwire("met1", R5, GS1, reach, net=far)
+
+    # Lower half: dy's vias, dyn's via at the pad
+    canvas.via(t["dy"], R4, net="dy")
+    canvas.via(t["dy"], R9, net="dy")
+    canvas.via(t["dyn"], R5, net="dyn")
+    with canvas.mirrored():
+        canvas.via(t["dyn"], R4, net="dyn")
+        canvas.via(t["dyn"], R9, net="dyn")
+        canvas.via(t["dy"], R5, net="dy")
+    canvas.vwire("met2", t["dy"], R4, height - R5, net="dy")
+    canvas.vwire("met2", t["dyn"], R5, height - R4, net="dyn")
+
+
+def reach_row(canvas, x, row, net):
+    """Run a contact column's li1 up to a row, for narrow devices."""
+    canvas.box("li1", x - 0.085, 0.70, x + 0.085, row + 0.085, net)
+
+
+def draw_nets(canvas, spec):
+    """Route the foot, the internal nodes and the network tops."""
+    height = canvas.height
+    t = tracks(spec)
+
+    # CLK pads to the spine
+    clock = track_x(spec, spec.slice.clk_track)
+    for upper in (False, True):
+        with half(canvas, upper):
+            canvas.mcon(G1, R7, net="CLK")
+            canvas.via(clock, R7, net="CLK")
+
+    # Foot: each half's three columns on row 2 to one track
+    for upper in (False, True):
+        with half(canvas, upper):
+            for x in (K2, K4, K8):
+                canvas.mcon(x, R2, net="foot")
+            canvas.hwire("met1", R2, K2, K8, net="foot")
+            canvas.via(t["foot"], R2, net="foot")
+    canvas.vwire("met2", t["foot"], R2, height - R2, net="foot")
+
+
+
+    # Internal nodes: two columns on row 3, a local track up to the node precharge drain
+    for upper, first, second in ((False, "n2", "n1"), (True, "n4", "n3")):
+        with half(canvas, upper):
+            for node, columns, track, drain in ((first, (K3, K5), t["n2"], Q0), (second, (K7, K9), t["n1"], Q2)):
+                for x in columns:
+                    reach_row(canvas, x, R3, node)
+                    canvas.mcon(x, R3, net=node)
+                canvas.hwire("met1", R3, min(columns[0], track), columns[1], net=node)
+                canvas.via(track, R3, net=node)
+                canvas.vwire("met2", track, R3, NODE_ROW, net=node)
+                canvas.via(track, NODE_ROW, net=node)
+                canvas.mcon(drain, NODE_ROW, net=node)
+
+    # Network tops: the own half's network and strip columns on row 1, the
+    # other half's bridge column on row 3, run on as far as the other track
+    for upper, own, other in ((False, "sy", "syn"), (True, "syn", "sy")):
+        with half(canvas, upper):
+            canvas.mcon(K6, R1, net=own)
+            canvas.mcon(S1, R1, net=own)
+            canvas.hwire("met1", R1, K6, S1, net=own)
+            canvas.via(t[own], R1, net=own)
+            reach_row(canvas, S0, R3, other)
+            canvas.mcon(S0, R3, net=other)
+            canvas.hwire("met1", R3, S0, t["syn"], net=other)
+    canvas.via(t["syn"], R3, net="syn")
+    with canvas.mirrored():
+        canvas.via(t["sy"], R3, net="sy")
+    canvas.vwire("met2", t["sy"], R1, height - R3, net="sy")
+    canvas.vwire("met2", t["syn"], R3, height - R1, net="syn")
+
+
+def draw(canvas, spec):
+    """Draw kirpa_carry_1 on the canvas."""
+    check_tracks(spec)
+    draw_devices(canvas)
+    draw_gates(canvas)
+    draw_supplies(canvas, spec)
+    draw_inputs(canvas, spec)
+    draw_outputs(canvas, spec)
+    draw_dynamic(canvas, spec)
+    draw_nets(canvas, spec)
