@@ -52,7 +52,8 @@ NODE_ROW = 3.35
 # Where CO_N's met2 starts in the lower half, clear of CI_N on the same
 # track, and the dummy met1 on CO_N's lane that balances CO's longer route
 CO_N_START = 2.31
-CO_N_DUMMY = 1.5
+CO_N_DUMMY = 1.9
+CO_N_SPUR = 0.8
 
 # CI's row 6 runs on to the left by this much, the length that CI_N's
 # lower stub has over CI's jog and upper stub
@@ -294,9 +295,12 @@ def draw_outputs(canvas, spec):
     canvas.vwire("met2", t["CO"], R3, height, net="CO")
     canvas.vwire("met2", t["CO_N"], CO_N_START, height, net="CO_N")
 
-    # Dummy met1 on CO_N's lane
+    # Dummy met1 on CO_N's lane, and dummy met2 up the free top of CI_N's
+    # inner track, for the met2 that CO has below CO_N's start
     with canvas.mirrored():
         canvas.vwire("met1", K0, R3, R3 + CO_N_DUMMY, net="CO_N")
+        canvas.hwire("met2", R3, t["CI_N_inner"], t["CO_N"], net="CO_N")
+        canvas.vwire("met2", t["CI_N_inner"], R3, R3 - CO_N_SPUR, net="CO_N")
 
     # Pins on the top edge
     canvas.pin("CO", "met2", t["CO"] - 0.07, height - 0.5, t["CO"] + 0.07, height)
