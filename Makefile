@@ -40,7 +40,8 @@ CHARACTERISER := $(SOURCES) benches/characterise.sp.in $(DESCRIPTIONS)
 # Arrays of abutted slices, as name:cells:rows:columns, where cells is one
 # cell for every instance or one for each, joined by +, bottom left first
 ARRAYS := kirpa_and2_1_stack2:kirpa_and2_1:2:1 kirpa_and2_1_row2:kirpa_and2_1:1:2 \
-	kirpa_xor2_1_on_and2:kirpa_and2_1+kirpa_xor2_1:2:1 kirpa_xor2_1_by_and2:kirpa_and2_1+kirpa_xor2_1:1:2
+	kirpa_xor2_1_on_and2:kirpa_and2_1+kirpa_xor2_1:2:1 kirpa_xor2_1_by_and2:kirpa_and2_1+kirpa_xor2_1:1:2 \
+	kirpa_carry_1_stack2:kirpa_carry_1:2:1
 ARRAY_NAMES := $(foreach entry,$(ARRAYS),$(word 1,$(subst :, ,$(entry))))
 ARRAY_CDL := $(foreach name,$(ARRAY_NAMES),build/cdl/$(name).cdl)
 ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)

@@ -193,8 +193,8 @@ def draw_supplies(canvas, spec):
     # Sources to the VSS half rails
     for upper in (False, True):
         with half(canvas, upper):
-            canvas.mcon(K1, 0.17, net="VSS")
-            canvas.box("li1", K1 - 0.085, 0.085, K1 + 0.085, 0.60, "VSS")
+            canvas.mcon(K1, 0.185, net="VSS")
+            canvas.box("li1", K1 - 0.085, 0.10, K1 + 0.085, 0.60, "VSS")
 
     # Sources to the VDD rail
     for upper in (False, True):
