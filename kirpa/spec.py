@@ -406,6 +406,32 @@ def consistency(values, corners):
                 f"{show(values['devices.width_min'], 'um')} to {show(values['devices.width_max'], 'um')}"
             )
 
+    # Check the ripple tracks against each other and the CLK spine
+    true, false = values["slice.ripple_true_track"], values["slice.ripple_false_track"]
+    if true == false:
+        problems.append(f"slice.ripple_false_track: {false} is the true rail's track as well")
+    for key, track in (("slice.ripple_true_track", true), ("slice.ripple_false_track", false)):
+        if track == values["slice.clk_track"]:
+            problems.append(f"{key}: {track} is the CLK spine's track, slice.clk_track")
+
+    # Check the handoff rows: on the met1 grid, clear of the rails, one rail each
+    step = values["slice.met1_pitch"]
+    middle = pitch / 2
+    vss, vdd = values["slice.vss_rail_width"] / 2, values["slice.vdd_rail_width"] / 2
+    rows = {key: value for key, value in values.items() if key.startswith("slice.handoff.")}
+    for key, row in rows.items():
+        index = (row - step / 2) / step
+        if abs(index - round(index)) > PITCH_TOLERANCE:
+            problems.append(f"{key}: {show(row, 'um')} is off the met1 grid of slice.met1_pitch {show(step, 'um')}")
+        elif not (vss < row < middle - vdd or middle + vdd < row < pitch - vss):
+            problems.append(f"{key}: {show(row, 'um')} lies on a supply rail")
+    seen = {}
+    for key, row in rows.items():
+        other = next((name for name, value in seen.items() if abs(value - row) < PITCH_TOLERANCE), None)
+        if other:
+            problems.append(f"{key}: {show(row, 'um')} is the row of {other} as well")
+        seen[key] = row
+
     # Check the characterisation grid and its points
     for axis in ("slews", "loads"):
         grid = values[f"characterise.{axis}"]

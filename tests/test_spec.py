@@ -42,6 +42,11 @@ BROKEN = [
     ("falls_past_half_cycle", "bench.offsets.ss.falls", "reaches into the next evaluation"),
     ("energy_wrong_unit", "targets.energy_max_two_pairs", "wrong unit 'fW'"),
     ("output_thresholds_swapped", "bench.output_low", "must rise"),
+    ("handoff_off_grid", "slice.handoff.CI", "off the met1 grid"),
+    ("handoff_on_rail", "slice.handoff.A", "lies on a supply rail"),
+    ("handoff_twice", "slice.handoff.B_N", "the row of slice.handoff.B"),
+    ("ripple_on_clock", "slice.ripple_true_track", "CLK spine's track"),
+    ("ripple_same_track", "slice.ripple_false_track", "true rail's track as well"),
 ]
 
 
@@ -116,6 +121,13 @@ def test_energy_sweep_and_budgets():
     assert values.targets.absolute_spread_max_three_pairs == 5.0
     assert values.unit("targets.energy_max_two_pairs") == "fJ"
     assert values.bench.warmup_cycles == 2
+
+
+def test_handoff_row_beside_rail_passes():
+    values = spec.load(CASES / "handoff_below_rail.toml")
+    print(f"A hands off on {values.slice.handoff['A']} um, below the VDD rail")
+    assert values.slice.handoff["A"] == pytest.approx(3.57)
+    assert values.slice.ripple_true_track == 5 and values.slice.ripple_false_track == 4
 
 
 def test_width_min_equal_to_max_passes():

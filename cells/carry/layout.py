@@ -65,7 +65,7 @@ TAP_LEFT, TAP_RIGHT = 9.185, 9.455
 # Met2 tracks by use
 TRACKS = {"CO": 5, "CO_N": 4, "CI_N_inner": 3, "CI_inner": 6, "n2": 9, "n1": 11, "A_N": 14,
           "sy": 16, "syn": 17, "dy": 19, "dyn": 20}
-VDD_TRACK = 15
+VDD_TRACK = 12
 
 # Met2 wires off the track grid: the foot between the network's first
 # columns, and A where its via clears the B_N pad's mcon

@@ -2,7 +2,7 @@
 
 from kirpa.layout import LayoutError
 from kirpa.layout.rules import rule
-from kirpa.layout.slice import half, nfet_top, track_x
+from kirpa.layout.slice import frame, half, nfet_top, track_x
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
@@ -125,68 +125,37 @@ def draw_gates(canvas):
 
 
 def draw_supplies(canvas, spec):
-    """Draw rails, wells, implants, taps and the supply contacts."""
-    width, height = canvas.width, canvas.height
+    """Draw the slice frame, the implants and the source contacts."""
+    height = canvas.height
     middle = height / 2
-    vss = spec.slice.vss_rail_width / 2
-    vdd = spec.slice.vdd_rail_width / 2
     implant = rule("implant_enclose_diff")
+    frame(canvas, spec, TAP_LEFT, TAP_RIGHT)
 
-    # Rails, wells and implants
-    canvas.box("met1", 0, middle - vdd, width, middle + vdd, "VDD")
-    canvas.box("nwell", 0, 2.30, width, height - 2.30)
+    # Implants
     for upper in (False, True):
         with half(canvas, upper):
-            canvas.box("met1", 0, 0, width, vss, "VSS")
             canvas.box("nsdm", 0, 0.275, TAP_LEFT - implant, NFET_BASE + nfet_top(spec))
             canvas.box("psdm", 0, PFET_BASE - spec.slice.pfet_width_max - implant,
                        P4 + rule("licon") / 2 + rule("diff_enclose_contact_end") + implant, PFET_BASE + implant)
 
-    # Sources and taps to the VSS half rails
-    tap_x = (TAP_LEFT + TAP_RIGHT) / 2
+    # Sources to the VSS half rails
     for upper in (False, True):
         with half(canvas, upper):
-            canvas.tap("p", TAP_LEFT, NFET_BASE, TAP_RIGHT, NFET_BASE + 0.84, "VSS")
-            for x in (K1, tap_x):
-                canvas.mcon(x, 0.185, along="y", net="VSS")
-                canvas.box("met1", x - 0.145, 0, x + 0.145, 0.30, "VSS")
-                canvas.box("li1", x - 0.085, 0.10, x + 0.085, 0.60, "VSS")
+            canvas.mcon(K1, 0.185, along="y", net="VSS")
+            canvas.box("met1", K1 - 0.145, 0, K1 + 0.145, 0.30, "VSS")
+            canvas.box("li1", K1 - 0.085, 0.10, K1 + 0.085, 0.60, "VSS")
 
     # Sources to the VDD rail
     for upper in (False, True):
         with half(canvas, upper):
             for x in (K1, P3):
                 canvas.box("li1", x - 0.085, 3.05, x + 0.085, middle + 0.085, "VDD")
-    for x in (K1, P3, tap_x):
+    for x in (K1, P3):
         canvas.mcon(x, middle, net="VDD")
-
-    # Nwell tap under the VDD rail
-    canvas.tap("n", TAP_LEFT, NTAP_BOTTOM, TAP_RIGHT, NTAP_TOP, "VDD")
 
     # Bridge gates of both halves to VDD, one li1 bar through the middle
     canvas.box("li1", GS0 - 0.085, PAD_P, GS0 + 0.085, height - PAD_P, "VDD")
     canvas.mcon(GS0, middle, net="VDD")
-
-    # VSS strap joining the two half rails
-    strap = track_x(spec, 0)
-    canvas.box("met2", strap - 0.07, 0, strap + 0.07, height, "VSS")
-    for upper in (False, True):
-        with half(canvas, upper):
-            canvas.via(strap, 0.185, net="VSS")
-            canvas.box("met1", strap - 0.16, 0, strap + 0.16, 0.315, "VSS")
-
-            # Run the via's met2 landing to the edge, so that stacked landings merge
-            canvas.box("met2", strap - 0.13, 0, strap + 0.13, 0.345, "VSS")
-
-    # VDD strap on the AND2's track, so that stacked slices share one VDD
-    vdd_strap = track_x(spec, 12)
-    canvas.box("met2", vdd_strap - 0.07, 0, vdd_strap + 0.07, height, "VDD")
-    canvas.via(vdd_strap, middle, net="VDD")
-
-    # Supply pins
-    canvas.pin("VDD", "met1", 0, middle - vdd, width, middle + vdd, use="POWER")
-    canvas.pin("VSS", "met1", 0, 0, width, vss, use="GROUND")
-    canvas.pin("VSS", "met1", 0, height - vss, width, height, use="GROUND")
 
 
 def draw_inputs(canvas):
@@ -278,13 +247,11 @@ def draw_nets(canvas, spec):
     canvas.vwire("met2", dyn_track, T5, height - T4, net="dyn")
     draw_far_gates(canvas, "dyn", dyn_track, reach)
 
-    # Clock spine
-    canvas.box("met2", clock - 0.07, 0, clock + 0.07, height, "CLK")
+    # CLK pads to the spine
     for upper in (False, True):
         with half(canvas, upper):
             canvas.mcon(G1, PAD_P, net="CLK")
             canvas.via(clock, PAD_P, along="y", net="CLK")
-    canvas.pin("CLK", "met2", clock - 0.07, 0, clock + 0.07, height)
 
     # Foot: each half's foot column to one track
     for upper in (False, True):

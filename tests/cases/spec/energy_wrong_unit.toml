@@ -46,6 +46,16 @@ clk_track = 2
 
 nfet_width_max = "1.19 um"
 pfet_width_max = "0.63 um"
+ripple_true_track = 5
+ripple_false_track = 4
+
+[slice.handoff]
+A = "5.27 um"
+A_N = "2.55 um"
+B = "2.89 um"
+B_N = "4.93 um"
+CI = "2.21 um"
+CI_N = "5.61 um"
 
 # Energy and timing benches
 [bench]
