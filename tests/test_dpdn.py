@@ -32,6 +32,8 @@ BROKEN = [
     ("open_false", {"exclusivity", "function"}, {"connected"}),
     ("or2_no_bridge", {"connected"}, {"function", "exclusivity", "gate width"}),
     ("xor2_crossed", {"function", "exclusivity", "connected"}, {"gate width"}),
+    ("carry_no_ci_bridges", {"connected"}, {"function", "exclusivity", "gate width"}),
+    ("carry_half_bridge", {"connected", "gate width"}, {"function", "exclusivity"}),
 ]
 
 
@@ -80,8 +82,8 @@ def test_dpdn_devices_of_and2():
     assert dpdn.internal_nodes(subckt, cell) == ["n1"]
 
 
-@pytest.mark.parametrize("cell_dir, early", [(CELL, True), (XOR2, False), (CASES / "or2", True)],
-                         ids=["and2", "xor2", "or2"])
+@pytest.mark.parametrize("cell_dir, early", [(CELL, True), (XOR2, False), (CASES / "or2", True), (CARRY, True)],
+                         ids=["and2", "xor2", "or2", "carry"])
 def test_early_evaluation_follows_the_functions(cell_dir, early):
     cell = dpdn.load_cell(cell_dir)
     print(f"{cell.name}: evaluates early {dpdn.evaluates_early(cell)}")
@@ -116,6 +118,14 @@ def test_broken_copy_fails_right_check(case, failing, passing):
 def test_missing_bridge_names_floating_node():
     found = results(*load(CASES / "missing_bridge"))
     assert found["connected"].failures == [dpdn.Floating("A=0 A_N=1 B=0 B_N=1", ("n1",))]
+
+
+def test_carry_without_ci_bridges_names_both_floating_nodes():
+    found = results(*load(CASES / "carry_no_ci_bridges"))
+    assert found["connected"].failures == [
+        dpdn.Floating("A=1 A_N=0 B=1 B_N=0 CI=1 CI_N=0", ("n4",)),
+        dpdn.Floating("A=0 A_N=1 B=0 B_N=1 CI=0 CI_N=1", ("n2",)),
+    ]
 
 
 def test_or2_floating_node_on_false_side():

@@ -106,6 +106,74 @@ def test_xor2_shares_the_and2_spines():
     assert spines(and2) == spines(xor2)
 
 
+def test_carry_builds_with_every_device_placed():
+    print("building kirpa_carry_1")
+    cell = ROOT / "cells" / "carry"
+    spec = spec_module.load(SPEC)
+    canvas, description = build(cell, ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
+    subckt = netlist.parse(cell / "kirpa_carry_1.cdl")
+    assert set(canvas.placed) == {device.name for device in subckt.devices}
+    assert (canvas.width, canvas.height) == (10.58, 7.82)
+    assert {pin.name for pin in canvas.pins} == set(description["ports"])
+    check_slice(canvas, spec)
+
+
+def test_carry_ripple_pair_crosses_the_slice_edges_on_the_spec_tracks():
+    spec = spec_module.load(SPEC)
+    canvas, _ = build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
+
+    # Find each ripple pin's centre and edge
+    def edge_pin(name, edge):
+        found = [pin for pin in canvas.pins if pin.name == name and pin.layer == "met2"
+                 and (pin.box[1] == 0 if edge == "bottom" else pin.box[3] == canvas.height)]
+        assert len(found) == 1, (name, edge)
+        return round((found[0].box[0] + found[0].box[2]) / 2, 4)
+
+    for rail, track in (("CO", spec.slice.ripple_true_track), ("CO_N", spec.slice.ripple_false_track)):
+        x = round(spec.slice.met2_pitch / 2 + track * spec.slice.met2_pitch, 4)
+        feeds = {"CO": "CI", "CO_N": "CI_N"}[rail]
+        print(f"{rail} leaves at {edge_pin(rail, 'top')} um, {feeds} enters at {edge_pin(feeds, 'bottom')} um, track {x} um")
+        assert edge_pin(rail, "top") == edge_pin(feeds, "bottom") == x
+
+
+def test_carry_hands_its_inputs_to_the_right_edge_on_the_spec_rows():
+    spec = spec_module.load(SPEC)
+    canvas, _ = build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
+    for rail, row in spec.slice.handoff.items():
+        found = [pin for pin in canvas.pins if pin.name == rail and pin.layer == "met1"
+                 and pin.box[2] == canvas.width]
+        print(f"{rail} at the right edge on {[(pin.box[1] + pin.box[3]) / 2 for pin in found]} um, spec {row} um")
+        assert [round((pin.box[1] + pin.box[3]) / 2, 4) for pin in found] == [row]
+
+
+def test_carry_shares_the_and2_spines():
+    and2, _ = build(CELL, SIZES, SPEC)
+    carry, _ = build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
+
+    # Return the met2 boxes that run the full height, by net
+    def spines(canvas):
+        return {(s.net, s.box[0], s.box[2]) for s in canvas.shapes
+                if s.layer == "met2" and s.box[1] == 0 and s.box[3] == canvas.height}
+
+    print(f"AND2 spines {sorted(spines(and2))}, carry spines {sorted(spines(carry))}")
+    assert spines(and2) == spines(carry)
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("ripple_true_track", "7", "crosses the slice edge on met2 track 6"),
+    ("CI", '"1.87 um"', "CI leaves the right edge on row 2.21 um"),
+    ("A", '"6.29 um"', "A leaves the right edge on row 5.27 um"),
+])
+def test_carry_refuses_a_spec_that_moves_its_edges(tmp_path, key, value, message):
+    text = SPEC.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{key} = "))
+    copy = tmp_path / "kirpa.toml"
+    copy.write_text(text.replace(line + "\n", f"{key} = {value}\n", 1))
+    print(f"spec with {key} = {value}")
+    with pytest.raises(LayoutError, match=message):
+        build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", copy)
+
+
 def test_slice_check_limits():
     spec = spec_module.load(SPEC)
     canvas, _ = build(CELL, SIZES, SPEC)

@@ -127,7 +127,7 @@ def test_handoff_row_beside_rail_passes():
     values = spec.load(CASES / "handoff_below_rail.toml")
     print(f"A hands off on {values.slice.handoff['A']} um, below the VDD rail")
     assert values.slice.handoff["A"] == pytest.approx(3.57)
-    assert values.slice.ripple_true_track == 5 and values.slice.ripple_false_track == 4
+    assert values.slice.ripple_true_track == 6 and values.slice.ripple_false_track == 5
 
 
 def test_width_min_equal_to_max_passes():

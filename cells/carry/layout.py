@@ -16,27 +16,27 @@ from kirpa.layout.slice import frame, half, nfet_top, track_x
 # half, so every rail carries the same met1 and met2 lengths.
 #
 # The ripple pair follows the floorplan: CI and CI_N enter at the bottom
-# edge on met2 tracks 5 and 4, and CO and CO_N leave at the top edge on the
-# same tracks, each straight up from its stub. CI jogs over the bottom rail
-# to track 6, and CI_N moves to track 3 at its lower gate. Dummy met1 on
-# CO_N's lane and on CI makes up for the differences.
+# edge on met2 tracks 6 and 5, and CO and CO_N leave at the top edge on the
+# same tracks, each straight up from its stub on row 3. CI and CI_N jog over
+# the bottom rail to tracks 7 and 4, as mirror images of each other. Dummy
+# met1 and met2 on CO_N, and met1 on CI, make up for the differences.
 
-WIDTH_PITCHES = 22
+WIDTH_PITCHES = 23
 
 # Contact columns of the network row
-K0, K1, K2, K3, K4, K5 = 0.33, 0.89, 1.45, 3.01, 3.57, 4.25
-K6, K7, K8, K9 = 4.81, 5.37, 5.93, 6.93
+K0, K1, K2, K3, K4, K5 = 0.33, 0.89, 1.45, 3.47, 4.03, 4.71
+K6, K7, K8, K9 = 5.27, 5.83, 6.39, 7.39
 
 # Contact columns of the strip and the pfet rows
-S0, S1, S2 = 7.57, 8.17, 8.77
-Q0, Q1, Q2 = 4.37, 4.83, 5.29
+S0, S1, S2 = 8.03, 8.63, 9.23
+Q0, Q1, Q2, Q3 = 4.25, 4.71, 5.29, 5.75
 
 # Gates, midway between their contacts
 G0, G1, G2, G3, G4, G5, G6, G7, G8 = [
     round((a + b) / 2, 3)
     for a, b in ((K0, K1), (K1, K2), (K2, K3), (K3, K4), (K4, K5), (K5, K6), (K6, K7), (K7, K8), (K8, K9))]
 GS0, GS1 = round((S0 + S1) / 2, 3), round((S1 + S2) / 2, 3)
-GQ0, GQ1 = round((Q0 + Q1) / 2, 3), round((Q1 + Q2) / 2, 3)
+GQ0, GQ1 = round((Q0 + Q1) / 2, 3), round((Q2 + Q3) / 2, 3)
 
 # Diffusion edges and pad rows
 NFET_BASE = 0.40
@@ -49,28 +49,27 @@ PAD_HALF = 0.175
 R1, R2, R3, R4, R5, R6, R7, R8, R9 = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89, 3.23
 NODE_ROW = 3.35
 
-# Where CO_N's met2 starts in the lower half, clear of CI_N on the same
-# track, and the dummy met1 on CO_N's lane that balances CO's longer route
-CO_N_START = 2.31
-CO_N_DUMMY = 1.9
-CO_N_SPUR = 0.8
+# Dummy met1 on CO_N's lane that balances CO's longer stub
+CO_N_DUMMY = 1.2
 
 # CI's row 6 runs on to the left by this much, the length that CI_N's
 # lower stub has over CI's jog and upper stub
 CI_EXTRA = 0.78
 
 # Taps
-TAP_LEFT, TAP_RIGHT = 9.185, 9.455
+TAP_LEFT, TAP_RIGHT = 9.645, 9.915
 
 # Met2 tracks by use
-TRACKS = {"CO": 5, "CO_N": 4, "CI_N_inner": 3, "CI_inner": 6, "n2": 9, "n1": 11, "A_N": 14,
-          "sy": 16, "syn": 17, "dy": 19, "dyn": 20}
+TRACKS = {"CO": 6, "CO_N": 5, "CI_N_inner": 4, "CI_inner": 7, "n1": 11, "A_N": 15,
+          "sy": 17, "syn": 18, "dy": 20, "dyn": 21}
 VDD_TRACK = 12
 
-# Met2 wires off the track grid: the foot between the network's first
-# columns, and A where its via clears the B_N pad's mcon
-FOOT_X = 3.84
-A_X = 6.11
+# Met2 wires off the track grid: the foot clear of the mcons and vias on
+# rows 1 and 3, n2 over its second column, and A where its via clears the
+# B_N pad's mcon. Tracks 3 and 8 stay empty, so that the inner tracks of
+# CI_N and CI have like neighbours.
+FOOT_X = 4.25
+A_X = 6.57
 
 # Gate pads of the lower half: gate x, pad row, row of its mcon (None for
 # none), side of the device it serves, net; the upper half takes the same
@@ -115,7 +114,7 @@ def check_tracks(spec):
 def tracks(spec):
     """Return the x of every met2 wire by use."""
     found = {name: track_x(spec, index) for name, index in TRACKS.items()}
-    return {**found, "foot": FOOT_X, "A": A_X}
+    return {**found, "foot": FOOT_X, "n2": K5, "A": A_X}
 
 
 def draw_devices(canvas):
@@ -128,7 +127,8 @@ def draw_devices(canvas):
                [K0, K1, K2, K3, K4, K5, K6, K7, K8, K9])
     canvas.row("n", NFET_BASE, +1, ["syn", "XN5", "sy", "XN3", "dy"], [S0, S1, S2])
     canvas.row("p", PFET_BASE, -1, ["CO", "XPCO", "VDD", "XP1", "dy"], [K0, K1, K2])
-    canvas.row("p", PFET_BASE, -1, ["n2", "XP7", "VDD", "XP5", "n1"], [Q0, Q1, Q2])
+    canvas.row("p", PFET_BASE, -1, ["VDD", "XP7", "n2"], [Q0, Q1])
+    canvas.row("p", PFET_BASE, -1, ["n1", "XP5", "VDD"], [Q2, Q3])
     canvas.row("p", PFET_BASE, -1, ["VDD", "XP3", "dy"], [S1, S2])
 
     # Upper half: the false branch
@@ -139,7 +139,8 @@ def draw_devices(canvas):
                    [K0, K1, K2, K3, K4, K5, K6, K7, K8, K9])
         canvas.row("n", NFET_BASE, +1, ["sy", "XN6", "syn", "XN4", "dyn"], [S0, S1, S2])
         canvas.row("p", PFET_BASE, -1, ["CO_N", "XPCON", "VDD", "XP2", "dyn"], [K0, K1, K2])
-        canvas.row("p", PFET_BASE, -1, ["n4", "XP8", "VDD", "XP6", "n3"], [Q0, Q1, Q2])
+        canvas.row("p", PFET_BASE, -1, ["VDD", "XP8", "n4"], [Q0, Q1])
+        canvas.row("p", PFET_BASE, -1, ["n3", "XP6", "VDD"], [Q2, Q3])
         canvas.row("p", PFET_BASE, -1, ["VDD", "XP4", "dyn"], [S1, S2])
 
 
@@ -199,9 +200,9 @@ def draw_supplies(canvas, spec):
     # Sources to the VDD rail
     for upper in (False, True):
         with half(canvas, upper):
-            for x in (K1, Q1, S1):
+            for x in (K1, Q0, Q3, S1):
                 canvas.box("li1", x - 0.085, 3.05, x + 0.085, middle + 0.085, "VDD")
-    for x in (K1, Q1, S1):
+    for x in (K1, Q0, Q3, S1):
         canvas.mcon(x, middle, net="VDD")
 
 
@@ -247,20 +248,23 @@ def draw_inputs(canvas, spec):
     canvas.hwire("met1", R6, ci_inner - CI_EXTRA, width, net="CI")
     canvas.via(ci_inner, R6, net="CI")
     with canvas.mirrored():
-        strap(canvas, G2, ci_inner, R5, "CI")
+        canvas.hwire("met1", R5, G2, ci_inner, net="CI")
         canvas.via(ci_inner, R5, net="CI")
 
-    # CI_N: up its edge track to its lower gate on row 5, on to the inner
-    # track, which runs to row 6 above and on as far as CI's inner track
+    # CI_N: in on its edge track, over the bottom rail to its inner track,
+    # the mirror image of CI's jog, row 5 to its gate below and row 6 to
+    # the right edge above
     inner = t["CI_N_inner"]
-    canvas.box("met2", ci_n_edge - 0.07, 0, ci_n_edge + 0.07, R5, "CI_N")
-    canvas.via(ci_n_edge, R5, net="CI_N")
-    canvas.hwire("met1", R5, inner, G2, net="CI_N")
+    canvas.box("met2", ci_n_edge - 0.07, 0, ci_n_edge + 0.07, R1, "CI_N")
+    canvas.via(ci_n_edge, R1, net="CI_N")
+    canvas.hwire("met1", R1, inner, ci_n_edge, net="CI_N")
+    canvas.via(inner, R1, net="CI_N")
+    canvas.vwire("met2", inner, R1, height - R5, net="CI_N")
+    strap(canvas, inner, G2, R5, "CI_N")
     canvas.via(inner, R5, net="CI_N")
-    canvas.vwire("met2", inner, R5, height - R5, net="CI_N")
     with canvas.mirrored():
         canvas.hwire("met1", R6, inner, width, net="CI_N")
-        canvas.via(inner, R6, net="CI_N")
+        canvas.via(inner, R6 + 0.03, net="CI_N")
 
     # Pins: the ripple inputs on the bottom edge, the handoffs on the right edge
     canvas.pin("CI", "met2", ci_edge - 0.07, 0, ci_edge + 0.07, 0.5)
@@ -293,14 +297,11 @@ def draw_outputs(canvas, spec):
 
     # Both run straight to the top edge, CO_N from the lower half as well
     canvas.vwire("met2", t["CO"], R3, height, net="CO")
-    canvas.vwire("met2", t["CO_N"], CO_N_START, height, net="CO_N")
+    canvas.vwire("met2", t["CO_N"], R3, height, net="CO_N")
 
-    # Dummy met1 on CO_N's lane, and dummy met2 up the free top of CI_N's
-    # inner track, for the met2 that CO has below CO_N's start
+    # Dummy met1 on CO_N's lane, for CO's longer stub
     with canvas.mirrored():
         canvas.vwire("met1", K0, R3, R3 + CO_N_DUMMY, net="CO_N")
-        canvas.hwire("met2", R3, t["CI_N_inner"], t["CO_N"], net="CO_N")
-        canvas.vwire("met2", t["CI_N_inner"], R3, R3 - CO_N_SPUR, net="CO_N")
 
     # Pins on the top edge
     canvas.pin("CO", "met2", t["CO"] - 0.07, height - 0.5, t["CO"] + 0.07, height)
@@ -376,7 +377,7 @@ def draw_nets(canvas, spec):
     # Internal nodes: two columns on row 3, a local track up to the node precharge drain
     for upper, first, second in ((False, "n2", "n1"), (True, "n4", "n3")):
         with half(canvas, upper):
-            for node, columns, track, drain in ((first, (K3, K5), t["n2"], Q0), (second, (K7, K9), t["n1"], Q2)):
+            for node, columns, track, drain in ((first, (K3, K5), t["n2"], Q1), (second, (K7, K9), t["n1"], Q2)):
                 for x in columns:
                     reach_row(canvas, x, R3, node)
                     canvas.mcon(x, R3, net=node)

@@ -46,8 +46,8 @@ clk_track = 2
 
 nfet_width_max = "1.19 um"
 pfet_width_max = "0.63 um"
-ripple_true_track = 5
-ripple_false_track = 4
+ripple_true_track = 6
+ripple_false_track = 5
 
 [slice.handoff]
 A = "5.27 um"

@@ -47,7 +47,7 @@ clk_track = 2
 nfet_width_max = "1.19 um"
 pfet_width_max = "0.63 um"
 ripple_true_track = 2
-ripple_false_track = 4
+ripple_false_track = 5
 
 [slice.handoff]
 A = "5.27 um"
