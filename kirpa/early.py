@@ -42,6 +42,7 @@ TEMPLATE = ROOT / "benches" / "early.sp.in"
 # True rail of the pair that arrives last
 LATE = "CI"
 
+
 class EarlyError(Exception):
     """A bench that cannot be written, run or read, or a cell that computes the wrong outputs."""
 
