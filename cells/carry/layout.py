@@ -12,14 +12,15 @@ from kirpa.layout.slice import frame, half, nfet_top, track_x
 #
 # Each input pair has gates in both halves at mirrored columns, a true gate
 # below where the false rail has one above. Both rails of a pair cross on
-# met2 tracks between their gate columns, and each runs one stub in each
-# half, so every rail carries the same met1 and met2 lengths.
+# met2 tracks of their own and run one stub in each half, on the same rows
+# for both rails, and a stub runs on where needed, so that both rails carry
+# the same length of met1 and met2.
 #
 # The ripple pair follows the floorplan: CI and CI_N enter at the bottom
 # edge on met2 tracks 6 and 5, and CO and CO_N leave at the top edge on the
 # same tracks, each straight up from its stub on row 3. CI and CI_N jog over
 # the bottom rail to tracks 7 and 4, as mirror images of each other. Dummy
-# met1 and met2 on CO_N, and met1 on CI, make up for the differences.
+# met1 on CO_N and on CI makes up for the differences.
 
 WIDTH_PITCHES = 23
 
@@ -42,7 +43,6 @@ GQ0, GQ1 = round((Q0 + Q1) / 2, 3), round((Q2 + Q3) / 2, 3)
 NFET_BASE = 0.40
 PFET_BASE = 3.495
 INVERTER_PAD = 0.71
-PAD_HALF = 0.175
 
 # Met1 rows, 0.34 um apart from 0.17 um, and the row of the node
 # precharge drains, off the grid to clear the B pads' mcons on row 8
@@ -62,7 +62,6 @@ TAP_LEFT, TAP_RIGHT = 9.645, 9.915
 # Met2 tracks by use
 TRACKS = {"CO": 6, "CO_N": 5, "CI_N_inner": 4, "CI_inner": 7, "n1": 11, "A_N": 15,
           "sy": 17, "syn": 18, "dy": 20, "dyn": 21}
-VDD_TRACK = 12
 
 # Met2 wires off the track grid: the foot clear of the mcons and vias on
 # rows 1 and 3, n2 over its second column, and A where its via clears the
@@ -71,9 +70,9 @@ VDD_TRACK = 12
 FOOT_X = 4.25
 A_X = 6.57
 
-# Gate pads of the lower half: gate x, pad row, row of its mcon (None for
-# none), side of the device it serves, net; the upper half takes the same
-# rows with its own nets
+# Gate pads of the lower half: gate x, pad row, row of its mcon, side of
+# the device it serves, and the nets below and above; the upper half takes
+# the same rows
 PADS = [
     (G1, R7, R7, "n", ("CLK", "CLK")),
     (G2, R5, R5, "n", ("CI_N", "CI")),
@@ -181,7 +180,7 @@ def draw_supplies(canvas, spec):
     height = canvas.height
     middle = height / 2
     implant = rule("implant_enclose_diff")
-    frame(canvas, spec, TAP_LEFT, TAP_RIGHT, vdd_track=VDD_TRACK)
+    frame(canvas, spec, TAP_LEFT, TAP_RIGHT)
 
     # Implants
     pfet_bottom = PFET_BASE - spec.slice.pfet_width_max - implant

@@ -8,10 +8,12 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 |---|---|---|
 | kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
 | kirpa_xor2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
+| kirpa_carry_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy, rail-balance and early-evaluation benches, at its starting widths | gdstk |
 | kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
 | kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
 | kirpa_xor2_1_on_and2 | kirpa_xor2_1 stacked on kirpa_and2_1, 6.9 x 15.64 um, for abutment checks | gdstk |
 | kirpa_xor2_1_by_and2 | kirpa_and2_1 with kirpa_xor2_1 on its right in one slice, 12.88 x 7.82 um, for abutment checks | gdstk |
+| kirpa_carry_1_stack2 | two kirpa_carry_1 stacked, 10.58 x 15.64 um, the lower CO pair joined to the upper CI pair by abutment | gdstk |
 
 Every other cell of the plan, and every unmet figure, is listed in `signoff/pending`.
 
@@ -59,6 +61,52 @@ The XOR2 works as the AND2 does, with the same precharge, cross-coupled and outp
 The two pfets XP5 and XP6 charge both internal nodes in every precharge, whenever the inputs fall. Without them a node that no input joined to a top during precharge starts the evaluation low, and its charge sharing can tip the sense pair before the late pair arrives (design review, R26 and R27). Since exactly one node discharges in every evaluation, they draw the same charge whatever the data.
 
 The cell is 6.9 um wide (15 met2 pitches). Each half holds the same network row, so both A rails sit on met2 tracks of their own (5 and 7) and rise straight from the lower pad to the upper one, while n1 and n2 swap columns between the halves and jog once in the upper half. The CLK spine and the VSS strap sit on the AND2's tracks 2 and 0, and the VDD strap on its track 12, so the two cells stack in one column. dy and dyn cross on tracks 13 and 14 beside the VDD strap.
+
+## kirpa_carry_1
+
+The full-adder carry works as the AND2 does, with the same precharge, cross-coupled and output stages. Each branch of its network is the survey's form, CO = A & B | CI & (A | B), with the CI pair next to the network top because CI arrives last (design review, R26).
+
+| pin | direction | layer | function while CLK is high |
+|---|---|---|---|
+| A, A_N | input | met1 at the right edge, A_N on the row at 2.55 um and A at 5.27 um | true and false rail of A |
+| B, B_N | input | met1 at the right edge, B at 2.89 um and B_N at 4.93 um | true and false rail of B |
+| CI, CI_N | input | met2 at the bottom edge on tracks 6 and 5, and met1 at the right edge, CI at 2.21 um and CI_N at 5.61 um | true and false rail of the carry in |
+| CLK | input | met2 spine, full height | precharge while low, evaluate while high |
+| CO | output | met2 at the top edge, track 6 | A & B \| CI & (A \| B) |
+| CO_N | output | met2 at the top edge, track 5 | A_N & B_N \| CI_N & (A_N \| B_N) |
+| VDD | supply | met1 rail on the mid-line, met2 strap | |
+| VSS | ground | met1 half rails on both edges, met2 strap | |
+
+| network device | joins | gate |
+|---|---|---|
+| XMA1, XMB1 | the true top sy to n1, and n1 to the foot | A, B |
+| XMC | sy to n2 | CI |
+| XMA2, XMB2 | n2 to the foot | A, B |
+| XMAN1, XMBN1, XMCN, XMAN2, XMBN2 | the same for the false top syn, n3 and n4 | A_N, B_N, CI_N |
+| XBA1, XBC1 | n1 and n2 to the foot | A_N, CI_N |
+| XBA2, XBC2 | n3 and n4 to the foot | A, CI |
+| XP5, XP6, XP7, XP8 | n1, n3, n2 and n4 to VDD while CLK is low | CLK |
+
+The survey's form leaves an internal node open whenever its own branch is off, for example n1 when A and B are both low. The four bridges join each such node to the foot through a rail of the other branch, so every internal node reaches a top on every vector, through one branch or the other. They add no path from a top to the foot, and each rail of a pair gets one bridge gate, so both rails carry the same summed gate width without dummies. `python -m kirpa.dpdn cells/carry` passes on all 27 states.
+
+The four pfets on CLK charge every internal node in every precharge, whenever the inputs fall (R27). The sized schematic at its starting widths, run through the energy bench at commit edec695 at both corners, gave no wrong cycle in any arrival case. A copy without XP5 to XP8 gave 16 wrong cycles with A late and 16 with B late, at tt and at ss, all with inputs falling 0 ps after CLK. With CI late it gave none, since CI sits at the top of both branches.
+
+The cell is 10.58 um wide (23 met2 pitches). The inverter and the foot sit on the left, the network in the middle and the strip (top bridge and cross-coupled nfet, with its pfet above) on the right, so the input rails run to the right edge on met1 rows that cross no core wiring. Each input pair has its true gates in one half where the false rail has gates in the other, and both rails of a pair run one stub in each half on mirrored rows, so the two rails carry the same length of met1 and met2. The CLK spine and the VSS and VDD straps sit on the AND2's tracks 2, 0 and 12, so the carry stacks on the AND2 and the XOR2 as well as on itself.
+
+The ripple pair follows the floorplan (R1). CI and CI_N enter at the bottom edge on met2 tracks 6 and 5, and CO and CO_N leave at the top edge on the same tracks, so a carry stacked on a carry joins CO to CI by abutment. CO and CO_N each rise straight from a stub on the third met1 row to the top edge, across both halves. CI and CI_N jog over the bottom rail, as mirror images, to their own tracks 7 and 4, whose other neighbours (tracks 8 and 3) stay empty. The spec holds the ripple tracks and the handoff rows (`ripple_true_track`, `ripple_false_track` and `[slice.handoff]`), and the layout source refuses a spec that moves them.
+
+### Early evaluation
+
+The carry fires CO when A and B are both high without waiting for CI, and CO_N when both are low. In the adder CI always arrives last, so the time at which current flows follows the propagate bits. `kirpa.early` measures the lead on the extracted cell. Its deck runs every ordered pair of the eight vectors once, with A and B rising with CLK and the CI pair rising the spec's rise offset after CLK (265 ps at tt, 405 ps at ss), and the spec load on both outputs.
+
+| figure | tt | ss |
+|---|---|---|
+| latest CO rise after CLK where A and B agree | 375.6 ps | 571.7 ps |
+| earliest CO rise after CLK where CI decides | 578.1 ps | 873.1 ps |
+| lead of CO | 202.5 ps | 301.4 ps |
+| lead of CO_N | 197.0 ps | 294.4 ps |
+
+These come from `signoff sim signoff/kirpa.toml early_carry` at commit e377731, on the netlist with wire resistance. Each lead is the least over every pair of cycles, the latest early rise against the earliest rise that CI decides. The sign-off records both leads as stretch rows. A test checks the bench's CI-decided delay against a separate deck that steps only CI with A and B already standing.
 
 ## Liberty and Verilog
 
@@ -190,6 +238,7 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 | `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
 | `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41, Y 0.6305 fF against Y_N 0.4457 fF) |
 | `missing_node_precharge` | the XOR2's node precharge XP5 and XP6 removed from schematic, layout and widths | `skew_wrong_cycles_xor2` (1 wrong cycle at tt and 1 at ss) |
+| `missing_ci_bridges_dpdn` | the carry's CI bridges XBC1 and XBC2 removed from the schematic | `make dpdn`, "checks failed: connected" |
 
 The catches are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance, and for `missing_node_precharge` at commit 9d1d448. The `long_rail` sums come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532. `missing_bridge` stands in `signoff/pending` until the spread row passes at ss.
 
