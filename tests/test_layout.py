@@ -51,8 +51,10 @@ def test_and2_builds_with_every_device_placed():
     assert {pin.name for pin in canvas.pins} == set(description["ports"])
 
 
-def test_and2_shapes_stay_on_grid_and_inside_the_cell():
-    canvas, _ = build(CELL, SIZES, SPEC)
+@pytest.mark.parametrize("cell", ["and2", "xor2", "carry"])
+def test_shapes_stay_on_grid_and_inside_the_cell(cell):
+    canvas, _ = build(ROOT / "cells" / cell, ROOT / "sizes" / f"kirpa_{cell}_1.toml", SPEC)
+    print(f"{canvas.name}: {len(canvas.shapes)} shapes in {canvas.width} x {canvas.height} um")
     for shape in canvas.shapes:
         x0, y0, x1, y1 = shape.box
         assert all(abs(value - snap(value)) < 1e-9 for value in shape.box), shape

@@ -211,6 +211,9 @@ def draw_inputs(canvas, spec):
     t = tracks(spec)
     ci_n_edge = t["CO_N"]
 
+    # Run the handoff rows to the right edge, square ends included
+    edge = width - 0.07
+
     # Pad mcons, both halves
     for upper in (False, True):
         with half(canvas, upper):
@@ -220,21 +223,21 @@ def draw_inputs(canvas, spec):
     # A pair: the link over the A gates on row 5 and the stub from the A_N gate on row 7
     canvas.hwire("met1", R5, G4, t["A"], net="A")
     canvas.via(t["A"], R5, net="A")
-    canvas.hwire("met1", R7, G8, width, net="A_N")
+    canvas.hwire("met1", R7, G8, edge, net="A_N")
     canvas.via(t["A_N"], R7, net="A_N")
     canvas.vwire("met2", t["A"], R5, height - R7, net="A")
     canvas.vwire("met2", t["A_N"], R7, height - R5, net="A_N")
     with canvas.mirrored():
         canvas.hwire("met1", R5, G4, t["A_N"], net="A_N")
         canvas.via(t["A_N"], R5, net="A_N")
-        canvas.hwire("met1", R7, t["A"] - (t["A_N"] - G8), width, net="A")
+        canvas.hwire("met1", R7, t["A"] - (t["A_N"] - G8), edge, net="A")
         strap(canvas, t["A"], G8, R7, "A")
         canvas.via(t["A"], R7, net="A")
 
     # B pair: each rail stays in its half, on row 8 to the right edge
-    canvas.hwire("met1", R8, G3, width, net="B")
+    canvas.hwire("met1", R8, G3, edge, net="B")
     with canvas.mirrored():
-        canvas.hwire("met1", R8, G3, width, net="B_N")
+        canvas.hwire("met1", R8, G3, edge, net="B_N")
 
     # CI: in on its edge track, over the bottom rail to its inner track,
     # row 6 to the right edge below and row 5 to its gate above
@@ -244,7 +247,7 @@ def draw_inputs(canvas, spec):
     canvas.hwire("met1", R1, ci_edge, ci_inner, net="CI")
     canvas.via(ci_inner, R1, net="CI")
     canvas.vwire("met2", ci_inner, R1, height - R5, net="CI")
-    canvas.hwire("met1", R6, ci_inner - CI_EXTRA, width, net="CI")
+    canvas.hwire("met1", R6, ci_inner - CI_EXTRA, edge, net="CI")
     canvas.via(ci_inner, R6, net="CI")
     with canvas.mirrored():
         canvas.hwire("met1", R5, G2, ci_inner, net="CI")
@@ -262,7 +265,7 @@ def draw_inputs(canvas, spec):
     strap(canvas, inner, G2, R5, "CI_N")
     canvas.via(inner, R5, net="CI_N")
     with canvas.mirrored():
-        canvas.hwire("met1", R6, inner, width, net="CI_N")
+        canvas.hwire("met1", R6, inner, edge, net="CI_N")
         canvas.via(inner, R6 + 0.03, net="CI_N")
 
     # Pins: the ripple inputs on the bottom edge, the handoffs on the right edge
@@ -295,8 +298,8 @@ def draw_outputs(canvas, spec):
             canvas.via(t[name], R3, net=name)
 
     # Both run straight to the top edge, CO_N from the lower half as well
-    canvas.vwire("met2", t["CO"], R3, height, net="CO")
-    canvas.vwire("met2", t["CO_N"], R3, height, net="CO_N")
+    canvas.vwire("met2", t["CO"], R3, height - 0.07, net="CO")
+    canvas.vwire("met2", t["CO_N"], R3, height - 0.07, net="CO_N")
 
     # Dummy met1 on CO_N's lane, for CO's longer stub
     with canvas.mirrored():
