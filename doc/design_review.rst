@@ -27,8 +27,17 @@ Findings of the design review
        3.6 um more li1 and its wiring ratio reaches 2.1.
      - Ripple pairs run as two equal tracks crossing both halves, and the
        rail-balance row also judges the adder's ripple nets.
-     - Not built yet. The carry, sum and adder cells and the rail-balance
-       reader are pending rows.
+     - kirpa_carry_1 runs CO and CO_N straight up met2 tracks 6 and 5
+       from stubs on the same met1 row in each half to the top edge, where
+       CI and CI_N enter at the bottom edge, so both cross both halves.
+       CI and CI_N jog over the bottom rail as mirror images, and dummy
+       met1 on CO_N's lane makes up for CO's longer stub. The row
+       ``python -m kirpa.balance`` gave CO/CO_N 2.4439/2.4504 fF, a ratio
+       of 1.0027, and dy/dyn 1.0044 at commit 9aca9ab, and the CI pair's
+       input ratio stays open (1.098).
+       Two carries stacked join CO to CI by abutment and pass DRC and LVS
+       as kirpa_carry_1_stack2. The sum and the adder's ripple nets are
+       not built yet.
    * - R2
      - Input pairs load their driver unequally
      - serious
@@ -421,7 +430,10 @@ Findings of the review after the sized AND2
        every wrong cycle and that a cycle with two wrong outputs counts
        once. No skew case of the AND2 gave a wrong cycle in the ``signoff
        run`` of commit b7f4c37, and none of the XOR2 in ``make energy`` at
-       commit 8ad5c13, with either pair late. The XOR2 gets through a late
+       commit 8ad5c13, with either pair late. kirpa_carry_1 puts its CI
+       pair next to the tops, and ``skew_wrong_cycles_carry`` counted no
+       wrong cycle with any of its three pairs late, at tt and ss, in the
+       ``signoff run --only spec`` of commit e20263f. The XOR2 gets through a late
        bottom pair by its node precharge (R27). The complete trees of the
        carry and sum are not built yet.
    * - R27
@@ -441,8 +453,13 @@ Findings of the review after the sized AND2
        run`` of commit 9d1d448, with 1 wrong cycle at tt and 1 at ss. In a
        scratch run at the starting widths of commit 1f6cbb3, the extracted
        XOR2 without them gave 2 wrong cycles at tt with B late and inputs
-       falling 0 ps after CLK, and NED 6.13 % in that skew case. The carry
-       and sum are not built yet.
+       falling 0 ps after CLK, and NED 6.13 % in that skew case.
+       kirpa_carry_1 charges its four internal nodes through XP5 to XP8.
+       Its sized schematic at the starting widths, through the energy
+       bench at commit edec695, gave no wrong cycle at tt or ss. A copy
+       without the four pfets gave 16 wrong cycles with A late and 16 with
+       B late at each corner, all with inputs falling 0 ps after CLK, and
+       none with CI late. The sum is not built yet.
 
 Cases from the second reading
 -----------------------------

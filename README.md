@@ -157,9 +157,9 @@ No check compares how a CLK arc's energy splits between evaluation (rise) and pr
 
 ## Energy and rail balance
 
-The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the benches `energy_and2` and `energy_xor2`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
+The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the benches `energy_and2`, `energy_xor2` and `energy_carry`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
 
-One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
+One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. The carry's three pairs take 64 cycles. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
 
 A block holds first-level cells, whose inputs rise with CLK, and cells driven by a first-level cell, whose inputs rise one cell delay later. So the bench runs each fall offset in several arrival cases. The rise offset r is that cell delay, which `make offsets` measures and the spec holds per corner.
 
@@ -167,7 +167,7 @@ A block holds first-level cells, whose inputs rise with CLK, and cells driven by
 |---|---|---|
 | `clock` | every pair at 0 ps | bounded, the worst of both cases |
 | `offset` | every pair at r | bounded, the worst of both cases |
-| `skew_a`, `skew_b` | the named pair at r, the other at 0 ps | stretch rows for NED, NSD and absolute spread, and a bounded count of wrong cycles |
+| `skew_a`, `skew_b`, and `skew_ci` for the carry | the named pair at r, the others at 0 ps | stretch rows for NED, NSD and absolute spread, and a bounded count of wrong cycles |
 
 The bridged AND2 fires Y_N on A_N alone, so under skew the late pair meets a network that the data has already chosen, and its energy follows the late pair. That is early evaluation by design, and the skew figures are recorded without a bound. A wrong output under skew is a functional failure, so each skew deck checks every cycle, counts the cycles with a wrong output and names the first of them, and the row `skew_wrong_cycles_and2` allows none. The twelve decks of a corner run three at a time.
 
@@ -201,6 +201,24 @@ Each bounded figure is the worst over both arrival cases and the fall sweep, and
 
 The first two rows are the AND2's and come from the same run. Every AND2 skew figure is worst with inputs falling 0 ps after CLK, except the absolute spread of `skew_a` at ss, which is worst at 1300 ps. With B late the AND2 fires Y_N on A_N alone whenever A is low, so the late pair meets a network that the data has already chosen. The XOR2's complete tree waits for both pairs, so its skew figures stay near its bounded ones. With A late it is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
 
+kirpa_carry_1 has the same rows with the spec's bounds for three pairs (at most 250 fJ mean energy and 5 fJ absolute spread). Its figures come from `python -m kirpa.energy cells/carry --report reports/energy/kirpa_carry_1.md` at commit 9aca9ab, at its starting widths.
+
+| figure | tt | ss | spec row |
+|---|---|---|---|
+| `mean_fj` | 211.6 fJ | 169.3 fJ | at most 250 fJ |
+| `spread_fj` | 4.67 fJ | 3.29 fJ | at most 5 fJ |
+| `ned_pct` | 2.24 % | 1.97 % | at most 2.0 %, open at tt |
+| `nsd_pct` | 0.70 % | 0.61 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | 2.68 %, 0.77 % | 2.36 %, 0.67 % | reported |
+| `input_ratio` | 1.098 | 1.098 | at most 1.05, open |
+| `numpy_difference_pct` | 0.00085 % | 0.00090 % | at most 0.1 % |
+| `skew_wrong_cycles` | 0 | 0 | at most 0 |
+| NED with A, B or CI late | 3.07, 1.96, 2.29 % | 2.96, 1.90, 2.32 % | reported |
+| NSD with A, B or CI late | 1.17, 0.54, 0.76 % | 1.07, 0.55, 0.76 % | reported |
+| Emax - Emin with A, B or CI late | 6.55, 4.13, 4.84 fJ | 5.06, 3.22, 3.92 fJ | reported |
+
+The worst NED, spread and input ratio come from the `clock` case with inputs falling 0 ps after CLK. The CI pair sets the input ratio (A 1.026, B 1.006 at tt). Both CI rails carry the same drawn wire, but the extraction couples CI more to the foot and CI_N more to CLK, and the pending list gives the figures. The energy spread and the input ratio stand in `signoff/pending` until the carry's sizing run. NED of the complete XOR2 tree (0.82 %) lies well below both bridged cells, the AND2's 1.92 % and the carry's 2.24 %.
+
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
 The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y`, `Y__label7xt0` and `Y__label7xt1`, joined by resistors. The reader gives each piece to the named net that its resistors join it to, and sums the capacitors of every piece. It stops with an error when a piece's resistors join two named nets, when they join it to none, and when a piece's name begins with another net's name. A capacitor between two pieces of one net is left out and reported.
@@ -210,6 +228,8 @@ The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y
 | Y / Y_N | 0.4343 / 0.4381 fF, 1.0089 | 3 / 3 | 2 / 2 | 0.4355 / 0.4355 fF, 1.0000 | at most 1.05, worse of the two |
 | dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | 10 / 10 | 11 / 11 | 4.6338 / 4.5135 fF, 1.0266 | |
 | sy / syn | 0.5470 / 2.0452 fF, 3.74 | 4 / 6 | 3 / 7 | 2.0988 / 2.2593 fF, 1.0765 | reported |
+
+For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_carry_1.spice` at commit 9aca9ab gives CO / CO_N 2.4439 / 2.4504 fF (1.0027), dy / dyn 4.9567 / 4.9785 fF (1.0044) and sy / syn 2.4158 / 2.4740 fF (1.0241).
 
 The AND2's figures are those of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance. The AND2's false top carries more devices. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
 
