@@ -17,6 +17,9 @@ LEF := $(foreach name,$(NAMES),build/lef/$(name).lef)
 DPDN := $(foreach name,$(NAMES),build/dpdn/$(name).ok)
 SOURCES := $(wildcard kirpa/*.py kirpa/layout/*.py) spec/kirpa.toml
 CELL_DIRS := $(foreach entry,$(CELLS),cells/$(word 1,$(subst :, ,$(entry))))
+
+# Cells whose widths come from a sizing run, which a datasheet quotes
+SIZED_DIRS := $(foreach entry,$(CELLS),$(if $(wildcard reports/sizing/$(word 2,$(subst :, ,$(entry))).md),cells/$(word 1,$(subst :, ,$(entry)))))
 DESCRIPTIONS := $(foreach dir,$(CELL_DIRS),$(dir)/cell.toml)
 EXTRACTED := $(foreach name,$(NAMES),build/extracted/$(name).spice)
 VERILOG := $(foreach name,$(NAMES),build/verilog/$(name).v)
@@ -163,10 +166,10 @@ rebuild: $(STAMP)
 	$(MAKE) energy && $(MAKE) datasheets && \
 	echo "make: rebuild took $$(( $$(date +%s) - start )) s; run make test next"
 
-# One-page datasheets from the committed Liberty, LEF and reports and the built
+# One-page datasheets of the sized cells from the committed Liberty, LEF and reports and the built
 # GDS, written to doc/datasheets/ with their pictures and to build/datasheets/
 datasheets: $(STAMP) $(GDS)
-	$(PY) -m kirpa.datasheet $(CELL_DIRS)
+	$(PY) -m kirpa.datasheet $(SIZED_DIRS)
 
 # The core mutants of the design reviews, applied to copies of the extracted
 # AND2 and run through the energy bench and a CLK-to-output delay deck at tt.
