@@ -95,6 +95,8 @@ The cell is 10.58 um wide (23 met2 pitches). The inverter and the foot sit on th
 
 The ripple pair follows the floorplan (R1). CI and CI_N enter at the bottom edge on met2 tracks 6 and 5, and CO and CO_N leave at the top edge on the same tracks, so a carry stacked on a carry joins CO to CI by abutment. CO and CO_N each rise straight from a stub on the third met1 row to the top edge, across both halves. CI and CI_N jog over the bottom rail, as mirror images, to their own tracks 7 and 4, whose other neighbours (tracks 8 and 3) stay empty. The spec holds the ripple tracks and the handoff rows (`ripple_true_track`, `ripple_false_track` and `[slice.handoff]`), and the layout source refuses a spec that moves them.
 
+Drive the carry's rails low during precharge, as a KIRPA cell's outputs are. A rail held high through a whole precharge into the next evaluation can tip the carry the wrong way. The sign-off's `logic` check found one such sequence at tt: B and CI_N held high across the precharge, B lowered and then A_N raised, where the carry gave CO instead of CO_N. The node precharge lifts n4 to VDD while the tops reach only about 1.1 V, so the held CI_N keeps syn and dyn up while dy droops into sy. The case stands in `signoff/pending`, with the remedy that a scratch run confirmed, two pfets that precharge sy and syn to VDD.
+
 ### Early evaluation
 
 The carry fires CO when A and B are both high without waiting for CI, and CO_N when both are low. In the adder CI always arrives last, so the time at which current flows follows the propagate bits. `kirpa.early` measures the lead on the extracted cell. Its deck runs every ordered pair of the eight vectors once, with A and B rising with CLK and the CI pair rising the spec's rise offset after CLK (265 ps at tt, 405 ps at ss), and the spec load on both outputs.
