@@ -187,7 +187,21 @@ Findings of the design review
        101 s and 99 s for the XOR2. The XOR2's sizing run of commit
        ff934c3 scored 112 candidates in 66 min on eight cores, 57 to 86 s
        each with two at once, and ``make lib`` took 914 s for both cells
-       beside ``make lib-ff`` (500 s) and the energy benches.
+       beside ``make lib-ff`` (500 s) and the energy benches. With
+       kirpa_carry_1, its stacked array and its benches in CI, a clean
+       clone of commit f05c3d2 with an empty HOME took 2865 s the same
+       way: 589 s to set up and build, of which the carry's two CI-path
+       decks of 199 transients took 383 s (tt) and 361 s (ss) on the two
+       workers, then 204 s of pytest, 50 s of ``make compare-built`` and
+       2019 s of ``signoff run``, whose ``spec`` check took 1604 s and
+       ``faults`` 404 s for eight entries. The carry's energy bench took
+       1133 s (tt) and 1155 s (ss) beside the other checks, against 591 s
+       for its tt corner alone under ``taskset -c 6,7`` on an earlier
+       layout. ``make lib`` ran the carry's deck of 1871 transients in
+       3340 s (tt) and 3313 s (ss) on one core each, and ``make lib-ff``
+       in 3421 s. The sum's bench is of the carry's size, so its arrival
+       would pass 60 minutes with every skew case in CI, and the skew
+       cases at ss then move to ``make energy``.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
