@@ -12,9 +12,9 @@ from kirpa.layout.slice import frame, half, nfet_top, track_x
 #
 # Each input pair has gates in both halves at mirrored columns, a true gate
 # below where the false rail has one above. Both rails of a pair cross on
-# met2 tracks of their own and run one stub in each half, on the same rows
-# for both rails, and a stub runs on where needed, so that both rails carry
-# the same length of met1 and met2.
+# met2 tracks of equal length and run one stub in each half, on the same
+# rows for both rails, and a stub runs on where needed, so that both rails'
+# stubs add up to the same length.
 #
 # The ripple pair follows the floorplan: CI and CI_N enter at the bottom
 # edge on met2 tracks 6 and 5, and CO and CO_N leave at the top edge on the

@@ -91,7 +91,7 @@ The survey's form leaves an internal node open whenever its own branch is off, f
 
 The four pfets on CLK charge every internal node in every precharge, whenever the inputs fall (R27). The sized schematic at its starting widths, run through the energy bench at commit edec695 at both corners, gave no wrong cycle in any arrival case. A copy without XP5 to XP8 gave 16 wrong cycles with A late and 16 with B late, at tt and at ss, all with inputs falling 0 ps after CLK. With CI late it gave none, since CI sits at the top of both branches.
 
-The cell is 10.58 um wide (23 met2 pitches). The inverter and the foot sit on the left, the network in the middle and the strip (top bridge and cross-coupled nfet, with its pfet above) on the right, so the input rails run to the right edge on met1 rows that cross no core wiring. Each input pair has its true gates in one half where the false rail has gates in the other, and both rails of a pair run one stub in each half on mirrored rows, so the two rails carry the same length of met1 and met2. The CLK spine and the VSS and VDD straps sit on the AND2's tracks 2, 0 and 12, so the carry stacks on the AND2 and the XOR2 as well as on itself.
+The cell is 10.58 um wide (23 met2 pitches). The inverter and the foot sit on the left, the network in the middle and the strip (top bridge and cross-coupled nfet, with its pfet above) on the right, so the input rails run to the right edge on met1 rows that cross no core wiring. Each input pair has its true gates in one half where the false rail has gates in the other. Both rails of a pair rise on met2 tracks of equal length and run one met1 stub in each half on the same rows, and a stub runs on where needed, so that the two rails' stubs add up to the same length. The short straps that join a pad's mcon to a nearby via are not matched, so the drawn met1 area of A exceeds A_N's by 0.14 um2 and CI_N's exceeds CI's by 0.08 um2. The CLK spine and the VSS and VDD straps sit on the AND2's tracks 2, 0 and 12.
 
 The ripple pair follows the floorplan (R1). CI and CI_N enter at the bottom edge on met2 tracks 6 and 5, and CO and CO_N leave at the top edge on the same tracks, so a carry stacked on a carry joins CO to CI by abutment. CO and CO_N each rise straight from a stub on the third met1 row to the top edge, across both halves. CI and CI_N jog over the bottom rail, as mirror images, to their own tracks 7 and 4, whose other neighbours (tracks 8 and 3) stay empty. The spec holds the ripple tracks and the handoff rows (`ripple_true_track`, `ripple_false_track` and `[slice.handoff]`), and the layout source refuses a spec that moves them.
 
