@@ -783,3 +783,64 @@ def test_truncated_raw_of_a_real_run_fails(physics, tmp_path):
     copy.write_bytes(content[:len(content) // 2])
     with pytest.raises(raw.RawError, match="truncated"):
         raw.read(copy)
+
+
+# Solver
+
+# Measured cycles of the short solver deck, the first six of the AND2's
+# sequence, in which every rail is high at least once
+SOLVER_CYCLES = 6
+SOLVER_LINE = ".options klu"
+
+# Largest difference of any term of a cycle between the solvers, in % of the cycle's total
+SOLVER_TOLERANCE_PCT = 1e-2
+
+
+def short_deck(values, cell, arrival, folder, count):
+    """Write the bench deck of the AND2 at tt and the middle fall offset with only count measured cycles."""
+    corner = values.corners["tt"]
+    vectors, _ = energy.vector_sequence(cell, values.bench.warmup_cycles)
+    timing = energy.timing_of(values, "tt", values.bench.offsets["tt"].falls[1], count,
+                              energy.rail_rises(cell, arrival))
+    vectors = vectors[:timing.cycles]
+    loads = {output: values.bench.load for output in cell.outputs}
+    folder.mkdir(parents=True)
+    path = folder / "energy.sp"
+    path.write_text(energy.deck_text(cell, corner, timing, vectors, energy.extracted(cell), loads, 0.0, None,
+                                     "energy.raw"))
+    return energy.Deck(cell, "tt", corner.vdd, path, timing, vectors, loads, 0.0, arrival)
+
+
+def test_klu_deck_matches_sparse_cycle_by_cycle(tmp_path, values, cell, offset_case):
+    # Check that the written deck selects KLU once
+    klu = short_deck(values, cell, offset_case, tmp_path / "klu", SOLVER_CYCLES)
+    lines = klu.path.read_text().splitlines()
+    chosen = [line for line in lines if line.strip().lower() == SOLVER_LINE]
+    print(f"wrote {klu.path} with {klu.timing.count} measured cycles and {len(chosen)} line '{SOLVER_LINE}'")
+    assert len(chosen) == 1
+
+    # Write the same deck without the line, which leaves ngspice on Sparse
+    sparse = replace(klu, path=tmp_path / "sparse" / "energy.sp")
+    sparse.path.parent.mkdir()
+    sparse.path.write_text("\n".join(line for line in lines if line not in chosen) + "\n")
+
+    # Run both decks
+    program = ngspice.program()
+    print("running the deck with KLU and with Sparse")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(energy.run_deck, program, deck, values.bench) for deck in (klu, sparse)]
+        klu_result, sparse_result = (job.result() for job in jobs)
+
+    # Check the solver that each log names
+    for deck, solver in ((klu, "KLU"), (sparse, "SPARSE 1.3")):
+        log = deck.path.with_suffix(".log").read_text(errors="replace")
+        print(f"{deck.path.parent.name}: {'uses' if f'Using {solver} as' in log else 'does not use'} {solver}")
+        assert f"Using {solver} as Direct Linear Solver" in log
+
+    # Compare every term of every cycle
+    assert len(klu_result.cycles) == len(sparse_result.cycles) == SOLVER_CYCLES
+    for first, second in zip(klu_result.cycles, sparse_result.cycles):
+        print(f"cycle {first.index}: KLU {first.total:.6f} fJ, Sparse {second.total:.6f} fJ")
+    difference = energy.largest_difference(klu_result.cycles, sparse_result.cycles)
+    print(f"largest difference of a term {difference:.2e} % of its cycle")
+    assert difference <= SOLVER_TOLERANCE_PCT
