@@ -680,6 +680,8 @@ def main(argv=None):
     parser.add_argument("--points", choices=("all", "ci"), default="all",
                         help="every grid point, or the spec's ci_points written into the committed tables")
     parser.add_argument("--committed", help="folder of the committed libraries, needed with --points ci")
+    parser.add_argument("--keep", metavar="FOLDER",
+                        help="keep every other cell of the libraries in this folder, as they stand")
     parser.add_argument("--out", required=True, help="folder for the Liberty files")
     parser.add_argument("--work", default="build/characterise", help="folder for the decks and logs")
     parser.add_argument("--extracted", default="build/extracted", help="folder of the extracted netlists")
@@ -696,11 +698,14 @@ def main(argv=None):
         corners = [spec.corners[name] for name in arguments.corner]
         if arguments.points == "ci" and not arguments.committed:
             raise CharacteriseError("--points ci needs --committed, the folder of the full tables")
+        if arguments.points == "ci" and arguments.keep:
+            raise CharacteriseError("--keep writes full tables; the CI path takes its cells from --committed")
         program = ngspice.program()
         cells = [dpdn.load_cell(folder) for folder in arguments.cells]
         netlists = {cell.name: extracted(cell, arguments.extracted) for cell in cells}
         areas = {cell.name: area(cell, arguments.lef) for cell in cells}
         committed = committed_libraries(arguments.committed, corners) if arguments.points == "ci" else {}
+        kept = committed_libraries(arguments.keep, corners) if arguments.keep else {}
     except (CharacteriseError, ngspice.NgspiceError, spec_module.SpecError, dpdn.DpdnError) as error:
         print(f"characterise: error: {error}", file=sys.stderr)
         return 1
@@ -749,6 +754,12 @@ def main(argv=None):
                     print(f"characterise: error: {path}: {error}", file=sys.stderr)
                     return 1
             chosen.append(result)
+
+        # Put the new tables in place of their cells among the kept ones, or after them
+        if arguments.keep:
+            fresh = {result.name: result for result in chosen}
+            _, old = kept[corner.name]
+            chosen = [fresh.pop(name, figures) for name, figures in old.items()] + list(fresh.values())
         path = Path(arguments.out) / f"{liberty.library_name(corner)}.lib"
         try:
             path.write_text(liberty.library_text(corner, grid, chosen, "python -m kirpa.characterise"))

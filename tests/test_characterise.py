@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from kirpa import characterise, dpdn, ngspice, spec
+from kirpa import characterise, dpdn, liberty, ngspice, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "spec" / "kirpa.toml"
@@ -328,3 +328,79 @@ def test_unknown_model_stops_the_build(capsys, tmp_path):
     assert status == 1
     assert "missing model: ngspice says 'Error: unknown subckt" in error
     assert "nokit" in error
+
+
+# Tables of one cell among the kept ones
+
+def kept_folder(tmp_path, names):
+    """Write a tt library holding only the named committed cells, in that order, and return its folder."""
+    corner, grid = TT, liberty.grid_of(SETTINGS)
+    _, _, cells = liberty.read(ROOT / "views" / "lib" / f"{liberty.library_name(corner)}.lib")
+    folder = tmp_path / "kept"
+    folder.mkdir()
+    path = folder / f"{liberty.library_name(corner)}.lib"
+    path.write_text(liberty.library_text(corner, grid, [cells[name] for name in names], "test_characterise"))
+    return folder, cells
+
+
+def fake_characterise(monkeypatch, figures):
+    """Stand in for the deck of one cell with the given figures, so that no simulation runs."""
+    def run(cell, corner, spec_values, program, netlist, work, points):
+        print(f"stand-in deck for {cell.name} at {corner.name}")
+        return dataclasses.replace(figures, name=cell.name), 1, 0.0
+    monkeypatch.setattr(characterise, "characterise", run)
+
+
+def keep_run(tmp_path, folder):
+    """Run the AND2's tables into a fresh folder, keeping the cells of folder."""
+    return characterise.main([str(CELL), "--corner", "tt", "--keep", str(folder), "--out", str(tmp_path / "lib"),
+                              "--work", str(tmp_path / "work"), "--extracted", str(ROOT / "build" / "extracted"),
+                              "--lef", str(ROOT / "build" / "lef")])
+
+
+def test_keep_replaces_a_cell_in_place_and_leaves_the_others(monkeypatch, tmp_path):
+    folder, cells = kept_folder(tmp_path, ["kirpa_and2_1", "kirpa_xor2_1"])
+    changed = dataclasses.replace(cells["kirpa_and2_1"], leakage=[(state, watts * 2) for state, watts
+                                                                   in cells["kirpa_and2_1"].leakage])
+    fake_characterise(monkeypatch, changed)
+    assert keep_run(tmp_path, folder) == 0
+
+    # Check the order, the new AND2 and the untouched XOR2
+    _, _, written = liberty.read(tmp_path / "lib" / f"{liberty.library_name(TT)}.lib")
+    print(f"written cells {list(written)}")
+    assert list(written) == ["kirpa_and2_1", "kirpa_xor2_1"]
+    assert written["kirpa_and2_1"].leakage != cells["kirpa_and2_1"].leakage
+    assert written["kirpa_xor2_1"] == cells["kirpa_xor2_1"]
+
+
+def test_keep_adds_a_new_cell_after_the_kept_ones(monkeypatch, tmp_path):
+    folder, cells = kept_folder(tmp_path, ["kirpa_xor2_1", "kirpa_carry_1"])
+    fake_characterise(monkeypatch, cells["kirpa_and2_1"])
+    assert keep_run(tmp_path, folder) == 0
+    _, _, written = liberty.read(tmp_path / "lib" / f"{liberty.library_name(TT)}.lib")
+    print(f"written cells {list(written)}")
+    assert list(written) == ["kirpa_xor2_1", "kirpa_carry_1", "kirpa_and2_1"]
+
+
+def test_keep_needs_its_libraries(capsys, tmp_path):
+    status = keep_run(tmp_path, tmp_path / "nowhere")
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "is missing" in error
+
+    # Refuse the CI path, which takes its cells from --committed
+    status = characterise.main([str(CELL), "--corner", "tt", "--points", "ci", "--committed", str(tmp_path),
+                                "--keep", str(tmp_path), "--out", str(tmp_path)])
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and "--keep writes full tables" in error
+
+
+def test_keep_refuses_a_garbled_library(capsys, tmp_path):
+    folder, _ = kept_folder(tmp_path, ["kirpa_xor2_1"])
+    path = folder / f"{liberty.library_name(TT)}.lib"
+    path.write_text(path.read_text().replace("cell (kirpa_xor2_1)", "cell (kirpa_xor2_1", 1))
+    status = keep_run(tmp_path, folder)
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and str(path) in error
