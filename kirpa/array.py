@@ -339,11 +339,13 @@ def directions(array):
     """Return the LEF direction of each array port, which every cell on it must give alike.
 
     A ripple input reads its joined net, which takes the direction of the
-    output that drives it.
+    output that drives it, and so does every other input that abutment
+    joins to that net, as the sum beside a carry takes its CI pair.
     """
     cell_directions = {canvas.name: lef.directions(description) for canvas, description in distinct(array.instances)}
     drivers = {output for output, _ in array.joins}
     readers = {target for _, target in array.joins}
+    ripple_nets = {array.nets[key] for key in drivers}
     result, source = {}, {}
     for instance in array.instances:
         name = instance.canvas.name
@@ -359,6 +361,13 @@ def directions(array):
             if key in readers:
                 if direction != "INPUT":
                     raise ArrayError(f"{name}: ripple input {port} is {direction}, not INPUT")
+                continue
+
+            # Let any other port on a ripple net only read it
+            if net in ripple_nets and key not in drivers:
+                if direction != "INPUT":
+                    raise ArrayError(f"{name}: {port} is {direction} on the ripple net {net}, "
+                                     f"which another output drives")
                 continue
 
             if result.setdefault(net, direction) != direction:

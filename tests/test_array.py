@@ -487,6 +487,56 @@ def test_ripple_output_that_is_an_input_fails_in_the_views():
     print(error.value)
 
 
+def made_up_sum(name="kirpa_sum_test_1", carry_in="INPUT"):
+    """Return a made-up sum slice that takes the carry's CI pair through its left edge on met1.
+
+    carry_in = "OUTPUT" makes the CI rail an output of the cell.
+    """
+    canvas, _ = made_up_slice(name, 1.0, 0.25)
+    for port, y in (("CI", 0.4), ("CI_N", 1.4)):
+        canvas.pin(port, "met1", 0, y, 0.3, y + 0.14)
+    description = {
+        "ports": ["CI", "CI_N", "CLK", "S", "VDD", "VSS"], "supply": "VDD", "ground": "VSS", "clock": "CLK",
+        "pairs": [["CI", "CI_N"]], "outputs": {"S": {}},
+    }
+    canvas.pin("S", "li1", 0.5, 0.5, 0.7, 0.7)
+    if carry_in == "OUTPUT":
+        description["pairs"] = []
+        description["outputs"] = {"CI": {}, "CI_N": {}, "S": {}}
+    return canvas, description
+
+
+def carry_with_handoff():
+    """Return the made-up carry with its CI pair also on its right edge, where the sum takes it."""
+    canvas, description = made_up_carry()
+    canvas.box("met2", 0.4, 0, 0.54, 0.47, "CI")
+    canvas.box("met1", 0.4, 0.4, 1.0, 0.54, "CI")
+    canvas.box("met2", 0.7, 0, 0.84, 1.54, "CI_N")
+    canvas.box("met1", 0.7, 1.4, 1.0, 1.54, "CI_N")
+    return canvas, description
+
+
+def test_input_beside_a_ripple_input_reads_the_ripple_net():
+    # Stack two carry and sum slices, the sum reading the carry's CI pair
+    carry, reader = carry_with_handoff(), made_up_sum()
+    planned = array.plan("kirpa_fa_test_stack2", [carry, reader, carry, reader], 2, 2)
+    upper = [planned.nets[("CI", index)] for index in (2, 3)]
+    direction = array.directions(planned)
+    print(f"upper slice CI nets {upper}, CO_0 {direction['CO_0']}")
+    assert upper == ["CO_0", "CO_0"]
+    assert direction["CO_0"] == "OUTPUT" and direction["CI"] == "INPUT"
+
+
+def test_second_driver_on_a_ripple_net_fails():
+    # Make the upper sum's CI rail an output, so that two outputs drive CO_0
+    carry, reader = carry_with_handoff(), made_up_sum()
+    driver = made_up_sum("kirpa_sum_driver_1", carry_in="OUTPUT")
+    planned = array.plan("kirpa_fa_test_stack2", [carry, reader, carry, driver], 2, 2)
+    with pytest.raises(array.ArrayError, match="CI is OUTPUT on the ripple net CO_0") as error:
+        array.directions(planned)
+    print(error.value)
+
+
 def test_carry_description_declares_its_ripple():
     with open(ROOT / "cells" / "carry" / "cell.toml", "rb") as handle:
         description = tomllib.load(handle)
