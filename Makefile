@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/installed
 
 # Cells of the first release that are built so far, as folder:cell
-CELLS := and2:kirpa_and2_1 xor2:kirpa_xor2_1 carry:kirpa_carry_1
+CELLS := and2:kirpa_and2_1 xor2:kirpa_xor2_1 carry:kirpa_carry_1 sum:kirpa_sum_1
 NAMES := $(foreach entry,$(CELLS),$(word 2,$(subst :, ,$(entry))))
 
 CDL := $(foreach name,$(NAMES),build/cdl/$(name).cdl)
@@ -44,7 +44,8 @@ CHARACTERISER := $(SOURCES) benches/characterise.sp.in $(DESCRIPTIONS)
 # cell for every instance or one for each, joined by +, bottom left first
 ARRAYS := kirpa_and2_1_stack2:kirpa_and2_1:2:1 kirpa_and2_1_row2:kirpa_and2_1:1:2 \
 	kirpa_xor2_1_on_and2:kirpa_and2_1+kirpa_xor2_1:2:1 kirpa_xor2_1_by_and2:kirpa_and2_1+kirpa_xor2_1:1:2 \
-	kirpa_carry_1_stack2:kirpa_carry_1:2:1
+	kirpa_carry_1_stack2:kirpa_carry_1:2:1 kirpa_fa_slice:kirpa_carry_1+kirpa_sum_1:1:2 \
+	kirpa_fa_slice_stack2:kirpa_carry_1+kirpa_sum_1+kirpa_carry_1+kirpa_sum_1:2:2
 ARRAY_NAMES := $(foreach entry,$(ARRAYS),$(word 1,$(subst :, ,$(entry))))
 ARRAY_CDL := $(foreach name,$(ARRAY_NAMES),build/cdl/$(name).cdl)
 ARRAY_GDS := $(foreach name,$(ARRAY_NAMES),build/gds/$(name).gds)
@@ -120,12 +121,16 @@ $(BUILT_LIBS) &: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF) $(COMMITTED_LIBS)
 $(VERILOG) &: $(STAMP) $(SOURCES) $(LIB_TYPICAL)
 	$(PY) -m kirpa.verilog $(LIB_TYPICAL) --out build/verilog
 
-# Full tables, committed; run make views afterwards to renew the Verilog
+# Full tables, committed; run make views afterwards to renew the Verilog.
+# LIB_CELLS=cells/sum renews one cell's tables and keeps the others as committed.
+LIB_CELLS ?= $(CELL_DIRS)
+LIB_KEEP := $(if $(filter-out $(LIB_CELLS),$(CELL_DIRS)),--keep views/lib)
+
 lib: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF)
-	@start=$$(date +%s); $(PY) -m kirpa.characterise $(CELL_DIRS) --corner tt --corner ss --out views/lib --work build/characterise/full && echo "make: lib took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PY) -m kirpa.characterise $(LIB_CELLS) --corner tt --corner ss $(LIB_KEEP) --out views/lib --work build/characterise/full && echo "make: lib took $$(( $$(date +%s) - start )) s"
 
 lib-ff: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF)
-	@start=$$(date +%s); $(PY) -m kirpa.characterise $(CELL_DIRS) --corner ff --out views/lib --work build/characterise/full && echo "make: lib-ff took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(PY) -m kirpa.characterise $(LIB_CELLS) --corner ff $(LIB_KEEP) --out views/lib --work build/characterise/full && echo "make: lib-ff took $$(( $$(date +%s) - start )) s"
 
 # Input offsets of the benches, measured on the extracted AND2
 offsets: build/extracted/kirpa_and2_1.spice

@@ -51,7 +51,7 @@ def test_and2_builds_with_every_device_placed():
     assert {pin.name for pin in canvas.pins} == set(description["ports"])
 
 
-@pytest.mark.parametrize("cell", ["and2", "xor2", "carry"])
+@pytest.mark.parametrize("cell", ["and2", "xor2", "carry", "sum"])
 def test_shapes_stay_on_grid_and_inside_the_cell(cell):
     canvas, _ = build(ROOT / "cells" / cell, ROOT / "sizes" / f"kirpa_{cell}_1.toml", SPEC)
     print(f"{canvas.name}: {len(canvas.shapes)} shapes in {canvas.width} x {canvas.height} um")
@@ -174,6 +174,77 @@ def test_carry_refuses_a_spec_that_moves_its_edges(tmp_path, key, value, message
     print(f"spec with {key} = {value}")
     with pytest.raises(LayoutError, match=message):
         build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", copy)
+
+
+def test_sum_builds_with_every_device_placed():
+    print("building kirpa_sum_1")
+    cell = ROOT / "cells" / "sum"
+    spec = spec_module.load(SPEC)
+    canvas, description = build(cell, ROOT / "sizes" / "kirpa_sum_1.toml", SPEC)
+    subckt = netlist.parse(cell / "kirpa_sum_1.cdl")
+    assert set(canvas.placed) == {device.name for device in subckt.devices}
+    assert (canvas.width, canvas.height) == (11.5, 7.82)
+    assert {pin.name for pin in canvas.pins} == set(description["ports"])
+    check_slice(canvas, spec)
+
+
+def test_sum_takes_its_inputs_through_the_left_edge_on_the_carry_rows():
+    spec = spec_module.load(SPEC)
+    carry, _ = build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
+    sum_cell, _ = build(ROOT / "cells" / "sum", ROOT / "sizes" / "kirpa_sum_1.toml", SPEC)
+
+    # Return the met1 boxes of a net that touch one edge, as their rows
+    def edge_rows(canvas, net, x):
+        return sorted({round((s.box[1] + s.box[3]) / 2, 4) for s in canvas.shapes
+                       if s.layer == "met1" and s.net == net and s.box[0] <= x <= s.box[2]})
+
+    for rail, row in spec.slice.handoff.items():
+        left = edge_rows(sum_cell, rail, 0)
+        right = edge_rows(carry, rail, carry.width)
+        print(f"{rail}: carry's right edge {right} um, sum's left edge {left} um, spec {row} um")
+        assert left == right == [row]
+
+
+def test_sum_rails_of_each_pair_carry_equal_wire():
+    canvas, _ = build(ROOT / "cells" / "sum", ROOT / "sizes" / "kirpa_sum_1.toml", SPEC)
+
+    # Sum each net's drawn area per layer
+    def area(net, layer):
+        return round(sum((s.box[2] - s.box[0]) * (s.box[3] - s.box[1])
+                         for s in canvas.shapes if s.net == net and s.layer == layer), 6)
+
+    for first, second in (("A", "A_N"), ("B", "B_N"), ("CI", "CI_N"), ("S", "S_N"), ("dy", "dyn")):
+        for layer in ("li1", "met1", "met2"):
+            print(f"{layer} {first} {area(first, layer)} um2, {second} {area(second, layer)} um2")
+            assert area(first, layer) == area(second, layer), (first, second, layer)
+
+
+def test_sum_shares_the_carry_ground_and_clock_spines():
+    carry, _ = build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
+    sum_cell, _ = build(ROOT / "cells" / "sum", ROOT / "sizes" / "kirpa_sum_1.toml", SPEC)
+
+    # Return the met2 boxes of VSS and CLK that run the full height
+    def spines(canvas):
+        return {(s.net, s.box[0], s.box[2]) for s in canvas.shapes if s.layer == "met2" and s.net in ("VSS", "CLK")
+                and s.box[1] == 0 and s.box[3] == canvas.height}
+
+    print(f"carry spines {sorted(spines(carry))}, sum spines {sorted(spines(sum_cell))}")
+    assert spines(carry) == spines(sum_cell) and len(spines(carry)) == 2
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("CI", '"1.87 um"', "CI comes in through the left edge on row 2.21 um"),
+    ("B_N", '"4.59 um"', "B_N comes in through the left edge on row 4.93 um"),
+    ("clk_track", "3", "the CLK spine on met2 track 3 meets another met2 track"),
+])
+def test_sum_refuses_a_spec_that_moves_its_edges(tmp_path, key, value, message):
+    text = SPEC.read_text()
+    line = next(line for line in text.splitlines() if line.startswith(f"{key} = "))
+    copy = tmp_path / "kirpa.toml"
+    copy.write_text(text.replace(line + "\n", f"{key} = {value}\n", 1))
+    print(f"spec with {key} = {value}")
+    with pytest.raises(LayoutError, match=message):
+        build(ROOT / "cells" / "sum", ROOT / "sizes" / "kirpa_sum_1.toml", copy)
 
 
 def test_slice_check_limits():
