@@ -9,6 +9,7 @@ A cell's layout source draws on a canvas, and the canvas places every device and
 | kirpa_and2_1 | gdstk | clean in Magic and the kit's KLayout manufacturing deck, but it has no npc (licon.15), so the sign-off's LVS finds its poly contacts open, and it draws the taps on the diffusion layer (see Results) |
 | kirpa_xor2_1 | gdstk | written by the PDKMaster back end at the starting widths of commit cc90c60, with no npc, as for the AND2; Magic's full DRC counts 8 errors in it and lists no rule for them, and neither that GDS nor the KLayout decks were examined further |
 | kirpa_carry_1 | gdstk | written by the PDKMaster back end at the starting widths of commit ec433d0, with no npc, as for the AND2; Magic's full DRC counts 7 errors in it, and neither that GDS nor the KLayout decks were examined further |
+| kirpa_sum_1 | gdstk | written by the PDKMaster back end at the starting widths of commit 3ea6129, with no npc, as for the AND2; Magic's full DRC counts 4 errors in it and lists no rule for them, and neither that GDS nor the KLayout decks were examined further |
 
 `make` builds every cell with the gdstk back end. A PDKMaster layout takes over once its GDS carries npc and a tap layer.
 
