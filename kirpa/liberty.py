@@ -145,11 +145,14 @@ def cell_group(figures, grid):
         raise LibertyError(f"{figures.name}: the cell has no area")
     attributes = [Attribute("area", number(figures.area))]
 
-    # Leakage: the mean as the cell's figure, then each state
+    # Leakage: the mean as the cell's figure, then each state. The mean is
+    # taken over the states as written, so that a library read back and
+    # written again gives the same text.
     states = figures.leakage
     if not states:
         raise LibertyError(f"{figures.name}: no leakage state was measured")
-    attributes.append(Attribute("cell_leakage_power", number(sum(value for _, value in states) / len(states))))
+    written = [float(number(value)) for _, value in states]
+    attributes.append(Attribute("cell_leakage_power", number(sum(written) / len(written))))
     groups = [Group("leakage_power", [], [Attribute("when", EscapedString(when_text(state))),
                                           Attribute("value", number(value))]) for state, value in states]
 

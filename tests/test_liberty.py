@@ -94,6 +94,17 @@ def test_round_trip(typical):
             assert second.tables[name] == pytest.approx(first.tables[name], rel=1e-5)
 
 
+def test_library_written_again_is_the_same_text(typical):
+    # Give the states values whose mean rounds differently from the mean of their rounded values
+    first = copy.deepcopy(typical)
+    first.leakage = [(state, value) for (state, _), value in zip(typical.leakage, (0.06037474, 0.06037474, 0.06037479))]
+    text = liberty.library_text(VALUES.corners["tt"], GRID, [first], "test_liberty")
+    again = liberty.read_cell(liberty.parse_liberty(text).get_group("cell"), GRID)
+    second = liberty.library_text(VALUES.corners["tt"], GRID, [again], "test_liberty")
+    print(next(line.strip() for line in text.splitlines() if "cell_leakage_power" in line))
+    assert second == text
+
+
 def fresh_copy(figures, points, factor):
     """Return figures that hold only the given points, scaled by factor."""
     fresh = copy.deepcopy(figures)
