@@ -448,8 +448,11 @@ Findings of the review after the sized AND2
        pair next to the tops, and ``skew_wrong_cycles_carry`` counted no
        wrong cycle with any of its three pairs late, at tt and ss, in the
        ``signoff run --only spec`` of commit e20263f. The XOR2 gets through a late
-       bottom pair by its node precharge (R27). The complete trees of the
-       carry and sum are not built yet.
+       bottom pair by its node precharge (R27). kirpa_sum_1 puts its CI
+       pair at the top of the complete XOR3 tree and counted no wrong
+       cycle with any pair late at tt or ss in ``python -m kirpa.energy
+       cells/sum`` at commit da2a3c1. The complete majority tree of the
+       carry is not built yet.
    * - R27
      - A complete tree's internal nodes go uncharged when inputs fall with
        CLK
@@ -473,7 +476,19 @@ Findings of the review after the sized AND2
        bench at commit edec695, gave no wrong cycle at tt or ss. A copy
        without the four pfets gave 16 wrong cycles with A late and 16 with
        B late at each corner, all with inputs falling 0 ps after CLK, and
-       none with CI late. The sum is not built yet.
+       none with CI late. kirpa_sum_1 charges its four internal nodes
+       through XP5 to XP8. Its sized schematic at the starting widths,
+       through the energy bench with and without them on the CDL of
+       commit da2a3c1, gave no wrong cycle at tt or ss either way, and
+       NED of at most 0.004 % with them in every case, against up to
+       0.89 % at tt and 1.00 % at ss with A late without them, so they
+       add no data-dependent charge. On the extracted sum at commit
+       da2a3c1, a scratch copy with the four pfets deleted gave 7 wrong
+       cycles with A late and 3 with B late at tt and 17 with A late at
+       ss, with inputs falling 0 ps after CLK, and none with CI late,
+       and NED in the ``clock`` case rose from 1.67 % to 3.47 % at tt.
+       The intact sum gave no wrong cycle in ``python -m kirpa.energy
+       cells/sum`` at that commit (``reports/energy/kirpa_sum_1.md``).
 
 Cases from the second reading
 -----------------------------

@@ -33,6 +33,8 @@ FUNCTIONS = {
     "kirpa_and2_1": {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"},
     "kirpa_xor2_1": {"Y": "CLK & (A & B_N | A_N & B)", "Y_N": "CLK & (A & B | A_N & B_N)"},
     "kirpa_carry_1": {"CO": "CLK & (A & B | CI & (A | B))", "CO_N": "CLK & (A_N & B_N | CI_N & (A_N | B_N))"},
+    "kirpa_sum_1": {"S": "CLK & (CI_N & (A & B_N | A_N & B) | CI & (A & B | A_N & B_N))",
+                    "S_N": "CLK & (CI & (A & B_N | A_N & B) | CI_N & (A & B | A_N & B_N))"},
 }
 
 

@@ -13,7 +13,10 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 | kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
 | kirpa_xor2_1_on_and2 | kirpa_xor2_1 stacked on kirpa_and2_1, 6.9 x 15.64 um, for abutment checks | gdstk |
 | kirpa_xor2_1_by_and2 | kirpa_and2_1 with kirpa_xor2_1 on its right in one slice, 12.88 x 7.82 um, for abutment checks | gdstk |
+| kirpa_sum_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, at its starting widths | gdstk |
 | kirpa_carry_1_stack2 | two kirpa_carry_1 stacked, 10.58 x 15.64 um, the lower CO pair joined to the upper CI pair by abutment | gdstk |
+| kirpa_fa_slice | kirpa_carry_1 and kirpa_sum_1 side by side, 22.08 x 7.82 um, the input rails joined by abutment | gdstk |
+| kirpa_fa_slice_stack2 | two full-adder slices stacked, 22.08 x 15.64 um, a 2-bit ripple adder | gdstk |
 
 Every other cell of the plan, and every unmet figure, is listed in `signoff/pending`.
 
@@ -110,6 +113,55 @@ The carry fires CO when A and B are both high without waiting for CI, and CO_N w
 
 These come from `signoff sim signoff/kirpa.toml early_carry` at commit e377731, on the netlist with wire resistance. Each lead is the least over every pair of cycles, the latest early rise against the earliest rise that CI decides. The sign-off records both leads as stretch rows. A test checks the bench's CI-decided delay against a separate deck that steps only CI with A and B already standing.
 
+## kirpa_sum_1
+
+The full-adder sum works as the AND2 does, with the same precharge, cross-coupled and output stages. Its network is the complete XOR3 tree, so it needs no bridge and waits for every pair. The CI pair sits at the top of the tree, next to the network tops, because CI arrives last (design review, R26).
+
+| pin | direction | layer | function while CLK is high |
+|---|---|---|---|
+| A, A_N | input | met1 at the left edge, A_N on the row at 2.55 um and A at 5.27 um | true and false rail of A |
+| B, B_N | input | met1 at the left edge, B at 2.89 um and B_N at 4.93 um | true and false rail of B |
+| CI, CI_N | input | met1 at the left edge, CI at 2.21 um and CI_N at 5.61 um | true and false rail of the carry in |
+| CLK | input | met2 spine, full height | precharge while low, evaluate while high |
+| S | output | li1 | CI_N & (A & B_N \| A_N & B) \| CI & (A & B \| A_N & B_N) |
+| S_N | output | li1 | CI & (A & B_N \| A_N & B) \| CI_N & (A & B \| A_N & B_N) |
+| VDD | supply | met1 rail on the mid-line, met2 strap | |
+| VSS | ground | met1 half rails on both edges, met2 strap | |
+
+| network device | joins | gate |
+|---|---|---|
+| XMA, XMAN | a1 and a0 to the foot | A, A_N |
+| XMB1, XMBN1 | a1 to x0 and x1 | B, B_N |
+| XMB2, XMBN2 | a0 to x1 and x0 | B, B_N |
+| XMC1, XMCN1 | the true top sy to x0 and x1 | CI, CI_N |
+| XMC2, XMCN2 | the false top syn to x1 and x0 | CI, CI_N |
+| XP5, XP6, XP7, XP8 | a1, a0, x1 and x0 to VDD while CLK is low | CLK |
+
+x1 is low in evaluation when A and B differ, and x0 when they agree. Every path from a top to the foot crosses one device of each pair, and each rail gates the same summed width, one A device or two B or CI devices. `python -m kirpa.dpdn cells/sum` passes on all 27 states.
+
+The four pfets on CLK charge every internal node in every precharge, whenever the inputs fall (R27). Exactly one a node and one x node discharge in each evaluation, so they draw the same charge for every vector. The sized schematic at its starting widths went through the energy bench at tt and ss in every arrival case, with and without them, on the CDL of commit da2a3c1.
+
+| schematic at starting widths | with XP5 to XP8 | without |
+|---|---|---|
+| wrong cycles, every case and fall offset, tt and ss | 0 | 0 |
+| worst NED, `clock` and `offset`, tt | 0.002 % | 0.030 % |
+| worst NED, skew cases, tt | 0.003 % | 0.89 %, A late, inputs falling 450 ps after CLK |
+| worst NED, skew cases, ss | 0.003 % | 1.00 %, A late, inputs falling 650 ps after CLK |
+| mean energy per cycle, tt | 103 to 114 fJ | 73 to 82 fJ |
+
+The schematic has no wiring, so these figures show what the network alone does. At these widths the bare tree gave no wrong output, unlike the tree over the AND2's sized core that the design review studied, but the node precharge removes its data dependence under skew, at a cost of 22 to 41 fJ per cycle at tt.
+
+The cell is 11.5 um wide (25 met2 pitches). It takes its six input rails from the carry through its left edge, on the carry's handoff rows, so the two abut with no wire between them. The left of the cell holds one met2 track per rail (tracks 1 and 3 to 7), then come the tree, the foot and the inverter, and the strip with its pfet on the right. x0 and x1 sit on the same columns in both halves and rise on straight met2, and their precharge pfets sit in the lower half. Each B and CI rail gates one device in each half, and each A rail one device in the other half, which a stub from its track reaches. Both rails of every pair carry the same drawn li1, met1 and met2 area, and a test checks it. The coupling between pairs is not balanced yet (R34). CLK reaches the foot and all precharge gates through the poly bar on the VDD line from a pad on the spine in each half, since the handoff rows leave no met1 row free across the tree. The CLK spine and the VSS strap sit on the carry's tracks 2 and 0. The VDD strap sits on track 16, because x1 rises on the carry's track 12, so a column of sums shares its own VDD strap.
+
+### Full-adder slice
+
+| array | cells | size |
+|---|---|---|
+| kirpa_fa_slice | kirpa_carry_1 with kirpa_sum_1 on its right, one full-adder slice | 22.08 x 7.82 um |
+| kirpa_fa_slice_stack2 | two full-adder slices stacked, a 2-bit ripple adder | 22.08 x 15.64 um |
+
+Abutment joins each input rail of the carry to the sum's, so a slice has one pin per rail. In the stack the lower CO pair feeds the upper carry's CI pair and, through its handoff, the upper sum's. The array's ports keep the carry's names, CO_0 and CO_N_0 between the slices. Each column keeps its own CLK spine, CLK_0 for the carries and CLK_1 for the sums, which the clock slice of the adder joins.
+
 ## Liberty and Verilog
 
 `views/lib/` holds one Liberty file per corner, measured by `kirpa.characterise` in ngspice on the netlist that `signoff extract` writes, with the kit's combined models. The sign-off configuration sets `parasitics = "rc"` for every cell and array, so that netlist carries wire resistance, and the characteriser, the energy bench, the sizing loop and the sign-off's own simulations all read it. Capacitance alone makes the cell look fast.
@@ -159,9 +211,9 @@ No check compares how a CLK arc's energy splits between evaluation (rise) and pr
 
 ## Energy and rail balance
 
-The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the benches `energy_and2`, `energy_xor2` and `energy_carry`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
+The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the benches `energy_and2`, `energy_xor2`, `energy_carry` and `energy_sum`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
 
-One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. The carry's three pairs take 64 cycles. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
+One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. The carry's and the sum's three pairs take 64 cycles. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
 
 A block holds first-level cells, whose inputs rise with CLK, and cells driven by a first-level cell, whose inputs rise one cell delay later. So the bench runs each fall offset in several arrival cases. The rise offset r is that cell delay, which `make offsets` measures and the spec holds per corner.
 
@@ -169,7 +221,7 @@ A block holds first-level cells, whose inputs rise with CLK, and cells driven by
 |---|---|---|
 | `clock` | every pair at 0 ps | bounded, the worst of both cases |
 | `offset` | every pair at r | bounded, the worst of both cases |
-| `skew_a`, `skew_b`, and `skew_ci` for the carry | the named pair at r, the others at 0 ps | stretch rows for NED, NSD and absolute spread, and a bounded count of wrong cycles |
+| `skew_a`, `skew_b`, and `skew_ci` for the carry and the sum | the named pair at r, the others at 0 ps | stretch rows for NED, NSD and absolute spread, and a bounded count of wrong cycles |
 
 The bridged AND2 fires Y_N on A_N alone, so under skew the late pair meets a network that the data has already chosen, and its energy follows the late pair. That is early evaluation by design, and the skew figures are recorded without a bound. A wrong output under skew is a functional failure, so each skew deck checks every cycle, counts the cycles with a wrong output and names the first of them, and the row `skew_wrong_cycles_and2` allows none. The twelve decks of a corner run three at a time.
 
@@ -221,6 +273,35 @@ kirpa_carry_1 has the same rows with the spec's bounds for three pairs (at most 
 
 The worst NED, spread and input ratio come from the `clock` case with inputs falling 0 ps after CLK. The CI pair sets the input ratio (A 1.026, B 1.006 at tt). Both CI rails carry the same drawn wire, but the extraction couples CI more to the foot and CI_N more to CLK, and the pending list gives the figures. The energy spread and the input ratio stand in `signoff/pending` until the carry's sizing run. NED of the complete XOR2 tree (0.82 %) lies well below both bridged cells, the AND2's 1.92 % and the carry's 2.24 %.
 
+kirpa_sum_1 has the carry's rows and bounds. Its figures come from `python -m kirpa.energy cells/sum --report reports/energy/kirpa_sum_1.md` at commit da2a3c1, at its starting widths.
+
+| figure | tt | ss | spec row |
+|---|---|---|---|
+| `mean_fj` | 190.8 fJ | 152.4 fJ | at most 250 fJ |
+| `spread_fj` | 3.29 fJ | 2.53 fJ | at most 5 fJ |
+| `ned_pct` | 1.78 % | 1.72 % | at most 2.0 % |
+| `nsd_pct` | 0.54 % | 0.52 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | 2.16 %, 0.66 % | 2.08 %, 0.63 % | reported |
+| `input_ratio` | 1.063 | 1.063 | at most 1.05, open |
+| `numpy_difference_pct` | 0.00097 % | 0.00100 % | at most 0.1 % |
+| `skew_wrong_cycles` | 0 | 0 | at most 0 |
+| NED with A, B or CI late | 1.50, 0.93, 2.13 % | 1.42, 0.88, 2.06 % | reported |
+| NSD with A, B or CI late | 0.52, 0.33, 0.61 % | 0.51, 0.31, 0.59 % | reported |
+| Emax - Emin with A, B or CI late | 2.83, 1.68, 3.89 fJ | 2.12, 1.29, 3.02 fJ | reported |
+
+The worst NED comes from the `offset` case with inputs falling 450 ps after CLK at tt and the `clock` case at 650 ps at ss. The A pair sets the input ratio (B 1.012, CI 1.041 at tt). A_N's track lies beside the VSS strap, and the extraction gives A_N 0.73 fF to VSS against 0.35 fF for A, while A couples more to the B_N and CI_N stubs beside its own. The input ratio stands in `signoff/pending`.
+
+The node precharge matters more on the extracted sum than on its schematic. A scratch run at commit da2a3c1 deleted XP5 to XP8 from a copy of the extracted netlist and ran every arrival case at both corners. It gave 7 wrong cycles with A late and 3 with B late at tt, and 17 with A late at ss, all with inputs falling 0 ps after CLK, and 5 more with A late at 450 ps at tt. With CI late it gave none. In the `clock` case NED rose from 1.67 % to 3.47 % at tt with inputs falling 0 ps after CLK.
+
+| cell | network | NED at tt | at ss | run |
+|---|---|---|---|---|
+| kirpa_and2_1 | bridged | 1.92 % | 2.04 % | sized, `signoff run` at commit b7f4c37 |
+| kirpa_carry_1 | bridged, the survey's form | 2.24 % | 1.97 % | starting widths, commit 9aca9ab |
+| kirpa_xor2_1 | complete tree | 0.82 % | 0.82 % | sized, commit 8ad5c13 |
+| kirpa_sum_1 | complete tree | 1.78 % | 1.72 % | starting widths, commit da2a3c1 |
+
+The complete XOR2 tree sits well below both bridged cells. The complete XOR3 tree sits only a little below them, although its schematic gives 0.002 %, so on the sum the wiring sets the figure, as it does on the carry (R34). The two rails of each pair match in drawn area, but each pair's stubs run beside the other pairs' rails, and the coupling between pairs does not match.
+
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
 The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y`, `Y__label7xt0` and `Y__label7xt1`, joined by resistors. The reader gives each piece to the named net that its resistors join it to, and sums the capacitors of every piece. It stops with an error when a piece's resistors join two named nets, when they join it to none, and when a piece's name begins with another net's name. A capacitor between two pieces of one net is left out and reported.
@@ -231,7 +312,7 @@ The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y
 | dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | 10 / 10 | 11 / 11 | 4.6338 / 4.5135 fF, 1.0266 | |
 | sy / syn | 0.5470 / 2.0452 fF, 3.74 | 4 / 6 | 3 / 7 | 2.0988 / 2.2593 fF, 1.0765 | reported |
 
-For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_carry_1.spice` at commit 9aca9ab gives CO / CO_N 2.4439 / 2.4504 fF (1.0027), dy / dyn 4.9567 / 4.9785 fF (1.0044) and sy / syn 2.4158 / 2.4740 fF (1.0241).
+For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_carry_1.spice` at commit 9aca9ab gives CO / CO_N 2.4439 / 2.4504 fF (1.0027), dy / dyn 4.9567 / 4.9785 fF (1.0044) and sy / syn 2.4158 / 2.4740 fF (1.0241). For kirpa_sum_1 at commit da2a3c1 it gives S / S_N 0.4651 / 0.4643 fF (1.0019), dy / dyn 3.2869 / 3.2505 fF (1.0112) and sy / syn 2.4788 / 2.5578 fF (1.0319).
 
 The AND2's figures are those of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance. The AND2's false top carries more devices. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
 
@@ -378,6 +459,7 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | `make views` | copies the built LEF, sized CDL and Verilog into `views/`, which the sign-off's `rebuilt` check compares with a fresh build |
 | `make lib` | measures every grid point of the tt and ss tables into `views/lib/`; run `make views` afterwards to renew the Verilog |
 | `make lib-ff` | measures the ff library into `views/lib/` |
+| `make lib LIB_CELLS=cells/sum` | measures only the named cells' tables and keeps every other cell of `views/lib/` as committed; `lib-ff` takes the same variable |
 | `make dpdn` | checks every cell's network against its function and the fully connected and equal-width rules; no view waits on it, so that a schematic fault still builds |
 | `make offsets` | measures the input offsets of the benches on the extracted kirpa_and2_1 (see `reports/offsets.md`) |
 | `make energy` | runs the energy bench of every cell at tt and ss on `build/extracted/` and writes `reports/energy/CELL.md` |
