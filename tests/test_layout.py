@@ -69,29 +69,34 @@ def test_and2_halves_mirror_the_output_lanes():
     assert upper == (lower[0], round(7.82 - lower[3], 4), lower[2], round(7.82 - lower[1], 4))
 
 
-def test_xor2_builds_with_every_device_placed():
-    print("building kirpa_xor2_1")
-    cell = ROOT / "cells" / "xor2"
+@pytest.mark.parametrize("cell, width", [("xor2", 6.9), ("carry", 10.58), ("sum", 11.5)])
+def test_cell_builds_with_every_device_placed(cell, width):
+    folder = ROOT / "cells" / cell
+    print(f"building kirpa_{cell}_1")
     spec = spec_module.load(SPEC)
-    canvas, description = build(cell, ROOT / "sizes" / "kirpa_xor2_1.toml", SPEC)
-    subckt = netlist.parse(cell / "kirpa_xor2_1.cdl")
+    canvas, description = build(folder, ROOT / "sizes" / f"kirpa_{cell}_1.toml", SPEC)
+    subckt = netlist.parse(folder / f"kirpa_{cell}_1.cdl")
     assert set(canvas.placed) == {device.name for device in subckt.devices}
-    assert (canvas.width, canvas.height) == (6.9, 7.82)
+    assert (canvas.width, canvas.height) == (width, 7.82)
     assert {pin.name for pin in canvas.pins} == set(description["ports"])
     check_slice(canvas, spec)
 
 
-def test_xor2_rails_of_each_pair_carry_equal_wire():
-    canvas, _ = build(ROOT / "cells" / "xor2", ROOT / "sizes" / "kirpa_xor2_1.toml", SPEC)
+@pytest.mark.parametrize("cell, pairs", [
+    ("xor2", (("A", "A_N"), ("Y", "Y_N"), ("dy", "dyn"))),
+    ("sum", (("A", "A_N"), ("B", "B_N"), ("CI", "CI_N"), ("S", "S_N"), ("dy", "dyn"))),
+])
+def test_rails_of_each_pair_carry_equal_wire(cell, pairs):
+    canvas, _ = build(ROOT / "cells" / cell, ROOT / "sizes" / f"kirpa_{cell}_1.toml", SPEC)
 
     # Sum each net's drawn area per layer
     def area(net, layer):
         return round(sum((s.box[2] - s.box[0]) * (s.box[3] - s.box[1])
                          for s in canvas.shapes if s.net == net and s.layer == layer), 6)
 
-    for first, second in (("A", "A_N"), ("Y", "Y_N"), ("dy", "dyn")):
+    for first, second in pairs:
         for layer in ("li1", "met1", "met2"):
-            print(f"{layer} {first} {area(first, layer)} um2, {second} {area(second, layer)} um2")
+            print(f"{cell} {layer} {first} {area(first, layer)} um2, {second} {area(second, layer)} um2")
             assert area(first, layer) == area(second, layer), (first, second, layer)
 
 
@@ -106,18 +111,6 @@ def test_xor2_shares_the_and2_spines():
 
     print(f"AND2 spines {sorted(spines(and2))}, XOR2 spines {sorted(spines(xor2))}")
     assert spines(and2) == spines(xor2)
-
-
-def test_carry_builds_with_every_device_placed():
-    print("building kirpa_carry_1")
-    cell = ROOT / "cells" / "carry"
-    spec = spec_module.load(SPEC)
-    canvas, description = build(cell, ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
-    subckt = netlist.parse(cell / "kirpa_carry_1.cdl")
-    assert set(canvas.placed) == {device.name for device in subckt.devices}
-    assert (canvas.width, canvas.height) == (10.58, 7.82)
-    assert {pin.name for pin in canvas.pins} == set(description["ports"])
-    check_slice(canvas, spec)
 
 
 def test_carry_ripple_pair_crosses_the_slice_edges_on_the_spec_tracks():
@@ -176,18 +169,6 @@ def test_carry_refuses_a_spec_that_moves_its_edges(tmp_path, key, value, message
         build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", copy)
 
 
-def test_sum_builds_with_every_device_placed():
-    print("building kirpa_sum_1")
-    cell = ROOT / "cells" / "sum"
-    spec = spec_module.load(SPEC)
-    canvas, description = build(cell, ROOT / "sizes" / "kirpa_sum_1.toml", SPEC)
-    subckt = netlist.parse(cell / "kirpa_sum_1.cdl")
-    assert set(canvas.placed) == {device.name for device in subckt.devices}
-    assert (canvas.width, canvas.height) == (11.5, 7.82)
-    assert {pin.name for pin in canvas.pins} == set(description["ports"])
-    check_slice(canvas, spec)
-
-
 def test_sum_takes_its_inputs_through_the_left_edge_on_the_carry_rows():
     spec = spec_module.load(SPEC)
     carry, _ = build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
@@ -203,20 +184,6 @@ def test_sum_takes_its_inputs_through_the_left_edge_on_the_carry_rows():
         right = edge_rows(carry, rail, carry.width)
         print(f"{rail}: carry's right edge {right} um, sum's left edge {left} um, spec {row} um")
         assert left == right == [row]
-
-
-def test_sum_rails_of_each_pair_carry_equal_wire():
-    canvas, _ = build(ROOT / "cells" / "sum", ROOT / "sizes" / "kirpa_sum_1.toml", SPEC)
-
-    # Sum each net's drawn area per layer
-    def area(net, layer):
-        return round(sum((s.box[2] - s.box[0]) * (s.box[3] - s.box[1])
-                         for s in canvas.shapes if s.net == net and s.layer == layer), 6)
-
-    for first, second in (("A", "A_N"), ("B", "B_N"), ("CI", "CI_N"), ("S", "S_N"), ("dy", "dyn")):
-        for layer in ("li1", "met1", "met2"):
-            print(f"{layer} {first} {area(first, layer)} um2, {second} {area(second, layer)} um2")
-            assert area(first, layer) == area(second, layer), (first, second, layer)
 
 
 def test_sum_shares_the_carry_ground_and_clock_spines():

@@ -2,7 +2,7 @@
 
 from kirpa.layout import LayoutError
 from kirpa.layout.rules import rule
-from kirpa.layout.slice import frame, half, nfet_top, track_x
+from kirpa.layout.slice import dynamic_nodes, frame, half, network_tops, nfet_top, reach_row, strap, track_x
 
 # The true half (dy, sy, S) lies below the VDD rail and the false half
 # (dyn, syn, S_N) above it, as its mirror image with every rail swapped for
@@ -173,6 +173,9 @@ def draw_gates(canvas, spec):
             canvas.gate_link(G5, NFET_BASE, PFET_BASE)
             canvas.gate_link(GS1, NFET_BASE, PFET_BASE)
 
+            # Strip pad of the cross-coupled pair, gated by the other half's node
+            canvas.poly_contact(GS1, R5, "dy" if upper else "dyn")
+
             # CLK pad on the spine, and the precharge gates up to the bar
             canvas.poly_contact(clock, R9, "CLK")
             for x in (clock, G5, GA):
@@ -276,51 +279,7 @@ def draw_outputs(canvas):
 
 def draw_dynamic(canvas, spec):
     """Route dy and dyn: inverter pad, pfet drains, strip drain and the far gates."""
-    height = canvas.height
-    t = tracks(spec)
-    reach = max(t["dy"], t["dyn"])
-    for upper, name, far in ((False, "dy", "dyn"), (True, "dyn", "dy")):
-        with half(canvas, upper):
-            # Inverter pad up to the precharge pfet's drain on row 9
-            canvas.mcon(INVERTER_PAD, R5, net=name)
-            canvas.vwire("met1", INVERTER_PAD, R4, R9, net=name)
-            canvas.hwire("met1", R9, K5, INVERTER_PAD, net=name)
-            canvas.mcon(K5, R9, net=name)
-
-            # Row 4 to the tracks, up from the strip's drain
-            canvas.hwire("met1", R4, INVERTER_PAD, reach, net=name)
-            canvas.mcon(S2, R1, net=name)
-            canvas.vwire("met1", S2, R1, R4, net=name)
-
-            # Strip pfet's drain on row 9
-            canvas.mcon(S2, R9, net=name)
-            canvas.hwire("met1", R9, S2, reach, net=name)
-
-            # Far gate pad of the strip, run to the far node's track
-            canvas.poly_contact(GS1, R5, far)
-            canvas.mcon(GS1, R5, net=far)
-            canvas.hwire("met1", R5, GS1, reach, net=far)
-
-    # Lower half: dy's vias, dyn's via at the pad
-    canvas.via(t["dy"], R4, net="dy")
-    canvas.via(t["dy"], R9, net="dy")
-    canvas.via(t["dyn"], R5, net="dyn")
-    with canvas.mirrored():
-        canvas.via(t["dyn"], R4, net="dyn")
-        canvas.via(t["dyn"], R9, net="dyn")
-        canvas.via(t["dy"], R5, net="dy")
-    canvas.vwire("met2", t["dy"], R4, height - R5, net="dy")
-    canvas.vwire("met2", t["dyn"], R5, height - R4, net="dyn")
-
-
-def strap(canvas, x0, x1, y, net):
-    """Join an mcon and a via on one row with met1 as tall as the mcon's, so that no notch stays between them."""
-    canvas.box("met1", min(x0, x1) - 0.145, y - 0.115, max(x0, x1) + 0.145, y + 0.115, net)
-
-
-def reach_row(canvas, x, row, net):
-    """Run a contact column's li1 up to a row, for narrow devices."""
-    canvas.box("li1", x - 0.085, 0.70, x + 0.085, row + 0.085, net)
+    dynamic_nodes(canvas, tracks(spec), INVERTER_PAD, K5, S2, GS1, (R1, R4, R5, R9))
 
 
 def draw_nets(canvas, spec):
@@ -362,22 +321,8 @@ def draw_nets(canvas, spec):
             canvas.via(A1, NODE_ROW, net=net)
             canvas.mcon(A1, NODE_ROW, net=net)
 
-    # Network tops: the own half's network and strip columns on row 1, the
-    # other half's bridge column on row 3, run on as far as the other track
-    for upper, own, other in ((False, "sy", "syn"), (True, "syn", "sy")):
-        with half(canvas, upper):
-            canvas.mcon(K2, R1, net=own)
-            canvas.mcon(S1, R1, net=own)
-            canvas.hwire("met1", R1, K2, S1, net=own)
-            canvas.via(t[own], R1, net=own)
-            reach_row(canvas, S0, R3, other)
-            canvas.mcon(S0, R3, net=other)
-            canvas.hwire("met1", R3, S0, t["syn"], net=other)
-    canvas.via(t["syn"], R3, net="syn")
-    with canvas.mirrored():
-        canvas.via(t["sy"], R3, net="sy")
-    canvas.vwire("met2", t["sy"], R1, height - R3, net="sy")
-    canvas.vwire("met2", t["syn"], R3, height - R1, net="syn")
+    # Network tops
+    network_tops(canvas, t, K2, S0, S1, (R1, R3))
 
 
 def draw(canvas, spec):

@@ -2,7 +2,7 @@
 
 from kirpa.layout import LayoutError
 from kirpa.layout.rules import rule
-from kirpa.layout.slice import frame, half, nfet_top, track_x
+from kirpa.layout.slice import frame, half, nfet_top, reach_row, track_x
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
@@ -222,11 +222,6 @@ def draw_far_gates(canvas, name, cross_track, reach):
 
     # Fill the notch between the pad riser and the via landing, on to reach in both halves
     canvas.box("met1", min(GS1, cross_track), T5 - 0.13, max(GS1, cross_track, reach), T5 + 0.13, name)
-
-
-def reach_row(canvas, x, row, net):
-    """Run a contact column's li1 up to a row, for narrow devices."""
-    canvas.box("li1", x - 0.085, 0.70, x + 0.085, row + 0.085, net)
 
 
 def draw_nets(canvas, spec):
