@@ -200,8 +200,21 @@ Findings of the design review
        layout. ``make lib`` ran the carry's deck of 1871 transients in
        3340 s (tt) and 3313 s (ss) on one core each, and ``make lib-ff``
        in 3421 s. The sum's bench is of the carry's size, so its arrival
-       would pass 60 minutes with every skew case in CI, and the skew
-       cases at ss then move to ``make energy``.
+       would pass 60 minutes with every skew case in CI. R28 keeps the
+       skew cases at both corners and has every energy deck select KLU
+       instead. With kirpa_sum_1, both full-adder arrays and the sum's
+       benches in CI, and KLU in the energy decks, a clean clone of commit
+       92fe871 with an empty HOME took 3323 s the same way: 862 s to set
+       up and build, of which the CI-path decks took 378 s (tt) and 384 s
+       (ss) for the carry and 261 s and 232 s for the sum's 169
+       transients on the two workers, then 174 s of pytest, 35 s of
+       ``make compare-built`` and 2248 s of ``signoff run``, whose
+       ``spec`` check took 1456 s and ``faults`` 695 s. The energy
+       benches took 561 s (tt) and 553 s (ss) for the carry, half their
+       time with Sparse, and 429 s and 425 s for the sum. ``python -m
+       kirpa.characterise cells/sum`` ran the sum's deck of 1577
+       transients in 2126 s at tt and at ss and in 2185 s at ff, on one
+       core each.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate

@@ -151,6 +151,8 @@ The four pfets on CLK charge every internal node in every precharge, whenever th
 
 The schematic has no wiring, so these figures show what the network alone does. At these widths the bare tree gave no wrong output, unlike the tree over the AND2's sized core that the design review studied, but the node precharge removes its data dependence under skew, at a cost of 22 to 41 fJ per cycle at tt.
 
+The sign-off's `logic` check, which also holds rails through a precharge into the next evaluation, passes the sum at tt and ss in the `signoff run` of commit b82db81, unlike the carry (R30).
+
 The cell is 11.5 um wide (25 met2 pitches). It takes its six input rails from the carry through its left edge, on the carry's handoff rows, so the two abut with no wire between them. The left of the cell holds one met2 track per rail (tracks 1 and 3 to 7), then come the tree, the foot and the inverter, and the strip with its pfet on the right. x0 and x1 sit on the same columns in both halves and rise on straight met2, and their precharge pfets sit in the lower half. Each B and CI rail gates one device in each half, and each A rail one device in the other half, which a stub from its track reaches. Both rails of every pair carry the same drawn li1, met1 and met2 area, and a test checks it. The coupling between pairs is not balanced yet (R34). CLK reaches the foot and all precharge gates through the poly bar on the VDD line from a pad on the spine in each half, since the handoff rows leave no met1 row free across the tree. The CLK spine and the VSS strap sit on the carry's tracks 2 and 0. The VDD strap sits on track 16, because x1 rises on the carry's track 12, so a column of sums shares its own VDD strap.
 
 ### Full-adder slice
@@ -160,7 +162,7 @@ The cell is 11.5 um wide (25 met2 pitches). It takes its six input rails from th
 | kirpa_fa_slice | kirpa_carry_1 with kirpa_sum_1 on its right, one full-adder slice | 22.08 x 7.82 um |
 | kirpa_fa_slice_stack2 | two full-adder slices stacked, a 2-bit ripple adder | 22.08 x 15.64 um |
 
-Abutment joins each input rail of the carry to the sum's, so a slice has one pin per rail. In the stack the lower CO pair feeds the upper carry's CI pair and, through its handoff, the upper sum's. The array's ports keep the carry's names, CO_0 and CO_N_0 between the slices. Each column keeps its own CLK spine, CLK_0 for the carries and CLK_1 for the sums, which the clock slice of the adder joins.
+Abutment joins each input rail of the carry to the sum's, so a slice has one pin per rail. Both arrays pass DRC and LVS in the sign-off. Its `logic` check runs every input vector of the single slice, and on the stack it runs the 32 vectors of the 2-bit adder once each, in the order a KIRPA driver gives them (both spines rise, the rails rise, both spines fall, the rails fall), and compares every sum and carry with the Verilog at tt and ss. In the stack the lower CO pair feeds the upper carry's CI pair and, through its handoff, the upper sum's. The array's ports keep the carry's names, CO_0 and CO_N_0 between the slices. Each column keeps its own CLK spine, CLK_0 for the carries and CLK_1 for the sums, which the clock slice of the adder joins.
 
 ## Liberty and Verilog
 
@@ -213,7 +215,7 @@ No check compares how a CLK arc's energy splits between evaluation (rise) and pr
 
 The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the benches `energy_and2`, `energy_xor2`, `energy_carry` and `energy_sum`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
 
-One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. The carry's and the sum's three pairs take 64 cycles. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps.
+One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. The carry's and the sum's three pairs take 64 cycles. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps. Every deck selects ngspice's KLU solver (R28). A scratch run of one carry deck at tt, arrival case `offset` and inputs falling 450 ps after CLK, took 43.5 s with KLU against 73.6 s with Sparse, with every per-cycle energy within 9e-7 %, and a test checks a short AND2 deck against Sparse.
 
 A block holds first-level cells, whose inputs rise with CLK, and cells driven by a first-level cell, whose inputs rise one cell delay later. So the bench runs each fall offset in several arrival cases. The rise offset r is that cell delay, which `make offsets` measures and the spec holds per corner.
 
