@@ -154,21 +154,6 @@ def test_carry_shares_the_and2_spines():
     assert spines(and2) == spines(carry)
 
 
-@pytest.mark.parametrize("key, value, message", [
-    ("ripple_true_track", "7", "crosses the slice edge on met2 track 6"),
-    ("CI", '"1.87 um"', "CI leaves the right edge on row 2.21 um"),
-    ("A", '"6.29 um"', "A leaves the right edge on row 5.27 um"),
-])
-def test_carry_refuses_a_spec_that_moves_its_edges(tmp_path, key, value, message):
-    text = SPEC.read_text()
-    line = next(line for line in text.splitlines() if line.startswith(f"{key} = "))
-    copy = tmp_path / "kirpa.toml"
-    copy.write_text(text.replace(line + "\n", f"{key} = {value}\n", 1))
-    print(f"spec with {key} = {value}")
-    with pytest.raises(LayoutError, match=message):
-        build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", copy)
-
-
 def test_sum_takes_its_inputs_through_the_left_edge_on_the_carry_rows():
     spec = spec_module.load(SPEC)
     carry, _ = build(ROOT / "cells" / "carry", ROOT / "sizes" / "kirpa_carry_1.toml", SPEC)
@@ -199,19 +184,22 @@ def test_sum_shares_the_carry_ground_and_clock_spines():
     assert spines(carry) == spines(sum_cell) and len(spines(carry)) == 2
 
 
-@pytest.mark.parametrize("key, value, message", [
-    ("CI", '"1.87 um"', "CI comes in through the left edge on row 2.21 um"),
-    ("B_N", '"4.59 um"', "B_N comes in through the left edge on row 4.93 um"),
-    ("clk_track", "3", "the CLK spine on met2 track 3 meets another met2 track"),
+@pytest.mark.parametrize("cell, key, value, message", [
+    ("carry", "ripple_true_track", "7", "crosses the slice edge on met2 track 6"),
+    ("carry", "CI", '"1.87 um"', "CI leaves the right edge on row 2.21 um"),
+    ("carry", "A", '"6.29 um"', "A leaves the right edge on row 5.27 um"),
+    ("sum", "CI", '"1.87 um"', "CI comes in through the left edge on row 2.21 um"),
+    ("sum", "B_N", '"4.59 um"', "B_N comes in through the left edge on row 4.93 um"),
+    ("sum", "clk_track", "3", "the CLK spine on met2 track 3 meets another met2 track"),
 ])
-def test_sum_refuses_a_spec_that_moves_its_edges(tmp_path, key, value, message):
+def test_cell_refuses_a_spec_that_moves_its_edges(tmp_path, cell, key, value, message):
     text = SPEC.read_text()
     line = next(line for line in text.splitlines() if line.startswith(f"{key} = "))
     copy = tmp_path / "kirpa.toml"
     copy.write_text(text.replace(line + "\n", f"{key} = {value}\n", 1))
-    print(f"spec with {key} = {value}")
+    print(f"kirpa_{cell}_1 with {key} = {value}")
     with pytest.raises(LayoutError, match=message):
-        build(ROOT / "cells" / "sum", ROOT / "sizes" / "kirpa_sum_1.toml", copy)
+        build(ROOT / "cells" / cell, ROOT / "sizes" / f"kirpa_{cell}_1.toml", copy)
 
 
 def test_slice_check_limits():

@@ -2,7 +2,7 @@
 
 from kirpa.layout import LayoutError
 from kirpa.layout.rules import rule
-from kirpa.layout.slice import dynamic_nodes, frame, half, network_tops, nfet_top, reach_row, strap, track_x
+from kirpa.layout.slice import dynamic_nodes, frame, half, implants, network_tops, reach_row, strap, track_x
 
 # The true half (dy, sy, CO) lies below the VDD rail and the false half
 # (dyn, syn, CO_N) above it, as its mirror image. The inverter and the foot
@@ -179,16 +179,10 @@ def draw_supplies(canvas, spec):
     """Draw the slice frame, the implants and the source contacts."""
     height = canvas.height
     middle = height / 2
-    implant = rule("implant_enclose_diff")
     frame(canvas, spec, TAP_LEFT, TAP_RIGHT)
 
     # Implants
-    pfet_bottom = PFET_BASE - spec.slice.pfet_width_max - implant
-    for upper in (False, True):
-        with half(canvas, upper):
-            canvas.box("nsdm", 0, 0.275, TAP_LEFT - implant, NFET_BASE + nfet_top(spec))
-            canvas.box("psdm", 0, pfet_bottom, S2 + rule("licon") / 2 + rule("diff_enclose_contact_end") + implant,
-                       PFET_BASE + implant)
+    implants(canvas, spec, TAP_LEFT, S2, NFET_BASE, PFET_BASE)
 
     # Sources to the VSS half rails
     for upper in (False, True):

@@ -2,7 +2,7 @@
 
 from kirpa.layout import LayoutError
 from kirpa.layout.rules import rule
-from kirpa.layout.slice import dynamic_nodes, frame, half, network_tops, nfet_top, reach_row, strap, track_x
+from kirpa.layout.slice import dynamic_nodes, frame, half, implants, network_tops, reach_row, strap, track_x
 
 # The true half (dy, sy, S) lies below the VDD rail and the false half
 # (dyn, syn, S_N) above it, as its mirror image with every rail swapped for
@@ -195,16 +195,10 @@ def draw_gates(canvas, spec):
 def draw_supplies(canvas, spec):
     """Draw the slice frame, the implants and the source contacts."""
     middle = canvas.height / 2
-    implant = rule("implant_enclose_diff")
     frame(canvas, spec, TAP_LEFT, TAP_RIGHT, vdd_track=VDD_TRACK)
 
     # Implants
-    pfet_bottom = PFET_BASE - spec.slice.pfet_width_max - implant
-    for upper in (False, True):
-        with half(canvas, upper):
-            canvas.box("nsdm", 0, 0.275, TAP_LEFT - implant, NFET_BASE + nfet_top(spec))
-            canvas.box("psdm", 0, pfet_bottom, S2 + rule("licon") / 2 + rule("diff_enclose_contact_end") + implant,
-                       PFET_BASE + implant)
+    implants(canvas, spec, TAP_LEFT, S2, NFET_BASE, PFET_BASE)
 
     # Sources to the VSS half rails
     for upper in (False, True):

@@ -2,7 +2,7 @@
 
 from kirpa.layout import LayoutError
 from kirpa.layout.rules import rule
-from kirpa.layout.slice import frame, half, nfet_top, reach_row, track_x
+from kirpa.layout.slice import frame, half, implants, reach_row, track_x
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
@@ -128,15 +128,10 @@ def draw_supplies(canvas, spec):
     """Draw the slice frame, the implants and the source contacts."""
     height = canvas.height
     middle = height / 2
-    implant = rule("implant_enclose_diff")
     frame(canvas, spec, TAP_LEFT, TAP_RIGHT)
 
     # Implants
-    for upper in (False, True):
-        with half(canvas, upper):
-            canvas.box("nsdm", 0, 0.275, TAP_LEFT - implant, NFET_BASE + nfet_top(spec))
-            canvas.box("psdm", 0, PFET_BASE - spec.slice.pfet_width_max - implant,
-                       P4 + rule("licon") / 2 + rule("diff_enclose_contact_end") + implant, PFET_BASE + implant)
+    implants(canvas, spec, TAP_LEFT, P4, NFET_BASE, PFET_BASE)
 
     # Sources to the VSS half rails
     for upper in (False, True):

@@ -158,3 +158,13 @@ def network_tops(canvas, tracks, own_column, bridge_column, strip_column, rows):
         canvas.via(tracks["sy"], row3, net="sy")
     canvas.vwire("met2", tracks["sy"], row1, height - row3, net="sy")
     canvas.vwire("met2", tracks["syn"], row3, height - row1, net="syn")
+
+
+def implants(canvas, spec, tap_left, last_pfet_column, nfet_base, pfet_base):
+    """Draw nsdm over each half's nfet row up to the taps, and psdm over its pfet row up to the last pfet column."""
+    implant = rule("implant_enclose_diff")
+    pfet_right = last_pfet_column + rule("licon") / 2 + rule("diff_enclose_contact_end") + implant
+    for upper in (False, True):
+        with half(canvas, upper):
+            canvas.box("nsdm", 0, 0.275, tap_left - implant, nfet_base + nfet_top(spec))
+            canvas.box("psdm", 0, pfet_base - spec.slice.pfet_width_max - implant, pfet_right, pfet_base + implant)
