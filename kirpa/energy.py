@@ -18,11 +18,16 @@
 #
 # Energy of a cycle, in fJ, all taken from the start of a CLK ramp:
 #   supply  VDD x the charge from VDD, from one CLK rise to the next
-#   inputs  VDD x the charge each rail source delivers from its rise to its fall
+#   inputs  VDD x the charge each rising rail's source delivers from its rise
+#           to its fall, in the cycles whose vector raises the rail
 #   clock   VDD x the charge the CLK source delivers from its rise to its fall
 # Over a whole cycle an ideal source takes back what it gave, so the input
 # and CLK terms are taken from rise to fall, which is what a driver on the
-# same supply draws. The rows bind the total with every term in.
+# same supply draws. A rail that stays low is not counted: its driver holds
+# it through the nfet, which sinks what a rising neighbour couples into it
+# to VSS and draws nothing from VDD. Summing its signed charge would cancel
+# the coupling between the rails of different pairs. The rows bind the
+# total with every term in.
 
 import argparse
 import os
@@ -332,16 +337,22 @@ def rail_points(timing, vectors, rail, vdd):
     return " ".join(f"{seconds(t)} {v:.6g}" for t, v in points)
 
 
-def windows(cell, timing, shift=0.0):
-    """Return the integration windows of every measured cycle; shift moves the supply windows."""
+def windows(cell, timing, vectors, shift=0.0):
+    """Return the integration windows of every measured cycle; shift moves the supply windows.
+
+    Each input window belongs to a rail that the cycle's vector raises.
+    """
+    if len(vectors) < timing.cycles:
+        raise EnergyError(f"{len(vectors)} vectors for {timing.cycles} cycles")
     chosen = []
     for cycle in range(timing.warmup, timing.cycles):
         start = timing.clock_rise(cycle) + shift
         chosen.append(Window(cycle, "supply", cell.supply, start, start + timing.cycle))
         chosen.append(Window(cycle, "clock", cell.clock, timing.clock_rise(cycle), timing.clock_fall(cycle)))
         for rail in cell.rails:
-            chosen.append(Window(cycle, f"in_{rail.lower()}", rail, timing.input_rise(cycle, rail),
-                                 timing.input_fall(cycle)))
+            if vectors[cycle][rail]:
+                chosen.append(Window(cycle, f"in_{rail.lower()}", rail, timing.input_rise(cycle, rail),
+                                     timing.input_fall(cycle)))
     return chosen
 
 
@@ -360,7 +371,7 @@ def running_charge(name):
     return f"q_{name.lower()}"
 
 
-def measure_lines(cell, timing):
+def measure_lines(cell, timing, vectors):
     """Return the control lines that read the windows and sample the outputs.
 
     Each window's charge is the difference of the source's running
@@ -373,7 +384,7 @@ def measure_lines(cell, timing):
     """
     lines = [f"let {running_charge(name)} = integ(i({source(name)}))"
              for name in (cell.supply, cell.clock, *cell.rails)]
-    for window in windows(cell, timing):
+    for window in windows(cell, timing, vectors):
         for name, at in ((f"{window.measure}_from", window.start), (f"{window.measure}_to", window.end)):
             lines.append(f"meas tran {name} find {running_charge(window.source)} at={seconds(at)}")
     for name, (_, output, at, _) in output_measures(cell, timing).items():
@@ -381,16 +392,16 @@ def measure_lines(cell, timing):
     return lines
 
 
-def measure_names(cell, timing):
+def measure_names(cell, timing, vectors):
     """Return every measure name of the deck."""
-    names = [f"{window.measure}_{end}" for window in windows(cell, timing) for end in ("from", "to")]
+    names = [f"{window.measure}_{end}" for window in windows(cell, timing, vectors) for end in ("from", "to")]
     return names + list(output_measures(cell, timing))
 
 
-def window_charges(cell, timing, values):
+def window_charges(cell, timing, vectors, values):
     """Return window measure -> charge in C from the running integrals at its ends."""
     return {window.measure: values[f"{window.measure}_to"] - values[f"{window.measure}_from"]
-            for window in windows(cell, timing)}
+            for window in windows(cell, timing, vectors)}
 
 
 def raw_vectors(cell):
@@ -432,7 +443,7 @@ def deck_text(cell, corner, timing, vectors, cell_netlist, loads, clock_load, he
         "LOADS": "\n".join(load_lines),
         "STEP": seconds(timing.max_step),
         "STOP": seconds(timing.stop),
-        "MEASURES": "\n".join(measure_lines(cell, timing)),
+        "MEASURES": "\n".join(measure_lines(cell, timing, vectors)),
         "RAW": raw_name,
         "VECTORS": " ".join(raw_vectors(cell)),
     }
@@ -505,7 +516,7 @@ def cycles_from(deck, charges):
             previous=deck.vectors[cycle - 1],
             supply=energy("supply"),
             clock=energy("clock"),
-            inputs={rail: energy(f"in_{rail.lower()}") for rail in deck.cell.rails},
+            inputs={rail: energy(f"in_{rail.lower()}") for rail in deck.cell.rails if deck.vectors[cycle][rail]},
         ))
     return cycles
 
@@ -514,7 +525,7 @@ def numpy_charges(deck, raw_file, shift=0.0):
     """Integrate every window from the raw file, returning measure name -> charge in C."""
     time_axis = raw_file.time
     charges = {}
-    for window in windows(deck.cell, deck.timing, shift):
+    for window in windows(deck.cell, deck.timing, deck.vectors, shift):
         current = raw_file.vector(f"i({source(window.source)})")
         charges[window.measure] = raw.integral(time_axis, current, window.start * 1e-9, window.end * 1e-9)
     return charges
@@ -588,7 +599,7 @@ def run_deck(program, deck, settings):
     if status != 0:
         raise EnergyError(f"{deck.describe()}: ngspice exited with status {status}, see {netlist.shown(log)}")
     try:
-        values = parse_log(text, measure_names(deck.cell, deck.timing))
+        values = parse_log(text, measure_names(deck.cell, deck.timing, deck.vectors))
     except EnergyError as error:
         raise EnergyError(f"{deck.describe()}: {error}, see {netlist.shown(log)}") from None
 
@@ -600,7 +611,7 @@ def run_deck(program, deck, settings):
         check_outputs(deck, values, settings)
 
     # Integrate the same windows again from the raw file
-    cycles = cycles_from(deck, window_charges(deck.cell, deck.timing, values))
+    cycles = cycles_from(deck, window_charges(deck.cell, deck.timing, deck.vectors, values))
     try:
         integrated = cycles_from(deck, numpy_charges(deck, raw.read(deck.raw)))
     except raw.RawError as error:
@@ -789,7 +800,8 @@ def report_text(cell, spec, corners, worsts, run, models, cell_netlist, wrong=()
         "The first six rows are the worst over both cases and every fall offset. In a skew case one pair "
         "rises the rise offset after CLK and the others with CLK. Its rows are the worst over the fall "
         "offsets, and its wrong cycles are counted over all of them. The case and fall offset of each worst "
-        "stand beside it.",
+        "stand beside it. Each input source counts only in the cycles whose vector raises its rail, from its "
+        "rise to its fall.",
         "",
     ]
 

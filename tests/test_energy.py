@@ -65,9 +65,15 @@ def rises_of(cell, offsets):
     return energy.rail_rises(cell, energy.Arrival("given", offsets))
 
 
+def sequence_of(cell, timing):
+    """Return the vectors of the bench's sequence for a timing."""
+    vectors, _ = energy.vector_sequence(cell, timing.warmup)
+    return vectors
+
+
 def complete_values(cell, timing):
     text = (CASES / "complete.out").read_text()
-    return energy.parse_log(text, energy.measure_names(cell, timing))
+    return energy.parse_log(text, energy.measure_names(cell, timing, sequence_of(cell, timing)))
 
 
 # Sequence and edges
@@ -163,12 +169,11 @@ def test_late_pair_window_starts_at_its_own_rise(values, cell):
     # and A's at 10 - 0.025 ns; both close at 12 + 0.450 - 0.025 ns
     rise = values.bench.offsets["tt"].rise
     skew = energy.timing_of(values, "tt", 0.45, 16, rises_of(cell, {"A": 0.0, "B": rise}))
-    first = {window.term: window for window in energy.windows(cell, skew) if window.cycle == 2}
+    first = {window.term: window for window in energy.windows(cell, skew, sequence_of(cell, skew))
+             if window.cycle == 2}
     print("; ".join(f"{term} {window.start:.4f} to {window.end:.4f} ns" for term, window in first.items()))
     assert first["in_a"].start == pytest.approx(9.975)
-    assert first["in_a_n"].start == pytest.approx(9.975)
     assert first["in_b"].start == pytest.approx(9.975 + rise)
-    assert first["in_b_n"].start == pytest.approx(9.975 + rise)
     assert first["in_b"].end == first["in_a"].end == pytest.approx(12.425)
 
     # Check that the PWL of B rises at the same time
@@ -180,11 +185,11 @@ def test_late_pair_window_starts_at_its_own_rise(values, cell):
 
 
 def test_windows_follow_the_edges(cell, timing):
-    chosen = energy.windows(cell, timing)
+    chosen = energy.windows(cell, timing, sequence_of(cell, timing))
     first = [window for window in chosen if window.cycle == timing.warmup]
     by_term = {window.term: window for window in first}
     print("; ".join(f"{w.term} {w.start:.4f} to {w.end:.4f} ns" for w in first))
-    assert len(chosen) == timing.count * (2 + len(cell.rails))
+    assert len(chosen) == timing.count * (2 + len(cell.pairs))
 
     # Supply from one CLK ramp start to the next, CLK and inputs from rise to fall
     assert by_term["supply"].start == pytest.approx(2 * 4.0 + 2.0 - 0.025)
@@ -194,19 +199,48 @@ def test_windows_follow_the_edges(cell, timing):
     assert by_term["in_a"].end == pytest.approx(3 * 4.0 + timing.fall - 0.025)
 
 
+def test_inputs_count_only_their_rising_rails(cell, timing):
+    vectors = sequence_of(cell, timing)
+    chosen = energy.windows(cell, timing, vectors)
+    for cycle in range(timing.warmup, timing.cycles):
+        rails = sorted(window.source for window in chosen if window.cycle == cycle and window.term.startswith("in_"))
+        print(f"cycle {cycle} {energy.describe(vectors[cycle])}: windows of {', '.join(rails)}")
+        assert rails == sorted(rail for rail in cell.rails if vectors[cycle][rail])
+
+
+def test_low_rail_charge_is_left_out_of_the_cycle(values, cell, timing):
+    # Cycle 2 raises A and B; a charge on A_N's source must not reach it
+    vectors = sequence_of(cell, timing)
+    deck = deck_for(cell, timing)
+    charges = {window.measure: 0.0 for window in energy.windows(cell, timing, vectors)}
+    charges["e2_in_a"] = -1e-15
+    charges["e2_in_a_n"] = -5e-15
+    cycle = energy.cycles_from(deck, charges)[0]
+    print(f"cycle {cycle.index} {energy.describe(cycle.vector)}: inputs {cycle.inputs}")
+    assert cycle.index == 2 and set(cycle.inputs) == {"A", "B"}
+    assert cycle.total == pytest.approx(1.8)
+
+
+def test_fewer_vectors_than_cycles_fail(cell, timing):
+    vectors = sequence_of(cell, timing)[:-1]
+    with pytest.raises(energy.EnergyError, match="vectors for"):
+        energy.windows(cell, timing, vectors)
+
+
 # Log reading
 
 def test_complete_log_parses(cell, timing):
     parsed = complete_values(cell, timing)
     print(f"{len(parsed)} measures, e2_supply_to {parsed['e2_supply_to']:.6e}")
-    assert len(parsed) == len(energy.measure_names(cell, timing))
+    assert len(parsed) == len(energy.measure_names(cell, timing, sequence_of(cell, timing)))
     assert parsed["e2_supply_to"] == pytest.approx(-1.349828e-13)
 
 
 @pytest.mark.parametrize("case, words", BROKEN, ids=[case for case, _ in BROKEN])
 def test_broken_log_fails(cell, timing, case, words):
     with pytest.raises(energy.EnergyError) as error:
-        energy.parse_log((CASES / f"{case}.out").read_text(), energy.measure_names(cell, timing))
+        energy.parse_log((CASES / f"{case}.out").read_text(),
+                         energy.measure_names(cell, timing, sequence_of(cell, timing)))
     print(f"{case}: {error.value}")
     assert words in str(error.value)
 
@@ -844,3 +878,99 @@ def test_klu_deck_matches_sparse_cycle_by_cycle(tmp_path, values, cell, offset_c
     difference = energy.largest_difference(klu_result.cycles, sparse_result.cycles)
     print(f"largest difference of a term {difference:.2e} % of its cycle")
     assert difference <= SOLVER_TOLERANCE_PCT
+
+
+# Input drivers
+
+# Two inverters per rail on a supply of their own, pfet then nfet width in
+# um: 0.42/0.42 drives 0.84/0.58, which drives the rail
+DRIVER = """.subckt kirpa_test_driver in out drive vss
+XP1 middle in drive drive sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
+XN1 middle in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XP2 out middle drive drive sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XN2 out middle vss vss sky130_fd_pr__nfet_01v8 W=0.58 L=0.15
+.ends kirpa_test_driver
+"""
+
+# Largest difference of the absolute spread between the bench and the drivers
+DRIVER_TOLERANCE = 0.10
+
+
+def driven_deck(deck, folder):
+    """Copy a bench deck with every rail source moved behind a driver on the supply v_drive."""
+    folder.mkdir(parents=True)
+    lines = []
+    for line in deck.path.read_text().splitlines():
+        words = line.split()
+        rail = next((rail for rail in deck.cell.rails
+                     if words[:3] == [energy.source(rail), energy.node(rail), "0"]), None)
+        if rail is not None:
+            ideal = f"{energy.node(rail)}_ideal"
+            lines += [" ".join([words[0], ideal, *words[2:]]),
+                      f"x_drive_{energy.node(rail)} {ideal} {energy.node(rail)} drive vss kirpa_test_driver"]
+        elif line.startswith("v_vss "):
+            lines += [line, f"v_drive drive 0 {deck.vdd:g}", *DRIVER.splitlines()]
+        elif line.startswith("write "):
+            lines.append(f"{line} i(v_drive)")
+        else:
+            lines.append(line)
+    path = folder / "energy.sp"
+    path.write_text("\n".join(lines) + "\n")
+    assert sum(line.startswith("x_drive_") for line in lines) == len(deck.cell.rails)
+    return replace(deck, path=path)
+
+
+def signed_totals(result):
+    """Return each cycle's total with every rail's signed charge summed from its rise to its fall."""
+    deck = result.deck
+    data = raw.read(deck.raw)
+    totals = []
+    for cycle in result.cycles:
+        charge = sum(raw.integral(data.time, data.vector(f"i({energy.source(rail)})"),
+                                  deck.timing.input_rise(cycle.index, rail) * 1e-9,
+                                  deck.timing.input_fall(cycle.index) * 1e-9)
+                     for rail in deck.cell.rails)
+        totals.append(cycle.supply + cycle.clock - charge * deck.vdd * 1e15)
+    return totals
+
+
+def driven_totals(result):
+    """Return each cycle's energy from the cell's supply, CLK and the drivers' supply."""
+    deck = result.deck
+    data = raw.read(deck.raw)
+    totals = []
+    for cycle in result.cycles:
+        start = deck.timing.clock_rise(cycle.index)
+        charge = raw.integral(data.time, data.vector("i(v_drive)"), start * 1e-9, (start + deck.timing.cycle) * 1e-9)
+        totals.append(cycle.supply + cycle.clock - charge * deck.vdd * 1e15)
+    return totals
+
+
+def test_rising_rail_spread_matches_inverter_drivers(tmp_path, values):
+    # The carry at tt, every pair rising with CLK and falling with it. Its
+    # pairs couple most unequally, so the signed sum of every rail halves
+    # its spread there. The drivers also spend energy of their own, which
+    # the bench does not count, so the two agree only within the tolerance.
+    cell = dpdn.load_cell(ROOT / "cells" / "carry")
+    corner = values.corners["tt"]
+    clock_case = next(arrival for arrival in energy.arrivals(cell, values, "tt") if arrival.name == "clock")
+    bench = energy.write_deck(cell, corner, values, energy.extracted(cell), tmp_path / "bench",
+                              values.bench.offsets["tt"].falls[0], clock_case)
+    driven = driven_deck(bench, tmp_path / "driven")
+
+    # Run the bench and its copy behind drivers
+    program = ngspice.program()
+    print(f"running {bench.path} and {driven.path}")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(energy.run_deck, program, deck, values.bench) for deck in (bench, driven)]
+        bench_result, driven_result = (job.result() for job in jobs)
+
+    # Compare the absolute spreads
+    rising = bench_result.figures["spread_fj"]
+    _, by_drivers, _, _ = energy.statistics(driven_totals(driven_result))
+    _, signed, _, _ = energy.statistics(signed_totals(bench_result))
+    print(f"absolute spread: bench {rising:.3f} fJ, drivers {by_drivers:.3f} fJ, signed sum of every rail {signed:.3f} fJ")
+    assert rising == pytest.approx(by_drivers, rel=DRIVER_TOLERANCE)
+
+    # Check that the signed sum of every rail misses the drivers' figure
+    assert signed != pytest.approx(by_drivers, rel=DRIVER_TOLERANCE)
