@@ -23,6 +23,9 @@ XDUT a a_n b b_n clk y y_n vdd vss kirpa_and2_1
 CY y 0 5f
 CYN y_n 0 5f
 
+* Select the KLU solver
+.options klu
+
 .control
 set num_threads=1
 tran 1p 4n

@@ -36,6 +36,9 @@ MODELS = Path("sky130A") / "libs.tech" / "combined" / "continuous" / "models_fet
 # a factor of 2 in either direction falls outside it from anywhere inside
 HAND_FACTOR = 1.4
 
+# Solver line of every deck
+SOLVER_LINE = ".options klu"
+
 
 # Pairs and bench settings
 
@@ -315,6 +318,16 @@ def test_energy_deck_windows(tmp_path):
     text = deck.path.read_text()
     assert "X1 a b vgnd vgnd vpwr vpwr x sky130_fd_sc_hd__and2_1" in text
     assert "let q_vpwr = integ(i(v_vpwr))" in text
+
+
+@pytest.mark.parametrize("writer", [compare.write_energy_deck, compare.write_delay_deck],
+                         ids=["energy", "delay"])
+@pytest.mark.parametrize("kit", [AND2, XOR2], ids=["and2", "xor2"])
+def test_kit_deck_selects_klu(tmp_path, writer, kit):
+    deck = writer(kit, TT, VALUES, tmp_path / "kit.spice", PORTS, tmp_path)
+    chosen = [line for line in deck.path.read_text().splitlines() if line.strip().lower() == SOLVER_LINE]
+    print(f"{deck.describe()}: {len(chosen)} line '{SOLVER_LINE}'")
+    assert len(chosen) == 1
 
 
 @pytest.mark.parametrize("ports, words", [

@@ -33,6 +33,9 @@ COMPLETE = {"co_early_ps": 157.6, "co_late_ps": 412.9, "co_lead_ps": 255.3,
 # Allowed difference of the second opinion, as a share of its delay
 SECOND_TOLERANCE = 0.10
 
+# Solver line of every deck
+SOLVER_LINE = ".options klu"
+
 # CI steps alone into two carries whose A and B pairs stand from the start,
 # long after CLK has risen; X1 has A=1 B=0, X2 has A=0 B=1
 STEP_DECK = """* CI steps alone into kirpa_carry_1 with A and B standing
@@ -51,6 +54,7 @@ C1 co1 0 {load:g}f
 C2 con1 0 {load:g}f
 C3 co2 0 {load:g}f
 C4 con2 0 {load:g}f
+.options klu
 .control
 set num_threads=1
 tran 1p 5n
@@ -158,6 +162,28 @@ def test_deck_text_raises_ci_late(tmp_path, values, cell):
     print(f"CI first rises in cycle {first}: {source[:80]}")
     assert f"{energy.seconds(deck.timing.input_rise(first, 'CI'))} 0 " in source
     assert "c_co co 0 5f" in text and "c_co_n co_n 0 5f" in text
+
+
+def solver_lines(text):
+    return [line for line in text.splitlines() if line.strip().lower() == SOLVER_LINE]
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_deck_selects_klu(tmp_path, values, cell, corner):
+    deck = early.write_deck(cell, values.corners[corner], values, tmp_path / "cell.spice", tmp_path / "work")
+    chosen = solver_lines(deck.path.read_text())
+    print(f"{deck.path}: {len(chosen)} line '{SOLVER_LINE}'")
+    assert len(chosen) == 1
+
+
+@pytest.mark.parametrize("name, text", [
+    ("benches/early_evaluation.sp", (ROOT / "benches" / "early_evaluation.sp").read_text()),
+    ("STEP_DECK", STEP_DECK),
+], ids=["and2_hand_deck", "ci_step_deck"])
+def test_hand_deck_selects_klu(name, text):
+    chosen = solver_lines(text)
+    print(f"{name}: {len(chosen)} line '{SOLVER_LINE}'")
+    assert len(chosen) == 1
 
 
 # Log reading

@@ -16,6 +16,11 @@ NAMES = offsets.measure_names()
 # Spec offsets must equal the measured ones within 10 ps
 AGREEMENT = 0.010
 
+# Solver line of every deck, and the largest difference of a delay between
+# KLU and Sparse, as a share of the delay
+SOLVER_LINE = ".options klu"
+SOLVER_TOLERANCE = 1e-3
+
 # Broken logs: case file, words the message must hold
 BROKEN = [
     ("failed", "measure rise_11_y failed"),
@@ -34,6 +39,7 @@ RD drain y {drain:g}
 RS source vdd {source:g}
 CY y 0 {load:g}f
 .ic v(y)=0 v(drain)=0
+.options klu
 .tran 1p 500p 0 1p uic
 .meas tran charge trig at=0 targ v(y) val={half:g} rise=1
 .control
@@ -125,6 +131,51 @@ def test_netlist_without_the_cell_fails(tmp_path):
     other.write_text(".subckt kirpa_xor2_1 A B\n.ends\n")
     with pytest.raises(offsets.OffsetError, match="no kirpa_and2_1 subcircuit"):
         offsets.extracted(other)
+
+
+def solver_lines(text):
+    return [line for line in text.splitlines() if line.strip().lower() == SOLVER_LINE]
+
+
+@pytest.mark.parametrize("name", ["tt", "ss"])
+def test_deck_selects_klu(tmp_path, name):
+    deck = offsets.write_deck(spec.load(SPEC), name, tmp_path, tmp_path / "kirpa_and2_1.spice")
+    chosen = solver_lines(deck.read_text())
+    print(f"{deck}: {len(chosen)} line '{SOLVER_LINE}'")
+    assert len(chosen) == 1
+
+
+def test_klu_deck_matches_sparse(tmp_path):
+    # Write the tt deck, and a copy without the solver line, which leaves ngspice on Sparse
+    values = spec.load(SPEC)
+    klu = offsets.write_deck(values, "tt", tmp_path / "klu", offsets.extracted())
+    text = klu.read_text()
+    chosen = solver_lines(text)
+    assert len(chosen) == 1
+    sparse = tmp_path / "sparse" / "tt" / "offsets.sp"
+    sparse.parent.mkdir(parents=True)
+    sparse.write_text("\n".join(line for line in text.splitlines() if line not in chosen) + "\n")
+
+    # Run both decks side by side
+    program = ngspice.program()
+    print(f"running {klu} with KLU and {sparse} with Sparse")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(offsets.run_deck, program, deck) for deck in (klu, sparse)]
+        klu_delays, sparse_delays = (job.result() for job in jobs)
+
+    # Check the solver that each log names
+    for deck, solver in ((klu, "KLU"), (sparse, "SPARSE 1.3")):
+        log = deck.with_suffix(".log").read_text(errors="replace")
+        print(f"{deck.parent.parent.name}: {'uses' if f'Using {solver} as' in log else 'does not use'} {solver}")
+        assert f"Using {solver} as Direct Linear Solver" in log
+
+    # Compare every delay
+    assert list(klu_delays) == list(sparse_delays) == NAMES
+    for name in NAMES:
+        difference = klu_delays[name] / sparse_delays[name] - 1
+        print(f"{name}: KLU {klu_delays[name] * 1000:.3f} ps, Sparse {sparse_delays[name] * 1000:.3f} ps, "
+              f"{difference * 100:+.4f} %")
+        assert abs(difference) <= SOLVER_TOLERANCE
 
 
 @pytest.fixture(scope="module")

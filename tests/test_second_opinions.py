@@ -32,6 +32,7 @@ RND down_drain down {nfet_drain:g}
 RNS down_source 0 {nfet_source:g}
 CN down 0 {load:g}f
 .ic v(up)=0 v(up_drain)=0 v(down)={vdd:g} v(down_drain)={vdd:g}
+.options klu
 .tran 1p 2n 0 1p uic
 .meas tran charge trig at=0 targ v(up) val={half:g} rise=1
 .meas tran discharge trig at=0 targ v(down) val={half:g} fall=1
