@@ -195,7 +195,9 @@ A delay or slew table keeps the slowest side state at each grid point. An energy
 
 ### What CI rebuilds
 
-CI re-measures the five grid points that `ci_points` names (the four corners and the centre of each table), together with every pin capacitance and leakage state, and writes them into a copy of the committed tt and ss tables under `build/lib/`. The sign-off's `rebuilt` check compares that copy with `views/lib/`, and its `arcs` check re-simulates a grid point of each table. The other 44 grid points of each table are rebuilt only by `make lib`, and the ff library only by `make lib-ff`. No sign-off corner reads the ff library, so it stands in `signoff/pending`.
+CI re-measures the five grid points that `ci_points` names (the four corners and the centre of each table) and writes them into a copy of the committed tt and ss tables under `build/lib/`. It runs each CLK arc in every side state, as the full tables do, and each data arc only in the side state that the full tables found slowest. `make lib` and `make lib-ff` record that state for every cell, data arc and grid point in a generated file beside each library, such as `views/lib/kirpa__tt_025C_1v80.slowest`, with a second state where another one gives the slowest slew. CI fails when that file is missing or garbled, or lacks an arc or point that it needs.
+
+A data arc's energy table and a rail's capacitance are means over every side state, so CI keeps them as committed. It measures the CLK arcs' tables, the CLK capacitance and the leakage states again. The sign-off's `rebuilt` check compares that copy with `views/lib/`, and its `arcs` check re-simulates a grid point of each table and judges that each delay is that of the slowest side state. The other 44 grid points of each table are rebuilt only by `make lib`, and the ff library only by `make lib-ff`. No sign-off corner reads the ff library, so it stands in `signoff/pending`.
 
 ### Checks of the figures
 
@@ -215,7 +217,7 @@ No check compares how a CLK arc's energy splits between evaluation (rise) and pr
 
 The library's purpose is a supply energy per cycle that does not depend on the data. `kirpa.energy` measures it in ngspice on the netlist that `signoff extract` writes, and the sign-off runs it at tt and ss as the benches `energy_and2`, `energy_xor2`, `energy_carry` and `energy_sum`. `make energy` runs the same bench on `build/extracted/`, prints its figures and writes the worst of each corner to `reports/energy/CELL.md`.
 
-One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. The carry's and the sum's three pairs take 64 cycles. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps. Every deck selects ngspice's KLU solver (R28). A scratch run of one carry deck at tt, arrival case `offset` and inputs falling 450 ps after CLK, took 43.5 s with KLU against 73.6 s with Sparse, with every per-cycle energy within 9e-7 %, and a test checks a short AND2 deck against Sparse.
+One transient runs two warm-up cycles and then a de Bruijn sequence of the cell's complete input vectors, 16 cycles for a cell of two pairs, so that every ordered pair of vectors follows once. The carry's and the sum's three pairs take 64 cycles. A cycle is 4 ns and starts with CLK low. The rails of a cycle's vector rise after CLK rises, at the time their arrival case sets, and fall a fall offset after CLK falls. The spec fixes three fall offsets per corner (0, 450 and 900 ps at tt, 0, 650 and 1300 ps at ss). Each output carries the spec load of 5 fF, and the maximum step is 5 ps. Every deck that the project writes selects ngspice's KLU solver (R28), the characteriser's, the offsets', the early-evaluation and the kit benches' included. A scratch run of one carry deck at tt, arrival case `offset` and inputs falling 450 ps after CLK, took 43.5 s with KLU against 73.6 s with Sparse, with every per-cycle energy within 9e-7 %. Tests check a short AND2 energy deck cycle by cycle and the offsets deck's eight delays against Sparse. The sign-off's own decks already select KLU, so its `[spice] options` stay unset. A trial with `options = "klu"` gave the same verdict on every `logic` and `arcs` item, in 321 s against 278 s without it under `taskset -c 6,7` with other runs beside it.
 
 A block holds first-level cells, whose inputs rise with CLK, and cells driven by a first-level cell, whose inputs rise one cell delay later. So the bench runs each fall offset in several arrival cases. The rise offset r is that cell delay, which `make offsets` measures and the spec holds per corner.
 
@@ -230,79 +232,63 @@ The bridged AND2 fires Y_N on A_N alone, so under skew the late pair meets a net
 | term | source | window |
 |---|---|---|
 | supply | VDD | from one CLK rise to the next |
-| inputs | each rail's source | from the rail's rise to its fall |
+| inputs | the source of each rail that the cycle's vector raises | from the rail's rise to its fall |
 | clock | CLK's source | from the CLK rise to the CLK fall |
 
-The energy of a cycle is VDD times the charge of each term, and every window starts at the beginning of a ramp. A late pair's input window starts at its own rise. An ideal source takes back on its fall what it gave on its rise, so the input and clock terms stop at the fall, where a driver on the same supply would stop drawing. Each window is the difference of the source's running integral, ngspice's `integ()`, at its two ends. The bench checks both outputs of every cycle near the end of evaluation (high above 80 % of VDD or low below 20 %) and near the end of precharge. In the `clock` and `offset` cases it stops with the cycle and vector named on a wrong output. A separate reader integrates the same windows from the binary raw file with numpy.
+The energy of a cycle is VDD times the charge of each term, and every window starts at the beginning of a ramp. A late pair's input window starts at its own rise. An ideal source takes back on its fall what it gave on its rise, so the input and clock terms stop at the fall, where a driver on the same supply would stop drawing. A rail that stays low in a cycle is not counted. Its driver holds it through the nfet, which sinks the charge that a rising neighbour couples into it to VSS and draws nothing from VDD, so its signed charge would cancel the coupling between the rails of different pairs (R33). Each window is the difference of the source's running integral, ngspice's `integ()`, at its two ends. The bench checks both outputs of every cycle near the end of evaluation (high above 80 % of VDD or low below 20 %) and near the end of precharge. In the `clock` and `offset` cases it stops with the cycle and vector named on a wrong output. A separate reader integrates the same windows from the binary raw file with numpy.
 
 | figure | meaning | kirpa_and2_1 at tt | at ss | kirpa_xor2_1 at tt | at ss | spec row |
 |---|---|---|---|---|---|---|
-| `mean_fj` | mean energy per cycle | 113.0 fJ | 89.2 fJ | 146.9 fJ | 117.9 fJ | at most 150 fJ |
-| `spread_fj` | Emax - Emin | 2.13 fJ | 1.60 fJ | 1.20 fJ | 0.96 fJ | at most 3 fJ |
-| `ned_pct` | (Emax - Emin) / Emax | 1.92 % | 2.04 % | 0.82 % | 0.82 % | at most 2.0 %, open at ss for the AND2 |
-| `nsd_pct` | sigma / mean over the 16 cycles | 0.63 % | 0.67 % | 0.30 % | 0.30 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 2.31 %, 0.79 % | 2.44 %, 0.84 % | 1.01 %, 0.37 % | 1.00 %, 0.37 % | reported |
+| `mean_fj` | mean energy per cycle | 113.3 fJ | 89.5 fJ | 148.0 fJ | 118.8 fJ | at most 150 fJ |
+| `spread_fj` | Emax - Emin | 2.83 fJ | 2.34 fJ | 1.20 fJ | 0.96 fJ | at most 3 fJ |
+| `ned_pct` | (Emax - Emin) / Emax | 2.86 % | 3.01 % | 0.81 % | 0.81 % | at most 2.0 %, open for the AND2 |
+| `nsd_pct` | sigma / mean over the 16 cycles | 0.90 % | 0.96 % | 0.30 % | 0.30 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 3.51 %, 1.15 % | 3.73 %, 1.21 % | 1.01 %, 0.37 % | 1.00 %, 0.37 % | reported |
 | `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.106 | 1.103 | 1.012 | 1.011 | at most 1.05, open for the AND2 |
-| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00016 % | 0.00016 % | 0.00067 % | 0.00013 % | at most 0.1 % |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00016 % | 0.00016 % | 0.00066 % | 0.00013 % | at most 0.1 % |
 | `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | 0 | 0 | at most 0 |
 
-Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. The AND2's values are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance, at the widths that the sizing run of commit ab5919a chose. The XOR2's are those of `make energy` at commit 8ad5c13 (`reports/energy/kirpa_xor2_1.md`), at the widths that the sizing run of commit ff934c3 chose. Its worst NED comes from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss. The `clock` case is the worse of the two at both corners, with inputs falling 0 ps after CLK. The `offset` case alone gives NED 1.63 % at tt and 1.69 % at ss. NED at ss and the input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss).
+Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. Every figure of this section comes from `python -m kirpa.energy` at commit 171bec3, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance. The AND2 stands at the widths that the sizing run of commit ab5919a chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners, and the XOR2's from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss. The AND2's NED and input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss). Counted over the rising rails only, the AND2's NED rose from 1.92 % and 2.04 % (signed sum of every rail, commit b7f4c37) and the XOR2's stayed at 0.81 %.
 
 | skew case | NED tt / ss | NSD tt / ss | Emax - Emin tt / ss |
 |---|---|---|---|
-| `skew_a`, A late | 3.21 / 2.78 % | 1.32 / 1.18 % | 3.18 / 2.38 fJ |
-| `skew_b`, B late | 5.46 / 5.79 % | 2.04 / 2.15 % | 5.60 / 4.70 fJ |
-| kirpa_xor2_1, `skew_a`, A late | 1.26 / 1.22 % | 0.43 / 0.40 % | 1.79 / 1.39 fJ |
-| kirpa_xor2_1, `skew_b`, B late | 0.83 / 0.84 % | 0.34 / 0.33 % | 1.22 / 0.98 fJ |
+| `skew_a`, A late | 1.82 / 1.59 % | 0.59 / 0.52 % | 1.91 / 1.42 fJ |
+| `skew_b`, B late | 4.54 / 5.11 % | 1.78 / 1.93 % | 4.60 / 4.10 fJ |
+| kirpa_xor2_1, `skew_a`, A late | 1.55 / 1.48 % | 0.63 / 0.59 % | 2.19 / 1.68 fJ |
+| kirpa_xor2_1, `skew_b`, B late | 0.83 / 0.84 % | 0.33 / 0.33 % | 1.23 / 0.99 fJ |
 
-The first two rows are the AND2's and come from the same run. Every AND2 skew figure is worst with inputs falling 0 ps after CLK, except the absolute spread of `skew_a` at ss, which is worst at 1300 ps. With B late the AND2 fires Y_N on A_N alone whenever A is low, so the late pair meets a network that the data has already chosen. The XOR2's complete tree waits for both pairs, so its skew figures stay near its bounded ones. With A late it is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
+The first two rows are the AND2's. With B late the AND2 fires Y_N on A_N alone whenever A is low, so the late pair meets a network that the data has already chosen, and it is worst with inputs falling 0 ps after CLK. The XOR2's complete tree waits for both pairs, so its skew figures stay near its bounded ones. With A late it is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
 
-kirpa_carry_1 has the same rows with the spec's bounds for three pairs (at most 250 fJ mean energy and 5 fJ absolute spread). Its figures come from `python -m kirpa.energy cells/carry --report reports/energy/kirpa_carry_1.md` at commit 9aca9ab, at its starting widths.
+kirpa_carry_1 and kirpa_sum_1 have the same rows with the spec's bounds for three pairs (at most 250 fJ mean energy and 5 fJ absolute spread), at their starting widths.
 
-| figure | tt | ss | spec row |
-|---|---|---|---|
-| `mean_fj` | 211.6 fJ | 169.3 fJ | at most 250 fJ |
-| `spread_fj` | 4.67 fJ | 3.29 fJ | at most 5 fJ |
-| `ned_pct` | 2.24 % | 1.97 % | at most 2.0 %, open at tt |
-| `nsd_pct` | 0.70 % | 0.61 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | 2.68 %, 0.77 % | 2.36 %, 0.67 % | reported |
-| `input_ratio` | 1.098 | 1.098 | at most 1.05, open |
-| `numpy_difference_pct` | 0.00085 % | 0.00090 % | at most 0.1 % |
-| `skew_wrong_cycles` | 0 | 0 | at most 0 |
-| NED with A, B or CI late | 3.07, 1.96, 2.29 % | 2.96, 1.90, 2.32 % | reported |
-| NSD with A, B or CI late | 1.17, 0.54, 0.76 % | 1.07, 0.55, 0.76 % | reported |
-| Emax - Emin with A, B or CI late | 6.55, 4.13, 4.84 fJ | 5.06, 3.22, 3.92 fJ | reported |
+| figure | kirpa_carry_1 at tt | at ss | kirpa_sum_1 at tt | at ss | spec row |
+|---|---|---|---|---|---|
+| `mean_fj` | 217.7 fJ | 174.8 fJ | 193.1 fJ | 154.4 fJ | at most 250 fJ |
+| `spread_fj` | 10.05 fJ | 7.85 fJ | 5.92 fJ | 4.61 fJ | at most 5 fJ, open for the carry and for the sum at tt |
+| `ned_pct` | 4.73 % | 4.60 % | 3.10 % | 3.01 % | at most 2.0 %, open |
+| `nsd_pct` | 1.35 % | 1.27 % | 1.01 % | 0.99 % | at most 1.0 %, open for the carry and for the sum at tt |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | 4.96 %, 1.49 % | 4.80 %, 1.39 % | 3.73 %, 1.20 % | 3.59 %, 1.18 % | reported |
+| `input_ratio` | 1.098 | 1.098 | 1.063 | 1.063 | at most 1.05, open |
+| `numpy_difference_pct` | 0.00080 % | 0.00087 % | 0.00091 % | 0.00096 % | at most 0.1 % |
+| `skew_wrong_cycles` | 0 | 0 | 0 | 0 | at most 0 |
+| NED with A, B or CI late | 4.05, 3.95, 4.10 % | 4.02, 3.84, 3.82 % | 2.23, 2.32, 2.40 % | 2.14, 2.23, 2.31 % | reported |
+| NSD with A, B or CI late | 1.29, 1.05, 1.11 % | 1.23, 1.02, 1.02 % | 0.73, 0.76, 0.67 % | 0.72, 0.74, 0.65 % | reported |
+| Emax - Emin with A, B or CI late | 8.66, 8.43, 8.78 fJ | 6.90, 6.58, 6.56 fJ | 4.32, 4.46, 4.60 fJ | 3.33, 3.44, 3.57 fJ | reported |
 
-The worst NED, spread and input ratio come from the `clock` case with inputs falling 0 ps after CLK. The CI pair sets the input ratio (A 1.026, B 1.006 at tt). Both CI rails carry the same drawn wire, but the extraction couples CI more to the foot and CI_N more to CLK, and the pending list gives the figures. The energy spread and the input ratio stand in `signoff/pending` until the carry's sizing run. NED of the complete XOR2 tree (0.82 %) lies well below both bridged cells, the AND2's 1.92 % and the carry's 2.24 %.
+The carry's worst NED, spread and input ratio come from the `clock` case with inputs falling 0 ps after CLK. The CI pair sets its input ratio (A 1.026, B 1.006 at tt). Both CI rails carry the same drawn wire, but the extraction couples CI more to the foot and CI_N more to CLK, and the pending list gives the figures. Counted over the rising rails only, its NED rose from 2.24 % at tt and 1.97 % at ss (signed sum, commit 9aca9ab), because its pairs couple unequally (R34), which the cross-coupling rows below measure.
 
-kirpa_sum_1 has the carry's rows and bounds. Its figures come from `python -m kirpa.energy cells/sum --report reports/energy/kirpa_sum_1.md` at commit da2a3c1, at its starting widths.
-
-| figure | tt | ss | spec row |
-|---|---|---|---|
-| `mean_fj` | 190.8 fJ | 152.4 fJ | at most 250 fJ |
-| `spread_fj` | 3.29 fJ | 2.53 fJ | at most 5 fJ |
-| `ned_pct` | 1.78 % | 1.72 % | at most 2.0 % |
-| `nsd_pct` | 0.54 % | 0.52 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | 2.16 %, 0.66 % | 2.08 %, 0.63 % | reported |
-| `input_ratio` | 1.063 | 1.063 | at most 1.05, open |
-| `numpy_difference_pct` | 0.00097 % | 0.00100 % | at most 0.1 % |
-| `skew_wrong_cycles` | 0 | 0 | at most 0 |
-| NED with A, B or CI late | 1.50, 0.93, 2.13 % | 1.42, 0.88, 2.06 % | reported |
-| NSD with A, B or CI late | 0.52, 0.33, 0.61 % | 0.51, 0.31, 0.59 % | reported |
-| Emax - Emin with A, B or CI late | 2.83, 1.68, 3.89 fJ | 2.12, 1.29, 3.02 fJ | reported |
-
-The worst NED comes from the `offset` case with inputs falling 450 ps after CLK at tt and the `clock` case at 650 ps at ss. The A pair sets the input ratio (B 1.012, CI 1.041 at tt). A_N's track lies beside the VSS strap, and the extraction gives A_N 0.73 fF to VSS against 0.35 fF for A, while A couples more to the B_N and CI_N stubs beside its own. The input ratio stands in `signoff/pending`.
+The sum's worst NED comes from the `clock` case with inputs falling 450 ps after CLK at tt and 650 ps at ss, and it rose from 1.78 % and 1.72 % (signed sum, commit da2a3c1). The A pair sets its input ratio (B 1.012, CI 1.041 at tt). A_N's track lies beside the VSS strap, and the extraction gives A_N 0.73 fF to VSS against 0.35 fF for A, while A couples more to the B_N and CI_N stubs beside its own. The rows that fail stand in `signoff/pending` until both cells' layouts are balanced and sized.
 
 The node precharge matters more on the extracted sum than on its schematic. A scratch run at commit da2a3c1 deleted XP5 to XP8 from a copy of the extracted netlist and ran every arrival case at both corners. It gave 7 wrong cycles with A late and 3 with B late at tt, and 17 with A late at ss, all with inputs falling 0 ps after CLK, and 5 more with A late at 450 ps at tt. With CI late it gave none. In the `clock` case NED rose from 1.67 % to 3.47 % at tt with inputs falling 0 ps after CLK.
 
-| cell | network | NED at tt | at ss | run |
+| cell | network | NED at tt | at ss | widths |
 |---|---|---|---|---|
-| kirpa_and2_1 | bridged | 1.92 % | 2.04 % | sized, `signoff run` at commit b7f4c37 |
-| kirpa_carry_1 | bridged, the survey's form | 2.24 % | 1.97 % | starting widths, commit 9aca9ab |
-| kirpa_xor2_1 | complete tree | 0.82 % | 0.82 % | sized, commit 8ad5c13 |
-| kirpa_sum_1 | complete tree | 1.78 % | 1.72 % | starting widths, commit da2a3c1 |
+| kirpa_and2_1 | bridged | 2.86 % | 3.01 % | sized |
+| kirpa_carry_1 | bridged, the survey's form | 4.73 % | 4.60 % | starting |
+| kirpa_xor2_1 | complete tree | 0.81 % | 0.81 % | sized |
+| kirpa_sum_1 | complete tree | 3.10 % | 3.01 % | starting |
 
-The complete XOR2 tree sits well below both bridged cells. The complete XOR3 tree sits only a little below them, although its schematic gives 0.002 %, so on the sum the wiring sets the figure, as it does on the carry (R34). The two rails of each pair match in drawn area, but each pair's stubs run beside the other pairs' rails, and the coupling between pairs does not match.
+The complete XOR2 tree sits well below both bridged cells. The complete XOR3 tree sits below them too, although its schematic gives 0.002 %, so on the sum the wiring sets the figure, as it does on the carry (R34). The two rails of each pair match in drawn area, but each pair's stubs run beside the other pairs' rails, and the coupling between pairs does not match.
 
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
@@ -318,6 +304,27 @@ For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_ca
 
 The AND2's figures are those of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance. The AND2's false top carries more devices. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
 
+The bench also reports how the input pairs couple to each other (R33, R34). A rising rail charges its coupling to every rail that stays low. So for two pairs X and Y, the cycles in which they agree pay C(X, Y_N) + C(X_N, Y), and those in which they differ pay C(X, Y) + C(X_N, Y_N). For every two pairs the bench prints both terms and their difference, as `cross_a_b_agree_ff`, `cross_a_b_differ_ff` and `cross_a_b_ff` for A and B, and the largest difference as `cross_coupling_ff`. Its log names the two pairs that give it. The rows `cross_coupling_and2`, `cross_coupling_xor2`, `cross_coupling_carry` and `cross_coupling_sum` bound it at 0.1 fF, which costs 0.32 fJ at 1.8 V. A rail with no capacitor at all stops the bench with an error.
+
+| two pairs, agree / differ | kirpa_and2_1 | kirpa_xor2_1 | kirpa_carry_1 | kirpa_sum_1 |
+|---|---|---|---|---|
+| A and B | 0.0028 / 0.1201 fF | 0.0428 / 0.0428 fF | 0.9613 / 0.2165 fF | 0.6443 / 0.0995 fF |
+| A and CI | | | 0.8963 / 0.8895 fF | 0.8672 / 0.2666 fF |
+| B and CI | | | 0.0452 / 0.4027 fF | 0.9454 / 0.4471 fF |
+| `cross_coupling_ff` | 0.1173 fF, past the bound | 0.0000 fF | 0.7448 fF from A and B, past the bound | 0.6006 fF from A and CI, past the bound |
+
+The bench reports the internal-node pairs beside the output and dynamic-node pairs, without a bound (R37). Each cell's `cell.toml` lists the nodes that mirror each other between the two halves as `network.node_pairs`, and a test checks the list against the cell's network. The AND2 lists none, since only its true branch has an internal node. The bench prints each node's sum, each pair's ratio as `node_n1_n3_ratio` and the worst ratio as `node_ratio`.
+
+| cell | node pair | sums | ratio |
+|---|---|---|---|
+| kirpa_xor2_1 | n1 / n2 | 2.0876 / 2.3929 fF | 1.1462 |
+| kirpa_carry_1 | n1 / n3 | 1.5339 / 1.5343 fF | 1.0003 |
+| kirpa_carry_1 | n2 / n4 | 1.4114 / 1.3851 fF | 1.0190 |
+| kirpa_sum_1 | a1 / a0 | 1.4231 / 1.4183 fF | 1.0034 |
+| kirpa_sum_1 | x1 / x0 | 1.5163 / 1.4759 fF | 1.0274 |
+
+Both tables come from `signoff sim signoff/kirpa.toml balance_and2 balance_xor2 balance_carry balance_sum` on the layouts of commit 00d2c26, on the netlists with wire resistance.
+
 ### Checks of the energy figures
 
 `tests/test_energy.py` runs second simulations of the AND2 at tt with inputs falling 450 ps after CLK, in arrival case `offset`. These results come from its run with `pytest -s` at commit b7f4c37, on the netlist with wire resistance.
@@ -329,6 +336,16 @@ The AND2's figures are those of `signoff sim signoff/kirpa.toml balance_and2` at
 | supply windows shifted by half a cycle | single cycles move by up to 1.57 fJ, the sum over 16 cycles stays at 1268.075 fJ | cycles must move, the sum within 0.1 % |
 | clock term against a hand count of the clocked gate areas, overlaps and the 2.328 fF of extracted CLK wiring | 23.50 fJ measured against 25.07 fJ | 20 % |
 | 5 fF more on CLK | the clock term of every cycle gains 16.200 fJ, the supply term 0.000 fJ | 10 % |
+
+A second simulation checks the input term. The carry's deck at tt, arrival case `clock` with inputs falling 0 ps after CLK, runs again with every rail's source moved behind two inverters (pfet 0.42 um and nfet 0.42 um, then 0.84 um and 0.58 um) on a supply of their own. Its cycles count the cell's supply, CLK and the drivers' supply, and the drivers' input sources are not counted.
+
+| accounting | Emax - Emin | against the drivers |
+|---|---|---|
+| rising rails only, as the bench counts | 10.054 fJ | +1.1 % |
+| inverter drivers on their own supply | 10.164 fJ | |
+| signed charge of every rail, as the bench counted before R33 | 4.669 fJ | -54 % |
+
+The test allows 10 % for the bench and fails if the signed sum of every rail also lands within 10 %. These figures come from `pytest -s` at commit 171bec3.
 
 ### Faults and core mutants
 
