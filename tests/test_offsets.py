@@ -13,8 +13,8 @@ SIZES = ROOT / "sizes" / "kirpa_and2_1.toml"
 CASES = ROOT / "tests" / "cases" / "offsets"
 NAMES = offsets.measure_names()
 
-# Spec offsets must equal the measured ones within 10 ps
-AGREEMENT = 0.010
+# Spec offsets must equal the measured ones within the rounding step, in ns
+AGREEMENT = offsets.ROUNDING_PS / 1000
 
 # Solver line of every deck, and the largest difference of a delay between
 # KLU and Sparse, as a share of the delay
