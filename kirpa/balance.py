@@ -1,9 +1,11 @@
 """KIRPA rail capacitance balance."""
 
 import argparse
+import itertools
 import os
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
@@ -100,6 +102,48 @@ class Pair:
     @property
     def ratio(self):
         return max(self.true_sum, self.false_sum) / min(self.true_sum, self.false_sum)
+
+
+@dataclass(frozen=True)
+class Coupling:
+    """Coupling in F between the rails of two input pairs, (X, X_N) and (Y, Y_N).
+
+    A rising rail charges its coupling to every rail that stays low, so the
+    cycles in which the two pairs agree pay C(X, Y_N) + C(X_N, Y) and those
+    in which they differ pay C(X, Y) + C(X_N, Y_N) (design review R33).
+    """
+
+    first: tuple
+    second: tuple
+    terms: dict
+
+    @property
+    def name(self):
+        return f"{self.first[0]}_{self.second[0]}".lower()
+
+    @property
+    def agree(self):
+        (x, x_n), (y, y_n) = self.first, self.second
+        return self.terms[x, y_n] + self.terms[x_n, y]
+
+    @property
+    def differ(self):
+        (x, x_n), (y, y_n) = self.first, self.second
+        return self.terms[x, y] + self.terms[x_n, y_n]
+
+    @property
+    def difference(self):
+        return abs(self.agree - self.differ)
+
+
+@dataclass(frozen=True)
+class Measurement:
+    """Everything the balance bench reports of one cell."""
+
+    pairs: list
+    nodes: list
+    couplings: list
+    count: int
 
 
 def scaled(text, pattern):
@@ -394,8 +438,122 @@ def output_nets(cell):
     return names[0], names[1]
 
 
-def measure(cell, path):
-    """Return the output, dynamic-node and network-top pairs of a cell, and the capacitor count."""
+def node_pairs(cell_dir, cell):
+    """Return the internal-node pairs that the cell's cell.toml names in network.node_pairs.
+
+    Each entry names two nodes of the network that mirror each other
+    between the two halves. An empty list says that the network has no such
+    pair.
+    """
+    path = Path(cell_dir) / "cell.toml"
+    try:
+        with open(path, "rb") as handle:
+            raw = tomllib.load(handle)
+    except OSError as error:
+        raise BalanceError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BalanceError(f"{path}: not valid TOML: {error}") from None
+
+    # Take the key, which every cell must state
+    network = raw.get("network")
+    if not isinstance(network, dict) or "node_pairs" not in network:
+        raise BalanceError(f"{path}: missing key network.node_pairs")
+    entries = network["node_pairs"]
+    if not isinstance(entries, list):
+        raise BalanceError(f"{path}: key network.node_pairs is not a list of [node, mirror node]")
+
+    # Check each entry and refuse a node named twice or outside the network
+    outside = {net.lower() for net in (*cell.ports, cell.network.true_top, cell.network.false_top,
+                                       cell.network.foot, *DYNAMIC)}
+    pairs, seen = [], set()
+    for entry in entries:
+        if (not isinstance(entry, list) or len(entry) != 2
+                or not all(isinstance(node, str) and node for node in entry)):
+            raise BalanceError(f"{path}: network.node_pairs entry {entry!r} is not [node, mirror node]")
+        for node in entry:
+            if node.lower() in outside:
+                raise BalanceError(f"{path}: network.node_pairs names {node}, which is no internal node")
+            if node.lower() in seen:
+                raise BalanceError(f"{path}: network.node_pairs names {node} twice")
+            seen.add(node.lower())
+        pairs.append(tuple(entry))
+    return tuple(pairs)
+
+
+def mutual(capacitors, owner):
+    """Return the summed capacitance in F between every two nets, keyed by the set of both."""
+    between = defaultdict(float)
+    for capacitor in capacitors:
+        first, second = owner[capacitor.first.lower()], owner[capacitor.second.lower()]
+        if first != second:
+            between[frozenset((first, second))] += capacitor.farads
+    return between
+
+
+def couplings(cell, sums, between):
+    """Return the Coupling of every two input pairs of the cell, in the order of cell.toml.
+
+    Two rails with no capacitor between them couple by 0 F, but a rail
+    with no capacitor at all is missing from the netlist and fails.
+    """
+    for rail in cell.rails:
+        if rail.lower() not in sums:
+            raise BalanceError(f"cross coupling: net {rail} has no capacitor")
+
+    found = []
+    for first, second in itertools.combinations(cell.pairs, 2):
+        terms = {(one, other): between.get(frozenset((one.lower(), other.lower())), 0.0)
+                 for one in first for other in second}
+        found.append(Coupling(first, second, terms))
+    return found
+
+
+def worst_coupling(found):
+    """Return the Coupling with the largest difference, the first of equals."""
+    return max(found, key=lambda coupling: coupling.difference)
+
+
+def worst_node_pair(nodes):
+    """Return the internal-node Pair with the largest ratio, the first of equals."""
+    return max(nodes, key=lambda entry: entry.ratio)
+
+
+def node_name(entry):
+    """Return the figure stem of an internal-node pair, as node_n1_n3."""
+    return f"node_{entry.true_net}_{entry.false_net}".lower()
+
+
+def report_net(entry, name, sums, parasitics):
+    """Print the sum of one net of a pair with its capacitors, pieces and resistors."""
+    farads, count = sums[name.lower()]
+    net = parasitics.nets[name.lower()]
+    print(f"balance: {entry.name} {name}: {farads / FEMTO:.4f} fF from {plural(count, 'capacitor')} "
+          f"on {plural(len(net.pieces), 'piece')} joined by {plural(len(net.resistors), 'resistor')}",
+          file=sys.stderr)
+
+
+def report_coupling(coupling):
+    """Print the four couplings of two input pairs, both terms and which is larger."""
+    (x, x_n), (y, y_n) = coupling.first, coupling.second
+
+    def term(one, other):
+        return f"C({one}, {other}) {coupling.terms[one, other] / FEMTO:.4f}"
+
+    if coupling.agree == coupling.differ:
+        larger = "equal"
+    else:
+        larger = f"{'agree' if coupling.agree > coupling.differ else 'differ'} larger by " \
+                 f"{coupling.difference / FEMTO:.4f} fF"
+    print(f"balance: cross {x}/{x_n} with {y}/{y_n}: agree {term(x, y_n)} + {term(x_n, y)} = "
+          f"{coupling.agree / FEMTO:.4f} fF, differ {term(x, y)} + {term(x_n, y_n)} = "
+          f"{coupling.differ / FEMTO:.4f} fF, {larger}", file=sys.stderr)
+
+
+def measure(cell, path, nodes=()):
+    """Return the Measurement of a cell: its pairs, internal-node pairs and input-pair couplings.
+
+    Nodes holds the internal-node pairs as node_pairs returns them.
+    """
     parasitics = read_parasitics(path, cell.name)
     sums, looped = net_sums(parasitics.capacitors, parasitics.owner)
     joining = "joins" if len(parasitics.resistors) == 1 else "join"
@@ -417,20 +575,31 @@ def measure(cell, path):
         pair("dynamic", sums, *DYNAMIC),
         pair("top", sums, cell.network.true_top, cell.network.false_top),
     ]
+    node_entries = [pair("node", sums, first, second) for first, second in nodes]
+    found = couplings(cell, sums, mutual(parasitics.capacitors, parasitics.owner))
 
     # Report the sums of each pair, with the pieces and resistors of each net
-    for entry in pairs:
+    for entry in (*pairs, *node_entries):
         for name in (entry.true_net, entry.false_net):
-            farads, count = sums[name.lower()]
-            net = parasitics.nets[name.lower()]
-            print(f"balance: {entry.name} {name}: {farads / FEMTO:.4f} fF from {plural(count, 'capacitor')} "
-                  f"on {plural(len(net.pieces), 'piece')} joined by {plural(len(net.resistors), 'resistor')}",
-                  file=sys.stderr)
-    return pairs, len(parasitics.capacitors)
+            report_net(entry, name, sums, parasitics)
+    if not nodes:
+        print("balance: cell.toml names no internal-node pair", file=sys.stderr)
+    for entry in node_entries:
+        print(f"balance: node pair {entry.true_net}/{entry.false_net}: ratio {entry.ratio:.4f}", file=sys.stderr)
+
+    # Report the couplings of every two input pairs and name the worst
+    for coupling in found:
+        report_coupling(coupling)
+    if found:
+        worst = worst_coupling(found)
+        print(f"balance: worst cross coupling {worst.first[0]}/{worst.first[1]} with "
+              f"{worst.second[0]}/{worst.second[1]}, {worst.difference / FEMTO:.4f} fF", file=sys.stderr)
+    return Measurement(pairs, node_entries, found, len(parasitics.capacitors))
 
 
-def figures(pairs):
-    """Return the figure lines: ratios, the bound ratio and the sums in fF."""
+def figures(measurement):
+    """Return the figure lines: ratios and sums in fF of the pairs, then the couplings in fF."""
+    pairs = measurement.pairs
     by_name = {entry.name: entry for entry in pairs}
     lines = [f"{entry.name}_ratio = {entry.ratio:.4f}" for entry in pairs]
 
@@ -441,6 +610,22 @@ def figures(pairs):
     for entry in pairs:
         lines.append(f"{entry.true_net}_ff = {entry.true_sum / FEMTO:.4f}")
         lines.append(f"{entry.false_net}_ff = {entry.false_sum / FEMTO:.4f}")
+
+    # Report the internal-node pairs and the worst of them
+    for entry in measurement.nodes:
+        lines.append(f"{node_name(entry)}_ratio = {entry.ratio:.4f}")
+        lines.append(f"{entry.true_net}_ff = {entry.true_sum / FEMTO:.4f}")
+        lines.append(f"{entry.false_net}_ff = {entry.false_sum / FEMTO:.4f}")
+    if measurement.nodes:
+        lines.append(f"node_ratio = {worst_node_pair(measurement.nodes).ratio:.4f}")
+
+    # Give both terms of every two input pairs, their difference and the worst
+    for coupling in measurement.couplings:
+        lines.append(f"cross_{coupling.name}_agree_ff = {coupling.agree / FEMTO:.4f}")
+        lines.append(f"cross_{coupling.name}_differ_ff = {coupling.differ / FEMTO:.4f}")
+        lines.append(f"cross_{coupling.name}_ff = {coupling.difference / FEMTO:.4f}")
+    if measurement.couplings:
+        lines.append(f"cross_coupling_ff = {worst_coupling(measurement.couplings).difference / FEMTO:.4f}")
     return lines
 
 
@@ -456,7 +641,7 @@ def default_netlist(cell):
 
 
 def main(argv=None):
-    """Print the rail capacitance ratios of one cell and return the exit status."""
+    """Print the rail capacitance ratios and input-pair couplings of one cell and return the exit status."""
     parser = argparse.ArgumentParser(prog="python -m kirpa.balance", description=__doc__)
     parser.add_argument("cell_dir", help="cell directory, for example cells/and2")
     parser.add_argument("netlist", nargs="?",
@@ -465,16 +650,17 @@ def main(argv=None):
 
     try:
         cell = dpdn.load_cell(arguments.cell_dir)
+        nodes = node_pairs(arguments.cell_dir, cell)
         path = arguments.netlist or default_netlist(cell)
         print(f"balance: {cell.name} from {netlist_module.shown(path)}", file=sys.stderr)
-        pairs, count = measure(cell, path)
+        measurement = measure(cell, path, nodes)
     except (BalanceError, dpdn.DpdnError) as error:
         print(f"balance: error: {error}", file=sys.stderr)
         return 1
 
     # Print the figures, the only lines on stdout
-    print(f"balance: {count} capacitors read", file=sys.stderr)
-    for line in figures(pairs):
+    print(f"balance: {measurement.count} capacitors read", file=sys.stderr)
+    for line in figures(measurement):
         print(line)
     return 0
 

@@ -26,4 +26,10 @@ C8 dy dy 3f
 C9 sy VSS 600a
 C10 syn VSS 1.2E-15
 C11 sy syn 0.0002p
+
+* input rails, coupled across the pairs
+C12 A B_N 0.3f
+C13 A_N B 0.2f
+C14 A B 0.1f
+C15 a_n b_n 0.15f
 .ends kirpa_and2_1

@@ -42,4 +42,12 @@ C13 sy VSS 600a
 C14 syn__a_361_1248t0 VSS 1.2E-15
 C15 syn VSS 0.2f
 C16 VDD__label0xt1 VSS 5f
+
+* input rails, with A's and B_N's couplings on pieces
+Rw11 A A__label3xt0 514.62
+Rw12 B_N B_N__label6xt0 475.476
+C17 A__label3xt0 B_N__label6xt0 0.3f
+C18 A_N B 0.2f
+C19 A B 0.1f
+C20 A_N B_N__label6xt0 0.15f
 .ends kirpa_and2_1

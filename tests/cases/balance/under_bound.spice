@@ -6,4 +6,8 @@ C3 dy VSS 1f
 C4 dyn VSS 1f
 C5 sy VSS 1f
 C6 syn VSS 1f
+C7 A VSS 1f
+C8 A_N VSS 1f
+C9 B VSS 1f
+C10 B_N VSS 1f
 .ends kirpa_and2_1
