@@ -90,6 +90,7 @@ KEYS = {
     "targets.absolute_spread_max_two_pairs": Key("energy", above=0),
     "targets.absolute_spread_max_three_pairs": Key("energy", above=0),
     "targets.numpy_agreement_max": Key("percent", above=0),
+    "targets.cross_coupling_max": Key("capacitance", above=0),
     "characterise.slews": Key("time", above=0, many=True),
     "characterise.loads": Key("capacitance", above=0, many=True),
     "characterise.ci_points": Key("points"),
@@ -184,6 +185,7 @@ class Targets:
     absolute_spread_max_two_pairs: float
     absolute_spread_max_three_pairs: float
     numpy_agreement_max: float
+    cross_coupling_max: float
 
 
 @dataclass(frozen=True)

@@ -400,7 +400,7 @@ def test_cross_coupling_rows_bound_every_cell():
     assert set(rows) == {f"cross_coupling_{cell}" for cell in ("and2", "xor2", "carry", "sum")}
     for name, row in rows.items():
         assert row["figure"] == f"balance_{name.removeprefix('cross_coupling_')}.cross_coupling_ff"
-        assert (row["max"], row["unit"]) == (0.1, "fF")
+        assert (row["max"], row["unit"]) == (spec.load(SPEC).targets.cross_coupling_max, "fF")
         assert "min" not in row and not row.get("stretch", False)
 
 

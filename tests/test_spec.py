@@ -41,6 +41,8 @@ BROKEN = [
     ("fall_past_sweep", "bench.offsets.tt.falls", "does not reach the measured fall offset"),
     ("falls_past_half_cycle", "bench.offsets.ss.falls", "reaches into the next evaluation"),
     ("energy_wrong_unit", "targets.energy_max_two_pairs", "wrong unit 'fW'"),
+    ("cross_coupling_zero", "targets.cross_coupling_max", "greater than 0"),
+    ("cross_coupling_wrong_unit", "targets.cross_coupling_max", "wrong unit 'fJ'"),
     ("output_thresholds_swapped", "bench.output_low", "must rise"),
     ("handoff_off_grid", "slice.handoff.CI", "off the met1 grid"),
     ("handoff_on_rail", "slice.handoff.A", "lies on a supply rail"),
@@ -119,6 +121,8 @@ def test_energy_sweep_and_budgets():
     assert values.bench.offsets["tt"].falls == (0.0, 0.45, 0.9)
     assert values.targets.energy_max_two_pairs == 150.0
     assert values.targets.absolute_spread_max_three_pairs == 5.0
+    assert values.targets.cross_coupling_max == 0.1
+    assert values.unit("targets.cross_coupling_max") == "fF"
     assert values.unit("targets.energy_max_two_pairs") == "fJ"
     assert values.bench.warmup_cycles == 2
 

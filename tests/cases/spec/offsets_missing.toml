@@ -90,6 +90,7 @@ energy_max_three_pairs = "250 fJ"
 absolute_spread_max_two_pairs = "3 fJ"
 absolute_spread_max_three_pairs = "5 fJ"
 numpy_agreement_max = "0.1 %"
+cross_coupling_max = "0.1 fF"
 
 # Characterisation grid: input slew (20 to 80 %) by output load. CI
 # re-measures only ci_points, as [slew index, load index] from 0, and
