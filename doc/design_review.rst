@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This table keeps the findings of the plan's design review, of the review
-of the revised plan, of the review after the sized AND2 and of a second
-reading of the plan, in the project's own words. Each row names the test or
+of the revised plan, of the reviews after the sized AND2 and after the
+carry, and of a second reading of the plan, in the project's own words. Each row names the test or
 run that covers it. A row whose part is not built yet says so, and the part
 stands in ``signoff/pending``.
 
@@ -502,6 +502,146 @@ Findings of the review after the sized AND2
        and NED in the ``clock`` case rose from 1.67 % to 3.47 % at tt.
        The intact sum gave no wrong cycle in ``python -m kirpa.energy
        cells/sum`` at that commit (``reports/energy/kirpa_sum_1.md``).
+
+Findings of the review after the carry
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 24 22 25
+
+   * - Row
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R28
+     - Three-pair cells do not fit the two-core CI
+     - serious
+     - A clean clone of commit f05c3d2 took 2865 s on two cores with three
+       logic cells, about 20 minutes of it for the carry alone.
+     - Every deck that the project writes selects KLU, with a test against
+       Sparse, and the budget is rebuilt from measured two-core times. The
+       skew cases stay in CI at both corners.
+     - ``tests/test_ngspice.py`` checks that every deck in ``benches/``
+       holds ``.options klu`` once, and the deck writers' tests check the
+       written decks. ``tests/test_energy.py`` runs a short AND2 energy
+       deck with both solvers and compares every term of every cycle
+       within 1e-2 %, and ``tests/test_offsets.py`` compares the offsets
+       deck's eight delays within 0.1 %. The sign-off's own decks already
+       select KLU. R10 gives the measured two-core stages.
+   * - R29
+     - The bridged form floors near the spread bound
+     - serious
+     - The sized bridged AND2 gives NED 1.92 % at tt and 2.04 % at ss,
+       and no candidate of 112 met 2.0 % at both corners.
+     - kirpa_and2_1 becomes the complete tree with node precharge, and
+       kirpa_carrytree_1 is added for the adder. kirpa_carry_1 keeps the
+       survey's form and the missing-bridge fault.
+     - Not built yet. The AND2's energy rows stand in
+       ``signoff/pending`` with their measured values, and
+       ``cell:kirpa_carrytree_1`` names the tree carry. The issues on the
+       AND2 tree and on kirpa_carrytree_1 build them.
+   * - R30
+     - An input held through precharge tips the carry
+     - moderate
+     - The sign-off's logic check holds B and CI_N high through a
+       precharge, and the extracted carry resolves to CO where its model
+       says CO_N.
+     - CLK pfets on ``sy`` and ``syn`` for a cell whose logic check meets
+       the case, with its energy rows measured before and after.
+     - The carry's logic items stand in ``signoff/pending``, and the issue
+       on the full-adder layouts adds the pfets. kirpa_sum_1 and
+       kirpa_xor2_1 pass the logic check, held inputs included.
+   * - R31
+     - The adder is still tiled from the survey carry
+     - serious
+     - Tiled from kirpa_carry_1, every generate slice fires 202 ps before
+       its CI at tt.
+     - The slice's carry is named once for the macro and the column, and
+       a test checks that both instance kirpa_carrytree_1 only.
+     - Not built yet. ``cell:kirpa_carrytree_1``, ``cell:kirpa_adder4``
+       and ``part:column_bench`` stand in ``signoff/pending``.
+   * - R32
+     - The rise offset is not tied to the committed AND2
+     - moderate
+     - A tree AND2 moves its CLK to Y delay, and every offset case would
+       run at a stale time.
+     - A test holds the committed AND2's rise offset within 5 ps of the
+       spec's, and ``make rebuild`` re-measures the offsets.
+     - ``tests/test_offsets.py`` measures the committed AND2 and holds
+       both offsets within the 5 ps rounding step (264.9 ps against
+       265 ps and 350.8 ps against 350 ps at tt, ``pytest -s`` at commit
+       888b51b). Its stale-offset test has cases just past 5 ps on both
+       edges and in both senses. ``make rebuild`` stops at ``python -m
+       kirpa.offsets --check`` when an offset is stale.
+   * - R33
+     - The energy bench counts a low rail's sunk charge as negative energy
+     - serious
+     - Counting rising rails only gave the extracted carry NED 4.73 % and
+       a spread of 10.05 fJ against the reported 2.24 % and 4.67 fJ.
+     - Each input source counts only in the cycles in which its rail
+       rises, every row is measured again, and one deck is checked against
+       inverter drivers on their own supply.
+     - ``tests/test_energy.py`` checks that each cycle has input windows
+       for the rails its vector raises and no other, and that a low rail's
+       charge stays out of the cycle. Its driver test runs the carry's
+       ``clock`` deck at tt with inputs falling 0 ps after CLK, gave
+       10.054 fJ against 10.164 fJ behind inverter drivers and 4.669 fJ
+       for the signed sum of every rail (``pytest -s`` at commit
+       171bec3), and fails if the signed sum lands within 10 % too. The
+       energy reports of every cell come from commit 171bec3.
+   * - R34
+     - Wiring, not the network, sets the carry's figure
+     - serious
+     - The carry's A and B pairs differ by 0.75 fF of cross-coupling and
+       its B and CI pairs by 0.36 fF.
+     - Balance cross-coupling and internal-node pairs before sizing, and
+       draw every new layout to the cross-coupling row.
+     - ``kirpa.balance`` prints the agree and differ couplings of every
+       two input pairs, and the rows ``cross_coupling_and2`` to
+       ``cross_coupling_sum`` bound their difference at the spec's
+       0.1 fF. ``tests/test_balance.py`` takes hand-made netlists just past
+       and just under the bound with either term larger, pieces of one net
+       summed, the worst two pairs first and last, and a garbled line. At
+       commit 38a9833 the carry gave 0.745 fF (A and B), the sum 0.601 fF
+       (A and CI), the AND2 0.117 fF and the XOR2 0.000 fF, and the first
+       three stand in ``signoff/pending``. The issue on the full-adder
+       layouts reworks the carry and the sum, and the AND2's tree is drawn
+       to the row.
+   * - R35
+     - The optimiser is blind to the skew wrong-cycle rows
+     - moderate
+     - The sizing cost takes the two arrival cases only, so it can choose
+       widths that give a wrong output under skew.
+     - The full bench runs on a run's choice before it is adopted, and a
+       candidate with a wrong cycle is passed over.
+     - Not built yet. ``part:sizing_skew_check`` stands in
+       ``signoff/pending``. The sized AND2 and XOR2 gave no wrong cycle in
+       any skew case at commit 171bec3.
+   * - R36
+     - The two-core budget is short on its own figures
+     - moderate
+     - The characterisation line allowed 9 min, where three three-pair
+       cells need about 1060 core-seconds with KLU.
+     - Measure the budget's lines, and set a run's counts from one
+       measured candidate.
+     - R10's stage table is measured under ``taskset -c 0,1``.
+   * - R37
+     - The rail-balance bound leaves most of the spread to the dynamic
+       nodes
+     - moderate
+     - The XOR2's dy and dyn differ by a ratio of 1.027 and its n1 and n2
+       by 1.146, about 0.6 of its 0.8 points of NED.
+     - Report the internal-node pairs, and aim for 1.01 on dy/dyn and on
+       every internal-node pair in new layouts.
+     - ``kirpa.balance`` prints each internal-node pair that
+       ``network.node_pairs`` names in the cell's description, and a test
+       checks the list against the network. At commit 38a9833 the XOR2's
+       n1 and n2 gave 1.146, the carry's n1 and n3 1.000 and n2 and n4
+       1.019, and the sum's a1 and a0 1.003 and x1 and x0 1.027. The
+       bound stays at 1.05 until a release's rows are written out.
 
 Cases from the second reading
 -----------------------------

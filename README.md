@@ -304,7 +304,7 @@ For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_ca
 
 The AND2's figures are those of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance. The AND2's false top carries more devices. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
 
-The bench also reports how the input pairs couple to each other (R33, R34). A rising rail charges its coupling to every rail that stays low. So for two pairs X and Y, the cycles in which they agree pay C(X, Y_N) + C(X_N, Y), and those in which they differ pay C(X, Y) + C(X_N, Y_N). For every two pairs the bench prints both terms and their difference, as `cross_a_b_agree_ff`, `cross_a_b_differ_ff` and `cross_a_b_ff` for A and B, and the largest difference as `cross_coupling_ff`. Its log names the two pairs that give it. The rows `cross_coupling_and2`, `cross_coupling_xor2`, `cross_coupling_carry` and `cross_coupling_sum` bound it at 0.1 fF, which costs 0.32 fJ at 1.8 V. A rail with no capacitor at all stops the bench with an error.
+The bench also reports how the input pairs couple to each other (R33, R34). A rising rail charges its coupling to every rail that stays low. So for two pairs X and Y, the cycles in which they agree pay C(X, Y_N) + C(X_N, Y), and those in which they differ pay C(X, Y) + C(X_N, Y_N). For every two pairs the bench prints both terms and their difference, as `cross_a_b_agree_ff`, `cross_a_b_differ_ff` and `cross_a_b_ff` for A and B, and the largest difference as `cross_coupling_ff`. Its log names the two pairs that give it. The rows `cross_coupling_and2`, `cross_coupling_xor2`, `cross_coupling_carry` and `cross_coupling_sum` bound it at the spec's `targets.cross_coupling_max` of 0.1 fF, which costs 0.32 fJ at 1.8 V. A rail with no capacitor at all stops the bench with an error.
 
 | two pairs, agree / differ | kirpa_and2_1 | kirpa_xor2_1 | kirpa_carry_1 | kirpa_sum_1 |
 |---|---|---|---|---|
