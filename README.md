@@ -374,7 +374,7 @@ Each mutant names a schematic device, which the run finds in the extracted netli
 | an energy row with a bound | the row passes on the intact cell and fails on the mutant, which a stretch row never does |
 | delay | the slowest CLK-to-output rise moves more than 5 % (the arcs check's relative tolerance) from the intact cell's, or an output of the delay deck does not switch where the function check passed |
 
-The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit b7f4c37, at the widths of the sizing run of commit ab5919a, all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. Both are caught by the energy spread row (NED 2.12 % and 2.22 % against 1.92 % intact) and by the delay (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %). The run took 817 s on eight cores, two benches and two delay decks at once.
+The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit 9ff21e7, at the widths of the sizing run of commit ab5919a and with the input energy counted over rising rails only, all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. The energy spread row fails on the intact cell (2.86 %), so it catches none. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. The delay catches both (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %), and the deviation and absolute-spread rows catch XNF2 deleted as well (NSD 1.03 %, 3.07 fJ). XNF1 deleted rests on the delay alone. The run took 832 s on three cores beside other runs, two benches and two delay decks at once. In the run of commit b7f4c37, before R33, the spread row caught both foot deletions too.
 
 ## Sizing
 
@@ -406,6 +406,8 @@ The run of commit ff934c3 scored 112 candidates of kirpa_xor2_1 in 66 min on eig
 | 59, next in cost | 0.43 0.48 0.61 0.42 0.83 0.83 0.42 1.12 0.57 0.6 | 0.79 / 0.78 % | 148.8 / 119.4 fJ | 347 / 555 ps |
 
 The XOR2's widths list w_b before w_a, in the order of its schematic. A first XOR2 run at commit 1f6cbb3 had a cost that left out the energy budget. It was stopped after 62 candidates, leading with a candidate that drew 154.7 fJ at tt, and the budget joined the penalty before this run. The AND2's run predates that change, and each of its candidates drew less than 150 fJ, so its penalty stays the same.
+
+Both runs scored the input energy as the signed sum of every rail, which the energy bench used before R33, and their reports keep those figures. The loop now takes the bench's figures with the input energy counted over rising rails only, and the rows judge the committed widths that way, so the AND2's NED stands at 2.86 % at tt and 3.01 % at ss.
 
 After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`. Then you run `make rebuild FROM=offsets`, which skips the tables and views, since they do not depend on the offsets. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
 

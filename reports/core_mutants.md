@@ -5,7 +5,7 @@ The mutation probe of the design review of the KIRPA plan (section "Mutation pro
 
 The 17 are the project's reading of the review's sentence. "XN3 or XN4 deleted or with its source moved (to A, VSS or dy)" is read as XN3 or XN4 deleted, the source of XN3 on A or VSS, and the source of XN4 on dy or VSS. "A foot device" is read as XNF1. XNF2 deleted is added so that each of the two identical foot devices is deleted once.
 
-Made by make mutants at tt on the extracted netlist of commit b7f4c37.
+Made by make mutants at tt on the extracted netlist of commit 9ff21e7.
 
 ## How a mutant is judged
 
@@ -21,25 +21,25 @@ Each energy figure is the worst over the clock and offset arrival cases and the 
 
 | row | figure | bound | intact cell | on the intact cell |
 | --- | --- | --- | --- | --- |
-| energy_spread_and2 | ned_pct | max 2 % | 1.924 | passes |
-| energy_deviation_and2 | nsd_pct | max 1 % | 0.6312 | passes |
-| absolute_spread_and2 | spread_fj | max 3 fJ | 2.134 | passes |
-| energy_budget_and2 | mean_fj | max 150 fJ | 113 | passes |
+| energy_spread_and2 | ned_pct | max 2 % | 2.862 | fails, so it catches no mutant |
+| energy_deviation_and2 | nsd_pct | max 1 % | 0.9035 | passes |
+| absolute_spread_and2 | spread_fj | max 3 fJ | 2.825 | passes |
+| energy_budget_and2 | mean_fj | max 150 fJ | 113.3 | passes |
 | input_balance_and2 | input_ratio | max 1.05 | 1.106 | fails, so it catches no mutant |
-| numpy_agreement_and2 | numpy_difference_pct | max 0.1 % | 0.0001608 | passes |
+| numpy_agreement_and2 | numpy_difference_pct | max 0.1 % | 0.0001619 | passes |
 | skew_wrong_cycles_and2 | skew_wrong_cycles | max 0 | 0 | passes |
-| skew_spread_and2_a | skew_a_ned_pct | stretch | 3.212 | stretch row, binds nothing |
-| skew_deviation_and2_a | skew_a_nsd_pct | stretch | 1.316 | stretch row, binds nothing |
-| skew_absolute_spread_and2_a | skew_a_spread_fj | stretch | 3.181 | stretch row, binds nothing |
-| skew_spread_and2_b | skew_b_ned_pct | stretch | 5.464 | stretch row, binds nothing |
-| skew_deviation_and2_b | skew_b_nsd_pct | stretch | 2.037 | stretch row, binds nothing |
-| skew_absolute_spread_and2_b | skew_b_spread_fj | stretch | 5.602 | stretch row, binds nothing |
+| skew_spread_and2_a | skew_a_ned_pct | stretch | 1.816 | stretch row, binds nothing |
+| skew_deviation_and2_a | skew_a_nsd_pct | stretch | 0.587 | stretch row, binds nothing |
+| skew_absolute_spread_and2_a | skew_a_spread_fj | stretch | 1.91 | stretch row, binds nothing |
+| skew_spread_and2_b | skew_b_ned_pct | stretch | 4.541 | stretch row, binds nothing |
+| skew_deviation_and2_b | skew_b_nsd_pct | stretch | 1.778 | stretch row, binds nothing |
+| skew_absolute_spread_and2_b | skew_b_spread_fj | stretch | 4.597 | stretch row, binds nothing |
 
 ## Results
 
 | mutant | what it does | extracted device | result | caught by | delay ps | delay change % | mean fJ | spread fJ | NED % | NSD % | input ratio | skew wrong cycles |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| intact | no change | | reference | | 298.7 |  | 113.0 | 2.13 | 1.92 | 0.63 | 1.106 | 0 |
+| intact | no change | | reference | | 298.7 |  | 113.3 | 2.83 | 2.86 | 0.90 | 1.106 | 0 |
 | xn3_deleted | XN3 deleted | X6 | caught | function check | does not switch |  |  |  |  |  |  |  |
 | xn3_source_a | XN3 source sy to A | X6 | caught | function check | does not switch |  |  |  |  |  |  |  |
 | xn3_source_vss | XN3 source sy to VSS | X6 | caught | function check | does not switch |  |  |  |  |  |  |  |
@@ -48,16 +48,16 @@ Each energy figure is the worst over the clock and offset arrival cases and the 
 | xn4_source_vss | XN4 source syn to VSS | X0 | caught | function check | does not switch |  |  |  |  |  |  |  |
 | xn5_drain_a | XN5 drain sy to A | X8 | caught | function check | does not switch |  |  |  |  |  |  |  |
 | xn5_drain_dy | XN5 drain sy to dy | X8 | caught | function check | does not switch |  |  |  |  |  |  |  |
-| xn5_gate_dyn | XN5 gate VDD to dyn | X8 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2 | 303.1 | +1.49 | 109.6 | 10.47 | 9.28 | 3.52 | 1.096 | 0 |
-| xn5_gate_foot | XN5 gate VDD to foot | X8 | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2, delay | 278.5 | -6.75 | 106.7 | 8.74 | 8.00 | 3.00 | 1.129 | 0 |
-| xnf1_deleted | XNF1 deleted | X10 (match 1 of X10, X14) | caught, weakens only (X14 stays in parallel) | energy_spread_and2, delay | 330.6 | +10.69 | 105.8 | 2.01 | 2.12 | 0.68 | 1.107 | 0 |
-| xnf1_drain_b_n | XNF1 drain foot to B_N | X10 (match 1 of X10, X14) | caught | energy_spread_and2, energy_deviation_and2, absolute_spread_and2, energy_budget_and2, delay | 330.5 | +10.64 | 1005.1 | 1789.98 | 94.92 | 90.28 | 657.820 | 0 |
+| xn5_gate_dyn | XN5 gate VDD to dyn | X8 | caught | energy_deviation_and2, absolute_spread_and2 | 303.1 | +1.49 | 110.0 | 9.97 | 8.80 | 3.33 | 1.096 | 0 |
+| xn5_gate_foot | XN5 gate VDD to foot | X8 | caught | energy_deviation_and2, absolute_spread_and2, delay | 278.5 | -6.75 | 107.1 | 8.19 | 7.46 | 2.85 | 1.129 | 0 |
+| xnf1_deleted | XNF1 deleted | X10 (match 1 of X10, X14) | caught, weakens only (X14 stays in parallel) | delay | 330.6 | +10.69 | 106.3 | 2.83 | 3.00 | 0.95 | 1.107 | 0 |
+| xnf1_drain_b_n | XNF1 drain foot to B_N | X10 (match 1 of X10, X14) | caught | energy_deviation_and2, absolute_spread_and2, energy_budget_and2, delay | 330.5 | +10.64 | 1005.5 | 1790.39 | 94.86 | 90.16 | 657.820 | 0 |
 | xnf1_drain_dy | XNF1 drain foot to dy | X10 (match 1 of X10, X14) | caught | function check | does not switch |  |  |  |  |  |  |  |
-| xnf1_drain_vdd | XNF1 drain foot to VDD | X10 (match 1 of X10, X14) | caught | energy_budget_and2, delay | 325.6 | +9.01 | 1898.1 | 2.04 | 0.11 | 0.04 | 1.106 | 0 |
+| xnf1_drain_vdd | XNF1 drain foot to VDD | X10 (match 1 of X10, X14) | caught | energy_budget_and2, delay | 325.6 | +9.01 | 1898.5 | 2.67 | 0.14 | 0.05 | 1.106 | 0 |
 | xnf1_source_dy | XNF1 source VSS to dy | X10 (match 1 of X10, X14) | caught | function check | does not switch |  |  |  |  |  |  |  |
 | xnf1_source_syn | XNF1 source VSS to syn | X10 (match 1 of X10, X14) | caught | function check | does not switch |  |  |  |  |  |  |  |
-| xnf1_source_vdd | XNF1 source VSS to VDD | X10 (match 1 of X10, X14) | caught | energy_budget_and2, delay | 509.4 | +70.54 | 1117.6 | 2.85 | 0.26 | 0.10 | 1.115 | 0 |
-| xnf2_deleted | XNF2 deleted | X14 (match 2 of X10, X14) | caught, weakens only (X10 stays in parallel) | energy_spread_and2, delay | 325.3 | +8.89 | 105.9 | 2.11 | 2.22 | 0.71 | 1.106 | 0 |
+| xnf1_source_vdd | XNF1 source VSS to VDD | X10 (match 1 of X10, X14) | caught | absolute_spread_and2, energy_budget_and2, delay | 509.4 | +70.54 | 1118.0 | 3.54 | 0.32 | 0.12 | 1.115 | 0 |
+| xnf2_deleted | XNF2 deleted | X14 (match 2 of X10, X14) | caught, weakens only (X10 stays in parallel) | energy_deviation_and2, absolute_spread_and2, delay | 325.3 | +8.89 | 106.3 | 3.07 | 3.25 | 1.03 | 1.106 | 0 |
 
 ## Wrong outputs
 
@@ -77,17 +77,17 @@ The energy bench stops at the first wrong output, so these mutants have no energ
 
 ## Delay decks whose outputs do not switch
 
-* xn3_deleted: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn3_deleted/delay/delay.log
-* xn3_source_a: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn3_source_a/delay/delay.log
-* xn3_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn3_source_vss/delay/delay.log
-* xn4_deleted: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn4_deleted/delay/delay.log
-* xn4_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn4_source_dy/delay/delay.log
-* xn4_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn4_source_vss/delay/delay.log
-* xn5_drain_a: kirpa_and2_1 at tt: run 3: Y_N from CLK, A=0 A_N=1 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn5_drain_a/delay/delay.log
-* xn5_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn5_drain_dy/delay/delay.log
-* xnf1_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xnf1_drain_dy/delay/delay.log
-* xnf1_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xnf1_source_dy/delay/delay.log
-* xnf1_source_syn: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xnf1_source_syn/delay/delay.log
+* xn3_deleted: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn3_deleted/delay/delay.log
+* xn3_source_a: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn3_source_a/delay/delay.log
+* xn3_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn3_source_vss/delay/delay.log
+* xn4_deleted: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn4_deleted/delay/delay.log
+* xn4_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn4_source_dy/delay/delay.log
+* xn4_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn4_source_vss/delay/delay.log
+* xn5_drain_a: kirpa_and2_1 at tt: run 3: Y_N from CLK, A=0 A_N=1 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn5_drain_a/delay/delay.log
+* xn5_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn5_drain_dy/delay/delay.log
+* xnf1_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xnf1_drain_dy/delay/delay.log
+* xnf1_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xnf1_source_dy/delay/delay.log
+* xnf1_source_syn: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xnf1_source_syn/delay/delay.log
 
 ## Not caught
 
