@@ -32,12 +32,15 @@ KIT_CELLS := $(foreach entry,$(KIT_PAIRS),$(word 2,$(subst :, ,$(entry))))
 KIT_EXTRACTED := $(foreach name,$(KIT_CELLS),build/extracted/$(name).spice)
 COMPARED := $(filter $(foreach entry,$(KIT_PAIRS),$(word 1,$(subst :, ,$(entry)))),$(NAMES))
 
-# Liberty libraries. CI re-measures the tt and ss tables at the spec's
-# ci_points; make lib and make lib-ff write every grid point.
+# Liberty libraries. make lib and make lib-ff write every grid point, and
+# beside each library the slowest side state of each data arc. CI
+# re-measures the tt and ss tables at the spec's ci_points, each data arc
+# only in its slowest side state.
 LIB_CI := kirpa__tt_025C_1v80 kirpa__ss_100C_1v60
 LIB_TYPICAL := build/lib/kirpa__tt_025C_1v80.lib
 BUILT_LIBS := $(foreach name,$(LIB_CI),build/lib/$(name).lib)
 COMMITTED_LIBS := $(foreach name,$(LIB_CI),views/lib/$(name).lib)
+COMMITTED_STATES := $(foreach name,$(LIB_CI),views/lib/$(name).slowest)
 CHARACTERISER := $(SOURCES) benches/characterise.sp.in $(DESCRIPTIONS)
 
 # Arrays of abutted slices, as name:cells:rows:columns, where cells is one
@@ -114,15 +117,16 @@ $(KIT_EXTRACTED): build/extracted/%.spice: signoff/kirpa.toml
 	signoff extract signoff/kirpa.toml $*
 
 # Liberty on the CI path: the committed tables with the ci_points measured again
-$(BUILT_LIBS) &: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF) $(COMMITTED_LIBS)
+$(BUILT_LIBS) &: $(STAMP) $(CHARACTERISER) $(EXTRACTED) $(LEF) $(COMMITTED_LIBS) $(COMMITTED_STATES)
 	$(PY) -m kirpa.characterise $(CELL_DIRS) --corner tt --corner ss --points ci --committed views/lib --out build/lib --work build/characterise/ci
 
 # Verilog models from the typical library
 $(VERILOG) &: $(STAMP) $(SOURCES) $(LIB_TYPICAL)
 	$(PY) -m kirpa.verilog $(LIB_TYPICAL) --out build/verilog
 
-# Full tables, committed; run make views afterwards to renew the Verilog.
-# LIB_CELLS=cells/sum renews one cell's tables and keeps the others as committed.
+# Full tables and their slowest side states, committed; run make views
+# afterwards to renew the Verilog. LIB_CELLS=cells/sum renews one cell's
+# tables and states and keeps the others as committed.
 LIB_CELLS ?= $(CELL_DIRS)
 LIB_KEEP := $(if $(filter-out $(LIB_CELLS),$(CELL_DIRS)),--keep views/lib)
 

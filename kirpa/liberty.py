@@ -313,9 +313,11 @@ def parse_when(text):
 def merge(committed, fresh, points):
     """Return the committed figures with the fresh ones at the given grid points.
 
-    Pin capacitance and leakage are measured again in full, so they come
-    from the fresh figures. A committed cell whose arcs or tables differ
-    from the fresh ones was characterised from another design and fails.
+    Leakage and every pin capacitance that the fresh figures hold are
+    measured again in full, so they come from the fresh figures. A table or
+    pin capacitance that the fresh figures leave out stays as committed. A
+    committed cell whose arcs or tables differ from the fresh ones was
+    characterised from another design and fails.
     """
     name = fresh.name
     if committed.inputs != fresh.inputs or committed.outputs != fresh.outputs:
@@ -329,15 +331,14 @@ def merge(committed, fresh, points):
 
     timings = []
     for key, timing in new.items():
-        tables = {}
+        tables = {table: dict(values) for table, values in old[key].tables.items()}
         for table, values in timing.tables.items():
-            if table not in old[key].tables:
+            if table not in tables:
                 raise LibertyError(f"{name}: committed {key[0]} from {key[1]} has no {table}; run make lib")
-            merged = dict(old[key].tables[table])
             for point in points:
                 if point not in values:
                     raise LibertyError(f"{name}: {table} of {key[0]} from {key[1]} was not measured at {list(point)}")
-                merged[point] = values[point]
-            tables[table] = merged
+                tables[table][point] = values[point]
         timings.append(replace(timing, tables=tables))
-    return replace(fresh, timings=timings, area=fresh.area)
+    capacitance = {**committed.capacitance, **fresh.capacitance}
+    return replace(fresh, timings=timings, capacitance=capacitance, area=fresh.area)

@@ -3,6 +3,7 @@
 import dataclasses
 import os
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -33,6 +34,13 @@ BROKEN_LOGS = [
     ("truncated", "the deck did not reach its end"),
     ("model", "missing model: ngspice says 'Error: unknown subckt"),
 ]
+
+# The line that selects ngspice's KLU solver, and how far Sparse may differ
+SOLVER_LINE = ".options klu"
+SOLVER_TOLERANCE = 1e-3
+
+# The AND2's data arcs with two side states, by their side state
+Y_N_FROM_A_N = [(("B", 1), ("B_N", 0)), (("B", 0), ("B_N", 0))]
 
 
 def arc_run(kind="data", slew=0.06, load=5.0):
@@ -89,6 +97,14 @@ def test_deck_has_every_run():
     assert "set num_threads=1" in text
     assert "X1 a a_n b b_n clk y y_n vdd vss kirpa_and2_1" in text
     assert sorted(windows) == [run.number for run in runs]
+
+
+def test_deck_selects_klu():
+    runs = characterise.plan_runs(AND2, SETTINGS, "ci")
+    text = characterise.deck_text(AND2, TT, SETTINGS, VALUES.bench, Path("cell.spice"), runs, {})
+    chosen = [line for line in text.splitlines() if line.strip().lower() == SOLVER_LINE]
+    print(f"{len(chosen)} line '{SOLVER_LINE}'")
+    assert len(chosen) == 1
 
 
 def test_complete_log_parses():
@@ -180,8 +196,11 @@ def test_slowest_needs_a_state():
         characterise.slowest([])
 
 
-def synthetic_results(runs, delays):
-    """Return made-up measures for every run, with Y_N's CLK rise delays taken from delays."""
+def synthetic_results(runs, delays, data=None):
+    """Return made-up measures for every run, with Y_N's CLK rise delays taken from delays.
+
+    data maps the side state of a data run of Y_N from A_N to its (delay, slew) in ns.
+    """
     vdd = TT.vdd
     results = {}
     order = iter(delays)
@@ -192,10 +211,13 @@ def synthetic_results(runs, delays):
             results[run.number] = {"rise_input": -3.6e-15, "fall_input": 3.6e-15}
         else:
             rise = next(order) if run.kind == "clock" and run.arc.output == "Y_N" else 0.2
+            slew = rise / 2
+            if data and run.kind == "data" and (run.arc.output, run.arc.related) == ("Y_N", "A_N"):
+                rise, slew = data[characterise.side_state(AND2, run.arc)]
             # 20 fJ of evaluation energy beyond the load's CV2, and 50 fJ of precharge
             load = run.load * vdd * vdd
             values = {
-                "rise_delay": rise * 1e-9, "rise_slew": rise / 2 * 1e-9,
+                "rise_delay": rise * 1e-9, "rise_slew": slew * 1e-9,
                 "rise_supply": -(20.0 + load) / vdd * 1e-15, "rise_input": -3.6e-15, "rise_level": vdd,
                 "other_level": 0.0,
             }
@@ -213,7 +235,7 @@ def test_tables_keep_the_slowest_state_and_the_mean_energy(delays):
     runs = characterise.plan_runs(AND2, settings, "ci")
     windows = {}
     characterise.deck_text(AND2, TT, settings, VALUES.bench, Path("cell.spice"), runs, windows)
-    figures = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, delays), windows)
+    figures, _ = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, delays), windows)
 
     timing = next(t for t in figures.timings if t.output == "Y_N" and t.related == "CLK")
     print(f"Y_N from CLK: {timing.tables['cell_rise']}, {timing.tables['rise_power']}")
@@ -225,6 +247,254 @@ def test_tables_keep_the_slowest_state_and_the_mean_energy(delays):
     assert timing.tables["fall_power"][(3, 3)] == pytest.approx(50.0, abs=1e-3)
     assert figures.capacitance["CLK"] == pytest.approx(2.0)
     assert figures.outputs == {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"}
+
+
+@pytest.mark.parametrize("data", [
+    {Y_N_FROM_A_N[0]: (0.3, 0.06), Y_N_FROM_A_N[1]: (0.4, 0.05)},
+    {Y_N_FROM_A_N[0]: (0.4, 0.05), Y_N_FROM_A_N[1]: (0.3, 0.06)},
+], ids=["slower_last", "slower_first"])
+def test_states_record_the_slowest(data):
+    settings = dataclasses.replace(SETTINGS, ci_points=((3, 3),))
+    runs = characterise.plan_runs(AND2, settings, "ci")
+    windows = {}
+    characterise.deck_text(AND2, TT, settings, VALUES.bench, Path("cell.spice"), runs, windows)
+    figures, states = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, [0.2] * 5, data),
+                                            windows)
+
+    # The delay's state is the one of 0.4 ns, the slew's the one of 0.06 ns
+    record = states[("Y_N", "A_N", (3, 3))]
+    print(f"delay state {characterise.state_text(record.delay)}, slew state {characterise.state_text(record.slew)}")
+    assert data[record.delay] == (0.4, 0.05)
+    assert data[record.slew] == (0.3, 0.06)
+    timing = next(t for t in figures.timings if t.output == "Y_N" and t.related == "A_N")
+    assert timing.tables["cell_rise"][(3, 3)] == pytest.approx(0.4)
+    assert timing.tables["rise_transition"][(3, 3)] == pytest.approx(0.06)
+
+    # Record no clock arc, and every data arc once
+    assert sorted(key[:2] for key in states) == [("Y", "A"), ("Y", "B"), ("Y_N", "A_N"), ("Y_N", "B_N")]
+
+
+# Slowest side states of the full tables
+
+def records_of(cell, pick=0, slew_pick=None):
+    """Return made-up records of every data arc at every grid point, taking each arc's side state of index pick."""
+    sides = {}
+    for arc in characterise.data_arcs(cell):
+        sides.setdefault((arc.output, arc.related), []).append(characterise.side_state(cell, arc))
+    points = characterise.grid_points(SETTINGS, "all")
+    slew_pick = pick if slew_pick is None else slew_pick
+    return {(output, related, point): characterise.Slowest(states[min(pick, len(states) - 1)],
+                                                           states[min(slew_pick, len(states) - 1)])
+            for (output, related), states in sides.items() for point in points}
+
+
+def states_file(folder, records=None):
+    """Write the tt file of slowest side states of the AND2 into folder and return its path."""
+    path = characterise.states_path(folder, TT)
+    path.write_text(characterise.states_text(TT, {"kirpa_and2_1": records or records_of(AND2)}))
+    return path
+
+
+def test_states_file_reads_back(tmp_path):
+    records = records_of(AND2, pick=0, slew_pick=1)
+    records[("Y_N", "A_N", (3, 3))] = characterise.Slowest(*Y_N_FROM_A_N)
+    path = states_file(tmp_path, records)
+    lines = path.read_text().splitlines()
+    print("\n".join(lines[:6]))
+    assert lines[0] == characterise.STATES_HEADER
+    assert "kirpa_and2_1 Y A 3 3 B=1,B_N=0" in lines
+    assert "kirpa_and2_1 Y_N A_N 3 3 B=1,B_N=0 B=0,B_N=0" in lines
+    assert characterise.read_states(path) == {"kirpa_and2_1": records}
+
+
+def test_missing_states_file_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="is missing; write it with the full tables") as error:
+        characterise.read_states(characterise.states_path(tmp_path, TT))
+    print(error.value)
+
+
+# Garbled files: the line changed, its new text, words the message must hold
+GARBLED_STATES = [
+    ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "kirpa_and2_1 Y A 3 B=1,B_N=0", "is garbled"),
+    ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "kirpa_and2_1 Y A 3 x B=1,B_N=0", "is garbled"),
+    ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "kirpa_and2_1 Y A 3 3 B=1,B_N=2", "is garbled"),
+    ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "kirpa_and2_1 Y A 3 3 B=1,B=0", "is garbled"),
+    ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "kirpa_and2_1 Y A 3 3 B=1,B_N=0 B=1 B_N=0", "is garbled"),
+    ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "", "is garbled"),
+    ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "kirpa_and2_1 Y A 3 2 B=1,B_N=0",
+     "repeats kirpa_and2_1 Y from A at grid point [3, 2]"),
+    (characterise.STATES_HEADER, "# Written by hand", "is not the header"),
+]
+
+
+@pytest.mark.parametrize("old, new, words", GARBLED_STATES,
+                         ids=["short", "index", "value", "rail_twice", "long", "blank", "repeated", "header"])
+def test_garbled_states_file_fails(tmp_path, old, new, words):
+    path = states_file(tmp_path)
+    lines = path.read_text().splitlines()
+    number = lines.index(old) + 1
+    lines[number - 1] = new
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.read_states(path)
+    print(error.value)
+    assert f"{path}: line {number} {words}" in str(error.value)
+
+
+@pytest.mark.parametrize("slew_pick", [0, 1], ids=["same_state", "other_slew_state"])
+def test_ci_plan_runs_the_recorded_states(slew_pick):
+    records = records_of(AND2, pick=0, slew_pick=slew_pick)
+    runs = characterise.plan_runs(AND2, SETTINGS, "ci", records)
+
+    # Count the data runs of each arc at each point
+    data = {}
+    for run in runs:
+        if run.kind == "data":
+            data.setdefault((run.arc.output, run.arc.related, run.point), []).append(
+                characterise.side_state(AND2, run.arc))
+    for key, states in data.items():
+        print(f"{key}: {[characterise.state_text(state) for state in states]}")
+        assert sorted(states) == sorted({records[key].delay, records[key].slew})
+    points = sorted(SETTINGS.ci_points)
+    assert sorted({key[2] for key in data}) == points
+    assert len(data) == 4 * len(points)
+
+    # One state per data arc, and a second for Y_N from A_N and from B_N where the slew's differs
+    count = len([run for run in runs if run.kind == "data"])
+    assert count == 4 * len(points) + (2 * len(points) if slew_pick else 0)
+
+    # Clock arcs, pin runs and leakage runs stay as they are
+    every = characterise.plan_runs(AND2, SETTINGS, "ci")
+    for kind in ("clock", "pin", "leakage"):
+        assert len([run for run in runs if run.kind == kind]) == len([run for run in every if run.kind == kind])
+
+
+@pytest.mark.parametrize("change, words", [
+    ("arc", "no slowest side state of kirpa_and2_1 Y_N from B_N at grid point [0, 0]"),
+    ("point", "no slowest side state of kirpa_and2_1 Y from A at grid point [3, 3]"),
+    ("state", "records side state B=1,B_N=1, which the arc does not have"),
+], ids=["missing_arc", "missing_point", "unknown_state"])
+def test_ci_plan_needs_every_arc_and_point(change, words):
+    records = records_of(AND2)
+    if change == "arc":
+        records = {key: record for key, record in records.items() if key[:2] != ("Y_N", "B_N")}
+    elif change == "point":
+        del records[("Y", "A", (3, 3))]
+    else:
+        state = (("B", 1), ("B_N", 1))
+        records[("Y", "A", (6, 6))] = characterise.Slowest(state, state)
+    with pytest.raises(characterise.CharacteriseError) as error:
+        characterise.plan_runs(AND2, SETTINGS, "ci", records)
+    print(error.value)
+    assert words in str(error.value)
+
+
+def test_ci_figures_keep_the_committed_means():
+    # A data arc run in one side state gives no mean energy or rail capacitance
+    settings = dataclasses.replace(SETTINGS, ci_points=((3, 3),))
+    runs = characterise.plan_runs(AND2, settings, "ci", records_of(AND2))
+    windows = {}
+    characterise.deck_text(AND2, TT, settings, VALUES.bench, Path("cell.spice"), runs, windows)
+    fresh, _ = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, [0.2] * 5), windows,
+                                     every_state=False)
+    print(f"fresh capacitances {fresh.capacitance}")
+    assert list(fresh.capacitance) == ["CLK"]
+    for timing in fresh.timings:
+        names = set(timing.tables)
+        assert "rise_power" in names if timing.related == "CLK" else "rise_power" not in names
+
+    # Merge keeps the committed ones and takes the fresh delays
+    _, _, cells = liberty.read(ROOT / "views" / "lib" / f"{liberty.library_name(TT)}.lib")
+    committed = cells["kirpa_and2_1"]
+    merged = liberty.merge(committed, fresh, [(3, 3)])
+    old = {(t.output, t.related): t for t in committed.timings}
+    for timing in merged.timings:
+        key = (timing.output, timing.related)
+        assert timing.tables["cell_rise"][(3, 3)] == pytest.approx(0.2)
+        if timing.related != "CLK":
+            assert timing.tables["rise_power"] == old[key].tables["rise_power"]
+    assert merged.capacitance["CLK"] == pytest.approx(2.0)
+    assert all(merged.capacitance[rail] == committed.capacitance[rail] for rail in AND2.rails)
+
+
+def test_committed_states_cover_the_ci_plan():
+    cells = [dpdn.load_cell(ROOT / "cells" / name) for name in ("and2", "xor2", "carry", "sum")]
+    corners = [VALUES.corners["tt"], VALUES.corners["ss"]]
+    records = characterise.ci_records(cells, corners, SETTINGS, ROOT / "views" / "lib")
+
+    # Check that every data arc has a record at every grid point
+    for cell in cells:
+        arcs = {(arc.output, arc.related) for arc in characterise.data_arcs(cell)}
+        for corner in corners:
+            states = records[(cell.name, corner.name)]
+            print(f"{cell.name} at {corner.name}: {len(states)} records of {len(arcs)} data arcs")
+            assert len(states) == len(arcs) * len(SETTINGS.slews) * len(SETTINGS.loads)
+
+
+def ci_run(tmp_path, committed):
+    """Run the AND2's CI path at tt against the libraries of committed."""
+    return characterise.main([str(CELL), "--corner", "tt", "--points", "ci", "--committed", str(committed),
+                              "--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work"),
+                              "--extracted", str(ROOT / "build" / "extracted"), "--lef", str(ROOT / "build" / "lef")])
+
+
+@pytest.mark.parametrize("case", ["missing", "other_cell", "missing_arc"])
+def test_ci_path_needs_the_states(capsys, tmp_path, case):
+    # Commit the tt library with or without a file of states that lacks what the AND2 needs
+    folder = tmp_path / "committed"
+    folder.mkdir()
+    shutil.copy(ROOT / "views" / "lib" / f"{liberty.library_name(TT)}.lib", folder)
+    path = characterise.states_path(folder, TT)
+    if case == "other_cell":
+        path.write_text(characterise.states_text(TT, {"kirpa_xor2_1": records_of(AND2)}))
+    elif case == "missing_arc":
+        states_file(folder, {key: record for key, record in records_of(AND2).items() if key[:2] != ("Y", "B")})
+
+    status = ci_run(tmp_path, folder)
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and str(path) in error
+    assert {"missing": "is missing", "other_cell": "has no cell kirpa_and2_1",
+            "missing_arc": "no slowest side state of kirpa_and2_1 Y from B"}[case] in error
+    assert not (tmp_path / "work").exists()
+
+
+def test_klu_delay_matches_sparse(tmp_path):
+    # Write a deck of one data run, and a copy without the solver line, which leaves ngspice on Sparse
+    arc = characterise.Arc("Y_N", "A_N", "data", (("A", 0), ("A_N", 0), ("B", 0), ("B_N", 0)))
+    middle = characterise.centre(SETTINGS)
+    runs = [characterise.Run(1, "data", arc, None, SETTINGS.slews[middle[0]], SETTINGS.loads[middle[1]], middle,
+                             other="Y")]
+    decks = {}
+    for name in ("klu", "sparse"):
+        folder = tmp_path / name
+        folder.mkdir()
+        decks[name] = characterise.Deck(AND2, TT, folder / "characterise.sp", runs)
+        text = characterise.deck_text(AND2, TT, SETTINGS, VALUES.bench, characterise.extracted(AND2),
+                                      runs, decks[name].windows)
+        lines = text.splitlines()
+        chosen = [line for line in lines if line.strip().lower() == SOLVER_LINE]
+        assert len(chosen) == 1
+        if name == "sparse":
+            lines = [line for line in lines if line not in chosen]
+        decks[name].path.write_text("\n".join(lines) + "\n")
+
+    # Run both decks side by side
+    program = ngspice.program()
+    print("running one data run with KLU and with Sparse")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {name: pool.submit(characterise.run_deck, program, deck) for name, deck in decks.items()}
+        delays = {name: characterise.parse_log(job.result(), runs)[1]["rise_delay"] for name, job in jobs.items()}
+
+    # Check the solver that each log names, and compare the delays
+    for name, solver in (("klu", "KLU"), ("sparse", "SPARSE 1.3")):
+        log = decks[name].path.with_suffix(".log").read_text(errors="replace")
+        print(f"{name}: {'uses' if f'Using {solver} as' in log else 'does not use'} {solver}")
+        assert f"Using {solver} as Direct Linear Solver" in log
+    difference = delays["klu"] / delays["sparse"] - 1
+    print(f"{arc.describe()}: KLU {delays['klu'] * 1e12:.3f} ps, Sparse {delays['sparse'] * 1e12:.3f} ps, "
+          f"{difference * 100:+.5f} %")
+    assert abs(difference) <= SOLVER_TOLERANCE
 
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
@@ -317,10 +587,14 @@ def test_unknown_model_stops_the_build(capsys, tmp_path):
     text = (ROOT / "build" / "extracted" / "kirpa_and2_1.spice").read_text()
     (folder / "kirpa_and2_1.spice").write_text(text.replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit"))
     shutil.copy(ROOT / "build" / "lef" / "kirpa_and2_1.lef", tmp_path)
+    committed = tmp_path / "committed"
+    committed.mkdir()
+    shutil.copy(ROOT / "views" / "lib" / f"{liberty.library_name(TT)}.lib", committed)
+    states_file(committed)
 
     print("running the CI deck on a netlist with an unknown model")
     status = characterise.main([str(CELL), "--corner", "tt", "--points", "ci", "--committed",
-                                str(ROOT / "views" / "lib"), "--out", str(tmp_path / "lib"),
+                                str(committed), "--out", str(tmp_path / "lib"),
                                 "--work", str(tmp_path / "work"), "--extracted", str(folder),
                                 "--lef", str(tmp_path)])
     error = capsys.readouterr().err
@@ -333,21 +607,28 @@ def test_unknown_model_stops_the_build(capsys, tmp_path):
 # Tables of one cell among the kept ones
 
 def kept_folder(tmp_path, names):
-    """Write a tt library holding only the named committed cells, in that order, and return its folder."""
+    """Write a tt library and its states holding only the named committed cells, in that order.
+
+    Each cell's made-up states take its index in names as the side state
+    index, so that the cells' records differ. Returns the folder and the
+    committed cells.
+    """
     corner, grid = TT, liberty.grid_of(SETTINGS)
     _, _, cells = liberty.read(ROOT / "views" / "lib" / f"{liberty.library_name(corner)}.lib")
     folder = tmp_path / "kept"
     folder.mkdir()
     path = folder / f"{liberty.library_name(corner)}.lib"
     path.write_text(liberty.library_text(corner, grid, [cells[name] for name in names], "test_characterise"))
+    records = {name: records_of(AND2, pick=index) for index, name in enumerate(names)}
+    characterise.states_path(folder, corner).write_text(characterise.states_text(corner, records))
     return folder, cells
 
 
-def fake_characterise(monkeypatch, figures):
-    """Stand in for the deck of one cell with the given figures, so that no simulation runs."""
-    def run(cell, corner, spec_values, program, netlist, work, points):
+def fake_characterise(monkeypatch, figures, states=None):
+    """Stand in for the deck of one cell with the given figures and states, so that no simulation runs."""
+    def run(cell, corner, spec_values, program, netlist, work, points, records=None):
         print(f"stand-in deck for {cell.name} at {corner.name}")
-        return dataclasses.replace(figures, name=cell.name), 1, 0.0
+        return dataclasses.replace(figures, name=cell.name), states or {}, 1, 0.0
     monkeypatch.setattr(characterise, "characterise", run)
 
 
@@ -360,9 +641,11 @@ def keep_run(tmp_path, folder):
 
 def test_keep_replaces_a_cell_in_place_and_leaves_the_others(monkeypatch, tmp_path):
     folder, cells = kept_folder(tmp_path, ["kirpa_and2_1", "kirpa_xor2_1"])
+    kept_states = characterise.read_states(characterise.states_path(folder, TT))
     changed = dataclasses.replace(cells["kirpa_and2_1"], leakage=[(state, watts * 2) for state, watts
                                                                    in cells["kirpa_and2_1"].leakage])
-    fake_characterise(monkeypatch, changed)
+    fresh_states = records_of(AND2, pick=1, slew_pick=0)
+    fake_characterise(monkeypatch, changed, fresh_states)
     assert keep_run(tmp_path, folder) == 0
 
     # Check the order, the new AND2 and the untouched XOR2
@@ -372,14 +655,40 @@ def test_keep_replaces_a_cell_in_place_and_leaves_the_others(monkeypatch, tmp_pa
     assert written["kirpa_and2_1"].leakage != cells["kirpa_and2_1"].leakage
     assert written["kirpa_xor2_1"] == cells["kirpa_xor2_1"]
 
+    # Check that the states follow: the AND2's new, the XOR2's as kept
+    states = characterise.read_states(characterise.states_path(tmp_path / "lib", TT))
+    print(f"states of {list(states)}")
+    assert list(states) == ["kirpa_and2_1", "kirpa_xor2_1"]
+    assert states["kirpa_and2_1"] == fresh_states != kept_states["kirpa_and2_1"]
+    assert states["kirpa_xor2_1"] == kept_states["kirpa_xor2_1"]
+
 
 def test_keep_adds_a_new_cell_after_the_kept_ones(monkeypatch, tmp_path):
     folder, cells = kept_folder(tmp_path, ["kirpa_xor2_1", "kirpa_carry_1"])
-    fake_characterise(monkeypatch, cells["kirpa_and2_1"])
+    fake_characterise(monkeypatch, cells["kirpa_and2_1"], records_of(AND2))
     assert keep_run(tmp_path, folder) == 0
     _, _, written = liberty.read(tmp_path / "lib" / f"{liberty.library_name(TT)}.lib")
     print(f"written cells {list(written)}")
     assert list(written) == ["kirpa_xor2_1", "kirpa_carry_1", "kirpa_and2_1"]
+    states = characterise.read_states(characterise.states_path(tmp_path / "lib", TT))
+    assert list(states) == ["kirpa_xor2_1", "kirpa_carry_1", "kirpa_and2_1"]
+
+
+@pytest.mark.parametrize("case", ["missing", "without_a_kept_cell"])
+def test_keep_needs_the_states_of_the_kept_cells(monkeypatch, capsys, tmp_path, case):
+    folder, cells = kept_folder(tmp_path, ["kirpa_and2_1", "kirpa_xor2_1"])
+    path = characterise.states_path(folder, TT)
+    if case == "missing":
+        path.unlink()
+    else:
+        path.write_text(characterise.states_text(TT, {"kirpa_and2_1": records_of(AND2)}))
+    fake_characterise(monkeypatch, cells["kirpa_and2_1"], records_of(AND2))
+    status = keep_run(tmp_path, folder)
+    error = capsys.readouterr().err
+    print(error)
+    assert status == 1 and str(path) in error
+    assert {"missing": "is missing", "without_a_kept_cell": "has no cell kirpa_xor2_1"}[case] in error
+    assert not (tmp_path / "lib").exists() or not list((tmp_path / "lib").iterdir())
 
 
 def test_keep_needs_its_libraries(capsys, tmp_path):
