@@ -537,7 +537,8 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
     lines += list_table("Energy per evaluation", [52, 16, 16, 16], rows)
     paragraph = (
         "A cycle of the energy bench is one evaluation and one precharge, and every ordered pair of input "
-        f"vectors follows once, {bench_load}. The energy counts the supply, each input rail in the cycles that raise it, and {cell.clock}. "
+        f"vectors follows once, {bench_load}. The energy counts the supply, each input rail in the cycles that "
+        f"raise it, and {cell.clock}. "
         "Each figure is the worst over the input-fall sweep and two arrival cases, all pairs with CLK or one cell "
         f"delay after it. The skew row has one pair late, {late}, and {counted}. "
         "The figures come from the energy "
