@@ -839,7 +839,8 @@ def report_text(run, spec, corners, pairs, left_out, kirpas, kits, kit_areas):
         "## Energy per operation",
         "",
         f"For a KIRPA cell one operation is one evaluation cycle of {bench.cycle:g} ns, a precharge and an "
-        "evaluation, with the charge from VDD, from every input rail and from CLK counted and "
+        "evaluation, with the charge from VDD, from each input rail from its rise to its fall in the cycles "
+        "that raise it, and from CLK counted, and "
         f"{bench.load:g} fF on each of its two outputs. Its figures are the bounded rows of its energy "
         "report, the worst over the arrival cases and fall offsets of that bench.",
         "",
