@@ -449,12 +449,12 @@ The run looks up the slowest arc of each kit cell in the kit's own Liberty table
 
 | cell | area | energy per operation tt / ss | NED tt | NSD tt | delay tt / ss |
 |---|---|---|---|---|---|
-| kirpa_xor2_1 | 53.958 um2 | 146.9 / 117.9 fJ | 0.82 % | 0.30 % | 339.5 / 533.4 ps |
+| kirpa_xor2_1 | 53.958 um2 | 148.0 / 118.8 fJ | 0.81 % | 0.30 % | 339.5 / 533.4 ps |
 | sky130_fd_sc_hd__xor2_1 | 8.758 um2 | 18.4 / 14.7 fJ | 100 % | 70.5 % | 203.7 / 284.7 ps |
-| kirpa_and2_1 | 46.764 um2 | 113.0 / 89.2 fJ | 1.92 % | 0.63 % | 292.6 / 447.9 ps |
+| kirpa_and2_1 | 46.764 um2 | 113.3 / 89.5 fJ | 2.86 % | 0.90 % | 292.6 / 447.9 ps |
 | sky130_fd_sc_hd__and2_1 | 6.256 um2 | 9.5 / 7.5 fJ | 100 % | 116.7 % | 192.6 / 291.5 ps |
 
-These come from `make compare` at commit 2514744. A KIRPA cell draws eight to twelve times the energy of the kit cell for one operation, on six to eight times its area, and takes 1.5 to 1.9 times as long from its slowest input. In exchange its energy per operation varies by 2.04 % at most (the AND2 at ss), where the kit cell's runs from leakage alone to its full switching energy.
+These come from `python -m kirpa.compare --report reports/kit_comparison.md` at commit 079f85d. A KIRPA cell draws eight to twelve times the energy of the kit cell for one operation, on six to eight times its area, and takes 1.5 to 1.9 times as long from its slowest input. In exchange its energy per operation varies by 3.01 % at most (the AND2 at ss), where the kit cell's runs from leakage alone to its full switching energy.
 
 `make test` runs `make compare-built`, which compares the pairs of the cells in `CELLS` and writes `build/compare/kit_comparison.md`. At commit 2ac32bb it took 37 s on two cores for the AND2 pair, and reading one kit Liberty file takes about 9 s of that. `tests/test_compare.py` checks the figures and picks with hand-made cases, and counts one switching cycle of the extracted kit AND2 against C V2 from its extracted wiring, gate areas and load.
 
