@@ -139,7 +139,7 @@ The full-adder sum works as the AND2 does, with the same precharge, cross-couple
 
 x1 is low in evaluation when A and B differ, and x0 when they agree. Every path from a top to the foot crosses one device of each pair, and each rail gates the same summed width, one A device or two B or CI devices. `python -m kirpa.dpdn cells/sum` passes on all 27 states.
 
-The four pfets on CLK charge every internal node in every precharge, whenever the inputs fall (R27). Exactly one a node and one x node discharge in each evaluation, so they draw the same charge for every vector. The sized schematic at its starting widths went through the energy bench at tt and ss in every arrival case, with and without them, on the CDL of commit da2a3c1.
+The four pfets on CLK charge every internal node in every precharge, whenever the inputs fall (R27). Exactly one a node and one x node discharge in each evaluation, so they draw the same charge for every vector. The sized schematic at its starting widths went through the energy bench at tt and ss in every arrival case, with and without them, on the CDL of commit da2a3c1. That bench still summed the signed charge of every input rail, as it did before R33.
 
 | schematic at starting widths | with XP5 to XP8 | without |
 |---|---|---|
@@ -478,8 +478,8 @@ You need the machine's EDA tools on `PATH` (`signoff`, `magic`, `netgen`, `ngspi
 | command | what it does |
 |---|---|
 | `make views` | copies the built LEF, sized CDL and Verilog into `views/`, which the sign-off's `rebuilt` check compares with a fresh build |
-| `make lib` | measures every grid point of the tt and ss tables into `views/lib/`; run `make views` afterwards to renew the Verilog |
-| `make lib-ff` | measures the ff library into `views/lib/` |
+| `make lib` | measures every grid point of the tt and ss tables into `views/lib/`, with each library's `.slowest` file of data-arc side states beside it; run `make views` afterwards to renew the Verilog |
+| `make lib-ff` | measures the ff library and its `.slowest` file into `views/lib/` |
 | `make lib LIB_CELLS=cells/sum` | measures only the named cells' tables and keeps every other cell of `views/lib/` as committed; `lib-ff` takes the same variable |
 | `make dpdn` | checks every cell's network against its function and the fully connected and equal-width rules; no view waits on it, so that a schematic fault still builds |
 | `make offsets` | measures the input offsets of the benches on the extracted kirpa_and2_1 (see `reports/offsets.md`) |
