@@ -597,6 +597,12 @@ def measure(cell, path, nodes=()):
     return Measurement(pairs, node_entries, found, len(parasitics.capacitors))
 
 
+def sum_lines(entry):
+    """Return the figure lines of both nets' sums of a pair, in fF."""
+    return [f"{entry.true_net}_ff = {entry.true_sum / FEMTO:.4f}",
+            f"{entry.false_net}_ff = {entry.false_sum / FEMTO:.4f}"]
+
+
 def figures(measurement):
     """Return the figure lines: ratios and sums in fF of the pairs, then the couplings in fF."""
     pairs = measurement.pairs
@@ -608,14 +614,12 @@ def figures(measurement):
     lines.append(f"ratio = {worse:.4f}")
 
     for entry in pairs:
-        lines.append(f"{entry.true_net}_ff = {entry.true_sum / FEMTO:.4f}")
-        lines.append(f"{entry.false_net}_ff = {entry.false_sum / FEMTO:.4f}")
+        lines += sum_lines(entry)
 
     # Report the internal-node pairs and the worst of them
     for entry in measurement.nodes:
         lines.append(f"{node_name(entry)}_ratio = {entry.ratio:.4f}")
-        lines.append(f"{entry.true_net}_ff = {entry.true_sum / FEMTO:.4f}")
-        lines.append(f"{entry.false_net}_ff = {entry.false_sum / FEMTO:.4f}")
+        lines += sum_lines(entry)
     if measurement.nodes:
         lines.append(f"node_ratio = {worst_node_pair(measurement.nodes).ratio:.4f}")
 
