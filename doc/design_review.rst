@@ -71,13 +71,14 @@ Findings of the design review
        points in 29 sizings with inputs falling at CLK.
      - The bench lets inputs fall late. The fault is measured at the
        committed widths and becomes a listed miss if it does not show.
-     - The ``missing_bridge`` entry in ``signoff run`` at commit b7f4c37,
-       on the netlist with wire resistance and both arrival cases. Without
-       the bridge NED is 4.35% at tt and 4.39% at ss, against 1.92% and
-       2.04% intact, so the fault shows clearly, but the spread row fails
-       at ss without it and the sign-off cannot credit the catch. The entry
-       stands in the pending list. ``missing_bridge_deviation`` catches the
-       same patch by the deviation row (NSD 1.74% against 0.63% at tt).
+     - The ``missing_bridge`` entry in ``signoff run`` at commit 04b5d43,
+       on the netlist with wire resistance, both arrival cases and the
+       input energy counted over rising rails. Without the bridge NED is
+       4.44% at tt and 4.45% at ss, against 2.86% and 3.01% intact, so the
+       fault shows clearly, but the spread row fails without it and the
+       sign-off cannot credit the catch. The entry stands in the pending
+       list. ``missing_bridge_deviation`` catches the same patch by the
+       deviation row (NSD 1.70% against 0.90% at tt).
    * - R5
      - Inputs fall with CLK in the bench but late in use
      - serious
@@ -129,92 +130,76 @@ Findings of the design review
      - One deck per grid point loads the models 5,880 times.
      - One deck per cell and corner, stepping every arc and grid point
        with ``alter``, a 5 ps step, and a 2-core column in the budget.
-     - ``.ci/run`` prints each stage's time. With two workers on 8 cores,
-       ``make lib`` at commit b753c9a ran one deck of 595 transients per
-       corner for kirpa_and2_1, tt in 154 s and ss in 158 s side by side,
-       159 s in all, and ``make lib-ff`` took 153 s. A clean clone of
-       commit 32b4296 with an empty HOME, run as ``taskset -c 0,1
-       .ci/run``, took 160 s on two cores: 85 s to set up and build, of
-       which the CI path's two decks of 67 transients took 21 s (tt) and
-       22 s (ss) side by side, then 47 s of pytest and 28 s of ``signoff
-       run``. The five central cells have about 7 times the AND2's
-       transients in all, since the carry and sum each have about three
-       times its arcs. That estimates the CI path at 2.5 min on two
-       cores, ``logic`` and ``arcs`` at 2.5 min, the whole CI without
-       the energy benches and faults at about 10 min, and ``make lib`` at
-       about 20 min per corner. The energy bench runs its three fall
-       offsets side by side. ``python -m kirpa.energy`` on kirpa_and2_1
-       under ``taskset -c 0,1`` at commit ee92a83 took 17.1 s at tt and
-       16.7 s at ss. A clean clone of commit 8f1e5b1 with an empty HOME,
-       run as ``taskset -c 0,1 .ci/run``, took 310 s: 120 s to set up
-       and build, 84 s of pytest (the energy physics runs included) and
-       106 s of ``signoff run``, whose ``spec`` check took 35 s and
-       ``faults`` 56 s for six entries. Commit b7aba0e took 247 s the
-       same way, and ``.ci/run`` printed the sign-off's energy bench at
-       8.0 s for tt and 5.5 s for ss, whose decks read the sign-off's
-       model header. The carry and sum benches have 64
-       cycles each, so the energy benches of the five cells are estimated
-       at about 4 min of the sign-off on two cores. The adder benches are
-       not built, so their share of the 2-core budget stays a pending
-       row. The sizing run of commit cf246b4 scored 200 candidates in
-       59 min on eight cores, two candidates at a time, each in 28 to
-       49 s (median 35 s) with its eight decks side by side.
-       ``tests/test_sizing.py`` runs one candidate at tt in CI, which took
-       25 s under ``taskset -c 0,1`` at commit d633ab8. ``make lib`` took
-       191 s and ``make lib-ff`` 186 s side by side at the chosen widths.
-       A clean clone of commit c3b15ef with an empty HOME, run as
-       ``taskset -c 0,1 .ci/run``, took 294 s: 81 s to set up and build
-       and 212 s of tests, of which pytest took 112 s and ``faults`` 59 s.
-       On the netlists with wire resistance and with the arrival and skew
-       cases (R18, R25), a clean clone of commit 920ccb6 with an empty
-       HOME took 803 s the same way: 140 s to set up and build, 167 s of
-       pytest and 496 s of ``signoff run``, whose ``spec`` check took
-       168 s and ``faults`` 297 s. ``.ci/run`` printed the energy bench,
-       now twelve decks a corner, at 129 s for tt and 128 s for ss.
-       Scaled by decks times cycles, a three-pair cell's fifteen decks of
-       66 cycles take about 4.6 times as long, near 10 min per corner on
-       two cores, so the five central cells would pass 60 minutes with
-       every skew case in CI. The pending list says so. The sizing run of
-       commit ab5919a scored 112 candidates in 91 min on eight cores, 81
-       to 186 s each with two at once. ``make lib`` took 665 s on the RC
-       netlist beside a mutant run, and ``make mutants`` 817 s on eight
-       cores. With kirpa_xor2_1, its two arrays and the kit comparison
-       in CI, a clean clone of commit 267b730 with an empty HOME took
-       1075 s the same way: 192 s to set up and build, 155 s of pytest,
-       43 s of ``make compare-built`` and 682 s of ``signoff run``, whose
-       ``spec`` check took 217 s and ``faults`` 386 s for seven entries.
-       The energy benches took 82 s (tt) and 91 s (ss) for the AND2 and
-       101 s and 99 s for the XOR2. The XOR2's sizing run of commit
-       ff934c3 scored 112 candidates in 66 min on eight cores, 57 to 86 s
-       each with two at once, and ``make lib`` took 914 s for both cells
-       beside ``make lib-ff`` (500 s) and the energy benches. With
-       kirpa_carry_1, its stacked array and its benches in CI, a clean
-       clone of commit f05c3d2 with an empty HOME took 2865 s the same
-       way: 589 s to set up and build, of which the carry's two CI-path
-       decks of 199 transients took 383 s (tt) and 361 s (ss) on the two
-       workers, then 204 s of pytest, 50 s of ``make compare-built`` and
-       2019 s of ``signoff run``, whose ``spec`` check took 1604 s and
-       ``faults`` 404 s for eight entries. The carry's energy bench took
-       1133 s (tt) and 1155 s (ss) beside the other checks, against 591 s
-       for its tt corner alone under ``taskset -c 6,7`` on an earlier
-       layout. ``make lib`` ran the carry's deck of 1871 transients in
-       3340 s (tt) and 3313 s (ss) on one core each, and ``make lib-ff``
-       in 3421 s. The sum's bench is of the carry's size, so its arrival
-       would pass 60 minutes with every skew case in CI. R28 keeps the
-       skew cases at both corners and has every energy deck select KLU
-       instead. With kirpa_sum_1, both full-adder arrays and the sum's
-       benches in CI, and KLU in the energy decks, a clean clone of commit
-       92fe871 with an empty HOME took 3323 s the same way: 862 s to set
-       up and build, of which the CI-path decks took 378 s (tt) and 384 s
-       (ss) for the carry and 261 s and 232 s for the sum's 169
-       transients on the two workers, then 174 s of pytest, 35 s of
-       ``make compare-built`` and 2248 s of ``signoff run``, whose
-       ``spec`` check took 1456 s and ``faults`` 695 s. The energy
-       benches took 561 s (tt) and 553 s (ss) for the carry, half their
-       time with Sparse, and 429 s and 425 s for the sum. ``python -m
-       kirpa.characterise cells/sum`` ran the sum's deck of 1577
-       transients in 2126 s at tt and at ss and in 2185 s at ff, on one
-       core each.
+     - ``.ci/run`` prints each stage's time, each CI-path deck's time and
+       each energy bench's time per corner. The table gives a clean clone
+       of commit 04b5d43 with an empty HOME, run as ``taskset -c 0,1
+       .ci/run``, beside the plan's two-core column. It had four logic
+       cells, the carry's stack, both full-adder arrays and eight fault
+       entries, with every skew case at tt and ss, and it passed in
+       2378 s. The sign-off runs its checks side by side on the two
+       cores, so their times overlap within its 1867 s.
+
+       .. list-table::
+          :header-rows: 1
+
+          * - Stage
+            - Plan
+            - Measured
+          * - set-up, build and extraction
+            - 6 min
+            - 51 s
+          * - CI-path tables, tt / ss, one deck per cell and corner on
+              two workers
+            - 12 min
+            - and2 28 / 26 s, xor2 32 / 29 s, carry 97 / 97 s, sum
+              65 / 75 s, 227 s in all
+          * - pytest
+            - 5 min with the kit comparison
+            - 198 s
+          * - kit comparison, ``make compare-built``
+            -
+            - 32 s
+          * - energy benches, tt / ss, within ``spec``
+            - 27 min
+            - and2 41 / 39 s, xor2 39 / 41 s, carry 448 / 453 s, sum
+              364 / 363 s
+          * - ``spec``, with the balance and early-evaluation benches
+            -
+            - 1123 s
+          * - ``logic``
+            - 8 min with ``arcs`` and the drawn checks
+            - 1264 s
+          * - ``arcs``
+            -
+            - 1260 s
+          * - ``drc``, ``lvs`` and ``pex``
+            -
+            - 11, 10 and 12 s
+          * - ``faults``, eight entries
+            - 5 min with the column bench
+            - 601 s
+          * - ``signoff run`` in all
+            -
+            - 1867 s
+          * - column and adder benches
+            - 5 min
+            - not built
+          * - CI total
+            - about 68 min
+            - 2378 s
+
+       Against the run of commit 92fe871 (3323 s), KLU in the
+       characteriser and each data arc in its slowest side state only cut
+       the build stage from 862 s to 278 s. The tree carry,
+       the clock buffer and the column and adder benches are not built,
+       and ``part:ci_two_core_budget`` holds their share open. Earlier
+       two-core totals were 294 s at commit c3b15ef with one cell, 1075 s
+       at 267b730 with two and 2865 s at f05c3d2 with three. Outside CI,
+       the full tt and ss tables of the four cells, committed at d0658a1,
+       took 1823 s on four workers, and the ff tables of commit 359f240
+       1419 s, the carry's ff deck of 1871 transients alone 1417 s. The AND2's sizing run of
+       commit ab5919a scored 112 candidates in 91 min on eight cores, and
+       the XOR2's of commit ff934c3 112 candidates in 66 min.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
@@ -359,10 +344,11 @@ Findings of the review after the sized AND2
        corner. ``tests/test_energy.py`` checks the cases, the timing limits
        just past each one with either pair late, the worst of both cases
        and of the skew falls in both orders, and with a hand count that a late
-       pair's input window opens at its own rise. In the ``signoff run`` of
-       commit b7f4c37 the ``clock`` case binds NED at both corners, 1.92%
-       at tt and 2.04% at ss, where the ``offset`` case gives 1.63% and
-       1.69%. NED at ss stands in the pending list.
+       pair's input window opens at its own rise. In ``python -m
+       kirpa.energy cells/and2`` at commit 171bec3 the ``clock`` case binds
+       NED at both corners, 2.86% at tt and 3.01% at ss, where the
+       ``offset`` case gives 2.51% and 2.64%, both with inputs falling
+       0 ps after CLK. NED stands in the pending list.
    * - R19
      - Capacitance-only extraction makes the views fast
      - moderate
@@ -387,10 +373,12 @@ Findings of the review after the sized AND2
        XNF2 deleted is a mutant case.
      - ``reports/core_mutants.md`` with its delay column, and
        ``tests/test_mutants.py`` with moves just past 5% in both
-       directions. In the ``make mutants`` run of commit b7f4c37 all 18
-       mutants were caught. XNF1 deleted and XNF2 deleted are caught by
-       the delay, +10.7% and +8.9%, and by the spread row, 2.12% and
-       2.22% against 1.92% intact.
+       directions. In the ``make mutants`` run of commit 9ff21e7, with the
+       input energy counted over rising rails, all 18 mutants were caught.
+       XNF1 deleted and XNF2 deleted are caught by the delay, +10.7% and
+       +8.9%, and XNF2 deleted also by the deviation and absolute-spread
+       rows. The spread row fails on the intact cell (2.86%) and catches
+       neither.
    * - R21
      - Wire resistance splits the nets that rail balance sums
      - serious

@@ -355,14 +355,14 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 |---|---|---|
 | `swapped_rails` | A and A_N exchanged in schematic and layout | `logic` |
 | `swapped_rails_dpdn` | the same patch | `make dpdn`, "checks failed: function" |
-| `missing_bridge` | the bridge XMBR removed from schematic and layout | not credited, since the energy spread row fails at ss on the intact cell; NED 4.35 % at tt and 4.39 % at ss against 1.92 % and 2.04 % intact |
-| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.74 % against 0.63 % intact at tt) |
+| `missing_bridge` | the bridge XMBR removed from schematic and layout | not credited, since the energy spread row fails on the intact cell; NED 4.44 % at tt and 4.45 % at ss against 2.86 % and 3.01 % intact |
+| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.70 % against 0.90 % intact at tt) |
 | `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
 | `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41, Y 0.6305 fF against Y_N 0.4457 fF) |
 | `missing_node_precharge` | the XOR2's node precharge XP5 and XP6 removed from schematic, layout and widths | `skew_wrong_cycles_xor2` (1 wrong cycle at tt and 1 at ss) |
 | `missing_ci_bridges_dpdn` | the carry's CI bridges XBC1 and XBC2 removed from the schematic | `make dpdn`, "checks failed: connected" |
 
-The catches are those of `signoff run` at commit b7f4c37, on the netlist with wire resistance, and for `missing_node_precharge` at commit 9d1d448. The `long_rail` sums come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532. `missing_bridge` stands in `signoff/pending` until the spread row passes at ss.
+The catches are those of `signoff run` at commit 04b5d43, on the netlist with wire resistance, with the input energy counted over rising rails. The `long_rail` sums come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532. `missing_bridge` stands in `signoff/pending` until the spread row passes on the intact cell.
 
 `make mutants` applies the 17 core mutants of the design review, and XNF2 deleted, to copies of the extracted AND2. It runs each copy at tt through the energy bench and through the CLK-to-output delay deck of `kirpa.characterise`, which the sizing loop also uses, at the centre of the Liberty grid, 100 ps input slew and the spec load. `reports/core_mutants.md` lists what catches each one and names the commit it ran at. CI does not run it.
 
