@@ -323,7 +323,7 @@ GARBLED_STATES = [
     ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "", "is garbled"),
     ("kirpa_and2_1 Y A 3 3 B=1,B_N=0", "kirpa_and2_1 Y A 3 2 B=1,B_N=0",
      "repeats kirpa_and2_1 Y from A at grid point [3, 2]"),
-    (characterise.STATES_HEADER, "# Written by hand", "is not the header"),
+    (characterise.STATES_HEADER, "# Slowest side states", "is not the header"),
 ]
 
 
