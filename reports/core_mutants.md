@@ -5,7 +5,7 @@ The mutation probe of the design review of the KIRPA plan (section "Mutation pro
 
 The 17 are the project's reading of the review's sentence. "XN3 or XN4 deleted or with its source moved (to A, VSS or dy)" is read as XN3 or XN4 deleted, the source of XN3 on A or VSS, and the source of XN4 on dy or VSS. "A foot device" is read as XNF1. XNF2 deleted is added so that each of the two identical foot devices is deleted once.
 
-Made by make mutants at tt on the extracted netlist of commit 9ff21e7.
+Made by make mutants at tt on the extracted netlist of commit 01aaa7c.
 
 ## How a mutant is judged
 
@@ -77,17 +77,17 @@ The energy bench stops at the first wrong output, so these mutants have no energ
 
 ## Delay decks whose outputs do not switch
 
-* xn3_deleted: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn3_deleted/delay/delay.log
-* xn3_source_a: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn3_source_a/delay/delay.log
-* xn3_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn3_source_vss/delay/delay.log
-* xn4_deleted: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn4_deleted/delay/delay.log
-* xn4_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn4_source_dy/delay/delay.log
-* xn4_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn4_source_vss/delay/delay.log
-* xn5_drain_a: kirpa_and2_1 at tt: run 3: Y_N from CLK, A=0 A_N=1 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn5_drain_a/delay/delay.log
-* xn5_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xn5_drain_dy/delay/delay.log
-* xnf1_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xnf1_drain_dy/delay/delay.log
-* xnf1_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xnf1_source_dy/delay/delay.log
-* xnf1_source_syn: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see /work/scratch/mut24/work/xnf1_source_syn/delay/delay.log
+* xn3_deleted: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn3_deleted/delay/delay.log
+* xn3_source_a: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn3_source_a/delay/delay.log
+* xn3_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn3_source_vss/delay/delay.log
+* xn4_deleted: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn4_deleted/delay/delay.log
+* xn4_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn4_source_dy/delay/delay.log
+* xn4_source_vss: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn4_source_vss/delay/delay.log
+* xn5_drain_a: kirpa_and2_1 at tt: run 3: Y_N from CLK, A=0 A_N=1 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn5_drain_a/delay/delay.log
+* xn5_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xn5_drain_dy/delay/delay.log
+* xnf1_drain_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xnf1_drain_dy/delay/delay.log
+* xnf1_source_dy: kirpa_and2_1 at tt: run 2: Y_N from CLK, A=1 A_N=0 B=0 B_N=1, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xnf1_source_dy/delay/delay.log
+* xnf1_source_syn: kirpa_and2_1 at tt: run 1: Y from CLK, A=1 A_N=0 B=1 B_N=0, at grid point [3, 3]: measure rise_delay did not trigger, see build/mutants/xnf1_source_syn/delay/delay.log
 
 ## Not caught
 
