@@ -345,7 +345,7 @@ Findings of the review after the sized AND2
        just past each one with either pair late, the worst of both cases
        and of the skew falls in both orders, and with a hand count that a late
        pair's input window opens at its own rise. In ``python -m
-       kirpa.energy cells/and2`` at commit 171bec3 the ``clock`` case binds
+       kirpa.energy cells/and2`` at commit 01aaa7c the ``clock`` case binds
        NED at both corners, 2.86% at tt and 3.01% at ss, where the
        ``offset`` case gives 2.51% and 2.64%, both with inputs falling
        0 ps after CLK. NED stands in the pending list.
@@ -373,7 +373,7 @@ Findings of the review after the sized AND2
        XNF2 deleted is a mutant case.
      - ``reports/core_mutants.md`` with its delay column, and
        ``tests/test_mutants.py`` with moves just past 5% in both
-       directions. In the ``make mutants`` run of commit 9ff21e7, with the
+       directions. In the ``make mutants`` run of commit 01aaa7c, with the
        input energy counted over rising rails, all 18 mutants were caught.
        XNF1 deleted and XNF2 deleted are caught by the delay, +10.7% and
        +8.9%, and XNF2 deleted also by the deviation and absolute-spread
@@ -579,7 +579,7 @@ Findings of the review after the carry
        10.054 fJ against 10.164 fJ behind inverter drivers and 4.669 fJ
        for the signed sum of every rail (``pytest -s`` at commit
        171bec3), and fails if the signed sum lands within 10 % too. The
-       energy reports of every cell come from commit 171bec3.
+       energy reports of every cell come from commit 01aaa7c.
    * - R34
      - Wiring, not the network, sets the carry's figure
      - serious
@@ -607,7 +607,7 @@ Findings of the review after the carry
        candidate with a wrong cycle is passed over.
      - Not built yet. ``part:sizing_skew_check`` stands in
        ``signoff/pending``. The sized AND2 and XOR2 gave no wrong cycle in
-       any skew case at commit 171bec3.
+       any skew case at commit 01aaa7c.
    * - R36
      - The two-core budget is short on its own figures
      - moderate

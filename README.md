@@ -248,7 +248,7 @@ The energy of a cycle is VDD times the charge of each term, and every window sta
 | `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00016 % | 0.00016 % | 0.00066 % | 0.00013 % | at most 0.1 % |
 | `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | 0 | 0 | at most 0 |
 
-Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. Every figure of this section comes from `python -m kirpa.energy` at commit 171bec3, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance. The AND2 stands at the widths that the sizing run of commit ab5919a chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners, and the XOR2's from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss. The AND2's NED and input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss). Counted over the rising rails only, the AND2's NED rose from 1.92 % and 2.04 % (signed sum of every rail, commit b7f4c37) and the XOR2's stayed at 0.81 %.
+Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. Every figure of this section comes from `python -m kirpa.energy` at commit 01aaa7c, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance. The AND2 stands at the widths that the sizing run of commit ab5919a chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners, and the XOR2's from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss. The AND2's NED and input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss). Counted over the rising rails only, the AND2's NED rose from 1.92 % and 2.04 % (signed sum of every rail, commit b7f4c37) and the XOR2's stayed at 0.81 %.
 
 | skew case | NED tt / ss | NSD tt / ss | Emax - Emin tt / ss |
 |---|---|---|---|
@@ -374,7 +374,7 @@ Each mutant names a schematic device, which the run finds in the extracted netli
 | an energy row with a bound | the row passes on the intact cell and fails on the mutant, which a stretch row never does |
 | delay | the slowest CLK-to-output rise moves more than 5 % (the arcs check's relative tolerance) from the intact cell's, or an output of the delay deck does not switch where the function check passed |
 
-The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit 9ff21e7, at the widths of the sizing run of commit ab5919a and with the input energy counted over rising rails only, all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. The energy spread row fails on the intact cell (2.86 %), so it catches none. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. The delay catches both (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %), and the deviation and absolute-spread rows catch XNF2 deleted as well (NSD 1.03 %, 3.07 fJ). XNF1 deleted rests on the delay alone. The run took 832 s on three cores beside other runs, two benches and two delay decks at once. In the run of commit b7f4c37, before R33, the spread row caught both foot deletions too.
+The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit 01aaa7c, at the widths of the sizing run of commit ab5919a and with the input energy counted over rising rails only, all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. The energy spread row fails on the intact cell (2.86 %), so it catches none. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. The delay catches both (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %), and the deviation and absolute-spread rows catch XNF2 deleted as well (NSD 1.03 %, 3.07 fJ). XNF1 deleted rests on the delay alone. The run took 683 s on eight cores beside the energy benches, two benches and two delay decks at once. In the run of commit b7f4c37, before R33, the spread row caught both foot deletions too.
 
 ## Sizing
 
@@ -454,7 +454,7 @@ The run looks up the slowest arc of each kit cell in the kit's own Liberty table
 | kirpa_and2_1 | 46.764 um2 | 113.3 / 89.5 fJ | 2.86 % | 0.90 % | 292.6 / 447.9 ps |
 | sky130_fd_sc_hd__and2_1 | 6.256 um2 | 9.5 / 7.5 fJ | 100 % | 116.7 % | 192.6 / 291.5 ps |
 
-These come from `python -m kirpa.compare --report reports/kit_comparison.md` at commit 079f85d. A KIRPA cell draws eight to twelve times the energy of the kit cell for one operation, on six to eight times its area, and takes 1.5 to 1.9 times as long from its slowest input. In exchange its energy per operation varies by 3.01 % at most (the AND2 at ss), where the kit cell's runs from leakage alone to its full switching energy.
+These come from `python -m kirpa.compare --report reports/kit_comparison.md` at commit 9d8a8a1. A KIRPA cell draws eight to twelve times the energy of the kit cell for one operation, on six to eight times its area, and takes 1.5 to 1.9 times as long from its slowest input. In exchange its energy per operation varies by 3.01 % at most (the AND2 at ss), where the kit cell's runs from leakage alone to its full switching energy.
 
 `make test` runs `make compare-built`, which compares the pairs of the cells in `CELLS` and writes `build/compare/kit_comparison.md`. At commit 2ac32bb it took 37 s on two cores for the AND2 pair, and reading one kit Liberty file takes about 9 s of that. `tests/test_compare.py` checks the figures and picks with hand-made cases, and counts one switching cycle of the extracted kit AND2 against C V2 from its extracted wiring, gate areas and load.
 
