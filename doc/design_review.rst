@@ -188,9 +188,15 @@ Findings of the design review
             - about 68 min
             - 2378 s
 
-       Against the run of commit 92fe871 (3323 s), KLU in the
-       characteriser and each data arc in its slowest side state only cut
-       the build stage from 862 s to 278 s. The tree carry,
+       A second run at commit d8ce41d, whose changes since 04b5d43 leave
+       every deck and check that CI runs as it was, took 2698 s: 317 s to
+       build, 204 s of pytest and 2137 s of ``signoff run``, whose
+       ``spec`` took 1429 s, ``logic`` 1423 s, ``arcs`` 1431 s and
+       ``faults`` 705 s. Two runs of one CI on this machine thus differ
+       by about 12 %, and the budget keeps that margin. Against the run of
+       commit 92fe871 (3323 s), KLU in the characteriser and each data arc
+       in its slowest side state only cut the build stage from 862 s to
+       278 s. The tree carry,
        the clock buffer and the column and adder benches are not built,
        and ``part:ci_two_core_budget`` holds their share open. Earlier
        two-core totals were 294 s at commit c3b15ef with one cell, 1075 s
