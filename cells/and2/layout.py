@@ -1,69 +1,86 @@
 """kirpa_and2_1 layout"""
 
 from kirpa.layout import LayoutError
-from kirpa.layout.slice import frame, half, nfet_top, track_x
+from kirpa.layout.rules import rule
+from kirpa.layout.slice import frame, half, implants, reach_row, track_x
 
 # The true half (dy, sy, Y) lies below the VDD rail and the false half
 # (dyn, syn, Y_N) above it. Each half is drawn in lower-half coordinates,
-# the false half under a mirror about the VDD line. Contacts sit at least
-# 0.48 um apart, because at the 0.46 um met2 pitch two poly pads in one
-# row would be 0.19 um apart, short of poly.2. A narrow device next to a
-# wider one keeps its gate 0.28 um from the shared contact.
+# the false half under a mirror about the VDD line. Both halves draw the
+# same network: the A pair's device from the foot to the half's own node
+# (a1 below, a0 above), then that node's B device to the first top and its
+# B_N device to syn. The two B devices sit on separate diffusions, because
+# the true half's first top is sy. So the halves differ only in the net of
+# one contact, the B and B_N gates sit on one met2 track each and rise
+# straight through the middle, and a1 and a0 are mirror images that never
+# leave their half.
 
-WIDTH_PITCHES = 13
+WIDTH_PITCHES = 15
 
-# Contact columns
-K0, K1, K2, K3, K4, K5, K6 = 0.33, 0.89, 1.45, 2.01, 2.57, 3.05, 3.61
-K7, K8, K9 = 3.77, 4.25, 4.73
+# Contact columns of the network row. K3 sits on met2 track 4 and TOP_B on
+# track 6; TOP_BN keeps the diffusion spacing from TOP_B, and NODE_END puts
+# the B_N gate on track 8.
+K0, K1, K2, K3 = 0.33, 0.89, 1.45, 2.07
+TOP_B, TOP_BN, NODE_END = 2.99, 3.55, 4.27
 
-# Gates, midway between their contacts
-G0, G1, G2, G3, G4, G5 = [round((a + b) / 2, 3) for a, b in ((K0, K1), (K1, K2), (K2, K3), (K3, K4), (K4, K5), (K5, K6))]
-G7, G8 = round((K7 + K8) / 2, 3), round((K8 + K9) / 2, 3)
+# Contact columns of the strip (bridge and cross-coupled nfet) and the pfet
+# row; S0 sits on met2 track 10
+S0, S1, S2 = 4.83, 5.39, 6.00
+P2, P3, P4 = 1.45, 2.01, 2.57
 
-# Diffusion edges and gate pad rows
+# Gates, midway between their contacts; GB and GBN sit on met2 tracks 5 and 8
+G0, G1, G2 = [round((a + b) / 2, 3) for a, b in ((K0, K1), (K1, K2), (K2, K3))]
+GB, GBN = round((K3 + TOP_B) / 2, 3), round((TOP_BN + NODE_END) / 2, 3)
+GS0, GS1 = round((S0 + S1) / 2, 3), round((S1 + S2) / 2, 3)
+GP2, GP3 = round((P2 + P3) / 2, 3), round((P3 + P4) / 2, 3)
+
+# Diffusion edges and gate pad rows, as in the XOR2
 NFET_BASE = 0.40
-PFET_BASE = 3.505
+PFET_BASE = 3.495
 PAD_N = 1.87
 PAD_P = 2.55
 INVERTER_PAD = 0.71
 PAD_HALF = 0.175
 
-# Met1 tracks, 0.34 um apart from 0.17 um
-T1, T2, T3, T4, T5, T9 = 0.51, 0.85, 1.19, 1.53, 2.21, 3.23
+# Met1 rows, 0.34 um apart from 0.17 um
+R1, R2, R3, T4, T5, T9 = 0.51, 0.85, 1.19, 1.53, 2.21, 3.23
 
 # Taps
-TAP_LEFT, TAP_RIGHT = 5.15, 5.42
-NTAP_BOTTOM, NTAP_TOP = 3.50, 4.32
+TAP_LEFT, TAP_RIGHT = 6.415, 6.685
 
 # Gate pads: gate x, pad row, side of the device it serves, net
 LOWER_PADS = [
     (G0, PAD_N, "n", "dy"),
     (G1, PAD_P, "p", "CLK"),
     (G2, PAD_N, "n", "A"),
-    (G2, PAD_P, "p", "dyn"),
-    (G3, PAD_P, "n", "B"),
-    (G4, PAD_N, "n", "A"),
-    (G5, PAD_N, "n", "VDD"),
-    (G8, PAD_P, "n", "dyn"),
+    (GP2, PAD_P, "p", "dyn"),
+    (GB, PAD_N, "n", "B"),
+    (GBN, PAD_N, "n", "B_N"),
+    (GS0, PAD_P, "n", "VDD"),
+    (GS1, PAD_P, "n", "dyn"),
 ]
 UPPER_PADS = [
     (G0, PAD_N, "n", "dyn"),
     (G1, PAD_P, "p", "CLK"),
     (G2, PAD_N, "n", "A_N"),
-    (G2, PAD_P, "p", "dy"),
-    (G3, PAD_N, "n", "A_N"),
-    (G7, PAD_P, "n", "B_N"),
-    (G8, PAD_P, "n", "dy"),
+    (GP2, PAD_P, "p", "dy"),
+    (GB, PAD_N, "n", "B"),
+    (GBN, PAD_N, "n", "B_N"),
+    (GS0, PAD_P, "n", "VDD"),
+    (GS1, PAD_P, "n", "dy"),
 ]
 
 
 def check_tracks(spec):
-    """Fail if the spec's met1 grid no longer holds the tracks drawn here."""
+    """Fail if the spec's grids no longer hold the rows and stacked columns drawn here."""
     pitch = spec.slice.met1_pitch
-    for value in (T1, T2, T3, T4, T5, T9):
+    for value in (R1, R2, R3, T4, T5, T9):
         index = (value - pitch / 2) / pitch
         if abs(index - round(index)) > 1e-6:
-            raise LayoutError(f"kirpa_and2_1: track at {value} um is off the met1 grid of slice.met1_pitch {pitch} um")
+            raise LayoutError(f"kirpa_and2_1: row at {value} um is off the met1 grid of slice.met1_pitch {pitch} um")
+    for value, index in ((K3, 4), (GB, 5), (TOP_B, 6), (GBN, 8), (S0, 10)):
+        if abs(track_x(spec, index) - value) > 1e-6:
+            raise LayoutError(f"kirpa_and2_1: column at {value} um is off met2 track {index}")
 
 
 def draw_devices(canvas):
@@ -71,22 +88,28 @@ def draw_devices(canvas):
 
     # Lower half: the true branch
     canvas.row("n", NFET_BASE, +1,
-               ["Y", "XNY", "VSS", "XNF1", "foot", "XMD", "foot", "XMB", "n1", "XMA", "sy", "XN5", "syn"],
-               [K0, K1, K2, K3, K4, K5, K6])
-    canvas.row("n", NFET_BASE, +1, ["sy", "XN3", "dy"], [K8, K9])
-    canvas.row("p", PFET_BASE, -1, ["Y", "XPY", "VDD", "XP1", "dy", "XP3", "VDD"], [K0, K1, K2, K3])
+               ["Y", "XNY", "VSS", "XNF1", "foot", "XMA", "a1", "XMB1", "sy"],
+               [K0, K1, K2, K3, TOP_B])
+    canvas.row("n", NFET_BASE, +1, ["syn", "XMBN1", "a1"], [TOP_BN, NODE_END])
+    canvas.row("n", NFET_BASE, +1, ["syn", "XN5", "sy", "XN3", "dy"], [S0, S1, S2])
+    canvas.row("p", PFET_BASE, -1, ["Y", "XPY", "VDD", "XP1", "dy", "XP3", "VDD", "XP5", "a1"],
+               [K0, K1, P2, P3, P4])
 
     # Upper half: the false branch
     with canvas.mirrored():
         canvas.row("n", NFET_BASE, +1,
-                   ["Y_N", "XNYN", "VSS", "XNF2", "foot", "XMAN", "syn", "XMBR", "n1"],
-                   [K0, K1, K2, K3, K4])
-        canvas.row("n", NFET_BASE, +1, ["foot", "XMBN", "syn", "XN4", "dyn"], [K7, K8, K9])
-        canvas.row("p", PFET_BASE, -1, ["Y_N", "XPYN", "VDD", "XP2", "dyn", "XP4", "VDD"], [K0, K1, K2, K3])
+                   ["Y_N", "XNYN", "VSS", "XNF2", "foot", "XMAN", "a0", "XMB0", "syn"],
+                   [K0, K1, K2, K3, TOP_B])
+        canvas.row("n", NFET_BASE, +1, ["syn", "XMBN0", "a0"], [TOP_BN, NODE_END])
+        canvas.row("n", NFET_BASE, +1, ["sy", "XN6", "syn", "XN4", "dyn"], [S0, S1, S2])
+        canvas.row("p", PFET_BASE, -1, ["Y_N", "XPYN", "VDD", "XP2", "dyn", "XP4", "VDD", "XP6", "a0"],
+                   [K0, K1, P2, P3, P4])
 
 
 def draw_gates(canvas):
-    """Draw the gate pads and the poly that reaches them."""
+    """Draw the gate pads, the poly that reaches them and the CLK poly bar."""
+    middle = canvas.height / 2
+    bar = rule("poly_width") / 2
     for upper, pads in ((False, LOWER_PADS), (True, UPPER_PADS)):
         with half(canvas, upper):
             for x, row, side, net in pads:
@@ -97,6 +120,13 @@ def draw_gates(canvas):
             canvas.gate_link(G0, NFET_BASE, PFET_BASE)
             canvas.gate_link(G1, NFET_BASE, PFET_BASE)
 
+            # Run the precharge gates up to the bar
+            canvas.gate_link(G1, PFET_BASE, middle + bar)
+            canvas.gate_link(GP3, PFET_BASE, middle + bar)
+
+    # Join the four precharge gates on the VDD line, under the rail
+    canvas.box("poly", G1 - bar, middle - bar, GP3 + bar, middle + bar, "CLK")
+
 
 def draw_supplies(canvas, spec):
     """Draw the slice frame, the implants and the source contacts."""
@@ -105,10 +135,7 @@ def draw_supplies(canvas, spec):
     frame(canvas, spec, TAP_LEFT, TAP_RIGHT)
 
     # Implants
-    for upper in (False, True):
-        with half(canvas, upper):
-            canvas.box("nsdm", 0, 0.275, TAP_LEFT - 0.125, NFET_BASE + nfet_top(spec))
-            canvas.box("psdm", 0, 2.75, K3 + 0.145 + 0.125, 3.63)
+    implants(canvas, spec, TAP_LEFT, P4, NFET_BASE, PFET_BASE)
 
     # Sources to the VSS half rails
     for upper in (False, True):
@@ -120,37 +147,47 @@ def draw_supplies(canvas, spec):
     # Sources to the VDD rail
     for upper in (False, True):
         with half(canvas, upper):
-            for x in (K1, K3):
+            for x in (K1, P3):
                 canvas.box("li1", x - 0.085, 3.05, x + 0.085, middle + 0.085, "VDD")
-    for x in (K1, K3):
+    for x in (K1, P3):
         canvas.mcon(x, middle, net="VDD")
 
-    # Always-on bridge gate to VDD
-    canvas.box("li1", G5 - 0.085, PAD_N, G5 + 0.085, middle + 0.085, "VDD")
-    canvas.mcon(G5, middle, net="VDD")
+    # Bridge gates of both halves to VDD, one li1 bar through the middle
+    canvas.box("li1", GS0 - 0.085, PAD_P, GS0 + 0.085, height - PAD_P, "VDD")
+    canvas.mcon(GS0, middle, net="VDD")
 
 
 def draw_inputs(canvas):
-    """Draw the input bars and pins.
+    """Draw the input pins and the B pair's straight crossings.
 
-    The A_N bar runs as far as the A bar, so that both rails of the pair
-    carry the same length of li1.
+    Each B rail rises on its own met2 track from its lower pad to its
+    upper pad, so both rails of the pair carry the same wire, and the A
+    rail of each half sits as near the B rail as its mirror does.
     """
-    canvas.box("li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF, "A")
-    canvas.pin("A", "li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF)
-    canvas.pin("B", "li1", G3 - 0.085, PAD_P - PAD_HALF, G3 + 0.085, PAD_P + PAD_HALF)
+    height = canvas.height
+    for x in (GB, GBN):
+        net = "B" if x == GB else "B_N"
+        for upper in (False, True):
+            with half(canvas, upper):
+                canvas.mcon(x, PAD_N, net=net)
+                canvas.via(x, PAD_N, net=net)
+        canvas.vwire("met2", x, PAD_N, height - PAD_N, net=net)
+
+    # Pins on the pads, true rails below and false rails above
+    canvas.pin("A", "li1", G2 - 0.085, PAD_N - PAD_HALF, G2 + 0.085, PAD_N + PAD_HALF)
+    canvas.pin("B", "li1", GB - 0.085, PAD_N - PAD_HALF, GB + 0.085, PAD_N + PAD_HALF)
     with canvas.mirrored():
-        canvas.box("li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF, "A_N")
-        canvas.pin("A_N", "li1", G2 - 0.085, PAD_N - PAD_HALF, G4 + 0.085, PAD_N + PAD_HALF)
-        canvas.pin("B_N", "li1", G7 - 0.085, PAD_P - PAD_HALF, G7 + 0.085, PAD_P + PAD_HALF)
+        canvas.pin("A_N", "li1", G2 - 0.085, PAD_N - PAD_HALF, G2 + 0.085, PAD_N + PAD_HALF)
+        canvas.pin("B_N", "li1", GBN - 0.085, PAD_N - PAD_HALF, GBN + 0.085, PAD_N + PAD_HALF)
 
 
 def draw_outputs(canvas):
     """Draw the output lanes on li1, nfet drain to pfet drain."""
+    top = PFET_BASE + 0.02
     for upper, name in ((False, "Y"), (True, "Y_N")):
         with half(canvas, upper):
-            canvas.box("li1", K0 - 0.085, 0.445, K0 + 0.085, 3.525, name)
-            canvas.pin(name, "li1", K0 - 0.085, 0.445, K0 + 0.085, 3.525)
+            canvas.box("li1", K0 - 0.085, 0.445, K0 + 0.085, top, name)
+            canvas.pin(name, "li1", K0 - 0.085, 0.445, K0 + 0.085, top)
 
 
 def draw_dynamic(canvas, name, local_track, reach):
@@ -164,36 +201,54 @@ def draw_dynamic(canvas, name, local_track, reach):
     # Inverter pad, pfet drain and nfet drain of this half
     canvas.mcon(INVERTER_PAD, PAD_N, net=name)
     canvas.vwire("met1", INVERTER_PAD, T4, T9, net=name)
-    canvas.hwire("met1", T9, INVERTER_PAD, K2, net=name)
-    canvas.mcon(K2, T9, net=name)
+    canvas.hwire("met1", T9, INVERTER_PAD, P2, net=name)
+    canvas.mcon(P2, T9, net=name)
     canvas.hwire("met1", T4, INVERTER_PAD, max(local_track, reach), net=name)
 
-    # Reach the cross-coupled nfet's drain column at any width
-    canvas.box("li1", K9 - 0.085, 0.70, K9 + 0.085, T3, name)
-    canvas.mcon(K9, T3, net=name)
-    canvas.box("met1", min(K9, local_track) - 0.07, T3 - 0.07, max(K9, local_track) + 0.07, T4 + 0.07, name)
+    # Reach the cross-coupled nfet's drain column on the lowest row
+    canvas.mcon(S2, R1, net=name)
+    canvas.vwire("met1", S2, R1, T4, net=name)
     canvas.via(local_track, T4, net=name)
 
 
 def draw_far_gates(canvas, name, cross_track, reach):
     """Draw the pads of the cross-coupled pfet and nfet gated by a node from the other half."""
-    canvas.mcon(G2, PAD_P, along="y", net=name)
-    canvas.vwire("met1", G2, T5, PAD_P, width=0.23, net=name)
-    canvas.hwire("met1", T5, G2, max(G8, cross_track, reach), net=name)
-    canvas.vwire("met1", G8, T5, PAD_P, width=0.23, net=name)
-    canvas.mcon(G8, PAD_P, along="y", net=name)
+    canvas.mcon(GP2, PAD_P, along="y", net=name)
+    canvas.vwire("met1", GP2, T5, PAD_P, width=0.23, net=name)
+    canvas.hwire("met1", T5, GP2, max(GS1, cross_track, reach), net=name)
+    canvas.vwire("met1", GS1, T5, PAD_P, width=0.23, net=name)
+    canvas.mcon(GS1, PAD_P, along="y", net=name)
     canvas.via(cross_track, T5, net=name)
 
-    # Fill the notch between the pad riser and the via landing
-    canvas.box("met1", min(G8, cross_track), T5 - 0.13, max(G8, cross_track), T5 + 0.13, name)
+    # Fill the notch between the pad riser and the via landing, on to reach in both halves
+    canvas.box("met1", min(GS1, cross_track), T5 - 0.13, max(GS1, cross_track, reach), T5 + 0.13, name)
+
+
+def draw_node(canvas, spec, name, track):
+    """Draw one half's internal node: both its contacts on R3, its track and its precharge drain.
+
+    Both nodes run R3 and T9 out to the further track, so that a1 and a0
+    carry equal lengths of met1 although they rise on different tracks.
+    """
+    near, far = track_x(spec, 4), track_x(spec, 9)
+    for x in (K3, NODE_END):
+        reach_row(canvas, x, R3, name)
+        canvas.mcon(x, R3, net=name)
+    canvas.hwire("met1", R3, K3, far, net=name)
+    canvas.via(track, R3, net=name)
+    canvas.vwire("met2", track, R3, T9, net=name)
+    canvas.via(track, T9, net=name)
+    canvas.mcon(P4, T9, net=name)
+    canvas.hwire("met1", T9, near, far, net=name)
 
 
 def draw_nets(canvas, spec):
     """Route the internal nets."""
     height = canvas.height
     clock = track_x(spec, spec.slice.clk_track)
-    foot_track, n1_track, syn_track = track_x(spec, 1), track_x(spec, 4), track_x(spec, 6)
-    dyn_track, dy_track = track_x(spec, 9), track_x(spec, 10)
+    foot_track = track_x(spec, 1)
+    sy_track, syn_track = track_x(spec, 6), track_x(spec, 7)
+    dy_track, dyn_track = track_x(spec, 13), track_x(spec, 14)
 
     # Dynamic nodes: dy drives the upper half's gates, dyn the lower half's
     reach = max(dy_track, dyn_track)
@@ -211,48 +266,48 @@ def draw_nets(canvas, spec):
             canvas.mcon(G1, PAD_P, net="CLK")
             canvas.via(clock, PAD_P, along="y", net="CLK")
 
-    # Foot: the dummy's columns, then across to the false branch. The
-    # risers join narrow columns to the strap and its mcon at any width.
-    for x in (K2, K3):
-        canvas.box("li1", x - 0.085, 0.70, x + 0.085, 1.155, "foot")
-    canvas.box("li1", K2 - 0.085, 0.985, K3 + 0.085, 1.155, "foot")
-    canvas.mcon(K2, T2, net="foot")
-    canvas.hwire("met1", T2, foot_track, K2, net="foot")
-    canvas.via(foot_track, T2, net="foot")
-    canvas.vwire("met2", foot_track, T2, height - T2, net="foot")
-    with canvas.mirrored():
-        canvas.mcon(K2, T2, net="foot")
-        canvas.mcon(K7, T2, net="foot")
-        canvas.hwire("met1", T2, foot_track, K7, net="foot")
-        canvas.via(foot_track, T2, net="foot")
+    # Foot: each half's foot column to one track
+    for upper in (False, True):
+        with half(canvas, upper):
+            canvas.mcon(K2, R2, net="foot")
+            canvas.hwire("met1", R2, foot_track, K2, net="foot")
+            canvas.via(foot_track, R2, net="foot")
+    canvas.vwire("met2", foot_track, R2, height - R2, net="foot")
 
-    # Internal node n1 between the tree and the bridge
-    canvas.mcon(K4, T2, net="n1")
-    canvas.hwire("met1", T2, n1_track, K4, net="n1")
-    canvas.via(n1_track, T2, net="n1")
-    canvas.vwire("met2", n1_track, T2, height - T3, net="n1")
+    # Internal nodes, a1 on track 4 below and a0 on track 9 above, which
+    # gives each B rail one node track beside it
+    draw_node(canvas, spec, "a1", track_x(spec, 4))
     with canvas.mirrored():
-        canvas.box("li1", K4 - 0.085, 0.70, K4 + 0.085, 1.20, "n1")
-        canvas.mcon(K4, T3, net="n1")
-        canvas.hwire("met1", T3, n1_track, K4, net="n1")
-        canvas.via(n1_track, T3, net="n1")
+        draw_node(canvas, spec, "a0", track_x(spec, 9))
 
-    # Network top sy
-    canvas.mcon(K5, T1, net="sy")
-    canvas.mcon(K8, T1, net="sy")
-    canvas.hwire("met1", T1, K5, K8, net="sy")
-
-    # Network top syn, from the top bridge to the false branch
-    canvas.box("li1", K6 - 0.085, 0.70, K6 + 0.085, 1.20, "syn")
-    canvas.mcon(K6, T3, net="syn")
-    canvas.hwire("met1", T3, syn_track, K6, net="syn")
-    canvas.via(syn_track, T3, net="syn")
-    canvas.vwire("met2", syn_track, T3, height - T1, net="syn")
+    # Network top sy: its own half's columns on R1, then the upper bridge's column
+    canvas.mcon(TOP_B, R1, net="sy")
+    canvas.mcon(S1, R1, net="sy")
+    canvas.hwire("met1", R1, TOP_B, S1, net="sy")
+    canvas.via(sy_track, R1, net="sy")
     with canvas.mirrored():
-        canvas.mcon(K3, T1, net="syn")
-        canvas.mcon(K8, T1, net="syn")
-        canvas.hwire("met1", T1, K3, K8, net="syn")
-        canvas.via(syn_track, T1, net="syn")
+        canvas.mcon(S0, R1, net="sy")
+        canvas.hwire("met1", R1, sy_track, S0, net="sy")
+        canvas.via(sy_track, R1, net="sy")
+    canvas.vwire("met2", sy_track, R1, height - R1, net="sy")
+
+    # Network top syn on R2. Above, the first top's column joins the
+    # second's on li1, since the sy via sits under it one row lower.
+    reach_row(canvas, TOP_BN, R2, "syn")
+    canvas.mcon(TOP_BN, R2, net="syn")
+    reach_row(canvas, S0, R2, "syn")
+    canvas.mcon(S0, R2, net="syn")
+    canvas.hwire("met1", R2, syn_track, S0, net="syn")
+    canvas.via(syn_track, R2, net="syn")
+    with canvas.mirrored():
+        canvas.box("li1", TOP_B - 0.085, 0.445, TOP_BN + 0.085, 0.615, "syn")
+        reach_row(canvas, TOP_BN, R2, "syn")
+        canvas.mcon(TOP_BN, R2, net="syn")
+        reach_row(canvas, S1, R2, "syn")
+        canvas.mcon(S1, R2, net="syn")
+        canvas.hwire("met1", R2, syn_track, S1, net="syn")
+        canvas.via(syn_track, R2, net="syn")
+    canvas.vwire("met2", syn_track, R2, height - R2, net="syn")
 
 
 def draw(canvas, spec):
