@@ -1,13 +1,15 @@
-"""Tests of the KIRPA core mutants: mapping, applying and judging, no ngspice."""
+"""Tests of the KIRPA core mutants: the set, mapping, applying and judging, no ngspice."""
 
 import math
 import re
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
 
 from kirpa import characterise, mutants, netlist
 from kirpa import spec as spec_module
+from kirpa.layout.__main__ import build
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "mutants"
@@ -16,13 +18,28 @@ NETLISTS = CASES / "netlists"
 ROWS = CASES / "rows"
 EXTRACTED = ROOT / "build" / "extracted" / "kirpa_and2_1.spice"
 SCHEMATIC = ROOT / "build" / "cdl" / "kirpa_and2_1.cdl"
-STARTING_SIZES = ROOT / "tests" / "cases" / "starting_sizes.toml"
+CASE_SIZES = NETLISTS / "sizes.toml"
+CELL_DIR = ROOT / "cells" / "and2"
 CELL = "kirpa_and2_1"
 
 MUTANT_FILES = sorted(CASES.glob("*.toml"))
-TWINS = ("XNF1", "XNF2")
-DELETIONS = [path for path in MUTANT_FILES if "deleted" in path.stem]
-MOVES = [path for path in MUTANT_FILES if "deleted" not in path.stem]
+DELETIONS = [path for path in MUTANT_FILES if path.stem.endswith("_deleted")]
+MOVES = [path for path in MUTANT_FILES if not path.stem.endswith("_deleted")]
+
+# The 17 core mutants of the design review's mutation probe, in the project's reading
+REVIEW = {
+    "xn3_deleted", "xn3_source_a", "xn3_source_vss", "xn4_deleted", "xn4_source_dy", "xn4_source_vss",
+    "xn5_drain_a", "xn5_drain_dy", "xn5_gate_dyn", "xn5_gate_foot", "xnf1_deleted", "xnf1_drain_b_n",
+    "xnf1_drain_dy", "xnf1_drain_vdd", "xnf1_source_dy", "xnf1_source_syn", "xnf1_source_vdd",
+}
+
+# Identical parallel devices of the schematic, in schematic order
+TWINS = (("XN5", "XN6"), ("XNF1", "XNF2"))
+TWIN_OF = {name: group for group in TWINS for name in group}
+
+# Base edges of the four diffusion lines of the drawn cell: feature key, value in um
+LINES = {"lower nfet": ("y0", 0.40), "lower pfet": ("y1", 3.495),
+         "upper nfet": ("y1", 7.42), "upper pfet": ("y0", 4.325)}
 
 # Broken mutant files: case, words the message must hold
 GARBLED = [
@@ -30,12 +47,17 @@ GARBLED = [
     ("unknown_action", "unknown action 'swap'"),
     ("unknown_terminal", "unknown terminal 'collector'"),
     ("net_for_delete", "unknown key net for action delete"),
+    ("missing_origin", "missing key origin for action delete"),
+    ("unknown_origin", "unknown origin 'guess', a mutant comes from review, deletion, layout"),
+    ("garbled", "not valid TOML"),
 ]
 
 # Mutant files that read but cannot be mapped: case, words the message must hold
 UNMAPPED = [
     ("unknown_schematic_device", "has no device XN9"),
     ("unknown_net", "net nowhere is not a net of"),
+    ("same_net", "the gate of XN5 is already on VDD"),
+    ("same_net_capitals", "the drain of XN3 is already on DY"),
 ]
 
 # Hand-written netlists that cannot be read: case, words the message must hold
@@ -62,10 +84,10 @@ def schematic():
 
 
 @pytest.fixture(scope="module")
-def starting_schematic():
-    """Return the schematic at the starting widths, which the hand-written netlists in broken/ carry."""
+def case_schematic():
+    """Return the schematic at the widths that the hand-written netlists in broken/ and netlists/ carry."""
     spec = spec_module.load(ROOT / "spec" / "kirpa.toml")
-    return netlist.size(netlist.parse(netlist.cell_netlist(ROOT / "cells" / "and2")), STARTING_SIZES, spec)
+    return netlist.size(netlist.parse(netlist.cell_netlist(CELL_DIR)), CASE_SIZES, spec)
 
 
 @pytest.fixture(scope="module")
@@ -77,10 +99,72 @@ def tokens(line):
     return re.findall(r"\S+", line)
 
 
-def test_eighteen_mutant_files():
-    print(", ".join(path.stem for path in MUTANT_FILES))
-    assert len(MUTANT_FILES) == 18
-    assert [path.stem for path in DELETIONS] == ["xn3_deleted", "xn4_deleted", "xnf1_deleted", "xnf2_deleted"]
+def beside(items, x):
+    """Return the nearest item on each side of x, of items sorted by their x."""
+    left = [item for item in items if item[0] < x - 1e-6]
+    right = [item for item in items if item[0] > x + 1e-6]
+    return left[-1:] + right[:1]
+
+
+def line_of(feature):
+    """Return the diffusion line whose base edge a device or contact column starts on."""
+    for name, (key, value) in LINES.items():
+        if abs(feature[key] - value) < 1e-6:
+            return name
+    return None
+
+
+@pytest.fixture(scope="module")
+def neighbours():
+    """Return device -> terminal -> neighbouring nets of the drawn cell, by the rule of kirpa/mutants.py."""
+    canvas, _ = build(CELL_DIR, ROOT / "sizes" / "kirpa_and2_1.toml", ROOT / "spec" / "kirpa.toml")
+    features = defaultdict(list)
+    for kind, values in canvas.features:
+        features[kind].append(values)
+
+    # Collect the contact columns of each line and the gate pads of each row
+    columns, pads = defaultdict(set), defaultdict(list)
+    for column in features["diff_contacts"]:
+        if line_of(column):
+            columns[line_of(column)].add((column["x"], column["net"]))
+    for pad in features["poly_contact"]:
+        pads[pad["y"]].append((pad["x"], pad["net"]))
+    columns = {name: sorted(items) for name, items in columns.items()}
+    pads = {row: sorted(items) for row, items in pads.items()}
+
+    result = {}
+    for mos in features["mos"]:
+        device = canvas.devices[mos["name"]]
+        line = line_of(mos)
+        lower = line.startswith("lower")
+        nets = {}
+
+        # Take the columns beside the drain's and the source's own
+        for terminal in ("drain", "source"):
+            own = [x for x, net in beside(columns[line], mos["x"]) if net == getattr(device, terminal)]
+            assert len(own) == 1, f"{device.name}: no {terminal} column beside its gate"
+            nets[terminal] = {net for _, net in beside(columns[line], own[0])}
+
+        # Take the pads beside the gate's own, or else its drain and source
+        own = [(x, row) for row, items in pads.items() if (row < canvas.height / 2) == lower
+               for x, net in items if net == device.gate and abs(x - mos["x"]) < 0.15]
+        if own:
+            x, row = own[0]
+            nets["gate"] = {net for _, net in beside(pads[row], x)}
+        else:
+            nets["gate"] = {device.drain, device.source}
+        result[device.name] = nets
+    return result
+
+
+# The set of mutants
+
+def test_every_device_is_deleted_once(schematic):
+    deleted = [mutants.read_mutant(path).device for path in DELETIONS]
+    print(f"{len(MUTANT_FILES)} mutant files, {len(DELETIONS)} deletions: {', '.join(deleted)}")
+    assert sorted(deleted) == sorted(device.name for device in schematic.devices)
+    assert all(mutants.read_mutant(path).action == "delete" for path in DELETIONS)
+    assert not [path.stem for path in MOVES if mutants.read_mutant(path).action == "delete"]
 
 
 @pytest.mark.parametrize("path", MUTANT_FILES, ids=[path.stem for path in MUTANT_FILES])
@@ -91,25 +175,90 @@ def test_mutant_file_says_it_is_a_test_bug(path):
 
 
 @pytest.mark.parametrize("path", MUTANT_FILES, ids=[path.stem for path in MUTANT_FILES])
+def test_mutant_names_a_device_and_net_of_the_schematic(path, schematic):
+    mutant = mutants.read_mutant(path)
+    device = schematic.device(mutant.device)
+    nets = set(schematic.ports) | {getattr(each, terminal) for each in schematic.devices
+                                   for terminal in ("drain", "gate", "source", "body")}
+    if mutant.action == "delete":
+        print(f"{path.stem}: {mutant.device} deleted")
+        assert path.stem == f"{mutant.device.lower()}_deleted"
+        return
+    old = getattr(device, mutant.terminal)
+    print(f"{path.stem}: {mutant.device} {mutant.terminal} {old} to {mutant.net}")
+    assert path.stem == f"{mutant.device.lower()}_{mutant.terminal}_{mutant.net.lower()}"
+    assert mutant.net in nets
+    assert mutant.net != old
+
+
+def test_review_mutants_are_kept():
+    origins = {path.stem: mutants.read_mutant(path).origin for path in MUTANT_FILES}
+    review = {name for name, origin in origins.items() if origin == "review"}
+    print(f"review: {', '.join(sorted(review))}")
+    assert review == REVIEW
+    assert {origins[path.stem] for path in DELETIONS if path.stem not in REVIEW} == {"deletion"}
+    assert {origins[path.stem] for path in MOVES if path.stem not in REVIEW} == {"layout"}
+
+
+@pytest.mark.parametrize("path", MOVES, ids=[path.stem for path in MOVES])
+def test_layout_move_goes_to_a_neighbouring_net(path, neighbours):
+    mutant = mutants.read_mutant(path)
+    given = neighbours[mutant.device][mutant.terminal]
+    print(f"{path.stem} ({mutant.origin}): neighbouring nets of the {mutant.terminal} of {mutant.device} "
+          f"are {', '.join(sorted(given))}")
+    if mutant.origin == "layout":
+        assert mutant.net in given
+    if mutant.origin == "review" and mutant.net in given:
+        assert "neighbouring net" in path.read_text()
+
+
+@pytest.mark.parametrize("path", MOVES, ids=[path.stem for path in MOVES])
+def test_layout_move_leaves_its_own_device_unshorted(path, schematic):
+    mutant = mutants.read_mutant(path)
+    device = schematic.device(mutant.device)
+    other = {"drain": device.source, "source": device.drain}.get(mutant.terminal)
+    print(f"{path.stem} ({mutant.origin}): {mutant.terminal} to {mutant.net}, the other side is {other}")
+    if mutant.origin == "layout":
+        assert mutant.net != other
+
+
+def test_neighbours_of_the_drawn_cell(neighbours):
+    print("\n".join(f"{name}: " + "; ".join(f"{terminal} {', '.join(sorted(nets))}"
+                                             for terminal, nets in terminals.items())
+                    for name, terminals in neighbours.items()))
+
+    # Check a column between two devices, the tap at the end of a line, and a pad between two pads
+    assert neighbours["XMA"]["drain"] == {"foot", "sy"}
+    assert neighbours["XN3"]["drain"] == {"sy", "VSS"}
+    assert neighbours["XMB1"]["gate"] == {"A", "B_N"}
+    assert neighbours["XMB0"]["gate"] == {"A_N", "B_N"}
+
+    # Check a gate without a pad of its own
+    assert neighbours["XP5"]["gate"] == {"a1", "VDD"}
+    assert neighbours["XP6"]["gate"] == {"a0", "VDD"}
+
+
+@pytest.mark.parametrize("path", MUTANT_FILES, ids=[path.stem for path in MUTANT_FILES])
 def test_mutant_maps_to_one_extracted_device(path, schematic, extracted):
     mapping = mutants.map_mutant(mutants.read_mutant(path), schematic, extracted)
     print(f"{path.stem}: {mapping.describe()} on {mapping.device.name}, twins {mapping.twins}")
 
-    # Count the matches directly, and check that XNF1 takes the first in file order and XNF2 the second
+    # Count the matches directly, and check that the first of two twins takes the first match in file order
     device = schematic.device(mapping.mutant.device)
     matches = [candidate for candidate in extracted.devices if mutants.same_device(device, candidate)]
-    place = TWINS.index(mapping.mutant.device) if mapping.mutant.device in TWINS else 0
-    assert matches[place] == mapping.device
-    assert len(matches) == (2 if mapping.mutant.device in TWINS else 1)
+    group = TWIN_OF.get(mapping.mutant.device, (mapping.mutant.device,))
+    assert len(matches) == len(group)
+    assert matches[group.index(mapping.mutant.device)] == mapping.device
     assert mapping.twins == tuple(match.name for match in matches if match != mapping.device)
 
 
-def test_twins_map_to_different_devices(schematic, extracted):
-    first = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), schematic, extracted)
-    second = mutants.map_mutant(mutants.read_mutant(CASES / "xnf2_deleted.toml"), schematic, extracted)
-    print(f"XNF1 on {first.where()}, XNF2 on {second.where()}")
-    assert first.device.name != second.device.name
-    assert first.twins == (second.device.name,) and second.twins == (first.device.name,)
+@pytest.mark.parametrize("first, second", TWINS, ids=[first for first, _ in TWINS])
+def test_twins_map_to_different_devices(first, second, schematic, extracted):
+    one = mutants.map_mutant(mutants.read_mutant(CASES / f"{first.lower()}_deleted.toml"), schematic, extracted)
+    two = mutants.map_mutant(mutants.read_mutant(CASES / f"{second.lower()}_deleted.toml"), schematic, extracted)
+    print(f"{first} on {one.where()}, {second} on {two.where()}")
+    assert one.device.name != two.device.name
+    assert one.twins == (two.device.name,) and two.twins == (one.device.name,)
 
 
 @pytest.mark.parametrize("path", DELETIONS, ids=[path.stem for path in DELETIONS])
@@ -120,7 +269,7 @@ def test_delete_removes_one_line(path, schematic, extracted):
     expected = list(extracted.lines)
     del expected[mapping.device.line - 1]
     assert lines == expected
-    assert mapping.weakens_only == (mapping.mutant.device in TWINS)
+    assert mapping.weakens_only == (mapping.mutant.device in TWIN_OF)
 
 
 @pytest.mark.parametrize("path", MOVES, ids=[path.stem for path in MOVES])
@@ -177,10 +326,10 @@ def test_unmapped_mutant_file_fails(case, words, schematic, extracted):
     assert words in str(error.value)
 
 
-def test_device_matching_nothing_fails(starting_schematic):
+def test_device_matching_nothing_fails(case_schematic):
     extracted = mutants.read_extracted(BROKEN / "no_match.spice", CELL)
     with pytest.raises(mutants.MutantError) as error:
-        mutants.map_mutant(mutants.read_mutant(CASES / "xn3_deleted.toml"), starting_schematic, extracted)
+        mutants.map_mutant(mutants.read_mutant(CASES / "xn3_deleted.toml"), case_schematic, extracted)
     print(error.value)
     assert "matches XN3 (dy dyn sy VSS sky130_fd_pr__nfet_01v8 W=0.84)" in str(error.value)
 
@@ -188,29 +337,29 @@ def test_device_matching_nothing_fails(starting_schematic):
 @pytest.mark.parametrize("path, first, second", [(BROKEN / "twins.spice", "X7", "X2"),
                                                  (NETLISTS / "twins_reversed.spice", "X2", "X7")],
                          ids=["X7_first", "X2_first"])
-def test_identical_devices_pair_in_file_order(path, first, second, starting_schematic):
+def test_identical_devices_pair_in_file_order(path, first, second, case_schematic):
     extracted = mutants.read_extracted(path, CELL)
-    one = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), starting_schematic, extracted)
-    two = mutants.map_mutant(mutants.read_mutant(CASES / "xnf2_deleted.toml"), starting_schematic, extracted)
+    one = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), case_schematic, extracted)
+    two = mutants.map_mutant(mutants.read_mutant(CASES / "xnf2_deleted.toml"), case_schematic, extracted)
     print(f"{path.name}: XNF1 on {one.where()}, XNF2 on {two.where()}")
     assert (one.device.name, one.twins) == (first, (second,))
     assert (two.device.name, two.twins) == (second, (first,))
     assert one.weakens_only and two.weakens_only
 
 
-def test_more_identical_matches_than_schematic_devices_fail(starting_schematic):
+def test_more_identical_matches_than_schematic_devices_fail(case_schematic):
     extracted = mutants.read_extracted(BROKEN / "three_feet.spice", CELL)
     with pytest.raises(mutants.MutantError) as error:
-        mutants.map_mutant(mutants.read_mutant(CASES / "xnf2_deleted.toml"), starting_schematic, extracted)
+        mutants.map_mutant(mutants.read_mutant(CASES / "xnf2_deleted.toml"), case_schematic, extracted)
     print(error.value)
     assert "3 devices of" in str(error.value)
     assert "identical schematic devices are 2 (XNF1, XNF2)" in str(error.value)
 
 
-def test_move_on_swapped_device_renames_the_carrying_terminal(starting_schematic):
+def test_move_on_swapped_device_renames_the_carrying_terminal(case_schematic):
     # X7 carries the schematic drain net foot on its source position
     extracted = mutants.read_extracted(BROKEN / "twins.spice", CELL)
-    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_drain_b_n.toml"), starting_schematic, extracted)
+    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_drain_b_n.toml"), case_schematic, extracted)
     line = mutants.mutate(extracted, mapping)[mapping.device.line - 1]
     print(line)
     assert tokens(line)[:5] == ["X7", "VSS", "CLK", "B_N", "VSS"]
@@ -241,8 +390,8 @@ def test_pieces_map_to_their_nets(pieces):
                                 "dy", "dyn", "sy", "syn", "foot"}
 
 
-def test_device_on_pieces_matches(pieces, starting_schematic):
-    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xn3_deleted.toml"), starting_schematic, pieces)
+def test_device_on_pieces_matches(pieces, case_schematic):
+    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xn3_deleted.toml"), case_schematic, pieces)
     device = mapping.device
     print(f"XN3 on {device.name}: nodes {device.nodes}, nets {device.drain} {device.gate} {device.source}")
     assert device.name == "X0"
@@ -258,8 +407,8 @@ def test_device_on_pieces_matches(pieces, starting_schematic):
     ("xnf1_drain_b_n", "X1", 1, "foot__a_4_1t0", "B_N"),
     ("xnf1_source_syn", "X1", 3, "VSS__label1xt1", "syn"),
 ], ids=["xn3_source_vss", "xn3_source_a", "xn5_gate_dyn", "xn5_gate_foot", "xnf1_drain_b_n", "xnf1_source_syn"])
-def test_move_from_a_piece_goes_to_the_net_itself(case, device, position, old, new, pieces, starting_schematic):
-    mapping = mutants.map_mutant(mutants.read_mutant(CASES / f"{case}.toml"), starting_schematic, pieces)
+def test_move_from_a_piece_goes_to_the_net_itself(case, device, position, old, new, pieces, case_schematic):
+    mapping = mutants.map_mutant(mutants.read_mutant(CASES / f"{case}.toml"), case_schematic, pieces)
     line = mutants.mutate(pieces, mapping)[mapping.device.line - 1]
     print(f"{case}: {line}")
     assert mapping.device.name == device
@@ -268,17 +417,17 @@ def test_move_from_a_piece_goes_to_the_net_itself(case, device, position, old, n
     assert tokens(line)[5:] == tokens(pieces.lines[mapping.device.line - 1])[5:]
 
 
-def test_twins_on_pieces_and_own_nodes(pieces, starting_schematic):
-    one = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), starting_schematic, pieces)
-    two = mutants.map_mutant(mutants.read_mutant(CASES / "xnf2_deleted.toml"), starting_schematic, pieces)
+def test_twins_on_pieces_and_own_nodes(pieces, case_schematic):
+    one = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), case_schematic, pieces)
+    two = mutants.map_mutant(mutants.read_mutant(CASES / "xnf2_deleted.toml"), case_schematic, pieces)
     print(f"XNF1 on {one.where()}, XNF2 on {two.where()}")
     assert (one.device.name, two.device.name) == ("X1", "X3")
     assert one.where() == "X1 (match 1 of X1, X3)"
 
 
 @pytest.mark.parametrize("case", ["xn3_deleted", "xn3_source_vss", "xn5_gate_dyn"])
-def test_copy_with_pieces_reads_back(case, pieces, starting_schematic, tmp_path):
-    mapping = mutants.map_mutant(mutants.read_mutant(CASES / f"{case}.toml"), starting_schematic, pieces)
+def test_copy_with_pieces_reads_back(case, pieces, case_schematic, tmp_path):
+    mapping = mutants.map_mutant(mutants.read_mutant(CASES / f"{case}.toml"), case_schematic, pieces)
     path = mutants.write_copy(pieces, mapping, tmp_path / case)
     copy = mutants.read_extracted(path, CELL)
     print(f"{case}: {len(copy.devices)} devices, {mutants.header(mapping)[-1]}")
@@ -499,36 +648,72 @@ def test_missing_or_garbled_delay_deck_result(figures, words, monkeypatch, tmp_p
 
 # The report
 
-def test_report_has_delay_column_and_both_feet(pieces, starting_schematic):
+def report(pieces, case_schematic, names, outcomes, delays):
+    """Return the report of the named mutants on the hand-written netlist with pieces."""
     spec = spec_module.load(ROOT / "spec" / "kirpa.toml")
-    names = ("xn3_deleted", "xnf1_deleted", "xnf2_deleted", "xn5_gate_dyn")
-    mappings = [mutants.map_mutant(mutants.read_mutant(CASES / f"{name}.toml"), starting_schematic, pieces)
+    mappings = [mutants.map_mutant(mutants.read_mutant(CASES / f"{name}.toml"), case_schematic, pieces)
                 for name in names]
+    delays = {mutants.INTACT: mutants.Delay(mutants.INTACT, INTACT_NS, "Y from CLK, A=1 B=1", None, None, 1.0),
+              **delays}
+    return mutants.report_text(mappings, outcomes, delays, judging_rows(), INTACT, spec, "commit abc1234")
+
+
+def test_report_has_delay_column_and_both_feet(pieces, case_schematic):
+    names = ("xn3_deleted", "xnf1_deleted", "xnf2_deleted", "xn5_gate_dyn")
     outcomes = {"xn3_deleted": outcome(function_error="cycle 0 ..."), "xnf1_deleted": outcome({}),
                 "xnf2_deleted": outcome({}), "xn5_gate_dyn": outcome({"ned_pct": 8.0})}
-    delays = {mutants.INTACT: mutants.Delay(mutants.INTACT, INTACT_NS, "Y from CLK, A=1 B=1", None, None, 1.0),
-              "xn3_deleted": delay(stuck="measure rise_delay did not trigger"),
+    delays = {"xn3_deleted": delay(stuck="measure rise_delay did not trigger"),
               "xnf1_deleted": delay(INTACT_NS * 1.0499), "xnf2_deleted": delay(INTACT_NS * 1.0501),
               "xn5_gate_dyn": delay(error="ngspice exited with status 1")}
-    text = mutants.report_text(mappings, outcomes, delays, judging_rows(), INTACT, spec, "commit abc1234")
+    text = report(pieces, case_schematic, names, outcomes, delays)
     print(text)
     rows = {line.split(" | ")[0].strip("| "): line for line in text.splitlines() if line.startswith("| x")}
     assert "Made by make mutants at tt on the extracted netlist of commit abc1234." in text
     assert "at the centre of the Liberty grid (100 ps input slew, 5 fF load)" in text
     assert "| skew_spread_and2_a | skew_a_ned_pct | stretch | 30 | stretch row, binds nothing |" in text
-    assert "| xn3_deleted | XN3 deleted | X0 | caught | function check | does not switch |  |" in rows["xn3_deleted"]
+    assert "| xn3_deleted | review | XN3 deleted | X0 | caught | function check | does not switch |  |" \
+        in rows["xn3_deleted"]
     assert "| X1 (match 1 of X1, X3) | not caught, weakens only (X3 stays in parallel) | none | 210.0 | +4.99 |" \
         in rows["xnf1_deleted"]
-    assert "| X3 (match 2 of X1, X3) | caught, weakens only (X1 stays in parallel) | delay | 210.0 | +5.01 |" \
-        in rows["xnf2_deleted"]
+    assert "| xnf2_deleted | deletion | XNF2 deleted | X3 (match 2 of X1, X3) | caught, weakens only (X1 stays " \
+        "in parallel) | delay | 210.0 | +5.01 |" in rows["xnf2_deleted"]
     assert "| caught | energy_spread_and2 | bench failed |  |" in rows["xn5_gate_dyn"]
     assert "* xn5_gate_dyn: ngspice exited with status 1" in text
     assert text.rstrip().endswith("xnf1_deleted")
 
 
-def test_report_fails_on_a_shown_figure_missing(pieces, starting_schematic):
+def test_report_tells_the_origins_and_the_rule(pieces, case_schematic):
+    names = ("xn3_deleted", "xnf2_deleted", "xn5_gate_dyn")
+    text = report(pieces, case_schematic, names, {name: outcome(function_error="cycle 0 ...") for name in names},
+                  {name: delay() for name in names})
+    print(text[:text.index("## How a mutant is judged")])
+    assert "| review | 2 | the core mutants of the design review's mutation probe" in text
+    assert "| deletion | 1 | every other device of the schematic deleted" in text
+    assert "| layout | 0 | a drain, gate or source moved to a neighbouring net of the drawn layout |" in text
+    assert "A drain or source takes the nets of the contact columns on either side of its own" in text
+    assert "A gate takes the nets of the gate pads on either side of its own along its pad row." in text
+    assert "Identical parallel devices (XN5 and XN6, XNF1 and XNF2) match the same extracted devices" in text
+
+
+@pytest.mark.parametrize("caught", [True, False], ids=["all_caught", "one_survivor"])
+def test_report_sends_survivors_to_the_pending_list(caught, pieces, case_schematic):
+    names = ("xn3_deleted", "xn5_gate_dyn")
+    outcomes = {"xn3_deleted": outcome(function_error="cycle 0 ..."),
+                "xn5_gate_dyn": outcome({"ned_pct": 8.0 if caught else 1.0})}
+    text = report(pieces, case_schematic, names, outcomes, {name: delay() for name in names})
+    ending = text[text.index("## Not caught"):]
+    print(ending)
+    if caught:
+        assert "Every mutant that the benches could judge is caught." in ending
+        assert "pending" not in ending
+    else:
+        assert "Each survivor goes on the pending list, `signoff/pending`." in ending
+        assert ending.rstrip().endswith("xn5_gate_dyn")
+
+
+def test_report_fails_on_a_shown_figure_missing(pieces, case_schematic):
     spec = spec_module.load(ROOT / "spec" / "kirpa.toml")
-    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), starting_schematic, pieces)
+    mapping = mutants.map_mutant(mutants.read_mutant(CASES / "xnf1_deleted.toml"), case_schematic, pieces)
     figures = {name: value for name, value in INTACT.items() if name != "mean_fj"}
     delays = {mutants.INTACT: mutants.Delay(mutants.INTACT, INTACT_NS, "Y from CLK", None, None, 1.0),
               "xnf1_deleted": delay()}

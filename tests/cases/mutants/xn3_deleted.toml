@@ -5,3 +5,4 @@
 
 device = "XN3"
 action = "delete"
+origin = "review"

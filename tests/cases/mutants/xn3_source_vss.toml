@@ -8,3 +8,4 @@ device = "XN3"
 action = "move"
 terminal = "source"
 net = "VSS"
+origin = "review"

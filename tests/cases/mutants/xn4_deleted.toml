@@ -5,3 +5,4 @@
 
 device = "XN4"
 action = "delete"
+origin = "review"

@@ -8,3 +8,4 @@ device = "XN4"
 action = "move"
 terminal = "source"
 net = "dy"
+origin = "review"

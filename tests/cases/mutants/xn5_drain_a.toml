@@ -8,3 +8,4 @@ device = "XN5"
 action = "move"
 terminal = "drain"
 net = "A"
+origin = "review"

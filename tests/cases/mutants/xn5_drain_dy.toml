@@ -2,9 +2,11 @@
 # from sy to dy.
 # One of the 17 core mutants, in the project's reading of the sentence in
 # "Mutation probe at the same review" of the design review of the KIRPA plan.
+# The drawn layout makes it a move to a neighbouring net as well.
 # python -m kirpa.mutants applies it to a copy of the extracted netlist.
 
 device = "XN5"
 action = "move"
 terminal = "drain"
 net = "dy"
+origin = "review"

@@ -8,3 +8,4 @@ device = "XN5"
 action = "move"
 terminal = "gate"
 net = "foot"
+origin = "review"

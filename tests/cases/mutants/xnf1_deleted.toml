@@ -6,3 +6,4 @@
 
 device = "XNF1"
 action = "delete"
+origin = "review"

@@ -8,3 +8,4 @@ device = "XNF1"
 action = "move"
 terminal = "drain"
 net = "dy"
+origin = "review"

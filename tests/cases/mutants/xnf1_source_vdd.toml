@@ -8,3 +8,4 @@ device = "XNF1"
 action = "move"
 terminal = "source"
 net = "VDD"
+origin = "review"

@@ -3,3 +3,4 @@
 device = "XN3"
 action = "delete"
 net = "A"
+origin = "layout"

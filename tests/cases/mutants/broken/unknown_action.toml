@@ -2,3 +2,4 @@
 
 device = "XN3"
 action = "swap"
+origin = "layout"

@@ -4,3 +4,4 @@ device = "XN5"
 action = "move"
 terminal = "gate"
 net = "nowhere"
+origin = "layout"

@@ -2,3 +2,4 @@
 
 device = "XN9"
 action = "delete"
+origin = "layout"

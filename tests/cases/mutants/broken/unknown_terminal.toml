@@ -4,3 +4,4 @@ device = "XN5"
 action = "move"
 terminal = "collector"
 net = "A"
+origin = "layout"

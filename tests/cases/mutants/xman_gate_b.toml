@@ -1,0 +1,11 @@
+# Deliberate test bug: the gate of device XMAN of kirpa_and2_1 moves from
+# A_N to B.
+# B is the net of a gate pad beside XMAN's own on its pad row, in the upper
+# half of cells/and2/layout.py.
+# python -m kirpa.mutants applies it to a copy of the extracted netlist.
+
+device = "XMAN"
+action = "move"
+terminal = "gate"
+net = "B"
+origin = "layout"

@@ -1,0 +1,11 @@
+# Deliberate test bug: the drain of device XMB1 of kirpa_and2_1 moves from
+# sy to syn.
+# syn is the net of a contact column beside XMB1's drain on the nfet line
+# of the lower half of cells/and2/layout.py.
+# python -m kirpa.mutants applies it to a copy of the extracted netlist.
+
+device = "XMB1"
+action = "move"
+terminal = "drain"
+net = "syn"
+origin = "layout"

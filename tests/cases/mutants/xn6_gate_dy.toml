@@ -1,0 +1,11 @@
+# Deliberate test bug: the gate of device XN6 of kirpa_and2_1 moves from
+# VDD to dy.
+# dy is the net of a gate pad beside XN6's own on its pad row, in the upper
+# half of cells/and2/layout.py.
+# python -m kirpa.mutants applies it to a copy of the extracted netlist.
+
+device = "XN6"
+action = "move"
+terminal = "gate"
+net = "dy"
+origin = "layout"

@@ -1,0 +1,12 @@
+# Deliberate test bug: the gate of device XP6 of kirpa_and2_1 moves from
+# CLK to a0.
+# XP6's gate has no pad of its own, as it reaches CLK through the poly bar
+# on the VDD line, so its neighbouring nets are its own drain and source;
+# a0 is its drain.
+# python -m kirpa.mutants applies it to a copy of the extracted netlist.
+
+device = "XP6"
+action = "move"
+terminal = "gate"
+net = "a0"
+origin = "layout"

@@ -1,0 +1,11 @@
+# Deliberate test bug: the gate of device XPYN of kirpa_and2_1 moves from
+# dyn to A_N.
+# A_N is the net of a gate pad beside XPYN's own on its pad row, in the
+# upper half of cells/and2/layout.py.
+# python -m kirpa.mutants applies it to a copy of the extracted netlist.
+
+device = "XPYN"
+action = "move"
+terminal = "gate"
+net = "A_N"
+origin = "layout"
