@@ -9,6 +9,7 @@ import json
 import re
 import subprocess
 import sys
+import tomllib
 from dataclasses import dataclass
 from importlib.metadata import version
 from pathlib import Path
@@ -66,6 +67,18 @@ SKEW_HEADING = "NED, one pair late, worst pair (%)"
 CLOCK_ARCS = (
     ("cell_rise", "rise_transition", "CLK rise to {output} rise, evaluation"),
     ("cell_fall", "fall_transition", "CLK fall to {output} fall, precharge"),
+)
+
+# File of a cell folder that holds the last figures of the network the cell
+# replaced, and the rows that the page sets beside the cell's own: report
+# figure, heading, decimals
+PREDECESSOR = "predecessor.toml"
+PREDECESSOR_ROWS = (
+    ("mean_fj", "mean energy per evaluation (fJ)", 1),
+    ("spread_fj", "absolute spread, Emax - Emin (fJ)", 2),
+    ("ned_pct", "NED (%)", 2),
+    ("nsd_pct", "NSD (%)", 2),
+    ("input_ratio", "input ratio, worst pair", 3),
 )
 
 # Longest rst2pdf run allowed, in s
@@ -153,6 +166,17 @@ class Layout:
     generator: str
     backend: str
     backend_title: str
+
+
+@dataclass(frozen=True)
+class Predecessor:
+    """The last figures of the network that a cell replaced: its energy report, CLK rise delays and area."""
+
+    path: Path
+    network: str
+    report: object
+    area: float
+    clock_rise: dict
 
 
 def read_text(path):
@@ -339,6 +363,53 @@ def read_energy(path, cell, corners):
     return report
 
 
+def read_predecessor(cell_dir, cell, corners):
+    """Read the cell folder's predecessor file, or return None when the cell replaced no network.
+
+    The energy report's path is taken from the predecessor file's folder.
+    """
+    path = Path(cell_dir) / PREDECESSOR
+    if not path.exists():
+        return None
+    try:
+        with open(path, "rb") as handle:
+            raw = tomllib.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"{path}: cannot read: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: not valid TOML: {error}") from None
+
+    # Check the keys and their types
+    keys = {"network": str, "energy": str, "area_um2": (int, float), "clock_rise_ps": dict}
+    unknown = sorted(set(raw) - set(keys))
+    if unknown:
+        raise DatasheetError(f"{path}: unknown key {unknown[0]}")
+    for key, kind in keys.items():
+        if key not in raw:
+            raise DatasheetError(f"{path}: missing key {key}")
+        if not isinstance(raw[key], kind) or isinstance(raw[key], bool):
+            raise DatasheetError(f"{path}: key {key} has the wrong type")
+    if not raw["network"].strip():
+        raise DatasheetError(f"{path}: key network is empty")
+    if raw["area_um2"] <= 0:
+        raise DatasheetError(f"{path}: key area_um2 is not positive")
+
+    # Read one CLK rise delay per output and corner
+    delays = raw["clock_rise_ps"]
+    names = [corner.name for corner in corners]
+    if set(delays) != set(cell.outputs):
+        raise DatasheetError(f"{path}: clock_rise_ps names {', '.join(sorted(delays)) or 'no output'}, "
+                             f"the cell has {', '.join(cell.outputs)}")
+    for output, values in delays.items():
+        if not isinstance(values, dict) or set(values) != set(names):
+            raise DatasheetError(f"{path}: clock_rise_ps.{output} must give {' and '.join(names)}")
+        for corner, value in values.items():
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+                raise DatasheetError(f"{path}: clock_rise_ps.{output}.{corner} is not a positive number")
+    report = read_energy(path.parent / raw["energy"], cell, corners)
+    return Predecessor(path, raw["network"].strip(), report, float(raw["area_um2"]), delays)
+
+
 def energy_limits(spec, cell):
     """Return report figure -> the spec's limit for a cell of this many input pairs."""
     if len(cell.pairs) not in COUNTS:
@@ -436,7 +507,56 @@ def picoseconds(value_ns):
     return f"{value_ns * 1000:.0f}"
 
 
-def rst_text(cell, spec, libraries, report, sizing, layout, picture):
+def worst_skew(report, cell, corner):
+    """Return the worst NED of the skew cases at one corner."""
+    keys = [f"skew_{true.lower()}_ned_pct" for true, _ in cell.pairs]
+    missing = [key for key in keys if key not in report.figures[corner]]
+    if missing:
+        raise DatasheetError(f"{report.path}: the energy report has no row {missing[0]} at {corner}")
+    return max(report.figures[corner][key][0] for key in keys)
+
+
+def predecessor_lines(cell, spec, libraries, report, layout, predecessor):
+    """Return the table and paragraph that set the replaced network's figures beside the cell's."""
+    corners = [library.corner.name for library in libraries]
+    sources = (predecessor.report, report)
+    rows = [["figure", *(f"{who}, {corner}" for corner in corners for who in (predecessor.network, "this cell"))]]
+
+    # Energy rows of both reports
+    for name, heading, decimals in PREDECESSOR_ROWS:
+        cells = []
+        for corner in corners:
+            for source in sources:
+                if name not in source.figures[corner]:
+                    raise DatasheetError(f"{source.path}: the energy report has no row {name} at {corner}")
+                cells.append(f"{source.figures[corner][name][0]:.{decimals}f}")
+        rows.append([escape(heading), *cells])
+    rows.append([escape(SKEW_HEADING), *(f"{worst_skew(source, cell, corner):.2f}"
+                                         for corner in corners for source in sources)])
+
+    # CLK rise delays at the centre point
+    slew, load = characterise.centre(spec.characterise)
+    for output in cell.outputs:
+        cells = []
+        for library in libraries:
+            own = clock_tables(library, cell, output)["cell_rise"][(slew, load)]
+            cells += [f"{predecessor.clock_rise[output][library.corner.name]:.0f}", picoseconds(own)]
+        rows.append([escape(f"CLK rise to {output} rise (ps)"), *cells])
+
+    lines = section(f"Compared with the {predecessor.network} network")
+    lines += list_table(f"The {predecessor.network} network's last figures beside this cell's",
+                        [36, 16, 16, 16, 16], rows)
+    lines += [
+        f"The {predecessor.network} network's energy figures come from its energy report, which names its run "
+        f"as \"{quoted_run(predecessor.report.run)}\". Its delays, at the centre point of its Liberty tables, "
+        f"and its area of {predecessor.area:.2f} um², against {layout.width * layout.height:.2f} um² here, come "
+        f"from {escape(predecessor.path.name)} in the cell folder, which names the commit of each.",
+        "",
+    ]
+    return lines
+
+
+def rst_text(cell, spec, libraries, report, sizing, layout, picture, predecessor=None):
     """Return the page."""
     first, second = libraries
     slew, load = characterise.centre(spec.characterise)
@@ -550,6 +670,10 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture):
         paragraph += f" {sentence[0].upper()}{sentence[1:]}"
     lines += [paragraph, ""]
 
+    # Set the replaced network's figures beside the cell's
+    if predecessor is not None:
+        lines += predecessor_lines(cell, spec, libraries, report, layout, predecessor)
+
     # Show the layout beside the widths
     widths = [["group", "devices", "width (um)"]]
     widths += [[escape(group), escape(devices), f"{width:g}"] for group, devices, width in sizing.widths]
@@ -637,6 +761,10 @@ def build(cell_dir, paths, say):
     say(f"{cell.name}: read {energy.spoken(netlist.shown(library.path) for library in libraries)}")
     report = read_energy(paths.energy / f"{cell.name}.md", cell, corners)
     say(f"{cell.name}: read {netlist.shown(report.path)}, {report.run}")
+    predecessor = read_predecessor(cell_dir, cell, corners)
+    if predecessor is not None:
+        say(f"{cell.name}: read {netlist.shown(predecessor.path)}, the {predecessor.network} network's figures "
+            f"from {netlist.shown(predecessor.report.path)}")
     sizing = read_sizing(paths.sizing / f"{cell.name}.md")
     check_widths(sizing, paths.sizes / f"{cell.name}.toml")
     say(f"{cell.name}: read {netlist.shown(sizing.path)}, {len(sizing.widths)} widths as in "
@@ -654,7 +782,7 @@ def build(cell_dir, paths, say):
     size = draw_layout(paths.gds / f"{cell.name}.gds", cell, layout, picture)
     say(f"{cell.name}: drew {netlist.shown(picture)}, {size} bytes")
     rst = staging / f"{cell.name}.rst"
-    text = rst_text(cell, spec, libraries, report, sizing, layout, picture)
+    text = rst_text(cell, spec, libraries, report, sizing, layout, picture, predecessor)
     check_rst(text, rst)
     rst.write_text(text + "\n")
     pdf = paths.pdf / f"{cell.name}.pdf"

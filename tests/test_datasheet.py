@@ -5,6 +5,8 @@ import shutil
 from dataclasses import replace
 from pathlib import Path
 
+import tomllib
+
 import docutils.core
 import pypdf
 import pytest
@@ -20,6 +22,7 @@ BROKEN = CASES / "broken"
 ENERGY_CASES = ROOT / "tests" / "cases" / "energy" / "reports"
 COMMITTED_RST = ROOT / "doc" / "datasheets" / f"{NAME}.rst"
 SIZING_REPORT = ROOT / "reports" / "sizing" / f"{NAME}.md"
+PREDECESSOR = CELL / "predecessor.toml"
 WAITING = (f"it is written once {SIZING_REPORT.relative_to(ROOT)} exists and make datasheets has run "
            "with the widths it names")
 
@@ -27,8 +30,8 @@ WAITING = (f"it is written once {SIZING_REPORT.relative_to(ROOT)} exists and mak
 BROKEN_SIZING = [
     ("without_widths", "no section '## Chosen widths'"),
     ("without_run", "expected one 'Run: ' line, found 0"),
-    ("garbled_width", "width '0.8.4' of w_foot is not a number"),
-    ("other_widths", "w_a 0.9 against 0.84"),
+    ("garbled_width", "width '1.1.5' of w_foot is not a number"),
+    ("other_widths", "w_a 0.9 against 0.8"),
 ]
 
 # Broken energy reports: case, words the message must hold
@@ -181,6 +184,32 @@ def check_page(text, paths):
     words = plain_text(text)
     assert "{" not in words and "}" not in words, "a placeholder was left unfilled"
     assert report.run.rstrip(".") in words
+
+    # Replaced network against its own report and file, read apart from the generator
+    print("replaced network")
+    recorded = tomllib.loads(PREDECESSOR.read_text())
+    before = energy.read_report(PREDECESSOR.parent / recorded["energy"])
+    heading = f"The {recorded['network']} network's last figures beside this cell's"
+    compared = {row[0]: row[1:] for row in found[heading][1:]}
+    assert found[heading][0][1:] == [f"{who}, {corner.name}" for corner in corners
+                                     for who in (recorded["network"], "this cell")]
+    for name, row, decimals in (("mean_fj", "mean energy per evaluation (fJ)", 1),
+                                ("spread_fj", "absolute spread, Emax - Emin (fJ)", 2),
+                                ("ned_pct", "NED (%)", 2), ("nsd_pct", "NSD (%)", 2),
+                                ("input_ratio", "input ratio, worst pair", 3)):
+        for place, corner in enumerate(corners):
+            shown_as(compared[row][2 * place], before.figures[corner.name][name][0], decimals)
+            shown_as(compared[row][2 * place + 1], report.figures[corner.name][name][0], decimals)
+    for output in ("Y", "Y_N"):
+        for place, corner in enumerate(corners):
+            arc_tables = [group.tables for group in cells[corner.name].timings
+                          if group.output == output and group.related == "CLK"][0]
+            shown_as(compared[f"CLK rise to {output} rise (ps)"][2 * place],
+                     recorded["clock_rise_ps"][output][corner.name], 0)
+            shown_as(compared[f"CLK rise to {output} rise (ps)"][2 * place + 1],
+                     arc_tables["cell_rise"][(slew, load)] * 1000, 0)
+    assert f"its area of {recorded['area_um2']:.2f} um²" in words
+    assert before.run.rstrip(".") in words
 
     # Widths against the sizing report
     print("widths")
@@ -378,3 +407,79 @@ def test_main_names_the_file_on_failure(tmp_path, capsys):
     print(error)
     assert status == 1
     assert f"datasheet: error: {tmp_path / NAME}.md: cannot read" in error
+
+
+# The replaced network's figures
+
+# Broken predecessor files, written over the AND2's: old text, new text, words the message must hold
+BROKEN_PREDECESSOR = [
+    ("unknown_key", 'network = "bridged"', 'network = "bridged"\nwires = 3', "unknown key wires"),
+    ("missing_key", "area_um2 = 46.7636\n", "", "missing key area_um2"),
+    ("wrong_type", "area_um2 = 46.7636", 'area_um2 = "46.7636"', "key area_um2 has the wrong type"),
+    ("zero_area", "area_um2 = 46.7636", "area_um2 = 0", "key area_um2 is not positive"),
+    ("empty_network", 'network = "bridged"', 'network = " "', "key network is empty"),
+    ("missing_output", "Y_N = { tt = 265.53, ss = 410.49 }\n", "", "clock_rise_ps names Y, the cell has Y, Y_N"),
+    ("missing_corner", "Y = { tt = 298.7, ss = 469.64 }", "Y = { tt = 298.7 }", "clock_rise_ps.Y must give tt and ss"),
+    ("negative_delay", "ss = 469.64", "ss = -469.64", "clock_rise_ps.Y.ss is not a positive number"),
+    ("garbled", "[clock_rise_ps]", "[clock_rise_ps", "not valid TOML"),
+]
+
+
+def predecessor_folder(tmp_path, text=None):
+    """Copy the AND2's predecessor file and its energy report into a folder, the file's text replaced if given."""
+    folder = tmp_path / "cell"
+    folder.mkdir()
+    source = PREDECESSOR.read_text()
+    recorded = tomllib.loads(source)
+    shutil.copy(PREDECESSOR.parent / recorded["energy"], folder / "bridged.md")
+    text = (source if text is None else text).replace(f'energy = "{recorded["energy"]}"', 'energy = "bridged.md"')
+    (folder / "predecessor.toml").write_text(text)
+    return folder
+
+
+def corners_of_spec():
+    return [corner for corner in spec.load(ROOT / "spec" / "kirpa.toml").corners.values() if corner.ci]
+
+
+def test_cell_without_predecessor_file(tmp_path):
+    cell = dpdn.load_cell(CELL)
+    assert datasheet.read_predecessor(tmp_path, cell, corners_of_spec()) is None
+
+
+def test_predecessor_file_is_read(tmp_path):
+    cell = dpdn.load_cell(CELL)
+    found = datasheet.read_predecessor(predecessor_folder(tmp_path), cell, corners_of_spec())
+    print(f"{found.network}: {found.area} um2, {found.clock_rise}, {found.report.run}")
+    assert found.network == "bridged"
+    assert found.area == pytest.approx(46.7636)
+    assert found.clock_rise["Y"]["ss"] == pytest.approx(469.64)
+    assert found.report.cell == NAME
+
+
+@pytest.mark.parametrize("case, old, new, words", BROKEN_PREDECESSOR, ids=[case[0] for case in BROKEN_PREDECESSOR])
+def test_broken_predecessor_file_fails(tmp_path, case, old, new, words):
+    text = PREDECESSOR.read_text()
+    assert old in text, f"case {case} no longer matches the AND2's predecessor file"
+    folder = predecessor_folder(tmp_path, text.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError) as error:
+        datasheet.read_predecessor(folder, dpdn.load_cell(CELL), corners_of_spec())
+    print(f"{case}: {error.value}")
+    assert str(error.value).startswith(str(folder / "predecessor.toml"))
+    assert words in str(error.value)
+
+
+def test_predecessor_report_of_another_cell_fails(tmp_path):
+    folder = predecessor_folder(tmp_path)
+    report = folder / "bridged.md"
+    report.write_text(report.read_text().replace(f"# Energy report of {NAME}", "# Energy report of kirpa_other_1"))
+    with pytest.raises(datasheet.DatasheetError) as error:
+        datasheet.read_predecessor(folder, dpdn.load_cell(CELL), corners_of_spec())
+    print(error.value)
+    assert str(error.value) == f"{report}: the report is of kirpa_other_1, not {NAME}"
+
+
+def test_missing_predecessor_report_fails(tmp_path):
+    folder = predecessor_folder(tmp_path)
+    (folder / "bridged.md").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="bridged.md: cannot read"):
+        datasheet.read_predecessor(folder, dpdn.load_cell(CELL), corners_of_spec())
