@@ -29,10 +29,13 @@ EXTRACTED = ROOT / "build" / "extracted" / "kirpa_and2_1.spice"
 # The bound ratio is the worse of output and dynamic, 1.25.
 #   agree  C(A, B_N) + C(A_N, B)  = C12 0.3 + C13 0.2  = 0.5
 #   differ C(A, B) + C(A_N, B_N)  = C14 0.1 + C15 0.15 = 0.25, difference 0.25
+#   a1  = C16 0.7 + C18 0.1        = 0.8
+#   a0  = C17 0.9 + C18 0.1        = 1.0, ratio 1.25, read only with cell.toml's node_pairs
 # rc.spice couples its rails by the same values, C17 to C20.
 HAND_SUMS = {"Y": 0.5, "Y_N": 0.6, "dy": 2.5, "dyn": 2.0, "sy": 0.8, "syn": 1.4}
 HAND_RATIOS = {"output": 1.2, "dynamic": 1.25, "top": 1.75}
 HAND_CROSS = {"agree": 0.5, "differ": 0.25}
+HAND_NODES = {"a1": 0.8, "a0": 1.0}
 
 # Sums of rc.spice, whose nets come in pieces joined by resistors, in fF:
 #   Y   = C1 0.5 (Y) + C2 0.3 (Y__label7xt0) + C3 0.2 + C4 0.051 (Y__label7xt1) = 1.051
@@ -118,9 +121,6 @@ NODE_SUMS = {
     "carry_worst_first": {"n1": 1.2, "n3": 1.0, "n2": 1.0, "n4": 1.1},
     "carry_worst_last": {"n1": 1.0, "n3": 1.1, "n2": 1.2, "n4": 1.0},
 }
-
-# Internal nodes of each cell's network that have no mirror in the other half
-UNPAIRED = {"kirpa_and2_1": {"n1"}}
 
 # Broken network.node_pairs keys, written over the carry's: text, words the message must hold
 BROKEN_KEYS = [
@@ -214,7 +214,7 @@ def test_fixture_matches_hand_sums(cell, capsys):
     sums = sums_in_ff(pairs)
     assert sums == pytest.approx(HAND_SUMS)
     assert ratios(pairs) == pytest.approx(HAND_RATIOS)
-    assert measurement.count == 15
+    assert measurement.count == 18
     assert [(entry.true_net, entry.false_net) for entry in pairs] == [("Y", "Y_N"), ("dy", "dyn"), ("sy", "syn")]
     [coupling] = measurement.couplings
     assert (coupling.agree * 1e15, coupling.differ * 1e15) == pytest.approx((HAND_CROSS["agree"], HAND_CROSS["differ"]))
@@ -334,6 +334,7 @@ def test_figures_alone_on_stdout(capsys):
     assert found == pytest.approx({
         "output_ratio": 1.2, "dynamic_ratio": 1.25, "top_ratio": 1.75, "ratio": 1.25,
         **{f"{net}_ff": value for net, value in HAND_SUMS.items()},
+        "node_a1_a0_ratio": 1.25, **{f"{net}_ff": value for net, value in HAND_NODES.items()}, "node_ratio": 1.25,
         "cross_a_b_agree_ff": 0.5, "cross_a_b_differ_ff": 0.25, "cross_a_b_ff": 0.25, "cross_coupling_ff": 0.25,
     })
 
@@ -379,6 +380,7 @@ def test_extracted_and2_ratios():
           f"cross coupling {figures['cross_coupling_ff']} fF")
     assert min(figures["output_ratio"], figures["dynamic_ratio"], figures["top_ratio"]) >= 1
     assert figures["ratio"] == max(figures["output_ratio"], figures["dynamic_ratio"])
+    assert figures["node_ratio"] == figures["node_a1_a0_ratio"] >= 1
 
     # Check the one pair of pairs against its terms
     agree, differ = figures["cross_a_b_agree_ff"], figures["cross_a_b_differ_ff"]
@@ -387,7 +389,7 @@ def test_extracted_and2_ratios():
     assert "balance: worst cross coupling A/A_N with B/B_N" in result.stderr
 
     # Check that each net of the pairs is reported with its pieces and resistors
-    for net in ("Y", "Y_N", "dy", "dyn", "sy", "syn"):
+    for net in ("Y", "Y_N", "dy", "dyn", "sy", "syn", "a1", "a0"):
         assert re.search(rf"balance: \w+ {net}: [0-9.]+ fF from \d+ capacitors? on \d+ pieces? joined by \d+ resistors?",
                          result.stderr), f"no pieces reported for {net}"
 
@@ -495,9 +497,8 @@ def test_node_pairs_cover_the_network(folder):
     paired = [node for entry in nodes for node in entry]
     print(f"{cell.name}: internal nodes {', '.join(internal)}; pairs {nodes}")
 
-    # Check that every paired node is an internal node and that only the listed ones go unpaired
-    assert set(paired) <= set(internal)
-    assert set(internal) - set(paired) == UNPAIRED.get(cell.name, set())
+    # Check that the pairs name every internal node once
+    assert sorted(paired) == sorted(internal)
 
 
 @pytest.mark.parametrize("case, line, words", BROKEN_KEYS, ids=[case for case, _, _ in BROKEN_KEYS])

@@ -40,7 +40,7 @@ SOLVER_LINE = ".options klu"
 SOLVER_TOLERANCE = 1e-3
 
 # The AND2's data arcs with two side states, by their side state
-Y_N_FROM_A_N = [(("B", 1), ("B_N", 0)), (("B", 0), ("B_N", 0))]
+Y_N_FROM_A_N = [(("B", 1), ("B_N", 0)), (("B", 0), ("B_N", 1))]
 
 
 def arc_run(kind="data", slew=0.06, load=5.0):
@@ -57,17 +57,20 @@ def test_arcs_of_the_and2():
     for arc in arcs:
         print(arc.describe())
 
-    # Y rises from CLK in one state, Y_N in five, half-arrived pairs included
+    # Y rises from CLK in one state, Y_N in three, since the tree waits for both pairs
     clock = [arc for arc in arcs if arc.kind == "clock"]
     assert [arc.describe() for arc in clock if arc.output == "Y"] == ["Y from CLK, A=1 A_N=0 B=1 B_N=0"]
-    assert len([arc for arc in clock if arc.output == "Y_N"]) == 5
-    assert "Y_N from CLK, A=0 A_N=1 B=0 B_N=0" in [arc.describe() for arc in clock]
+    assert [arc.describe() for arc in clock if arc.output == "Y_N"] == [
+        "Y_N from CLK, A=1 A_N=0 B=0 B_N=1", "Y_N from CLK, A=0 A_N=1 B=1 B_N=0", "Y_N from CLK, A=0 A_N=1 B=0 B_N=1"]
 
-    # Each data arc starts with its own pair not arrived and completes the function
+    # Each data arc starts with its own pair not arrived and the other pair arrived
     data = [arc for arc in arcs if arc.kind == "data"]
     assert sorted((arc.output, arc.related) for arc in data) == sorted([
-        ("Y", "A"), ("Y", "B"), ("Y_N", "A_N"), ("Y_N", "A_N"), ("Y_N", "B_N"), ("Y_N", "B_N")])
-    assert "Y_N from A_N, A=0 A_N=0 B=0 B_N=0" in [arc.describe() for arc in data]
+        ("Y", "A"), ("Y", "B"), ("Y_N", "A"), ("Y_N", "A_N"), ("Y_N", "A_N"), ("Y_N", "B"), ("Y_N", "B_N"),
+        ("Y_N", "B_N")])
+    assert "Y_N from A_N, A=0 A_N=0 B=0 B_N=1" in [arc.describe() for arc in data]
+    assert all(sum(value for rail, value in arc.values if rail in pair) == 1
+               for arc in data for pair in AND2.pairs if arc.related not in pair)
 
 
 def test_run_counts():
@@ -228,8 +231,7 @@ def synthetic_results(runs, delays, data=None):
     return results
 
 
-@pytest.mark.parametrize("delays", [[0.1, 0.2, 0.3, 0.4, 0.5], [0.5, 0.4, 0.3, 0.2, 0.1]],
-                         ids=["slowest_last", "slowest_first"])
+@pytest.mark.parametrize("delays", [[0.1, 0.3, 0.5], [0.5, 0.3, 0.1]], ids=["slowest_last", "slowest_first"])
 def test_tables_keep_the_slowest_state_and_the_mean_energy(delays):
     settings = dataclasses.replace(SETTINGS, ci_points=((3, 3),))
     runs = characterise.plan_runs(AND2, settings, "ci")
@@ -246,7 +248,7 @@ def test_tables_keep_the_slowest_state_and_the_mean_energy(delays):
     assert timing.tables["rise_power"][(3, 3)] == pytest.approx(20.0, abs=1e-3)
     assert timing.tables["fall_power"][(3, 3)] == pytest.approx(50.0, abs=1e-3)
     assert figures.capacitance["CLK"] == pytest.approx(2.0)
-    assert figures.outputs == {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"}
+    assert figures.outputs == {"Y": "CLK & (A & B)", "Y_N": "CLK & (A & B_N | A_N & B | A_N & B_N)"}
 
 
 @pytest.mark.parametrize("data", [
@@ -258,7 +260,7 @@ def test_states_record_the_slowest(data):
     runs = characterise.plan_runs(AND2, settings, "ci")
     windows = {}
     characterise.deck_text(AND2, TT, settings, VALUES.bench, Path("cell.spice"), runs, windows)
-    figures, states = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, [0.2] * 5, data),
+    figures, states = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, [0.2] * 3, data),
                                             windows)
 
     # The delay's state is the one of 0.4 ns, the slew's the one of 0.06 ns
@@ -271,7 +273,8 @@ def test_states_record_the_slowest(data):
     assert timing.tables["rise_transition"][(3, 3)] == pytest.approx(0.06)
 
     # Record no clock arc, and every data arc once
-    assert sorted(key[:2] for key in states) == [("Y", "A"), ("Y", "B"), ("Y_N", "A_N"), ("Y_N", "B_N")]
+    assert sorted(key[:2] for key in states) == [("Y", "A"), ("Y", "B"), ("Y_N", "A"), ("Y_N", "A_N"), ("Y_N", "B"),
+                                                 ("Y_N", "B_N")]
 
 
 # Slowest side states of the full tables
@@ -303,7 +306,7 @@ def test_states_file_reads_back(tmp_path):
     print("\n".join(lines[:6]))
     assert lines[0] == characterise.STATES_HEADER
     assert "kirpa_and2_1 Y A 3 3 B=1,B_N=0" in lines
-    assert "kirpa_and2_1 Y_N A_N 3 3 B=1,B_N=0 B=0,B_N=0" in lines
+    assert "kirpa_and2_1 Y_N A_N 3 3 B=1,B_N=0 B=0,B_N=1" in lines
     assert characterise.read_states(path) == {"kirpa_and2_1": records}
 
 
@@ -357,11 +360,11 @@ def test_ci_plan_runs_the_recorded_states(slew_pick):
         assert sorted(states) == sorted({records[key].delay, records[key].slew})
     points = sorted(SETTINGS.ci_points)
     assert sorted({key[2] for key in data}) == points
-    assert len(data) == 4 * len(points)
+    assert len(data) == 6 * len(points)
 
     # One state per data arc, and a second for Y_N from A_N and from B_N where the slew's differs
     count = len([run for run in runs if run.kind == "data"])
-    assert count == 4 * len(points) + (2 * len(points) if slew_pick else 0)
+    assert count == 6 * len(points) + (2 * len(points) if slew_pick else 0)
 
     # Clock arcs, pin runs and leakage runs stay as they are
     every = characterise.plan_runs(AND2, SETTINGS, "ci")
@@ -395,7 +398,7 @@ def test_ci_figures_keep_the_committed_means():
     runs = characterise.plan_runs(AND2, settings, "ci", records_of(AND2))
     windows = {}
     characterise.deck_text(AND2, TT, settings, VALUES.bench, Path("cell.spice"), runs, windows)
-    fresh, _ = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, [0.2] * 5), windows,
+    fresh, _ = characterise.assemble(AND2, TT, settings, runs, synthetic_results(runs, [0.2] * 3), windows,
                                      every_state=False)
     print(f"fresh capacitances {fresh.capacitance}")
     assert list(fresh.capacitance) == ["CLK"]
@@ -461,7 +464,7 @@ def test_ci_path_needs_the_states(capsys, tmp_path, case):
 
 def test_klu_delay_matches_sparse(tmp_path):
     # Write a deck of one data run, and a copy without the solver line, which leaves ngspice on Sparse
-    arc = characterise.Arc("Y_N", "A_N", "data", (("A", 0), ("A_N", 0), ("B", 0), ("B_N", 0)))
+    arc = characterise.Arc("Y_N", "A_N", "data", (("A", 0), ("A_N", 0), ("B", 0), ("B_N", 1)))
     middle = characterise.centre(SETTINGS)
     runs = [characterise.Run(1, "data", arc, None, SETTINGS.slews[middle[0]], SETTINGS.loads[middle[1]], middle,
                              other="Y")]

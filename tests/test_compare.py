@@ -245,7 +245,7 @@ def test_kirpa_delay_of_the_committed_library():
     assert set(rises) == set(cell.rails)
     assert delay == max(rises.values())
     assert arc.split()[0] in cell.rails and arc.endswith("rise")
-    assert area == pytest.approx(46.7636)
+    assert area == pytest.approx(53.958)
 
 
 def test_kirpa_liberty_without_the_cell_fails():

@@ -77,12 +77,19 @@ def test_dpdn_devices_of_and2():
     names = [device.name for device in dpdn.network_devices(subckt, cell)]
     switches = [device.name for device in dpdn.switches(subckt, cell)]
     print(f"DPDN devices {names}, switches {switches}")
-    assert names == ["XMA", "XMB", "XMAN", "XMBN", "XMBR", "XMD"]
-    assert switches == names[:-1]
-    assert dpdn.internal_nodes(subckt, cell) == ["n1"]
+    assert names == ["XMA", "XMAN", "XMB1", "XMBN1", "XMB0", "XMBN0"]
+    assert switches == names
+    assert dpdn.internal_nodes(subckt, cell) == ["a1", "a0"]
+
+    # Join each internal node to exactly one top in every vector
+    for values in dpdn.vectors(cell.pairs):
+        group = dpdn.groups(dpdn.switches(subckt, cell), values)
+        for node in ("a1", "a0"):
+            tops = [top for top in ("sy", "syn") if group[top] == group[node]]
+            assert len(tops) == 1, (dpdn.describe(values), node, tops)
 
 
-@pytest.mark.parametrize("cell_dir, early", [(CELL, True), (XOR2, False), (CASES / "or2", True), (CARRY, True)],
+@pytest.mark.parametrize("cell_dir, early", [(CELL, False), (XOR2, False), (CASES / "or2", True), (CARRY, True)],
                          ids=["and2", "xor2", "or2", "carry"])
 def test_early_evaluation_follows_the_functions(cell_dir, early):
     cell = dpdn.load_cell(cell_dir)
@@ -166,7 +173,7 @@ def test_sized_width_imbalance(case, true_width, false_width):
 
 
 @pytest.mark.parametrize("device, offset, ok", [
-    ("XMD", 5e-7, True), ("XMD", 2e-6, False), ("XMBR", 5e-7, True), ("XMBR", 2e-6, False),
+    ("XMA", 5e-7, True), ("XMA", 2e-6, False), ("XMAN", 5e-7, True), ("XMAN", 2e-6, False),
 ], ids=["true_within", "true_past", "false_within", "false_past"])
 def test_sized_width_tolerance(device, offset, ok):
     subckt, cell = load(CELL, SIZES)

@@ -1,5 +1,6 @@
 """Tests of the layout interface, the gdstk back end and the LEF writer"""
 
+import dataclasses
 import shutil
 import subprocess
 import sys
@@ -11,9 +12,10 @@ import pytest
 
 from kirpa import lef, netlist, spec as spec_module
 from kirpa.layout import Canvas, LayoutError
-from kirpa.layout.__main__ import build, check_slice
+from kirpa.layout.__main__ import build, check_slice, load_source
 from kirpa.layout.gdstk_backend import merge_npc, render
 from kirpa.layout.rules import LAYERS, RULES, rule, snap
+from kirpa.layout.slice import track_x
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -31,7 +33,7 @@ def sized_devices():
 
 def blank_canvas():
     """Return an empty slice-high canvas over the AND2 schematic."""
-    return Canvas("kirpa_and2_1", 5.98, 7.82, sized_devices())
+    return Canvas("kirpa_and2_1", 6.9, 7.82, sized_devices())
 
 
 def run_build(*arguments, cwd=ROOT):
@@ -42,14 +44,6 @@ def run_build(*arguments, cwd=ROOT):
 
 
 # The real cell
-
-def test_and2_builds_with_every_device_placed():
-    print("building kirpa_and2_1")
-    canvas, description = build(CELL, SIZES, SPEC)
-    assert set(canvas.placed) == set(sized_devices())
-    assert (canvas.width, canvas.height) == (5.98, 7.82)
-    assert {pin.name for pin in canvas.pins} == set(description["ports"])
-
 
 @pytest.mark.parametrize("cell", ["and2", "xor2", "carry", "sum"])
 def test_shapes_stay_on_grid_and_inside_the_cell(cell):
@@ -69,7 +63,98 @@ def test_and2_halves_mirror_the_output_lanes():
     assert upper == (lower[0], round(7.82 - lower[3], 4), lower[2], round(7.82 - lower[1], 4))
 
 
-@pytest.mark.parametrize("cell, width", [("xor2", 6.9), ("carry", 10.58), ("sum", 11.5)])
+@pytest.mark.parametrize("cell, tracks", [
+    ("and2", {"B": 5, "B_N": 8}),
+    ("xor2", {"A_N": 5, "A": 7}),
+])
+def test_gate_pads_of_a_pair_share_one_met2_track_each(cell, tracks):
+    spec = spec_module.load(SPEC)
+    canvas, _ = build(ROOT / "cells" / cell, ROOT / "sizes" / f"kirpa_{cell}_1.toml", SPEC)
+    for net, track in tracks.items():
+        x = track_x(spec, track)
+
+        # Find the gate pads and vias of the rail, one of each in each half
+        pads = sorted((values["x"], values["y"]) for kind, values in canvas.features
+                      if kind == "poly_contact" and values["net"] == net)
+        vias = sorted((values["x"], values["y"]) for kind, values in canvas.features
+                      if kind == "via" and values["net"] == net)
+        print(f"{cell} {net}: pads {pads}, vias {vias}, met2 track {track} at {x} um")
+        assert len(pads) == 2 and vias == pads
+        (lower_x, lower_y), (upper_x, upper_y) = pads
+        assert lower_x == upper_x == x
+        assert lower_y < canvas.height / 2 < upper_y
+        assert lower_y == pytest.approx(canvas.height - upper_y)
+
+        # Check that every met2 box of the rail is centred on the track and one runs from pad to pad
+        metal = [shape.box for shape in canvas.shapes if shape.layer == "met2" and shape.net == net]
+        assert all(abs((box[0] + box[2]) / 2 - x) < 1e-9 for box in metal), metal
+        assert any(box[1] <= lower_y and box[3] >= upper_y for box in metal), metal
+
+
+def test_and2_nodes_mirror_each_other():
+    spec = spec_module.load(SPEC)
+    canvas, _ = build(CELL, SIZES, SPEC)
+    middle = canvas.height / 2
+
+    # Return a box mirrored about the VDD line
+    def mirrored(box):
+        return (box[0], round(canvas.height - box[3], 4), box[2], round(canvas.height - box[1], 4))
+
+    # Check that each network device of the upper half takes its lower twin's columns
+    for lower, upper in (("XMA", "XMAN"), ("XMB1", "XMB0"), ("XMBN1", "XMBN0"), ("XP5", "XP6")):
+        print(f"{lower} {canvas.placed[lower]}, {upper} {canvas.placed[upper]}")
+        assert canvas.placed[lower] == canvas.placed[upper]
+
+    # Keep each node in its own half, with its contacts mirrored and the same wire on every layer
+    shapes = {net: [shape for shape in canvas.shapes if shape.net == net] for net in ("a1", "a0")}
+    assert all(shape.box[3] < middle for shape in shapes["a1"])
+    assert all(shape.box[1] > middle for shape in shapes["a0"])
+    for layer in ("licon", "li1", "mcon", "met1", "via", "met2"):
+        lower = sorted(mirrored(shape.box) for shape in shapes["a1"] if shape.layer == layer)
+        upper = sorted(shape.box for shape in shapes["a0"] if shape.layer == layer)
+        areas = [round(sum((box[2] - box[0]) * (box[3] - box[1]) for box in boxes), 6) for boxes in (lower, upper)]
+        print(f"{layer}: a1 {len(lower)} boxes {areas[0]} um2, a0 {len(upper)} boxes {areas[1]} um2")
+        assert len(lower) == len(upper) and areas[0] == areas[1]
+        if layer in ("licon", "li1", "mcon"):
+            assert lower == upper
+
+    # Rise a1 on met2 track 4 and a0 on track 9, at mirrored rows
+    rises = {net: sorted((values["x"], values["y"]) for kind, values in canvas.features
+                         if kind == "via" and values["net"] == net) for net in ("a1", "a0")}
+    print(f"vias of a1 {rises['a1']}, of a0 {rises['a0']}")
+    assert {x for x, _ in rises["a1"]} == {track_x(spec, 4)}
+    assert {x for x, _ in rises["a0"]} == {track_x(spec, 9)}
+    assert sorted(round(canvas.height - y, 4) for _, y in rises["a1"]) == sorted(y for _, y in rises["a0"])
+
+
+@pytest.mark.parametrize("pitch, refused", [(0.46, False), (0.4601, True), (0.4599, True)],
+                         ids=["spec", "wider", "narrower"])
+def test_and2_check_tracks_follows_the_met2_pitch(pitch, refused):
+    spec = spec_module.load(SPEC)
+    moved = dataclasses.replace(spec, slice=dataclasses.replace(spec.slice, met2_pitch=pitch))
+    source = load_source(CELL)
+    print(f"met2 pitch {pitch} um: {'refused' if refused else 'kept'}")
+    if refused:
+        with pytest.raises(LayoutError, match="kirpa_and2_1: column at 2.07 um is off met2 track 4"):
+            source.check_tracks(moved)
+    else:
+        source.check_tracks(moved)
+
+
+def test_and2_build_stops_on_a_finer_met2_grid(tmp_path):
+    # Halve the met2 pitch and double the track count, which keeps the slice pitch
+    text = SPEC.read_text()
+    finer = text.replace('met2_pitch = "0.46 um"\n', 'met2_pitch = "0.23 um"\n', 1)
+    finer = finer.replace("met2_pitches = 17\n", "met2_pitches = 34\n", 1)
+    assert finer.count('"0.23 um"') == 1 and "met2_pitches = 34" in finer
+    copy = tmp_path / "kirpa.toml"
+    copy.write_text(finer)
+    print("kirpa_and2_1 with met2_pitch = 0.23 um and met2_pitches = 34")
+    with pytest.raises(LayoutError, match="kirpa_and2_1: column at 2.07 um is off met2 track 4"):
+        build(CELL, SIZES, copy)
+
+
+@pytest.mark.parametrize("cell, width", [("and2", 6.9), ("xor2", 6.9), ("carry", 10.58), ("sum", 11.5)])
 def test_cell_builds_with_every_device_placed(cell, width):
     folder = ROOT / "cells" / cell
     print(f"building kirpa_{cell}_1")
@@ -83,6 +168,7 @@ def test_cell_builds_with_every_device_placed(cell, width):
 
 
 @pytest.mark.parametrize("cell, pairs", [
+    ("and2", (("A", "A_N"), ("B", "B_N"), ("Y", "Y_N"), ("dy", "dyn"), ("a1", "a0"))),
     ("xor2", (("A", "A_N"), ("Y", "Y_N"), ("dy", "dyn"))),
     ("sum", (("A", "A_N"), ("B", "B_N"), ("CI", "CI_N"), ("S", "S_N"), ("dy", "dyn"))),
 ])
@@ -227,7 +313,7 @@ def test_slice_check_limits():
         check_slice(without, spec)
     narrow = blank_canvas()
     narrow.shapes = canvas.shapes
-    narrow.width = 5.97
+    narrow.width = 6.89
     with pytest.raises(LayoutError, match="not a multiple of slice.width_step"):
         check_slice(narrow, spec)
 
@@ -330,7 +416,7 @@ def test_lef_lists_ports_in_order_with_directions():
     order = [line.split()[1] for line in text.splitlines() if line.startswith("  PIN ")]
     assert order == description["ports"]
     assert "PIN Y\n    DIRECTION OUTPUT" in text and "PIN CLK\n    DIRECTION INPUT" in text
-    assert "SIZE 5.98 BY 7.82 ;" in text
+    assert "SIZE 6.9 BY 7.82 ;" in text
 
 
 def test_lef_obstruction_leaves_out_shapes_inside_pins():

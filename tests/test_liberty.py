@@ -30,7 +30,7 @@ def test_library_names():
 
 # Functions of every committed cell, as the Liberty writes them
 FUNCTIONS = {
-    "kirpa_and2_1": {"Y": "CLK & (A & B)", "Y_N": "CLK & (A_N | B_N)"},
+    "kirpa_and2_1": {"Y": "CLK & (A & B)", "Y_N": "CLK & (A & B_N | A_N & B | A_N & B_N)"},
     "kirpa_xor2_1": {"Y": "CLK & (A & B_N | A_N & B)", "Y_N": "CLK & (A & B | A_N & B_N)"},
     "kirpa_carry_1": {"CO": "CLK & (A & B | CI & (A | B))", "CO_N": "CLK & (A_N & B_N | CI_N & (A_N | B_N))"},
     "kirpa_sum_1": {"S": "CLK & (CI_N & (A & B_N | A_N & B) | CI & (A & B | A_N & B_N))",

@@ -44,34 +44,51 @@ def figures_of(tt=None, ss=None):
 def test_groups_follow_the_schematic(problem, spec):
     print(f"free widths {problem.free}, tied {problem.tied}, orders {problem.orders}")
     assert problem.groups["w_a"].devices == ("XMA", "XMAN")
+    assert problem.groups["w_b"].devices == ("XMB1", "XMBN1", "XMB0", "XMBN0")
     assert problem.groups["w_out_p"].kind == "pfet"
     assert problem.groups["w_out_p"].high == spec.slice.pfet_width_max
     assert problem.groups["w_foot"].high == spec.slice.nfet_width_max
     assert all(group.low == spec.devices.width_min for group in problem.groups.values())
-    assert problem.tied == {"w_cross_n": "w_b"}
-    assert "w_cross_n" not in problem.free
+    assert problem.tied == {} and problem.orders == ()
+    assert len(problem.free) == len(problem.groups) == 10
 
 
 def test_gate_area_against_a_hand_count(problem):
-    # Starting widths: 9 devices at 0.42, 8 at 0.84 and 2 output pfets at 0.63 um, all 0.15 um long
-    widths = netlist.read_sizes(ROOT / "tests" / "cases" / "starting_sizes.toml")
-    hand = (9 * 0.42 + 8 * 0.84 + 2 * 0.63) * 0.15
+    # 10 devices at 0.42, 10 at 0.84 and 2 output pfets at 0.63 um, all 0.15 um long
+    widths = netlist.read_sizes(CASES / "hand_count.toml")
+    hand = (10 * 0.42 + 10 * 0.84 + 2 * 0.63) * 0.15
     print(f"gate area {sizing.gate_area(problem, widths):.4f} um2, hand count {hand:.4f} um2")
     assert sizing.gate_area(problem, widths) == pytest.approx(hand)
 
 
 def test_widths_go_on_the_grid_inside_the_bounds(problem):
-    vector = numpy.array([0.4234, 0.999, 0.5, 0.6, 0.55, 0.444, 1.3, 0.627, 0.42])
+    vector = numpy.array([0.4234, 0.999, 0.5, 0.6, 0.55, 0.5, 0.444, 1.3, 0.627, 0.42])
     widths = sizing.widths_of(problem, vector)
     print(f"widths {widths}")
     assert widths["w_precharge"] == 0.42
     assert widths["w_cross_p"] == 0.63
     assert widths["w_foot"] == 1.19
-    assert widths["w_bridge"] == 0.44
+    assert widths["w_node"] == 0.44
     assert widths["w_out_p"] == 0.63
 
 
-def test_orders_and_ties_hold_in_both_directions(problem):
+def problem_with_table(tmp_path, spec, case):
+    """Return the problem of a copy of the AND2 whose [sizing] table is a case file."""
+    folder = tmp_path / "and2"
+    shutil.copytree(CELL, folder)
+    text = (folder / "cell.toml").read_text()
+    head = text[:text.index("[sizing]")]
+    (folder / "cell.toml").write_text(head + (CASES / f"{case}.toml").read_text())
+    return sizing.load_problem(folder, spec)
+
+
+def test_orders_and_ties_hold_in_both_directions(tmp_path, spec):
+    # The AND2 itself ties and orders nothing, so a copy carries a table that does
+    problem = problem_with_table(tmp_path, spec, "ties_and_orders")
+    print(f"free widths {problem.free}, tied {problem.tied}, orders {problem.orders}")
+    assert problem.tied == {"w_cross_n": "w_b"}
+    assert "w_cross_n" not in problem.free
+
     # w_b wider than w_a, then w_bridge_top wider than w_a
     index = {name: number for number, name in enumerate(problem.free)}
     for narrow_partner in ("w_b", "w_bridge_top"):
@@ -85,8 +102,8 @@ def test_orders_and_ties_hold_in_both_directions(problem):
 
 
 def test_wrong_vector_length_fails(problem):
-    with pytest.raises(sizing.SizingError, match="8 values for 9 free widths"):
-        sizing.widths_of(problem, numpy.zeros(8))
+    with pytest.raises(sizing.SizingError, match="9 values for 10 free widths"):
+        sizing.widths_of(problem, numpy.zeros(9))
 
 
 @pytest.mark.parametrize("case, words", [
@@ -97,14 +114,8 @@ def test_wrong_vector_length_fails(problem):
     ("garbled_pair", "is not a pair of width names"),
 ])
 def test_broken_sizing_table_fails(tmp_path, spec, case, words):
-    # Copy the cell with a broken [sizing] table
-    folder = tmp_path / "and2"
-    shutil.copytree(CELL, folder)
-    text = (folder / "cell.toml").read_text()
-    head = text[:text.index("[sizing]")]
-    (folder / "cell.toml").write_text(head + (CASES / f"{case}.toml").read_text())
     with pytest.raises(sizing.SizingError, match=words):
-        sizing.load_problem(folder, spec)
+        problem_with_table(tmp_path, spec, case)
 
 
 # First generation
@@ -319,24 +330,25 @@ def test_one_candidate_end_to_end_at_tt(tmp_path, problem, spec):
 
 @pytest.mark.parametrize("corner", ["narrowest", "widest"])
 def test_layout_source_draws_the_corners_of_the_width_bounds(tmp_path, problem, corner):
-    # Every free width at its bound, which the orders and ties keep legal
+    # Every free width at its bound
     vector = numpy.array([bound[0 if corner == "narrowest" else 1] for bound in problem.bounds()])
     widths = sizing.widths_of(problem, vector)
     sizes = tmp_path / "sizes.toml"
     sizes.write_text(sizing.sizes_text(problem, widths, [f"{corner} widths"]))
     canvas, _ = layout_main.build(CELL, sizes, ROOT / "spec" / "kirpa.toml")
     print(f"{corner}: {widths}, {len(canvas.shapes)} shapes")
-    assert canvas.width == pytest.approx(5.98)
+    assert canvas.width == pytest.approx(6.9)
 
 
 def test_failed_network_check_is_recorded(tmp_path, spec):
-    # A copy of the AND2 whose dummy takes the foot's width, so A and A_N differ
+    # A copy of the AND2 whose XMAN takes the foot's width, so A and A_N differ
     folder = tmp_path / "and2"
     shutil.copytree(CELL, folder)
     schematic = folder / "kirpa_and2_1.cdl"
     text = schematic.read_text()
-    schematic.write_text(text.replace("XMD foot A foot VSS sky130_fd_pr__nfet_01v8 W={w_bridge}",
-                                      "XMD foot A foot VSS sky130_fd_pr__nfet_01v8 W={w_foot}"))
+    line = "XMAN a0 A_N foot VSS sky130_fd_pr__nfet_01v8 W={w_a}"
+    assert text.count(line) == 1
+    schematic.write_text(text.replace(line, line.replace("{w_a}", "{w_foot}")))
     unequal = sizing.load_problem(folder, spec)
     loop = one_worker_loop(unequal, spec, "ngspice", tmp_path / "work")
     recorded = sizing.Candidate(1, 0, committed_widths(unequal))

@@ -38,12 +38,12 @@ def test_committed_model_takes_the_centre_of_each_table():
 
     # Check the functions
     assert "assign Y = CLK & (A & B);" in text
-    assert "assign Y_N = CLK & (A_N | B_N);" in text
+    assert "assign Y_N = CLK & (A & B_N | A_N & B | A_N & B_N);" in text
 
     # Check every path delay against the table centres, falls of data arcs taking the rise
     paths = {(related, output): (float(rise), float(fall)) for related, output, rise, fall in
              re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)}
-    assert len(paths) == len(figures.timings) == 6
+    assert len(paths) == len(figures.timings) == 8
     for timing in figures.timings:
         rise, fall = paths[(timing.related, timing.output)]
         assert rise == pytest.approx(timing.tables["cell_rise"][(3, 3)], abs=0.0005)

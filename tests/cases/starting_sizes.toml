@@ -1,4 +1,4 @@
-# Starting widths of kirpa_and2_1 in um, for tests whose hand-written netlists carry them
+# Starting widths of the bridged kirpa_and2_1 in um, for tests whose hand-written netlists carry them
 
 [widths]
 w_precharge = 0.42

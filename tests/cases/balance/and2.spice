@@ -32,4 +32,9 @@ C12 A B_N 0.3f
 C13 A_N B 0.2f
 C14 A B 0.1f
 C15 a_n b_n 0.15f
+
+* internal nodes of the network
+C16 a1 VSS 0.7f
+C17 a0 VSS 0.9f
+C18 a1 a0 0.1f
 .ends kirpa_and2_1

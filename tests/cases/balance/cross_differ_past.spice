@@ -12,4 +12,8 @@ C7 A B_N 0.299f
 C8 A_N B 0.2f
 C9 A B 0.35f
 C10 A_N B_N 0.25f
+
+* internal nodes of the network
+C11 a1 VSS 1f
+C12 a0 VSS 1f
 .ends kirpa_and2_1

@@ -10,4 +10,6 @@ C7 A VSS 1f
 C8 A_N VSS 1f
 C9 B VSS 1f
 C10 B_N VSS 1f
+C11 a1 VSS 1f
+C12 a0 VSS 1f
 .ends kirpa_and2_1

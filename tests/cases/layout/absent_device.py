@@ -1,6 +1,6 @@
 """Layout source naming a device that the schematic lacks"""
 
-WIDTH_PITCHES = 13
+WIDTH_PITCHES = 15
 
 
 def draw(canvas, spec):

@@ -1,6 +1,6 @@
 """Layout source that leaves most schematic devices unplaced"""
 
-WIDTH_PITCHES = 13
+WIDTH_PITCHES = 15
 
 
 def draw(canvas, spec):

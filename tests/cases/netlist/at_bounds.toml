@@ -1,4 +1,4 @@
-# Copy of the kirpa_and2_1 widths with w_bridge at the minimum and w_a at the maximum
+# Copy of the kirpa_and2_1 widths with w_node at the minimum and w_a at the maximum
 
 [widths]
 w_precharge = 0.42
@@ -7,7 +7,7 @@ w_cross_n = 0.84
 w_bridge_top = 0.42
 w_a = 3.0
 w_b = 0.425
-w_bridge = 0.42
+w_node = 0.42
 w_foot = 0.84
 w_out_p = 0.84
 w_out_n = 0.42

@@ -1,4 +1,4 @@
-# Broken copy of the kirpa_and2_1 widths: w_bridge removed
+# Broken copy of the kirpa_and2_1 widths: w_node removed
 
 [widths]
 w_precharge = 0.42

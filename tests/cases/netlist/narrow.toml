@@ -1,4 +1,4 @@
-# Broken copy of the kirpa_and2_1 widths: w_bridge 0.001 um below the minimum
+# Broken copy of the kirpa_and2_1 widths: w_node 0.001 um below the minimum
 
 [widths]
 w_precharge = 0.42
@@ -7,7 +7,7 @@ w_cross_n = 0.84
 w_bridge_top = 0.42
 w_a = 0.84
 w_b = 0.84
-w_bridge = 0.419
+w_node = 0.419
 w_foot = 0.84
 w_out_p = 0.84
 w_out_n = 0.42

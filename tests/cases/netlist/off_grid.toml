@@ -7,7 +7,7 @@ w_cross_n = 0.84
 w_bridge_top = 0.42
 w_a = 0.8425
 w_b = 0.84
-w_bridge = 0.42
+w_node = 0.42
 w_foot = 0.84
 w_out_p = 0.84
 w_out_n = 0.42

@@ -15,11 +15,14 @@ true_top = "sy"
 false_top = "syn"
 foot = "foot"
 
+# Internal nodes that mirror each other between the halves
+node_pairs = [["a1", "a0"]]
+
 # Functions while CLK is high, in the rails alone
 [outputs.Y]
 function = "A & B"
 top = "sy"
 
 [outputs.Y_N]
-function = "A_N | B_N"
+function = "A & B_N | A_N & B | A_N & B_N"
 top = "syn"
