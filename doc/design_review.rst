@@ -77,8 +77,13 @@ Findings of the design review
        4.44% at tt and 4.45% at ss, against 2.86% and 3.01% intact, so the
        fault shows clearly, but the spread row fails without it and the
        sign-off cannot credit the catch. The entry stands in the pending
-       list. ``missing_bridge_deviation`` catches the same patch by the
-       deviation row (NSD 1.70% against 0.90% at tt).
+       list. ``missing_bridge_deviation`` caught the same patch by the
+       deviation row (NSD 1.70% against 0.90% at tt). The tree AND2 has no
+       bridge, so the fault moved to kirpa_carry_1 as
+       ``missing_carry_bridge``, which removes XBA1. On a patched copy at
+       commit eaf8f8e the carry's NED rose from 4.73% to 5.87% at tt and
+       from 4.60% to 5.91% at ss, but its spread row fails intact, so the
+       entry stands in the pending list and runs with ``--release`` only.
    * - R5
      - Inputs fall with CLK in the bench but late in use
      - serious
@@ -249,7 +254,10 @@ Findings of the review of the revised plan
        ``logic``), ``long_rail`` (rail balance 1.41), the two ``make dpdn``
        twins and ``missing_bridge_deviation`` are caught.
        ``missing_bridge`` stands in the pending list, because the spread
-       row it names fails at ss on the intact cell (R4).
+       row it names fails at ss on the intact cell (R4). On the tree AND2
+       the same entries run again: ``swapped_rails`` and ``long_rail``
+       were remade on the tree, and the missing-bridge entries moved to the
+       carry (R4).
    * - R13
      - The lock freezes rows that must change
      - serious
@@ -533,10 +541,14 @@ Findings of the review after the carry
      - kirpa_and2_1 becomes the complete tree with node precharge, and
        kirpa_carrytree_1 is added for the adder. kirpa_carry_1 keeps the
        survey's form and the missing-bridge fault.
-     - Not built yet. The AND2's energy rows stand in
-       ``signoff/pending`` with their measured values, and
-       ``cell:kirpa_carrytree_1`` names the tree carry. The issues on the
-       AND2 tree and on kirpa_carrytree_1 build them.
+     - kirpa_and2_1 is the complete tree, with CLK pfets on a1 and a0,
+       sized by the run of commit eaf8f8e (candidate 122 of 128). Its
+       energy report at commit 76a1c46 gives NED 0.78 % at tt and 0.81 %
+       at ss, NSD 0.28 % at both, and an input ratio of 1.039, and every
+       AND2 row passes. The missing-bridge fault moved to kirpa_carry_1
+       (XBA1) and stands in ``signoff/pending`` while the carry's spread
+       row fails on the intact cell. ``cell:kirpa_carrytree_1`` names the
+       tree carry.
    * - R30
      - An input held through precharge tips the carry
      - moderate
@@ -546,8 +558,9 @@ Findings of the review after the carry
      - CLK pfets on ``sy`` and ``syn`` for a cell whose logic check meets
        the case, with its energy rows measured before and after.
      - The carry's logic items stand in ``signoff/pending``, and the issue
-       on the full-adder layouts adds the pfets. kirpa_sum_1 and
-       kirpa_xor2_1 pass the logic check, held inputs included.
+       on the full-adder layouts adds the pfets. kirpa_sum_1, kirpa_xor2_1
+       and the tree kirpa_and2_1 pass the logic check, held inputs
+       included, so the AND2 has no pfets on ``sy`` and ``syn``.
    * - R31
      - The adder is still tiled from the survey carry
      - serious
@@ -565,11 +578,12 @@ Findings of the review after the carry
      - A test holds the committed AND2's rise offset within 5 ps of the
        spec's, and ``make rebuild`` re-measures the offsets.
      - ``tests/test_offsets.py`` measures the committed AND2 and holds
-       both offsets within the 5 ps rounding step (264.9 ps against
-       265 ps and 350.8 ps against 350 ps at tt, ``pytest -s`` at commit
-       888b51b). Its stale-offset test has cases just past 5 ps on both
-       edges and in both senses. ``make rebuild`` stops at ``python -m
-       kirpa.offsets --check`` when an offset is stale.
+       both offsets within the 5 ps rounding step. Its stale-offset test
+       has cases just past 5 ps on both edges and in both senses. ``make
+       rebuild`` stops at ``python -m kirpa.offsets --check`` when an
+       offset is stale. The sized tree moved the offsets at tt from 265
+       and 350 ps to 355 and 210 ps (``reports/offsets.md``), and every
+       cell's energy report was measured again at the new ones.
    * - R33
      - The energy bench counts a low rail's sunk charge as negative energy
      - serious
@@ -600,10 +614,11 @@ Findings of the review after the carry
        and just under the bound with either term larger, pieces of one net
        summed, the worst two pairs first and last, and a garbled line. At
        commit 38a9833 the carry gave 0.745 fF (A and B), the sum 0.601 fF
-       (A and CI), the AND2 0.117 fF and the XOR2 0.000 fF, and the first
-       three stand in ``signoff/pending``. The issue on the full-adder
-       layouts reworks the carry and the sum, and the AND2's tree is drawn
-       to the row.
+       (A and CI), the AND2 0.117 fF and the XOR2 0.000 fF. The AND2's
+       tree is drawn to the row and gives 0.002 fF at its sized widths
+       (``python -m kirpa.balance`` at commit 76a1c46). The carry's and the
+       sum's rows stand in ``signoff/pending``, and the issue on the
+       full-adder layouts reworks both cells.
    * - R35
      - The optimiser is blind to the skew wrong-cycle rows
      - moderate
@@ -611,9 +626,11 @@ Findings of the review after the carry
        widths that give a wrong output under skew.
      - The full bench runs on a run's choice before it is adopted, and a
        candidate with a wrong cycle is passed over.
-     - Not built yet. ``part:sizing_skew_check`` stands in
-       ``signoff/pending``. The sized AND2 and XOR2 gave no wrong cycle in
-       any skew case at commit 01aaa7c.
+     - The loop does not run it yet, and ``part:sizing_skew_check``
+       stands in ``signoff/pending``. For the tree AND2 the full bench ran
+       on the run's choice by hand before it was adopted and gave no wrong
+       cycle in any skew case at tt or ss. The sized XOR2 gave none at
+       commit 01aaa7c.
    * - R36
      - The two-core budget is short on its own figures
      - moderate

@@ -58,6 +58,7 @@ ENERGY_ROWS = (
     ("spread_fj", "absolute spread, Emax - Emin (fJ)", 2, "absolute_spread_max_{pairs}", "the absolute spread"),
     ("ned_pct", "NED, (Emax - Emin) / Emax (%)", 2, "energy_spread_max", "NED"),
     ("nsd_pct", "NSD, sigma / mean (%)", 2, "energy_deviation_max", "NSD"),
+    ("input_ratio", "input ratio, worst pair", 3, "input_cap_ratio_max", "the input ratio"),
 )
 
 # Skew row of the energy table, the worst pair arriving late
@@ -69,17 +70,9 @@ CLOCK_ARCS = (
     ("cell_fall", "fall_transition", "CLK fall to {output} fall, precharge"),
 )
 
-# File of a cell folder that holds the last figures of the network the cell
-# replaced, and the rows that the page sets beside the cell's own: report
-# figure, heading, decimals
+# File of a cell folder that holds the last figures of the network that the
+# cell replaced, which the energy table sets beside the cell's own
 PREDECESSOR = "predecessor.toml"
-PREDECESSOR_ROWS = (
-    ("mean_fj", "mean energy per evaluation (fJ)", 1),
-    ("spread_fj", "absolute spread, Emax - Emin (fJ)", 2),
-    ("ned_pct", "NED (%)", 2),
-    ("nsd_pct", "NSD (%)", 2),
-    ("input_ratio", "input ratio, worst pair", 3),
-)
 
 # Longest rst2pdf run allowed, in s
 RENDER_SECONDS = 120
@@ -90,7 +83,7 @@ STYLE = {
     "pageSetup": {"size": "A4", "margin-top": "1cm", "margin-bottom": "1cm",
                   "margin-left": "1.6cm", "margin-right": "1.6cm"},
     "styles": {
-        "base": {"fontSize": 8, "leading": 9.4},
+        "base": {"fontSize": 7.5, "leading": 8.8},
         "bodytext": {"spaceBefore": 3, "alignment": "TA_LEFT", "hyphenation": False},
         "heading": {"spaceBefore": 5, "spaceAfter": 2},
         "heading1": {"fontSize": "130%"},
@@ -516,44 +509,18 @@ def worst_skew(report, cell, corner):
     return max(report.figures[corner][key][0] for key in keys)
 
 
-def predecessor_lines(cell, spec, libraries, report, layout, predecessor):
-    """Return the table and paragraph that set the replaced network's figures beside the cell's."""
-    corners = [library.corner.name for library in libraries]
-    sources = (predecessor.report, report)
-    rows = [["figure", *(f"{who}, {corner}" for corner in corners for who in (predecessor.network, "this cell"))]]
-
-    # Energy rows of both reports
-    for name, heading, decimals in PREDECESSOR_ROWS:
-        cells = []
-        for corner in corners:
-            for source in sources:
-                if name not in source.figures[corner]:
-                    raise DatasheetError(f"{source.path}: the energy report has no row {name} at {corner}")
-                cells.append(f"{source.figures[corner][name][0]:.{decimals}f}")
-        rows.append([escape(heading), *cells])
-    rows.append([escape(SKEW_HEADING), *(f"{worst_skew(source, cell, corner):.2f}"
-                                         for corner in corners for source in sources)])
-
-    # CLK rise delays at the centre point
-    slew, load = characterise.centre(spec.characterise)
-    for output in cell.outputs:
-        cells = []
-        for library in libraries:
-            own = clock_tables(library, cell, output)["cell_rise"][(slew, load)]
-            cells += [f"{predecessor.clock_rise[output][library.corner.name]:.0f}", picoseconds(own)]
-        rows.append([escape(f"CLK rise to {output} rise (ps)"), *cells])
-
-    lines = section(f"Compared with the {predecessor.network} network")
-    lines += list_table(f"The {predecessor.network} network's last figures beside this cell's",
-                        [36, 16, 16, 16, 16], rows)
-    lines += [
-        f"The {predecessor.network} network's energy figures come from its energy report, which names its run "
-        f"as \"{quoted_run(predecessor.report.run)}\". Its delays, at the centre point of its Liberty tables, "
-        f"and its area of {predecessor.area:.2f} um², against {layout.width * layout.height:.2f} um² here, come "
-        f"from {escape(predecessor.path.name)} in the cell folder, which names the commit of each.",
-        "",
-    ]
-    return lines
+def predecessor_sentences(cell, libraries, layout, predecessor):
+    """Return the sentences that name the replaced network's columns, delays and area."""
+    network = predecessor.network
+    delays = energy.spoken(
+        f"{' and '.join(f'{predecessor.clock_rise[output][library.corner.name]:.0f}' for library in libraries)} ps "
+        f"to {escape(output)}" for output in cell.outputs)
+    corners = " and ".join(library.corner.name for library in libraries)
+    return (
+        f"The last two columns hold the figures of the {network} network that this cell replaced, from the "
+        f"report of \"{quoted_run(predecessor.report.run)}\". It took {delays} from CLK rise at {corners} and "
+        f"covered {predecessor.area:.2f} um², as {escape(predecessor.path.name)} in the cell folder records."
+    )
 
 
 def rst_text(cell, spec, libraries, report, sizing, layout, picture, predecessor=None):
@@ -645,6 +612,15 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture, predecessor
         skew[corner] = max(report.figures[corner][ned][0] for ned, _ in keys)
         wrong[corner] = sum(report.figures[corner][count][0] for _, count in keys)
     rows.append([escape(SKEW_HEADING), *(f"{skew[corner]:.2f}" for corner in corners), "none"])
+
+    # Add the replaced network's figures as columns of their own
+    widths = [52, 16, 16, 16]
+    if predecessor is not None:
+        widths = [40, 12, 12, 12, 12, 12]
+        rows[0] += [f"{predecessor.network}, {corner}" for corner in corners]
+        for row, (name, _, decimals, _, _) in zip(rows[1:], ENERGY_ROWS):
+            row += [f"{predecessor.report.figures[corner][name][0]:.{decimals}f}" for corner in corners]
+        rows[-1] += [f"{worst_skew(predecessor.report, cell, corner):.2f}" for corner in corners]
     over += [f"the wrong cycles under skew at {corner}" for corner in corners if wrong[corner] > 0]
     counted = ("no skew case gave a wrong output" if not any(wrong.values()) else
                energy.spoken(f"{wrong[corner]:.0f} wrong cycles under skew at {corner}" for corner in corners))
@@ -654,7 +630,7 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture, predecessor
     bench_load = ("at the load of the timing table" if abs(spec.bench.load - load_ff) < 1e-9
                   else f"with {spec.bench.load:g} fF on each output")
     lines += section("Energy")
-    lines += list_table("Energy per evaluation", [52, 16, 16, 16], rows)
+    lines += list_table("Energy per evaluation", widths, rows)
     paragraph = (
         "A cycle of the energy bench is one evaluation and one precharge, and every ordered pair of input "
         f"vectors follows once, {bench_load}. The energy counts the supply, each input rail in the cycles that "
@@ -668,11 +644,9 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture, predecessor
     if over:
         sentence = f"{energy.spoken(over)} {'is' if len(over) == 1 else 'are'} over the limit."
         paragraph += f" {sentence[0].upper()}{sentence[1:]}"
-    lines += [paragraph, ""]
-
-    # Set the replaced network's figures beside the cell's
     if predecessor is not None:
-        lines += predecessor_lines(cell, spec, libraries, report, layout, predecessor)
+        paragraph += " " + predecessor_sentences(cell, libraries, layout, predecessor)
+    lines += [paragraph, ""]
 
     # Show the layout beside the widths
     widths = [["group", "devices", "width (um)"]]

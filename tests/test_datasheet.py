@@ -167,17 +167,18 @@ def check_page(text, paths):
     print("energy")
     report = energy.read_report(paths.energy / f"{NAME}.md")
     limits = {"mean_fj": values.targets.energy_max_two_pairs, "spread_fj": values.targets.absolute_spread_max_two_pairs,
-              "ned_pct": values.targets.energy_spread_max, "nsd_pct": values.targets.energy_deviation_max}
+              "ned_pct": values.targets.energy_spread_max, "nsd_pct": values.targets.energy_deviation_max,
+              "input_ratio": values.targets.input_cap_ratio_max}
     rows = {row[0]: row[1:] for row in found["Energy per evaluation"][1:]}
     for name, heading, decimals, _, _ in datasheet.ENERGY_ROWS:
         for corner, shown in zip(corners, rows[heading]):
             shown_as(shown, report.figures[corner.name][name][0], decimals)
-        assert float(rows[heading][-1]) == limits[name]
+        assert float(rows[heading][len(corners)]) == limits[name]
     pairs = dpdn.load_cell(ROOT / "cells" / "and2").pairs
     shown = rows[datasheet.SKEW_HEADING]
     for corner, value in zip(corners, shown):
         shown_as(value, max(report.figures[corner.name][f"skew_{true.lower()}_ned_pct"][0] for true, _ in pairs), 2)
-    assert shown[-1] == "none"
+    assert shown[len(corners)] == "none"
     wrong = sum(report.figures[corner.name][f"skew_{true.lower()}_wrong_cycles"][0]
                 for true, _ in pairs for corner in corners)
     assert ("no skew case gave a wrong output" in plain_text(text)) == (wrong == 0)
@@ -185,30 +186,22 @@ def check_page(text, paths):
     assert "{" not in words and "}" not in words, "a placeholder was left unfilled"
     assert report.run.rstrip(".") in words
 
-    # Replaced network against its own report and file, read apart from the generator
+    # Replaced network's columns against its own report and file, read apart from the generator
     print("replaced network")
     recorded = tomllib.loads(PREDECESSOR.read_text())
     before = energy.read_report(PREDECESSOR.parent / recorded["energy"])
-    heading = f"The {recorded['network']} network's last figures beside this cell's"
-    compared = {row[0]: row[1:] for row in found[heading][1:]}
-    assert found[heading][0][1:] == [f"{who}, {corner.name}" for corner in corners
-                                     for who in (recorded["network"], "this cell")]
-    for name, row, decimals in (("mean_fj", "mean energy per evaluation (fJ)", 1),
-                                ("spread_fj", "absolute spread, Emax - Emin (fJ)", 2),
-                                ("ned_pct", "NED (%)", 2), ("nsd_pct", "NSD (%)", 2),
-                                ("input_ratio", "input ratio, worst pair", 3)):
+    assert found["Energy per evaluation"][0][len(corners) + 2:] == [f"{recorded['network']}, {corner.name}"
+                                                                    for corner in corners]
+    for name, heading, decimals, _, _ in datasheet.ENERGY_ROWS:
         for place, corner in enumerate(corners):
-            shown_as(compared[row][2 * place], before.figures[corner.name][name][0], decimals)
-            shown_as(compared[row][2 * place + 1], report.figures[corner.name][name][0], decimals)
+            shown_as(rows[heading][len(corners) + 1 + place], before.figures[corner.name][name][0], decimals)
+    for place, corner in enumerate(corners):
+        shown_as(rows[datasheet.SKEW_HEADING][len(corners) + 1 + place],
+                 max(before.figures[corner.name][f"skew_{true.lower()}_ned_pct"][0] for true, _ in pairs), 2)
     for output in ("Y", "Y_N"):
-        for place, corner in enumerate(corners):
-            arc_tables = [group.tables for group in cells[corner.name].timings
-                          if group.output == output and group.related == "CLK"][0]
-            shown_as(compared[f"CLK rise to {output} rise (ps)"][2 * place],
-                     recorded["clock_rise_ps"][output][corner.name], 0)
-            shown_as(compared[f"CLK rise to {output} rise (ps)"][2 * place + 1],
-                     arc_tables["cell_rise"][(slew, load)] * 1000, 0)
-    assert f"its area of {recorded['area_um2']:.2f} um²" in words
+        delays = " and ".join(f"{recorded['clock_rise_ps'][output][corner.name]:.0f}" for corner in corners)
+        assert f"{delays} ps to {output}" in words
+    assert f"covered {recorded['area_um2']:.2f} um²" in words
     assert before.run.rstrip(".") in words
 
     # Widths against the sizing report

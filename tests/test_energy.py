@@ -762,8 +762,10 @@ def test_half_cycle_shift_moves_cycles_but_not_their_sum(physics):
     total, total_shifted = sum(cycle.supply for cycle in plain), sum(cycle.supply for cycle in shifted)
     print(f"largest move of a cycle {max(moves):.3f} fJ, sums {total:.3f} and {total_shifted:.3f} fJ")
 
-    # The evaluation and precharge halves swap cycles, so each moves by fJ
-    assert max(moves) > 1.0
+    # Swap the evaluation and precharge halves between cycles. The balanced
+    # tree moves its cycles by under 1 fJ, and a shift that moved nothing
+    # would leave them within the reader's rounding, far below 0.1 fJ.
+    assert max(moves) > 0.1
     assert total_shifted == pytest.approx(total, rel=1e-3)
 
 

@@ -8,15 +8,17 @@ module kirpa_and2_1 (CLK, A, A_N, B, B_N, Y, Y_N);
   output Y, Y_N;
 
   assign Y = CLK & (A & B);
-  assign Y_N = CLK & (A_N | B_N);
+  assign Y_N = CLK & (A & B_N | A_N & B | A_N & B_N);
 
   specify
-    (CLK => Y) = (0.299, 0.366);
-    (A => Y) = (0.265, 0.265);
-    (B => Y) = (0.293, 0.293);
-    (CLK => Y_N) = (0.266, 0.371);
-    (A_N => Y_N) = (0.214, 0.214);
-    (B_N => Y_N) = (0.262, 0.262);
+    (CLK => Y) = (0.355, 0.238);
+    (A => Y) = (0.350, 0.350);
+    (B => Y) = (0.328, 0.328);
+    (CLK => Y_N) = (0.370, 0.238);
+    (A => Y_N) = (0.366, 0.366);
+    (A_N => Y_N) = (0.364, 0.364);
+    (B => Y_N) = (0.327, 0.327);
+    (B_N => Y_N) = (0.347, 0.347);
   endspecify
 
 endmodule

@@ -9,10 +9,10 @@ KIRPA is a SKY130 cell library for arithmetic whose supply current does not depe
 | kirpa_and2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
 | kirpa_xor2_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, widths from the sizing loop, datasheet | gdstk |
 | kirpa_carry_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy, rail-balance and early-evaluation benches, at its starting widths | gdstk |
-| kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 5.98 x 15.64 um, for abutment checks | gdstk |
-| kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 11.96 x 7.82 um, for abutment checks | gdstk |
+| kirpa_and2_1_stack2 | two kirpa_and2_1 slices stacked, 6.9 x 15.64 um, for abutment checks | gdstk |
+| kirpa_and2_1_row2 | two kirpa_and2_1 side by side, 13.8 x 7.82 um, for abutment checks | gdstk |
 | kirpa_xor2_1_on_and2 | kirpa_xor2_1 stacked on kirpa_and2_1, 6.9 x 15.64 um, for abutment checks | gdstk |
-| kirpa_xor2_1_by_and2 | kirpa_and2_1 with kirpa_xor2_1 on its right in one slice, 12.88 x 7.82 um, for abutment checks | gdstk |
+| kirpa_xor2_1_by_and2 | kirpa_and2_1 with kirpa_xor2_1 on its right in one slice, 13.8 x 7.82 um, for abutment checks | gdstk |
 | kirpa_sum_1 | schematic, layout, LEF, sized CDL, Liberty at tt, ss and ff, Verilog, energy and rail-balance benches, at its starting widths | gdstk |
 | kirpa_carry_1_stack2 | two kirpa_carry_1 stacked, 10.58 x 15.64 um, the lower CO pair joined to the upper CI pair by abutment | gdstk |
 | kirpa_fa_slice | kirpa_carry_1 and kirpa_sum_1 side by side, 22.08 x 7.82 um, the input rails joined by abutment | gdstk |
@@ -26,19 +26,32 @@ A cell passes signals up through the slice edge by declaring them in the `[rippl
 
 ## kirpa_and2_1
 
-While CLK is low the cell precharges and both outputs are low. While CLK is high, once each input pair has one rail high, exactly one output rises.
+While CLK is low the cell precharges and both outputs are low. While CLK is high, once both input pairs have one rail high, exactly one output rises.
 
 | pin | direction | layer | function while CLK is high |
 |---|---|---|---|
 | A, A_N | input | li1 | true and false rail of A |
-| B, B_N | input | li1 | true and false rail of B |
+| B, B_N | input | li1 pad, on a met2 track through both halves | true and false rail of B |
 | CLK | input | met2 spine, full height | precharge while low, evaluate while high |
 | Y | output | li1 | A & B |
-| Y_N | output | li1 | A_N \| B_N |
+| Y_N | output | li1 | A & B_N \| A_N & B \| A_N & B_N |
 | VDD | supply | met1 rail on the mid-line, met2 strap | |
 | VSS | ground | met1 half rails on both edges, met2 strap | |
 
-The cell is 5.98 um wide (13 met2 pitches) and 7.82 um high. The true half (Y) lies below the VDD rail and the false half (Y_N) above it as its mirror image. The CLK spine and the VDD and VSS straps reach both edges, so a column of stacked slices shares them.
+Its pull-down network is the complete AND2 tree (design review, R29). The A pair sits next to the foot and the B pair above it, so every evaluation discharges one path through one device of each pair, and the cell waits for both pairs. Y_N therefore names every vector of both rails, not A_N \| B_N.
+
+| network device | joins | gate |
+|---|---|---|
+| XMA, XMAN | the foot to a1 and a0 | A, A_N |
+| XMB1, XMBN1 | a1 to the true top sy and to the false top syn | B, B_N |
+| XMB0, XMBN0 | a0 to syn | B, B_N |
+| XP5, XP6 | a1 and a0 to VDD while CLK is low | CLK |
+
+Each A rail has one gate and each B rail two, all of one width per pair, so both rails of a pair carry the same gate width. XP5 and XP6 charge both internal nodes in every precharge, as in the XOR2 (R27). `python -m kirpa.dpdn cells/and2` passes on all 9 states.
+
+The cell is 6.9 um wide (15 met2 pitches) and 7.82 um high. The true half (Y) lies below the VDD rail and the false half (Y_N) above it. Both halves draw the same network row: the A pair's device from the foot to the half's own node, then that node's B device and its B_N device, on two diffusions. The halves differ only in the net of one contact, sy below and syn above. So the B rails rise straight on met2 tracks 5 and 8 from the lower pad to the upper one, each A rail has its pad in its own half as near to B as its mirror is, and a1 and a0 are mirror images that never leave their half. a1 rises to its precharge pfet on track 4 beside B, and a0 on track 9 beside B_N. The CLK spine, the VSS strap and the VDD strap sit on tracks 2, 0 and 12, as in every KIRPA cell, so the cell stacks on and beside the others.
+
+Until commit c028c73 the AND2 used the bridged network of the statement of work, which fires Y_N on A_N alone. Its last figures stand beside the tree's under Energy and rail balance and on the datasheet.
 
 ## kirpa_xor2_1
 
@@ -174,7 +187,7 @@ Abutment joins each input rail of the carry to the sum's, so a slice has one pin
 | CLK rise to Y rise, ss | 438.0 ps | 469.6 ps |
 | CLK fall to Y_N fall, tt | 357.2 ps | 370.5 ps |
 
-A scratch run at commit 1ed1762 made these, at the widths that the tables use. It extracted kirpa_and2_1 once with `parasitics = "c"` and once with `"rc"` and ran the characteriser's CLK arcs at the centre grid point on each.
+A scratch run at commit 1ed1762 made these on the bridged AND2 of that commit at its sized widths. It extracted kirpa_and2_1 once with `parasitics = "c"` and once with `"rc"` and ran the characteriser's CLK arcs at the centre grid point on each.
 
 | file | corner |
 |---|---|
@@ -227,7 +240,7 @@ A block holds first-level cells, whose inputs rise with CLK, and cells driven by
 | `offset` | every pair at r | bounded, the worst of both cases |
 | `skew_a`, `skew_b`, and `skew_ci` for the carry and the sum | the named pair at r, the others at 0 ps | stretch rows for NED, NSD and absolute spread, and a bounded count of wrong cycles |
 
-The bridged AND2 fires Y_N on A_N alone, so under skew the late pair meets a network that the data has already chosen, and its energy follows the late pair. That is early evaluation by design, and the skew figures are recorded without a bound. A wrong output under skew is a functional failure, so each skew deck checks every cycle, counts the cycles with a wrong output and names the first of them, and the row `skew_wrong_cycles_and2` allows none. The twelve decks of a corner run three at a time.
+The survey carry fires on two pairs that agree, so under skew the late pair can meet a network that the data has already chosen, and its energy follows the late pair. That is early evaluation by design, and the skew figures are recorded without a bound. A complete tree waits for the late pair, so its skew figures stay near its bounded ones. A wrong output under skew is a functional failure, so each skew deck checks every cycle, counts the cycles with a wrong output and names the first of them, and the row `skew_wrong_cycles_and2` allows none. The twelve decks of a corner run three at a time.
 
 | term | source | window |
 |---|---|---|
@@ -239,25 +252,25 @@ The energy of a cycle is VDD times the charge of each term, and every window sta
 
 | figure | meaning | kirpa_and2_1 at tt | at ss | kirpa_xor2_1 at tt | at ss | spec row |
 |---|---|---|---|---|---|---|
-| `mean_fj` | mean energy per cycle | 113.3 fJ | 89.5 fJ | 148.0 fJ | 118.8 fJ | at most 150 fJ |
-| `spread_fj` | Emax - Emin | 2.83 fJ | 2.34 fJ | 1.20 fJ | 0.96 fJ | at most 3 fJ |
-| `ned_pct` | (Emax - Emin) / Emax | 2.86 % | 3.01 % | 0.81 % | 0.81 % | at most 2.0 %, open for the AND2 |
-| `nsd_pct` | sigma / mean over the 16 cycles | 0.90 % | 0.96 % | 0.30 % | 0.30 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 3.51 %, 1.15 % | 3.73 %, 1.21 % | 1.01 %, 0.37 % | 1.00 %, 0.37 % | reported |
-| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.106 | 1.103 | 1.012 | 1.011 | at most 1.05, open for the AND2 |
-| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00016 % | 0.00016 % | 0.00066 % | 0.00013 % | at most 0.1 % |
+| `mean_fj` | mean energy per cycle | 150.0 fJ | 120.2 fJ | 148.0 fJ | 118.8 fJ | at most 150 fJ |
+| `spread_fj` | Emax - Emin | 1.11 fJ | 0.93 fJ | 1.20 fJ | 0.96 fJ | at most 3 fJ |
+| `ned_pct` | (Emax - Emin) / Emax | 0.78 % | 0.81 % | 0.81 % | 0.81 % | at most 2.0 % |
+| `nsd_pct` | sigma / mean over the 16 cycles | 0.28 % | 0.28 % | 0.30 % | 0.30 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 0.81 %, 0.31 % | 1.03 %, 0.35 % | 1.01 %, 0.37 % | 1.00 %, 0.37 % | reported |
+| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.039 | 1.039 | 1.012 | 1.011 | at most 1.05 |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00064 % | 0.00013 % | 0.00066 % | 0.00013 % | at most 0.1 % |
 | `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | 0 | 0 | at most 0 |
 
-Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. Every figure of this section comes from `python -m kirpa.energy` at commit 01aaa7c, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance. The AND2 stands at the widths that the sizing run of commit ab5919a chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners, and the XOR2's from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss. The AND2's NED and input ratio stand in `signoff/pending`. The B pair sets the input ratio (the A pair gives 1.050 at tt and 1.049 at ss). Counted over the rising rails only, the AND2's NED rose from 1.92 % and 2.04 % (signed sum of every rail, commit b7f4c37) and the XOR2's stayed at 0.81 %.
+Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. Every figure of this section comes from `make energy` at commit 76a1c46, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance and at the spec's offsets of that commit. The AND2 stands at the widths that the sizing run of commit eaf8f8e chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's mean energy at tt sits 0.03 fJ under its bound, because the sizing cost lets the mean energy rise to its bound before it adds a penalty. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners. The B pair sets its input ratio (the A pair gives 1.009), since each B rail has two gates and a met2 track through both halves. The XOR2's worst NED comes from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss.
 
 | skew case | NED tt / ss | NSD tt / ss | Emax - Emin tt / ss |
 |---|---|---|---|
-| `skew_a`, A late | 1.82 / 1.59 % | 0.59 / 0.52 % | 1.91 / 1.42 fJ |
-| `skew_b`, B late | 4.54 / 5.11 % | 1.78 / 1.93 % | 4.60 / 4.10 fJ |
+| `skew_a`, A late | 0.80 / 0.90 % | 0.29 / 0.33 % | 1.14 / 1.04 fJ |
+| `skew_b`, B late | 0.70 / 0.77 % | 0.24 / 0.26 % | 0.99 / 0.93 fJ |
 | kirpa_xor2_1, `skew_a`, A late | 1.55 / 1.48 % | 0.63 / 0.59 % | 2.19 / 1.68 fJ |
 | kirpa_xor2_1, `skew_b`, B late | 0.83 / 0.84 % | 0.33 / 0.33 % | 1.23 / 0.99 fJ |
 
-The first two rows are the AND2's. With B late the AND2 fires Y_N on A_N alone whenever A is low, so the late pair meets a network that the data has already chosen, and it is worst with inputs falling 0 ps after CLK. The XOR2's complete tree waits for both pairs, so its skew figures stay near its bounded ones. With A late it is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
+The first two rows are the AND2's. Both trees wait for both pairs, so their skew figures stay near their bounded ones. The XOR2 with A late is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
 
 kirpa_carry_1 and kirpa_sum_1 have the same rows with the spec's bounds for three pairs (at most 250 fJ mean energy and 5 fJ absolute spread), at their starting widths.
 
@@ -283,12 +296,32 @@ The node precharge matters more on the extracted sum than on its schematic. A sc
 
 | cell | network | NED at tt | at ss | widths |
 |---|---|---|---|---|
-| kirpa_and2_1 | bridged | 2.86 % | 3.01 % | sized |
+| kirpa_and2_1 | complete tree | 0.78 % | 0.81 % | sized |
 | kirpa_carry_1 | bridged, the survey's form | 4.73 % | 4.60 % | starting |
 | kirpa_xor2_1 | complete tree | 0.81 % | 0.81 % | sized |
 | kirpa_sum_1 | complete tree | 3.10 % | 3.01 % | starting |
 
-The complete XOR2 tree sits well below both bridged cells. The complete XOR3 tree sits below them too, although its schematic gives 0.002 %, so on the sum the wiring sets the figure, as it does on the carry (R34). The two rails of each pair match in drawn area, but each pair's stubs run beside the other pairs' rails, and the coupling between pairs does not match.
+The complete AND2 and XOR2 trees sit well below the bridged carry. The complete XOR3 tree sits below it too, although its schematic gives 0.002 %, so on the sum the wiring sets the figure, as it does on the carry (R34). The two rails of each pair match in drawn area, but each pair's stubs run beside the other pairs' rails, and the coupling between pairs does not match.
+
+### The AND2 before and after the tree
+
+The bridged AND2 gave way to the complete tree (R29). This table sets the bridged cell's last figures, from its energy report at commit 01aaa7c (kept as `reports/energy/bridged/kirpa_and2_1.md`) and its views at commit c028c73, beside the tree's at the same bench settings. The bench's offsets did move with the cell, since they are measured on the AND2 (`reports/offsets.md`).
+
+| figure | bridged, tt | tree, tt | bridged, ss | tree, ss |
+|---|---|---|---|---|
+| NED | 2.86 % | 0.78 % | 3.01 % | 0.81 % |
+| NSD | 0.90 % | 0.28 % | 0.96 % | 0.28 % |
+| absolute spread | 2.83 fJ | 1.11 fJ | 2.34 fJ | 0.93 fJ |
+| mean energy per evaluation | 113.3 fJ | 150.0 fJ | 89.5 fJ | 120.2 fJ |
+| NED with A late | 1.82 % | 0.80 % | 1.59 % | 0.90 % |
+| NED with B late | 4.54 % | 0.70 % | 5.11 % | 0.77 % |
+| wrong cycles under skew | 0 | 0 | 0 | 0 |
+| input ratio, A pair | 1.050 | 1.009 | 1.049 | 1.009 |
+| input ratio, B pair | 1.106 | 1.039 | 1.103 | 1.039 |
+| CLK rise to Y rise, 100 ps and 5 fF | 299 ps | TREE_Y_TT | 470 ps | TREE_Y_SS |
+| area | 46.76 um² | 53.96 um² | | |
+
+The tree meets every energy row of the AND2, with NED at about a quarter of the bridged cell's, and under skew it no longer follows the late pair. It costs a third more energy per evaluation, two more pfets and an extra top bridge, and 2 met2 pitches of width.
 
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
@@ -296,34 +329,35 @@ The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y
 
 | pair | kirpa_and2_1 | pieces | resistors | kirpa_xor2_1 | spec row |
 |---|---|---|---|---|---|
-| Y / Y_N | 0.4343 / 0.4381 fF, 1.0089 | 3 / 3 | 2 / 2 | 0.4355 / 0.4355 fF, 1.0000 | at most 1.05, worse of the two |
-| dy / dyn | 3.7691 / 3.7002 fF, 1.0186 | 10 / 10 | 11 / 11 | 4.6338 / 4.5135 fF, 1.0266 | |
-| sy / syn | 0.5470 / 2.0452 fF, 3.74 | 4 / 6 | 3 / 7 | 2.0988 / 2.2593 fF, 1.0765 | reported |
+| Y / Y_N | 0.4413 / 0.4413 fF, 1.0000 | 3 / 3 | 2 / 2 | 0.4355 / 0.4355 fF, 1.0000 | at most 1.05, worse of the two |
+| dy / dyn | 4.5947 / 4.4266 fF, 1.0380 | 10 / 10 | 11 / 11 | 4.6338 / 4.5135 fF, 1.0266 | |
+| sy / syn | 2.7541 / 2.6497 fF, 1.0394 | 5 / 9 | 5 / 9 | 2.0988 / 2.2593 fF, 1.0765 | reported |
 
 For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_carry_1.spice` at commit 9aca9ab gives CO / CO_N 2.4439 / 2.4504 fF (1.0027), dy / dyn 4.9567 / 4.9785 fF (1.0044) and sy / syn 2.4158 / 2.4740 fF (1.0241). For kirpa_sum_1 at commit da2a3c1 it gives S / S_N 0.4651 / 0.4643 fF (1.0019), dy / dyn 3.2869 / 3.2505 fF (1.0112) and sy / syn 2.4788 / 2.5578 fF (1.0319).
 
-The AND2's figures are those of `signoff sim signoff/kirpa.toml balance_and2` at commit b52d532, on the netlist extracted with wire resistance. The AND2's false top carries more devices. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
+The AND2's figures are those of `python -m kirpa.balance cells/and2 build/extracted/kirpa_and2_1.spice` at commit 76a1c46, on the netlist extracted with wire resistance. Its false top carries three network devices to the true top's one, but the true top's met1 row runs the width of the network, so the two tops carry about the same capacitance. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
 
 The bench also reports how the input pairs couple to each other (R33, R34). A rising rail charges its coupling to every rail that stays low. So for two pairs X and Y, the cycles in which they agree pay C(X, Y_N) + C(X_N, Y), and those in which they differ pay C(X, Y) + C(X_N, Y_N). For every two pairs the bench prints both terms and their difference, as `cross_a_b_agree_ff`, `cross_a_b_differ_ff` and `cross_a_b_ff` for A and B, and the largest difference as `cross_coupling_ff`. Its log names the two pairs that give it. The rows `cross_coupling_and2`, `cross_coupling_xor2`, `cross_coupling_carry` and `cross_coupling_sum` bound it at the spec's `targets.cross_coupling_max` of 0.1 fF, which costs 0.32 fJ at 1.8 V. A rail with no capacitor at all stops the bench with an error.
 
 | two pairs, agree / differ | kirpa_and2_1 | kirpa_xor2_1 | kirpa_carry_1 | kirpa_sum_1 |
 |---|---|---|---|---|
-| A and B | 0.0028 / 0.1201 fF | 0.0428 / 0.0428 fF | 0.9613 / 0.2165 fF | 0.6443 / 0.0995 fF |
+| A and B | 0.0458 / 0.0439 fF | 0.0428 / 0.0428 fF | 0.9613 / 0.2165 fF | 0.6443 / 0.0995 fF |
 | A and CI | | | 0.8963 / 0.8895 fF | 0.8672 / 0.2666 fF |
 | B and CI | | | 0.0452 / 0.4027 fF | 0.9454 / 0.4471 fF |
-| `cross_coupling_ff` | 0.1173 fF, past the bound | 0.0000 fF | 0.7448 fF from A and B, past the bound | 0.6006 fF from A and CI, past the bound |
+| `cross_coupling_ff` | 0.0019 fF | 0.0000 fF | 0.7448 fF from A and B, past the bound | 0.6006 fF from A and CI, past the bound |
 
-The bench reports the internal-node pairs beside the output and dynamic-node pairs, without a bound (R37). Each cell's `cell.toml` lists the nodes that mirror each other between the two halves as `network.node_pairs`, and a test checks the list against the cell's network. The AND2 lists none, since only its true branch has an internal node. The bench prints each node's sum, each pair's ratio as `node_n1_n3_ratio` and the worst ratio as `node_ratio`.
+The bench reports the internal-node pairs beside the output and dynamic-node pairs, without a bound (R37). Each cell's `cell.toml` lists the nodes that mirror each other between the two halves as `network.node_pairs`, and a test checks the list against the cell's network. The bench prints each node's sum, each pair's ratio as `node_n1_n3_ratio` and the worst ratio as `node_ratio`.
 
 | cell | node pair | sums | ratio |
 |---|---|---|---|
+| kirpa_and2_1 | a1 / a0 | 1.7657 / 1.7445 fF | 1.0122 |
 | kirpa_xor2_1 | n1 / n2 | 2.0876 / 2.3929 fF | 1.1462 |
 | kirpa_carry_1 | n1 / n3 | 1.5339 / 1.5343 fF | 1.0003 |
 | kirpa_carry_1 | n2 / n4 | 1.4114 / 1.3851 fF | 1.0190 |
 | kirpa_sum_1 | a1 / a0 | 1.4231 / 1.4183 fF | 1.0034 |
 | kirpa_sum_1 | x1 / x0 | 1.5163 / 1.4759 fF | 1.0274 |
 
-Both tables come from `signoff sim signoff/kirpa.toml balance_and2 balance_xor2 balance_carry balance_sum` on the layouts of commit 00d2c26, on the netlists with wire resistance.
+Both tables come from `signoff sim signoff/kirpa.toml balance_and2 balance_xor2 balance_carry balance_sum` on the layouts of commit 00d2c26, on the netlists with wire resistance, and the AND2's from `python -m kirpa.balance` at commit 76a1c46.
 
 ### Checks of the energy figures
 
@@ -353,20 +387,31 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 
 | fault | patch in `tests/faults/` | caught by |
 |---|---|---|
-| `swapped_rails` | A and A_N exchanged in schematic and layout | `logic` |
+| `swapped_rails` | A and A_N exchanged at the AND2's XMA and XMAN, in schematic and layout | `logic`, on Y at tt and ss (13 of 64 steps differ) |
 | `swapped_rails_dpdn` | the same patch | `make dpdn`, "checks failed: function" |
-| `missing_bridge` | the bridge XMBR removed from schematic and layout | not credited, since the energy spread row fails on the intact cell; NED 4.44 % at tt and 4.45 % at ss against 2.86 % and 3.01 % intact |
-| `missing_bridge_deviation` | the same patch | the deviation row (NSD 1.70 % against 0.90 % intact at tt) |
-| `missing_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
-| `long_rail` | Y's li1 lane lengthened by 1.525 um in the layout | the rail-balance row (1.41, Y 0.6305 fF against Y_N 0.4457 fF) |
+| `missing_carry_bridge` | the carry's bridge XBA1 removed from schematic and layout, which leaves n1 open whenever A and B are both low | not credited, since the carry's energy spread row fails on the intact cell. NED is 5.87 % at tt and 5.91 % at ss, against 4.73 % and 4.60 % intact |
+| `missing_carry_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
+| `long_rail` | the AND2's Y lane run on over both rails in the layout, with a bar of li1 across its end | the rail-balance row (1.43, Y 0.6341 fF against Y_N 0.4427 fF) |
 | `missing_node_precharge` | the XOR2's node precharge XP5 and XP6 removed from schematic, layout and widths | `skew_wrong_cycles_xor2` (1 wrong cycle at tt and 1 at ss) |
 | `missing_ci_bridges_dpdn` | the carry's CI bridges XBC1 and XBC2 removed from the schematic | `make dpdn`, "checks failed: connected" |
 
-The catches are those of `signoff run` at commit 04b5d43, on the netlist with wire resistance, with the input energy counted over rising rails. The `long_rail` sums come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy at commit b52d532. `missing_bridge` stands in `signoff/pending` until the spread row passes on the intact cell.
+The figures of `missing_node_precharge` and `missing_ci_bridges_dpdn` are those of `signoff run` at commit 04b5d43, on the netlist with wire resistance, with the input energy counted over rising rails. The other rows come from `signoff run signoff/kirpa.toml --only faults` on top of commit eaf8f8e, with the AND2 as the complete tree at its starting widths, which caught those two again. The `long_rail` capacitances come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy of the same tree.
 
-`make mutants` applies the 17 core mutants of the design review, and XNF2 deleted, to copies of the extracted AND2. It runs each copy at tt through the energy bench and through the CLK-to-output delay deck of `kirpa.characterise`, which the sizing loop also uses, at the centre of the Liberty grid, 100 ps input slew and the spec load. `reports/core_mutants.md` lists what catches each one and names the commit it ran at. CI does not run it.
+`missing_carry_bridge` removes XBA1 because its node n1 then floats on two of the eight vectors, where each CI bridge opens its node on one only. `missing_carry_bridge` stands in `signoff/pending` until the carry's spread row passes on the intact cell, and it runs only under `signoff run --release`, since its bench takes about 15 minutes of the two-core CI and could only confirm the pending row. The carry's deviation row fails on the intact cell too, so the patch has no entry on it.
 
-Each mutant names a schematic device, which the run finds in the extracted netlist by type, terminal nets and width. A terminal on a piece of a net (`NET__SUFFIX`, joined to `NET` by the extraction's resistors) counts as on that net, and a moved terminal goes to the new net's own node. XNF1 and XNF2 are identical, so they are paired with the two matching foot devices in file order. XNF1 deleted removes the first and XNF2 deleted the second.
+`make mutants` plants deliberate single-device bugs in copies of the extracted AND2. It runs each copy at tt through the energy bench and through the CLK-to-output delay deck of `kirpa.characterise`, which the sizing loop also uses, at the centre of the Liberty grid, 100 ps input slew and the spec load. `reports/core_mutants.md` lists what catches each one and names the commit it ran at. CI does not run it.
+
+Each file in `tests/cases/mutants/` holds one mutant and names its origin.
+
+| origin | mutants | what they do |
+|---|---|---|
+| review | 17 | the core mutants of the design review's mutation probe, all in the sense-amplifier core that the tree keeps |
+| deletion | 19 | every other device deleted, so that each device of the schematic is deleted once |
+| layout | 59 | a drain, gate or source moved to a neighbouring net of the drawn layout |
+
+A terminal's neighbouring nets are those that a misplaced contact, via or wire in `cells/and2/layout.py` would most likely join it to. A drain or source takes the nets of the contact columns on either side of its own, along its half's line of nfet or pfet contacts, the VSS tap column included. A gate takes the nets of the gate pads on either side of its own along its pad row. XP5 and XP6 reach CLK through the poly bar without a pad of their own, so their gates take their own drain and source nets. A move to the net the terminal already has is left out, and so is a drain or source moved onto its own device's other terminal, since the device then joins that net to itself as its deletion does, but for the gate load that it keeps. A test draws the cell again and checks every layout move against this rule, and it checks that every device has its deletion.
+
+Each mutant names a schematic device, which the run finds in the extracted netlist by type, terminal nets and width. A terminal on a piece of a net (`NET__SUFFIX`, joined to `NET` by the extraction's resistors) counts as on that net, and a moved terminal goes to the new net's own node. The top bridges XN5 and XN6 are identical, as are the foot devices XNF1 and XNF2, so each pair is matched with its two extracted devices in file order. Deleting one of a pair only weakens the cell, since its twin stays in parallel.
 
 | check | catches a mutant when |
 |---|---|
@@ -374,13 +419,13 @@ Each mutant names a schematic device, which the run finds in the extracted netli
 | an energy row with a bound | the row passes on the intact cell and fails on the mutant, which a stretch row never does |
 | delay | the slowest CLK-to-output rise moves more than 5 % (the arcs check's relative tolerance) from the intact cell's, or an output of the delay deck does not switch where the function check passed |
 
-The report's delay column gives each mutant's rise delay in ps and its change from the intact cell. In the run of commit 01aaa7c, at the widths of the sizing run of commit ab5919a and with the input energy counted over rising rails only, all 18 mutants were caught. The 11 that the function check catches also leave an output that does not switch in the delay deck. The energy spread row fails on the intact cell (2.86 %), so it catches none. XNF1 deleted and XNF2 deleted only weaken the cell, since the other foot device stays in parallel. The delay catches both (330.6 ps and 325.3 ps against 298.7 ps, +10.7 % and +8.9 %), and the deviation and absolute-spread rows catch XNF2 deleted as well (NSD 1.03 %, 3.07 fJ). XNF1 deleted rests on the delay alone. The run took 683 s on eight cores beside the energy benches, two benches and two delay decks at once. In the run of commit b7f4c37, before R33, the spread row caught both foot deletions too.
+The report's delay column gives each mutant's rise delay in ps and its change from the intact cell, and its column "from" gives the origin. The whole set of 95 takes about 80 minutes on eight cores, at about 50 s per mutant with two benches and two delay decks at once. A bench stops at its first wrong output, so a mutant that the function check catches takes less. Every mutant that no check catches goes on the pending list, `signoff/pending`.
 
 ## Sizing
 
 `make size CELL=kirpa_and2_1` chooses a cell's widths with scipy's differential evolution and writes them to `sizes/CELL.toml`, with the command, seed and counts in its heading. It also writes `reports/sizing/CELL.md`, which lists every candidate, and a plot of NED against energy-delay product beside it. The same command gives the same candidates, since `[sizing]` in `spec/kirpa.toml` fixes the seed, the population and the generation count, and no polishing step follows.
 
-The variables are the schematic's width parameters, on a 0.01 um grid from 0.42 um to the widest device that the slice draws, which the spec gives as `slice.nfet_width_max` (1.19 um) and `slice.pfet_width_max` (0.63 um). The `[sizing]` table of a cell's `cell.toml` names the widths that its layout source ties or orders. For the AND2, w_cross_n follows w_b, and w_a is at least w_b and w_bridge_top. Each pair's rails keep equal gate width because each width parameter sizes both rails' devices.
+The variables are the schematic's width parameters, on a 0.01 um grid from 0.42 um to the widest device that the slice draws, which the spec gives as `slice.nfet_width_max` (1.19 um) and `slice.pfet_width_max` (0.63 um). The `[sizing]` table of a cell's `cell.toml` names the widths that its layout source ties or orders. The AND2 and the XOR2 tie and order nothing, since every contact column of their networks sits at least 0.56 um from the next. Each pair's rails keep equal gate width because each width parameter sizes both rails' devices.
 
 Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench's `clock` and `offset` arrival cases at every fall offset and through a CLK-to-output delay deck, at tt and ss, fourteen decks side by side. A candidate whose network check, layout, extraction or bench fails is recorded as failed with its reason and can never be chosen.
 
@@ -389,14 +434,14 @@ Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source an
 | energy-delay product | mean energy per evaluation times the slowest CLK-to-output rise at 100 ps slew and 5 fF, at the corner where the product is larger |
 | penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio and the mean energy over their bounds, each the worst over both arrival cases, the fall sweep and both corners, as the rows take them |
 
-The run of commit ab5919a scored 112 candidates in 91 min on eight cores, two candidates at a time, each in 81 to 186 s. It started from the widths that the run of commit cf246b4 had chosen on the netlist without wire resistance, and chose them again, candidate 1 of 112. No candidate met the 2.0 % spread bound at both corners.
+The run of commit eaf8f8e sized the tree AND2. One candidate at its starting widths took 50 s with two at once, so the spec's 112 candidates would have taken about 50 minutes of the eight cores, and `--population 16 --generations 7` gave 128 within the issue's 90 minutes. The run took 71 min while other runs shared the machine, each candidate in 37 to 129 s, and none failed. 122 of the 128 met the NED, NSD, spread and input bounds at both corners (NED 0.69 to 2.17 % at tt), and 42 drew more than 150 fJ at tt. It chose candidate 122. Before its widths were adopted, the full bench ran on them at tt and ss, skew cases included, and gave no wrong cycle, as R35 asks.
 
-| candidate | widths (w_precharge to w_out_n, um) | NED tt / ss | energy tt / ss | CLK to Y rise tt / ss |
+| candidate | widths (w_precharge to w_out_n, um) | NED tt / ss | energy tt / ss | slowest CLK-to-output rise tt / ss |
 |---|---|---|---|---|
-| 1, chosen | 0.53 0.5 0.6 0.51 1.18 0.6 0.42 1.15 0.51 0.58 | 1.92 / 2.04 % | 113.0 / 89.2 fJ | 299 / 470 ps |
-| 97, next in NED | 0.57 0.45 0.6 0.51 1.17 0.6 0.42 1.04 0.44 0.58 | 1.95 / 2.09 % | 111.3 / 87.9 fJ | 314 / 496 ps |
+| 122, chosen | 0.5 0.56 0.9 0.49 0.74 0.67 0.54 1.17 0.53 0.66 | 0.78 / 0.81 % | 149.9 / 120.2 fJ | 370 / 597 ps |
+| 97, next in cost | 0.52 0.55 1.13 0.53 0.76 0.67 0.47 1.15 0.47 0.5 | 0.73 / 0.78 % | 150.1 / 120.4 fJ | 372 / 604 ps |
 
-These are the sizing run's own figures, at the input offsets of that run (240 ps at tt and 375 ps at ss). `make rebuild` then moved the offsets (`reports/offsets.md`), and the sign-off's figures above are taken at the new ones. The `clock` arrival case binds NED, and it does not depend on the rise offset, so the figures agree. NED stays above the 1.0 % at which its penalty starts and over its bound at ss, which `signoff/pending` records.
+These are the sizing run's own figures, at the bridged AND2's offsets of the spec (265 ps at tt and 405 ps at ss). `make offsets` then moved the offsets, and the energy figures above are taken at the new ones. The `clock` arrival case binds NED, and it does not depend on the rise offset, so the figures agree. The bridged AND2's run of commit ab5919a, whose report this one replaced, scored 112 candidates and found none that met 2.0 % at both corners (R29).
 
 The run of commit ff934c3 scored 112 candidates of kirpa_xor2_1 in 66 min on eight cores, two at a time, each in 57 to 86 s while other runs shared the machine. Every candidate met the NED, NSD, spread and input bounds (NED 0.64 to 1.55 %), and 55 of them drew more than 150 fJ at tt. It chose candidate 65.
 
@@ -460,7 +505,7 @@ These come from `python -m kirpa.compare --report reports/kit_comparison.md` at 
 
 ## Datasheets
 
-`make datasheets` writes `doc/datasheets/CELL.rst` and a layout picture beside it, and renders them to one PDF page in `build/datasheets/`. The page takes its pins, capacitances and CLK-to-output timing from the committed Liberty files, its energy figures from `reports/energy/CELL.md` (written by `make energy`), its size from the LEF, and its widths from the sizing report, and names each source with its run. The generator fails when the page would run past one page, and `tests/test_datasheet.py` checks every number on the committed page against its source.
+`make datasheets` writes `doc/datasheets/CELL.rst` and a layout picture beside it, and renders them to one PDF page in `build/datasheets/`. The page takes its pins, capacitances and CLK-to-output timing from the committed Liberty files, its energy figures from `reports/energy/CELL.md` (written by `make energy`), its size from the LEF, and its widths from the sizing report, and names each source with its run. A cell that replaced an earlier network keeps that network's last figures in `predecessor.toml` in its cell folder, which names their energy report and the commit of its delays and area, and the page sets them beside its own. kirpa_and2_1 does so for the bridged AND2. The generator fails when the page would run past one page, and `tests/test_datasheet.py` checks every number on the committed page against its source.
 
 ## Set up and test
 

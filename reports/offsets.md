@@ -29,14 +29,14 @@ You get these values by running `make offsets` from the repository root, with `$
 
 | Corner | Process, VDD, temp | Spec rise, fall | Measured rise | Measured fall |
 | --- | --- | --- | --- | --- |
-| tt | tt, 1.80 V, 25 C | 265 ps, 350 ps | 264.9 ps | 350.8 ps |
-| ss | ss, 1.60 V, 100 C | 405 ps, 485 ps | 402.8 ps | 482.6 ps |
-| ff | ff, 1.95 V, -40 C | 185 ps, 255 ps | 187.3 ps | 258.2 ps |
+| tt | tt, 1.80 V, 25 C | 355 ps, 210 ps | 353.7 ps | 212.1 ps |
+| ss | ss, 1.60 V, 100 C | 565 ps, 310 ps | 566.1 ps | 309.0 ps |
+| ff | ff, 1.95 V, -40 C | 245 ps, 150 ps | 242.2 ps | 151.2 ps |
 
-The slowest rise is always vector 11 on Y, through the two series network devices. The slowest fall is always vector 00 on Y_N.
+On the complete tree the slowest rise is Y_N, on vector 00 at tt and ss and on vector 10 at ff, and the slowest fall is vector 11 on Y at every corner.
 
-These values come from `python -m kirpa.offsets --check` at commit 67f1153, which `make rebuild FROM=offsets` ran, on the netlist that `signoff extract` writes with wire resistance, at the widths that the sizing run of commit ab5919a chose (the same widths as the run of commit cf246b4). The first pass of `make rebuild` found every offset more than 5 ps from the spec's, because the spec held the offsets of the netlist without wire resistance (240 and 335 ps at tt, 375 and 475 ps at ss, 165 and 240 ps at ff). Wire resistance slows the evaluation by about 25 ps at tt. The offsets took two more runs to settle within 5 ps, each with the spec set to the last run's rounded values. The fall sweep of each corner stays as the spec fixed it and still holds the new fall offset. The extracted cell is slower than its schematic, which gave 129 ps and 233 ps at tt at the starting widths in the same tool at commit 749c357, because the schematic carries no junction or wiring capacitance. The offsets move whenever the widths or the extraction change, and `tests/test_offsets.py` then fails until you renew them.
+These values come from `python -m kirpa.offsets --check` at commit 76a1c46, on the netlist that `signoff extract` writes with wire resistance, at the widths that the sizing run of commit eaf8f8e chose for the tree AND2. The first run found the bridged AND2's offsets in the spec (265 and 350 ps at tt, 405 and 485 ps at ss, 185 and 255 ps at ff), more than 5 ps from every measured value. With the spec set to that run's rounded values, the second run settled within 5 ps. The tree evaluates later than the bridged AND2, whose slowest rise was vector 11 on Y (264.9 ps at tt at commit 67f1153), and its outputs fall sooner after CLK falls than the bridged AND2's did (350.8 ps at tt). The fall sweep of each corner stays as the spec fixed it and still holds the new fall offset. The offsets move whenever the widths or the extraction change, and `tests/test_offsets.py` then fails until you renew them.
 
 ## Checks
 
-`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also checks that a missing extracted netlist, or one without the cell, stops the tool. It runs the tt deck once and compares the output stage with a second simulation. In its run with `pytest -s` at commit 158aa63, on the netlist with wire resistance, doubling the load takes the CLK to Y rise at tt from 264.9 ps to 330.7 ps, 65.8 ps more, and a bare output pfet with its gate held low takes 61.9 ps to charge one 5 fF load to VDD/2 through the 759 ohms of drain wire and 725 ohms of source wire that `kirpa.balance` solves from the extracted resistor network. The test allows 20 % between the two.
+`tests/test_offsets.py` checks the log parser on small ngspice logs in `tests/cases/offsets/`, including a failed, a missing and a garbled measure. It also checks that a missing extracted netlist, or one without the cell, stops the tool. It runs the tt deck once and compares the output stage with a second simulation. In its run with `pytest -s` at commit 76a1c46, on the netlist with wire resistance, doubling the load takes the CLK to Y rise at tt from 330.4 ps to 400.0 ps, 69.6 ps more, and a bare output pfet with its gate held low takes 59.8 ps to charge one 5 fF load to VDD/2 through the 755 ohms of drain wire and 706 ohms of source wire that `kirpa.balance` solves from the extracted resistor network. The test allows 20 % between the two.
