@@ -361,14 +361,14 @@ Both tables come from `signoff sim signoff/kirpa.toml balance_and2 balance_xor2 
 
 ### Checks of the energy figures
 
-`tests/test_energy.py` runs second simulations of the AND2 at tt with inputs falling 450 ps after CLK, in arrival case `offset`. These results come from its run with `pytest -s` at commit b7f4c37, on the netlist with wire resistance.
+`tests/test_energy.py` runs second simulations of the AND2 at tt with inputs falling 450 ps after CLK, in arrival case `offset`. These results come from its run with `pytest -s` at commit 3a21700, on the tree AND2's netlist with wire resistance.
 
 | check | result | allowed |
 |---|---|---|
-| 5 fF more on both outputs, where one output rises per cycle | every cycle gains 16.045 to 16.080 fJ against C V2 = 16.2 fJ | 10 % |
-| Y's load alone doubled | the cycles that raise Y gain 16.067 to 16.071 fJ, the others -0.005 to 0.002 fJ | 10 % |
-| supply windows shifted by half a cycle | single cycles move by up to 1.57 fJ, the sum over 16 cycles stays at 1268.075 fJ | cycles must move, the sum within 0.1 % |
-| clock term against a hand count of the clocked gate areas, overlaps and the 2.328 fF of extracted CLK wiring | 23.50 fJ measured against 25.07 fJ | 20 % |
+| 5 fF more on both outputs, where one output rises per cycle | every cycle gains 16.171 to 16.205 fJ against C V2 = 16.2 fJ | 10 % |
+| Y's load alone doubled | the cycles that raise Y gain 16.184 to 16.185 fJ, the others -0.001 to 0.001 fJ | 10 % |
+| supply windows shifted by half a cycle | single cycles move by up to 0.877 fJ, the sum over 16 cycles stays at 1743.592 fJ | cycles must move by more than 0.1 fJ, the sum within 0.1 % |
+| clock term against a hand count of the clocked gate areas, overlaps and the 2.705 fF of extracted CLK wiring | 29.34 fJ measured against 30.90 fJ | 20 % |
 | 5 fF more on CLK | the clock term of every cycle gains 16.200 fJ, the supply term 0.000 fJ | 10 % |
 
 A second simulation checks the input term. The carry's deck at tt, arrival case `clock` with inputs falling 0 ps after CLK, runs again with every rail's source moved behind two inverters (pfet 0.42 um and nfet 0.42 um, then 0.84 um and 0.58 um) on a supply of their own. Its cycles count the cell's supply, CLK and the drivers' supply, and the drivers' input sources are not counted.
