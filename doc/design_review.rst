@@ -48,9 +48,11 @@ Findings of the design review
      - ``tests/test_dpdn.py`` checks the equal-width rule on the cell and
        fails on copies without the dummy and with a wide dummy. The energy
        bench counts VDD times each input source's charge, and the
-       ``input_balance_and2`` row bounds each pair's charge ratio. It
-       fails at the starting widths (B pair 1.115 at tt) and stands in
-       the pending list for the sizing loop.
+       ``input_balance_and2`` row bounds each pair's charge ratio. The
+       bridged AND2 failed it (B pair 1.106 at tt at commit 01aaa7c). The
+       tree AND2 needs no dummy, since each A rail has one gate and each B
+       rail two, and gives 1.039 at tt and ss at commit 76a1c46, so the
+       row passes.
    * - R3
      - Sum written with ``^`` and ``!`` on single rails
      - serious
@@ -626,11 +628,15 @@ Findings of the review after the carry
        widths that give a wrong output under skew.
      - The full bench runs on a run's choice before it is adopted, and a
        candidate with a wrong cycle is passed over.
-     - The loop does not run it yet, and ``part:sizing_skew_check``
-       stands in ``signoff/pending``. For the tree AND2 the full bench ran
-       on the run's choice by hand before it was adopted and gave no wrong
-       cycle in any skew case at tt or ss. The sized XOR2 gave none at
-       commit 01aaa7c.
+     - ``kirpa.sizing`` draws its best candidate again, runs every skew
+       case at every fall offset at tt and ss, and passes over a candidate
+       with a wrong cycle for the next in cost. Its report lists each
+       candidate that the check reached. ``tests/test_sizing.py`` covers
+       both cost orders, a candidate passed over, every candidate wrong, a
+       failed skew bench and a check that gives no count. The AND2's run of
+       commit eaf8f8e came before the loop did this, so the full bench ran
+       on its choice by hand before it was adopted, and gave no wrong cycle
+       in any skew case at tt or ss.
    * - R36
      - The two-core budget is short on its own figures
      - moderate

@@ -18,7 +18,10 @@
 #                         the rows take them
 # A candidate whose network check, layout, extraction or bench fails is
 # recorded as failed with its reason and costs FAILED_COST, so that it never
-# wins.
+# wins. The cost leaves the skew cases out, so before the run adopts its
+# best candidate it draws it again and runs every skew case at every fall
+# offset and corner, and passes over a candidate with a wrong cycle for the
+# next in cost (design review R35).
 
 import argparse
 import math
@@ -115,6 +118,8 @@ class Candidate:
     edp: float = math.nan
     penalty: float = math.nan
     seconds: float = 0.0
+    skew_wrong: int | None = None
+    skew_first: str = ""
 
     @property
     def failed(self):
@@ -401,6 +406,61 @@ def bench_figures(problem, spec, program, cell_netlist, folder, corners=CORNERS)
     return figures
 
 
+def skew_wrong_cycles(problem, spec, program, cell_netlist, folder, corners=CORNERS):
+    """Run every skew case at every fall offset and corner side by side; return the wrong cycles and the first one."""
+    cell = problem.cell
+    folder = Path(folder)
+    jobs = []
+    with ThreadPoolExecutor(max_workers=2 * len(cell.pairs) * len(spec.bench.offsets[corners[0]].falls)) as pool:
+        for name in corners:
+            corner = spec.corners[name]
+            skewed = [arrival for arrival in energy.arrivals(cell, spec, name) if arrival.name not in energy.BOUNDED]
+            for arrival in skewed:
+                for number, fall in enumerate(spec.bench.offsets[name].falls, start=1):
+                    deck = energy.write_deck(cell, corner, spec, cell_netlist,
+                                             folder / name / arrival.name / f"fall{number}", fall, arrival)
+                    jobs.append(pool.submit(energy.run_deck, program, deck, spec.bench))
+
+        # Collect every deck, naming the first that failed
+        results, errors = [], []
+        for job in jobs:
+            try:
+                results.append(job.result())
+            except (energy.EnergyError, ngspice.NgspiceError, OSError) as error:
+                errors.append(str(error))
+    if errors:
+        raise CandidateError("skew bench", errors[0])
+    if not results:
+        raise CandidateError("skew bench", f"{cell.name} has no skew case")
+    first = energy.first_wrong(results)
+    return sum(result.wrong_cycles for result in results), first[0] if first else ""
+
+
+def adopt(candidates, check, report=print):
+    """Return the scored candidate of least cost whose skew cases give no wrong cycle, and those passed over.
+
+    check(candidate) sets the candidate's skew_wrong and skew_first, or
+    raises CandidateError when its skew bench cannot run.
+    """
+    passed = []
+    for candidate in sorted((each for each in candidates if not each.failed),
+                            key=lambda each: (each.cost, each.number)):
+        try:
+            check(candidate)
+        except CandidateError as error:
+            raise SizingError(f"candidate {candidate.number}: {error}") from None
+        if candidate.skew_wrong is None:
+            raise SizingError(f"candidate {candidate.number}: the skew check gave no count")
+        report(f"skew check: candidate {candidate.number}, {candidate.skew_wrong} wrong cycles"
+               + (f", first {candidate.skew_first}" if candidate.skew_first else ""))
+        if candidate.skew_wrong == 0:
+            return candidate, passed
+        passed.append(candidate)
+    if not passed:
+        raise SizingError("no candidate was scored")
+    raise SizingError(f"every scored candidate gave a wrong cycle under skew, {len(passed)} checked")
+
+
 class Loop:
     """The archive of candidates and the pool of worker folders."""
 
@@ -448,6 +508,16 @@ class Loop:
             self.folders.put(worker)
         self.report(describe(candidate))
         return candidate
+
+    def skew_check(self, candidate):
+        """Draw and extract a candidate again in a free worker folder and count its wrong cycles under skew."""
+        worker = self.folders.get()
+        try:
+            cell_netlist = worker.build(candidate.widths)
+            candidate.skew_wrong, candidate.skew_first = skew_wrong_cycles(
+                self.problem, self.spec, self.program, cell_netlist, worker.folder / "skew")
+        finally:
+            self.folders.put(worker)
 
     def map(self, function, vectors):
         """Score a generation: new widths in parallel on the workers, then every vector through scipy's function."""
@@ -513,8 +583,8 @@ def table(header, rows):
     return lines
 
 
-def report_text(problem, spec, candidates, chosen, run_line, plot_name):
-    """Return the generated sizing report."""
+def report_text(problem, spec, candidates, chosen, run_line, plot_name, passed=()):
+    """Return the generated sizing report, with the candidates that the skew check passed over."""
     name = problem.cell.name
     limits = limits_of(spec, problem.cell)
     failed = [candidate for candidate in candidates if candidate.failed]
@@ -597,6 +667,22 @@ def report_text(problem, spec, candidates, chosen, run_line, plot_name):
         lines += ["", "## Failed candidates", ""]
         lines += table(["#", "reason"], [[str(candidate.number), candidate.failure.replace("|", "/")]
                                          for candidate in failed])
+
+    # List the skew check of each candidate it reached, in cost order
+    checked = [*passed, chosen]
+    lines += [
+        "",
+        "## Skew check",
+        "",
+        "The cost leaves the skew cases out, so the run drew the best candidate again and ran every skew case of "
+        "the energy bench at every fall offset, at tt and ss, before it adopted it. A candidate with a wrong cycle "
+        "is passed over for the next in cost (design review R35).",
+        "",
+    ]
+    lines += table(["#", "cost", "wrong cycles under skew", "first wrong cycle", "state"],
+                   [[str(candidate.number), f"{candidate.cost:.2f}", str(candidate.skew_wrong),
+                     candidate.skew_first.replace("|", "/"), "chosen" if candidate is chosen else "passed over"]
+                    for candidate in checked])
     return "\n".join(lines) + "\n"
 
 
@@ -664,7 +750,7 @@ def main(argv=None):
         # Run the optimiser
         loop = Loop(problem, spec, program, work, report)
         candidates = optimise(loop, settings, start)
-        chosen = best(candidates)
+        chosen, passed = adopt(candidates, loop.skew_check, report)
         minutes = (time.monotonic() - started) / 60
         report(f"chose candidate {chosen.number} of {len(candidates)} after {minutes:.1f} min")
 
@@ -682,7 +768,7 @@ def main(argv=None):
         report_path.parent.mkdir(parents=True, exist_ok=True)
         plot_path = report_path.with_suffix(".png")
         plot(candidates, chosen, plot_path)
-        report_path.write_text(report_text(problem, spec, candidates, chosen, run_line, plot_path.name))
+        report_path.write_text(report_text(problem, spec, candidates, chosen, run_line, plot_path.name, passed))
         for path in (sizes_path, report_path, plot_path):
             report(f"wrote {netlist.shown(path)}")
     except (SizingError, spec_module.SpecError, netlist.NetlistError, ngspice.NgspiceError, records.RecordError,

@@ -476,3 +476,24 @@ def test_missing_predecessor_report_fails(tmp_path):
     (folder / "bridged.md").unlink()
     with pytest.raises(datasheet.DatasheetError, match="bridged.md: cannot read"):
         datasheet.read_predecessor(folder, dpdn.load_cell(CELL), corners_of_spec())
+
+
+@pytest.mark.parametrize("a_late, b_late", [(0.9, 0.7), (0.7, 0.9)])
+def test_worst_skew_takes_the_larger_pair(a_late, b_late):
+    cell = dpdn.load_cell(CELL)
+    report = energy.read_report(ROOT / "reports" / "energy" / f"{NAME}.md")
+    figures = {corner: dict(values) for corner, values in report.figures.items()}
+    figures["tt"]["skew_a_ned_pct"] = (a_late, 0.0, "skew_a")
+    figures["tt"]["skew_b_ned_pct"] = (b_late, 0.0, "skew_b")
+    worst = datasheet.worst_skew(replace(report, figures=figures), cell, "tt")
+    print(f"A late {a_late}, B late {b_late}: worst {worst}")
+    assert worst == max(a_late, b_late)
+
+
+def test_worst_skew_without_a_pair_fails():
+    cell = dpdn.load_cell(CELL)
+    report = energy.read_report(ROOT / "reports" / "energy" / f"{NAME}.md")
+    figures = {corner: dict(values) for corner, values in report.figures.items()}
+    del figures["ss"]["skew_b_ned_pct"]
+    with pytest.raises(datasheet.DatasheetError, match="no row skew_b_ned_pct at ss"):
+        datasheet.worst_skew(replace(report, figures=figures), cell, "ss")

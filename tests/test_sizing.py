@@ -253,6 +253,88 @@ def test_best_skips_failed_candidates_and_breaks_ties_by_number():
         sizing.best([candidate(1, 0.0, failure="extraction: no netlist")])
 
 
+# Skew check before adoption (R35)
+
+def skew_check_of(counts):
+    """Return a check that gives each candidate number its wrong-cycle count, and the numbers it checked."""
+    checked = []
+
+    def check(chosen):
+        checked.append(chosen.number)
+        chosen.skew_wrong = counts[chosen.number]
+        chosen.skew_first = f"cycle 3 of candidate {chosen.number}" if counts[chosen.number] else ""
+    return check, checked
+
+
+@pytest.mark.parametrize("costs", [(30.0, 20.0), (20.0, 30.0)])
+def test_adopt_takes_the_least_cost_without_wrong_cycles(costs):
+    candidates = [candidate(1, costs[0]), candidate(2, costs[1])]
+    check, checked = skew_check_of({1: 0, 2: 0})
+    chosen, passed = sizing.adopt(candidates, check)
+    print(f"costs {costs}: chose candidate {chosen.number}, checked {checked}")
+    assert chosen.cost == 20.0
+    assert passed == [] and checked == [chosen.number]
+
+
+@pytest.mark.parametrize("costs", [(30.0, 20.0), (20.0, 30.0)])
+def test_adopt_passes_over_a_wrong_cycle_for_the_next_in_cost(costs):
+    candidates = [candidate(1, costs[0]), candidate(2, costs[1]), candidate(3, 40.0)]
+    cheaper = 1 if costs[0] < costs[1] else 2
+    dearer = 3 - cheaper
+    check, checked = skew_check_of({cheaper: 1, dearer: 0, 3: 0})
+    chosen, passed = sizing.adopt(candidates, check)
+    print(f"costs {costs}: checked {checked}, chose {chosen.number}, passed over {[each.number for each in passed]}")
+    assert chosen.number == dearer
+    assert [each.number for each in passed] == [cheaper]
+    assert checked == [cheaper, dearer]
+
+
+def test_adopt_skips_failed_candidates():
+    candidates = [candidate(1, 0.0, failure="bench: no log"), candidate(2, 10.0)]
+    check, checked = skew_check_of({2: 0})
+    assert sizing.adopt(candidates, check)[0].number == 2
+    assert checked == [2]
+
+
+def test_adopt_fails_when_every_candidate_goes_wrong_under_skew():
+    check, _ = skew_check_of({1: 2, 2: 1})
+    with pytest.raises(sizing.SizingError, match="every scored candidate gave a wrong cycle under skew, 2 checked"):
+        sizing.adopt([candidate(1, 10.0), candidate(2, 20.0)], check)
+
+
+def test_adopt_fails_on_a_skew_bench_that_cannot_run():
+    def check(chosen):
+        raise sizing.CandidateError("skew bench", "ngspice exited with status 3")
+    with pytest.raises(sizing.SizingError, match="candidate 1: skew bench: ngspice exited with status 3"):
+        sizing.adopt([candidate(1, 10.0), candidate(2, 20.0)], check)
+
+
+def test_adopt_fails_on_a_check_that_gives_no_count():
+    with pytest.raises(sizing.SizingError, match="candidate 1: the skew check gave no count"):
+        sizing.adopt([candidate(1, 10.0)], lambda chosen: None)
+
+
+def test_adopt_without_scored_candidates_fails():
+    check, _ = skew_check_of({})
+    with pytest.raises(sizing.SizingError, match="no candidate was scored"):
+        sizing.adopt([candidate(1, 0.0, failure="extraction: no netlist")], check)
+
+
+def test_report_lists_the_skew_check(problem, spec):
+    chosen, passed = candidate(2, 20.0), candidate(1, 10.0)
+    for each, wrong in ((chosen, 0), (passed, 3)):
+        each.widths = committed_widths(problem)
+        each.figures = {corner: {"delay_ns": 0.3, "mean_fj": 140.0, "spread_fj": 1.0, "ned_pct": 0.7,
+                                 "nsd_pct": 0.3, "input_ratio": 1.02, "slew_ns": 0.1} for corner in sizing.CORNERS}
+        each.edp, each.penalty, each.skew_wrong = 42.0, 1.0, wrong
+    passed.skew_first = "cycle 5, vector A=1 A_N=0 B=0 B_N=1"
+    text = sizing.report_text(problem, spec, [passed, chosen], chosen, "a run", "plot.png", [passed])
+    section = text[text.index("## Skew check"):]
+    print(section)
+    assert "| 1 | 10.00 | 3 | cycle 5, vector A=1 A_N=0 B=0 B_N=1 | passed over |" in section
+    assert "| 2 | 20.00 | 0 |  | chosen |" in section
+
+
 # Failed candidates are recorded with their reason
 
 def committed_widths(problem):
@@ -299,6 +381,17 @@ def test_failed_layout_is_recorded(tmp_path, problem, spec):
     print(f"failure {recorded.failure}")
     assert recorded.failure.startswith("layout: ")
     assert "kirpa_and2_1: XPY is 0.7 um wide, wider than slice.pfet_width_max 0.63 um" in recorded.failure
+
+
+def test_skew_bench_that_cannot_run_is_told(tmp_path, problem, spec, stand_in_ngspice):
+    # Stand in for ngspice with a script that exits 3, on the committed extraction
+    program = stand_in_ngspice("exit 3")
+    with pytest.raises(sizing.CandidateError) as error:
+        sizing.skew_wrong_cycles(problem, spec, str(program), energy.extracted(problem.cell), tmp_path / "skew",
+                                 corners=("tt",))
+    print(error.value)
+    assert str(error.value).startswith("skew bench: ")
+    assert "ngspice exited with status 3" in str(error.value)
 
 
 # One candidate end to end at tt, as the loop runs it

@@ -257,8 +257,8 @@ The energy of a cycle is VDD times the charge of each term, and every window sta
 | `ned_pct` | (Emax - Emin) / Emax | 0.78 % | 0.81 % | 0.81 % | 0.81 % | at most 2.0 % |
 | `nsd_pct` | sigma / mean over the 16 cycles | 0.28 % | 0.28 % | 0.30 % | 0.30 % | at most 1.0 % |
 | `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 0.81 %, 0.31 % | 1.03 %, 0.35 % | 1.01 %, 0.37 % | 1.00 %, 0.37 % | reported |
-| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.039 | 1.039 | 1.012 | 1.011 | at most 1.05 |
-| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00064 % | 0.00013 % | 0.00066 % | 0.00013 % | at most 0.1 % |
+| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.039 | 1.039 | 1.011 | 1.011 | at most 1.05 |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00064 % | 0.00013 % | 0.00091 % | 0.00013 % | at most 0.1 % |
 | `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | 0 | 0 | at most 0 |
 
 Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. Every figure of this section comes from `make energy` at commit 76a1c46, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance and at the spec's offsets of that commit. The AND2 stands at the widths that the sizing run of commit eaf8f8e chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's mean energy at tt sits 0.03 fJ under its bound, because the sizing cost lets the mean energy rise to its bound before it adds a penalty. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners. The B pair sets its input ratio (the A pair gives 1.009), since each B rail has two gates and a met2 track through both halves. The XOR2's worst NED comes from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss.
@@ -267,8 +267,8 @@ Each bounded figure is the worst over both arrival cases and the fall sweep, and
 |---|---|---|---|
 | `skew_a`, A late | 0.80 / 0.90 % | 0.29 / 0.33 % | 1.14 / 1.04 fJ |
 | `skew_b`, B late | 0.70 / 0.77 % | 0.24 / 0.26 % | 0.99 / 0.93 fJ |
-| kirpa_xor2_1, `skew_a`, A late | 1.55 / 1.48 % | 0.63 / 0.59 % | 2.19 / 1.68 fJ |
-| kirpa_xor2_1, `skew_b`, B late | 0.83 / 0.84 % | 0.33 / 0.33 % | 1.23 / 0.99 fJ |
+| kirpa_xor2_1, `skew_a`, A late | 1.61 / 1.56 % | 0.65 / 0.61 % | 2.27 / 1.76 fJ |
+| kirpa_xor2_1, `skew_b`, B late | 0.83 / 0.84 % | 0.33 / 0.33 % | 1.23 / 1.00 fJ |
 
 The first two rows are the AND2's. Both trees wait for both pairs, so their skew figures stay near their bounded ones. The XOR2 with A late is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
 
@@ -276,17 +276,17 @@ kirpa_carry_1 and kirpa_sum_1 have the same rows with the spec's bounds for thre
 
 | figure | kirpa_carry_1 at tt | at ss | kirpa_sum_1 at tt | at ss | spec row |
 |---|---|---|---|---|---|
-| `mean_fj` | 217.7 fJ | 174.8 fJ | 193.1 fJ | 154.4 fJ | at most 250 fJ |
+| `mean_fj` | 217.8 fJ | 174.8 fJ | 193.1 fJ | 154.0 fJ | at most 250 fJ |
 | `spread_fj` | 10.05 fJ | 7.85 fJ | 5.92 fJ | 4.61 fJ | at most 5 fJ, open for the carry and for the sum at tt |
 | `ned_pct` | 4.73 % | 4.60 % | 3.10 % | 3.01 % | at most 2.0 %, open |
 | `nsd_pct` | 1.35 % | 1.27 % | 1.01 % | 0.99 % | at most 1.0 %, open for the carry and for the sum at tt |
 | `ned_pct_no_clock`, `nsd_pct_no_clock` | 4.96 %, 1.49 % | 4.80 %, 1.39 % | 3.73 %, 1.20 % | 3.59 %, 1.18 % | reported |
 | `input_ratio` | 1.098 | 1.098 | 1.063 | 1.063 | at most 1.05, open |
-| `numpy_difference_pct` | 0.00080 % | 0.00087 % | 0.00091 % | 0.00096 % | at most 0.1 % |
+| `numpy_difference_pct` | 0.00077 % | 0.00087 % | 0.00091 % | 0.00101 % | at most 0.1 % |
 | `skew_wrong_cycles` | 0 | 0 | 0 | 0 | at most 0 |
-| NED with A, B or CI late | 4.05, 3.95, 4.10 % | 4.02, 3.84, 3.82 % | 2.23, 2.32, 2.40 % | 2.14, 2.23, 2.31 % | reported |
-| NSD with A, B or CI late | 1.29, 1.05, 1.11 % | 1.23, 1.02, 1.02 % | 0.73, 0.76, 0.67 % | 0.72, 0.74, 0.65 % | reported |
-| Emax - Emin with A, B or CI late | 8.66, 8.43, 8.78 fJ | 6.90, 6.58, 6.56 fJ | 4.32, 4.46, 4.60 fJ | 3.33, 3.44, 3.57 fJ | reported |
+| NED with A, B or CI late | 4.08, 3.96, 4.04 % | 4.03, 3.85, 3.78 % | 2.23, 2.32, 2.39 % | 2.13, 2.20, 2.29 % | reported |
+| NSD with A, B or CI late | 1.32, 1.05, 1.09 % | 1.26, 1.02, 1.00 % | 0.73, 0.76, 0.67 % | 0.72, 0.74, 0.65 % | reported |
+| Emax - Emin with A, B or CI late | 8.72, 8.46, 8.65 fJ | 6.92, 6.60, 6.47 fJ | 4.32, 4.46, 4.60 fJ | 3.30, 3.39, 3.54 fJ | reported |
 
 The carry's worst NED, spread and input ratio come from the `clock` case with inputs falling 0 ps after CLK. The CI pair sets its input ratio (A 1.026, B 1.006 at tt). Both CI rails carry the same drawn wire, but the extraction couples CI more to the foot and CI_N more to CLK, and the pending list gives the figures. Counted over the rising rails only, its NED rose from 2.24 % at tt and 1.97 % at ss (signed sum, commit 9aca9ab), because its pairs couple unequally (R34), which the cross-coupling rows below measure.
 
@@ -318,10 +318,11 @@ The bridged AND2 gave way to the complete tree (R29). This table sets the bridge
 | wrong cycles under skew | 0 | 0 | 0 | 0 |
 | input ratio, A pair | 1.050 | 1.009 | 1.049 | 1.009 |
 | input ratio, B pair | 1.106 | 1.039 | 1.103 | 1.039 |
-| CLK rise to Y rise, 100 ps and 5 fF | 299 ps | TREE_Y_TT | 470 ps | TREE_Y_SS |
+| CLK rise to Y rise, 100 ps and 5 fF | 299 ps | 355 ps | 470 ps | 571 ps |
+| CLK rise to Y_N rise, 100 ps and 5 fF | 266 ps | 370 ps | 410 ps | 597 ps |
 | area | 46.76 um² | 53.96 um² | | |
 
-The tree meets every energy row of the AND2, with NED at about a quarter of the bridged cell's, and under skew it no longer follows the late pair. It costs a third more energy per evaluation, two more pfets and an extra top bridge, and 2 met2 pitches of width.
+The tree meets every energy row of the AND2, with NED at about a quarter of the bridged cell's, and under skew it no longer follows the late pair. It costs a third more energy per evaluation, two more pfets and a second top bridge, 2 met2 pitches of width, and 71 ps at tt on its slowest output, since Y_N now waits for the B pair too. The CLK fall to output fall, the precharge, takes 238 ps at tt against 366 ps.
 
 `kirpa.balance` sums the extracted capacitors on each net of a pair and prints the larger over the smaller sum. The bench `balance_and2` reads the same netlist and needs no corner.
 
@@ -427,14 +428,14 @@ The report's delay column gives each mutant's rise delay in ps and its change fr
 
 The variables are the schematic's width parameters, on a 0.01 um grid from 0.42 um to the widest device that the slice draws, which the spec gives as `slice.nfet_width_max` (1.19 um) and `slice.pfet_width_max` (0.63 um). The `[sizing]` table of a cell's `cell.toml` names the widths that its layout source ties or orders. The AND2 and the XOR2 tie and order nothing, since every contact column of their networks sits at least 0.56 um from the next. Each pair's rails keep equal gate width because each width parameter sizes both rails' devices.
 
-Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench's `clock` and `offset` arrival cases at every fall offset and through a CLK-to-output delay deck, at tt and ss, fourteen decks side by side. A candidate whose network check, layout, extraction or bench fails is recorded as failed with its reason and can never be chosen.
+Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source and extracted by `signoff extract` in its worker's own folder under `build/sizing/`, then run through the energy bench's `clock` and `offset` arrival cases at every fall offset and through a CLK-to-output delay deck, at tt and ss, fourteen decks side by side. A candidate whose network check, layout, extraction or bench fails is recorded as failed with its reason and can never be chosen. The cost leaves the skew cases out, so before the run adopts its best candidate it draws it again and runs every skew case at every fall offset at tt and ss. A candidate with a wrong cycle is passed over for the next in cost, and the report's section Skew check lists each candidate that the check reached (R35).
 
 | term of the cost | how it is taken |
 |---|---|
 | energy-delay product | mean energy per evaluation times the slowest CLK-to-output rise at 100 ps slew and 5 fF, at the corner where the product is larger |
 | penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio and the mean energy over their bounds, each the worst over both arrival cases, the fall sweep and both corners, as the rows take them |
 
-The run of commit eaf8f8e sized the tree AND2. One candidate at its starting widths took 50 s with two at once, so the spec's 112 candidates would have taken about 50 minutes of the eight cores, and `--population 16 --generations 7` gave 128 within the issue's 90 minutes. The run took 71 min while other runs shared the machine, each candidate in 37 to 129 s, and none failed. 122 of the 128 met the NED, NSD, spread and input bounds at both corners (NED 0.69 to 2.17 % at tt), and 42 drew more than 150 fJ at tt. It chose candidate 122. Before its widths were adopted, the full bench ran on them at tt and ss, skew cases included, and gave no wrong cycle, as R35 asks.
+The run of commit eaf8f8e sized the tree AND2. One candidate at its starting widths took 50 s with two at once, so the spec's 112 candidates would have taken about 50 minutes of the eight cores, and `--population 16 --generations 7` gave 128 within the issue's 90 minutes. The run took 71 min while other runs shared the machine, each candidate in 37 to 129 s, and none failed. 122 of the 128 met the NED, NSD, spread and input bounds at both corners (NED 0.69 to 2.17 % at tt), and 42 drew more than 150 fJ at tt. It chose candidate 122. The run came before the loop checked its choice under skew, so before the widths were adopted the full bench ran on them by hand at tt and ss, skew cases included, and gave no wrong cycle.
 
 | candidate | widths (w_precharge to w_out_n, um) | NED tt / ss | energy tt / ss | slowest CLK-to-output rise tt / ss |
 |---|---|---|---|---|
@@ -496,10 +497,10 @@ The run looks up the slowest arc of each kit cell in the kit's own Liberty table
 |---|---|---|---|---|---|
 | kirpa_xor2_1 | 53.958 um2 | 148.0 / 118.8 fJ | 0.81 % | 0.30 % | 339.5 / 533.4 ps |
 | sky130_fd_sc_hd__xor2_1 | 8.758 um2 | 18.4 / 14.7 fJ | 100 % | 70.5 % | 203.7 / 284.7 ps |
-| kirpa_and2_1 | 46.764 um2 | 113.3 / 89.5 fJ | 2.86 % | 0.90 % | 292.6 / 447.9 ps |
+| kirpa_and2_1 | 53.958 um2 | 150.0 / 120.2 fJ | 0.78 % | 0.28 % | 365.6 / 579.0 ps |
 | sky130_fd_sc_hd__and2_1 | 6.256 um2 | 9.5 / 7.5 fJ | 100 % | 116.7 % | 192.6 / 291.5 ps |
 
-These come from `python -m kirpa.compare --report reports/kit_comparison.md` at commit 9d8a8a1. A KIRPA cell draws eight to twelve times the energy of the kit cell for one operation, on six to eight times its area, and takes 1.5 to 1.9 times as long from its slowest input. In exchange its energy per operation varies by 3.01 % at most (the AND2 at ss), where the kit cell's runs from leakage alone to its full switching energy.
+These come from `python -m kirpa.compare --report reports/kit_comparison.md` at commit 31f39e5. A KIRPA cell draws eight to sixteen times the energy of the kit cell for one operation, on six to nine times its area, and takes 1.7 to 2.0 times as long from its slowest input. In exchange its energy per operation varies by 0.81 % at most, where the kit cell's runs from leakage alone to its full switching energy.
 
 `make test` runs `make compare-built`, which compares the pairs of the cells in `CELLS` and writes `build/compare/kit_comparison.md`. At commit 2ac32bb it took 37 s on two cores for the AND2 pair, and reading one kit Liberty file takes about 9 s of that. `tests/test_compare.py` checks the figures and picks with hand-made cases, and counts one switching cycle of the extracted kit AND2 against C V2 from its extracted wiring, gate areas and load.
 
