@@ -85,7 +85,7 @@ Findings of the design review
        ``missing_carry_bridge``, which removes XBA1. On a patched copy at
        commit eaf8f8e the carry's NED rose from 4.73% to 5.87% at tt and
        from 4.60% to 5.91% at ss, but its spread row fails intact, so the
-       entry stands in the pending list and runs with ``--release`` only.
+       fault stands in the pending list as ``part:missing_carry_bridge_fault`` and is planted with ``--release`` only.
    * - R5
      - Inputs fall with CLK in the bench but late in use
      - serious

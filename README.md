@@ -115,16 +115,16 @@ Drive the carry's rails low during precharge, as a KIRPA cell's outputs are. A r
 
 ### Early evaluation
 
-The carry fires CO when A and B are both high without waiting for CI, and CO_N when both are low. In the adder CI always arrives last, so the time at which current flows follows the propagate bits. `kirpa.early` measures the lead on the extracted cell. Its deck runs every ordered pair of the eight vectors once, with A and B rising with CLK and the CI pair rising the spec's rise offset after CLK (265 ps at tt, 405 ps at ss), and the spec load on both outputs.
+The carry fires CO when A and B are both high without waiting for CI, and CO_N when both are low. In the adder CI always arrives last, so the time at which current flows follows the propagate bits. `kirpa.early` measures the lead on the extracted cell. Its deck runs every ordered pair of the eight vectors once, with A and B rising with CLK and the CI pair rising the spec's rise offset after CLK (355 ps at tt, 565 ps at ss), and the spec load on both outputs.
 
 | figure | tt | ss |
 |---|---|---|
-| latest CO rise after CLK where A and B agree | 375.6 ps | 571.7 ps |
-| earliest CO rise after CLK where CI decides | 578.1 ps | 873.1 ps |
-| lead of CO | 202.5 ps | 301.4 ps |
-| lead of CO_N | 197.0 ps | 294.4 ps |
+| latest CO rise after CLK where A and B agree | 355.3 ps | 541.0 ps |
+| earliest CO rise after CLK where CI decides | 667.4 ps | 1032.0 ps |
+| lead of CO | 312.1 ps | 491.0 ps |
+| lead of CO_N | 308.2 ps | 487.7 ps |
 
-These come from `signoff sim signoff/kirpa.toml early_carry` at commit e377731, on the netlist with wire resistance. Each lead is the least over every pair of cycles, the latest early rise against the earliest rise that CI decides. The sign-off records both leads as stretch rows. A test checks the bench's CI-decided delay against a separate deck that steps only CI with A and B already standing.
+These come from the `early_carry` bench of `signoff run signoff/kirpa.toml` at commit 78b00cb, on the netlist with wire resistance. The lead grew from 202.5 ps at tt (commit e377731) because the tree AND2 moved the rise offset from 265 to 355 ps, and CI arrives that much later. Each lead is the least over every pair of cycles, the latest early rise against the earliest rise that CI decides. The sign-off records both leads as stretch rows. A test checks the bench's CI-decided delay against a separate deck that steps only CI with A and B already standing.
 
 ## kirpa_sum_1
 
@@ -388,17 +388,17 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 
 | fault | patch in `tests/faults/` | caught by |
 |---|---|---|
-| `swapped_rails` | A and A_N exchanged at the AND2's XMA and XMAN, in schematic and layout | `logic`, on Y at tt and ss (13 of 64 steps differ) |
+| `swapped_rails` | A and A_N exchanged at the AND2's XMA and XMAN, in schematic and layout | `logic`, on Y (6 of 52 steps differ at tt) |
 | `swapped_rails_dpdn` | the same patch | `make dpdn`, "checks failed: function" |
 | `missing_carry_bridge` | the carry's bridge XBA1 removed from schematic and layout, which leaves n1 open whenever A and B are both low | not credited, since the carry's energy spread row fails on the intact cell. NED is 5.87 % at tt and 5.91 % at ss, against 4.73 % and 4.60 % intact |
 | `missing_carry_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
-| `long_rail` | the AND2's Y lane run on over both rails in the layout, with a bar of li1 across its end | the rail-balance row (1.43, Y 0.6341 fF against Y_N 0.4427 fF) |
+| `long_rail` | the AND2's Y lane run on over both rails in the layout, with a bar of li1 across its end | the rail-balance row (1.413 against 1.000 intact) |
 | `missing_node_precharge` | the XOR2's node precharge XP5 and XP6 removed from schematic, layout and widths | `skew_wrong_cycles_xor2` (1 wrong cycle at tt and 1 at ss) |
 | `missing_ci_bridges_dpdn` | the carry's CI bridges XBC1 and XBC2 removed from the schematic | `make dpdn`, "checks failed: connected" |
 
-The figures of `missing_node_precharge` and `missing_ci_bridges_dpdn` are those of `signoff run` at commit 04b5d43, on the netlist with wire resistance, with the input energy counted over rising rails. The other rows come from `signoff run signoff/kirpa.toml --only faults` on top of commit eaf8f8e, with the AND2 as the complete tree at its starting widths, which caught those two again. The `long_rail` capacitances come from `signoff sim signoff/kirpa.toml balance_and2` on a patched copy of the same tree.
+The catches are those of `signoff run signoff/kirpa.toml` at commit 78b00cb, on the netlist with wire resistance, with the tree AND2 at its sized widths. The `missing_carry_bridge` figures come from `signoff sim signoff/kirpa.toml energy_carry` on a patched, extracted copy on top of commit eaf8f8e, since the entry is planted only at a release.
 
-`missing_carry_bridge` removes XBA1 because its node n1 then floats on two of the eight vectors, where each CI bridge opens its node on one only. `missing_carry_bridge` stands in `signoff/pending` until the carry's spread row passes on the intact cell, and it runs only under `signoff run --release`, since its bench takes about 15 minutes of the two-core CI and could only confirm the pending row. The carry's deviation row fails on the intact cell too, so the patch has no entry on it.
+`missing_carry_bridge` removes XBA1 because its node n1 then floats on two of the eight vectors, where each CI bridge opens its node on one only. `missing_carry_bridge` is planted only under `signoff run --release`, since its bench takes about 15 minutes of the two-core CI and could only confirm what the pending list says. An ordinary run thus has no item for it, so it stands in `signoff/pending` as `part:missing_carry_bridge_fault` until the carry's spread row passes on the intact cell. The carry's deviation row fails on the intact cell too, so the patch has no entry on it.
 
 `make mutants` plants deliberate single-device bugs in copies of the extracted AND2. It runs each copy at tt through the energy bench and through the CLK-to-output delay deck of `kirpa.characterise`, which the sizing loop also uses, at the centre of the Liberty grid, 100 ps input slew and the spec load. `reports/core_mutants.md` lists what catches each one and names the commit it ran at. CI does not run it.
 
