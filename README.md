@@ -420,7 +420,9 @@ Each mutant names a schematic device, which the run finds in the extracted netli
 | an energy row with a bound | the row passes on the intact cell and fails on the mutant, which a stretch row never does |
 | delay | the slowest CLK-to-output rise moves more than 5 % (the arcs check's relative tolerance) from the intact cell's, or an output of the delay deck does not switch where the function check passed |
 
-The report's delay column gives each mutant's rise delay in ps and its change from the intact cell, and its column "from" gives the origin. The whole set of 95 takes about 80 minutes on eight cores, at about 50 s per mutant with two benches and two delay decks at once. A bench stops at its first wrong output, so a mutant that the function check catches takes less. Every mutant that no check catches goes on the pending list, `signoff/pending`.
+The report's delay column gives each mutant's rise delay in ps and its change from the intact cell, and its column "from" gives the origin. The whole set of 95 took 60 minutes on eight cores at commit 76a1c46, with other runs sharing the machine. A bench stops at its first wrong output, so a mutant that the function check catches takes less. Every mutant that no check catches goes on the pending list, `signoff/pending`.
+
+That run caught 90 of the 95, 62 of them by the function check and the rest by the energy rows or the delay. The five survivors all touch the top bridges XN5 and XN6, which stand in parallel: either one deleted, XN5's gate on dyn or on the foot, and XN6's gate on dy. The other bridge keeps the tops joined, so the function holds, and the worst of them, XN5's gate on dyn, raises NED from 0.78 % to 1.26 %, still inside the 2.0 % bound. They stand in `signoff/pending` as `part:mutant_*` rows.
 
 ## Sizing
 
