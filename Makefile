@@ -182,7 +182,7 @@ datasheets: $(STAMP) $(GDS)
 
 # The core mutants of the design reviews, applied to copies of the extracted
 # AND2 and run through the energy bench and a CLK-to-output delay deck at tt.
-# It takes about 80 minutes on eight cores, so neither make nor make test
+# It takes about an hour on eight cores, so neither make nor make test
 # runs it.
 mutants: build/extracted/kirpa_and2_1.spice $(STAMP)
 	@start=$$(date +%s); $(PY) -m kirpa.mutants && echo "make: mutants took $$(( $$(date +%s) - start )) s"
