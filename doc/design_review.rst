@@ -634,9 +634,10 @@ Findings of the review after the carry
        candidate that the check reached. ``tests/test_sizing.py`` covers
        both cost orders, a candidate passed over, every candidate wrong, a
        failed skew bench and a check that gives no count. The AND2's run of
-       commit eaf8f8e came before the loop did this, so the full bench ran
-       on its choice by hand before it was adopted, and gave no wrong cycle
-       in any skew case at tt or ss.
+       commit eaf8f8e came before the loop did this, so ``python -m
+       kirpa.energy`` ran the full bench on its choice as a run of its own
+       before it was adopted, and gave no wrong cycle in any skew case at
+       tt or ss.
    * - R36
      - The two-core budget is short on its own figures
      - moderate

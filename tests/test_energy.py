@@ -762,10 +762,12 @@ def test_half_cycle_shift_moves_cycles_but_not_their_sum(physics):
     total, total_shifted = sum(cycle.supply for cycle in plain), sum(cycle.supply for cycle in shifted)
     print(f"largest move of a cycle {max(moves):.3f} fJ, sums {total:.3f} and {total_shifted:.3f} fJ")
 
-    # Swap the evaluation and precharge halves between cycles. The balanced
-    # tree moves its cycles by under 1 fJ, and a shift that moved nothing
-    # would leave them within the reader's rounding, far below 0.1 fJ.
-    assert max(moves) > 0.1
+    # Swap the evaluation and precharge halves between cycles. A shift that
+    # moved nothing would leave every cycle within the reader's own
+    # difference from ngspice, so ask for a hundred times that.
+    floor = result.figures["numpy_difference_pct"] / 100 * result.figures["mean_fj"]
+    print(f"reader's difference from ngspice {floor:.5f} fJ")
+    assert max(moves) > 100 * floor
     assert total_shifted == pytest.approx(total, rel=1e-3)
 
 

@@ -368,7 +368,7 @@ Both tables come from `signoff sim signoff/kirpa.toml balance_and2 balance_xor2 
 |---|---|---|
 | 5 fF more on both outputs, where one output rises per cycle | every cycle gains 16.171 to 16.205 fJ against C V2 = 16.2 fJ | 10 % |
 | Y's load alone doubled | the cycles that raise Y gain 16.184 to 16.185 fJ, the others -0.001 to 0.001 fJ | 10 % |
-| supply windows shifted by half a cycle | single cycles move by up to 0.877 fJ, the sum over 16 cycles stays at 1743.592 fJ | cycles must move by more than 0.1 fJ, the sum within 0.1 % |
+| supply windows shifted by half a cycle | single cycles move by up to 0.877 fJ, the sum over 16 cycles stays at 1743.592 fJ | cycles must move by more than a hundred times the reader's difference from ngspice (0.035 fJ), the sum within 0.1 % |
 | clock term against a hand count of the clocked gate areas, overlaps and the 2.705 fF of extracted CLK wiring | 29.34 fJ measured against 30.90 fJ | 20 % |
 | 5 fF more on CLK | the clock term of every cycle gains 16.200 fJ, the supply term 0.000 fJ | 10 % |
 
@@ -437,7 +437,7 @@ Every candidate is checked by `kirpa.dpdn`, sized, drawn by the layout source an
 | energy-delay product | mean energy per evaluation times the slowest CLK-to-output rise at 100 ps slew and 5 fF, at the corner where the product is larger |
 | penalty factor | 1 plus 10 times the summed excess of NED, NSD and the absolute spread over half their bounds and of the input ratio and the mean energy over their bounds, each the worst over both arrival cases, the fall sweep and both corners, as the rows take them |
 
-The run of commit eaf8f8e sized the tree AND2. One candidate at its starting widths took 50 s with two at once, so the spec's 112 candidates would have taken about 50 minutes of the eight cores, and `--population 16 --generations 7` gave 128 within the issue's 90 minutes. The run took 71 min while other runs shared the machine, each candidate in 37 to 129 s, and none failed. 122 of the 128 met the NED, NSD, spread and input bounds at both corners (NED 0.69 to 2.17 % at tt), and 42 drew more than 150 fJ at tt. It chose candidate 122. The run came before the loop checked its choice under skew, so before the widths were adopted the full bench ran on them by hand at tt and ss, skew cases included, and gave no wrong cycle.
+The run of commit eaf8f8e sized the tree AND2. One candidate at its starting widths took 50 s with two at once, so the spec's 112 candidates would have taken about 50 minutes of the eight cores, and `--population 16 --generations 7` gave 128 within the issue's 90 minutes. The run took 71 min while other runs shared the machine, each candidate in 37 to 129 s, and none failed. 122 of the 128 met the NED, NSD, spread and input bounds at both corners (NED 0.69 to 2.17 % at tt), and 42 drew more than 150 fJ at tt. It chose candidate 122. The run came before the loop checked its choice under skew, so before the widths were adopted `python -m kirpa.energy cells/and2` ran the full bench on them at tt and ss as a run of its own, skew cases included, and gave no wrong cycle.
 
 | candidate | widths (w_precharge to w_out_n, um) | NED tt / ss | energy tt / ss | slowest CLK-to-output rise tt / ss |
 |---|---|---|---|---|
@@ -453,11 +453,11 @@ The run of commit ff934c3 scored 112 candidates of kirpa_xor2_1 in 66 min on eig
 | 65, chosen | 0.44 0.48 0.74 0.42 0.78 0.73 0.43 1.11 0.57 0.62 | 0.82 / 0.82 % | 146.9 / 117.9 fJ | 346 / 555 ps |
 | 59, next in cost | 0.43 0.48 0.61 0.42 0.83 0.83 0.42 1.12 0.57 0.6 | 0.79 / 0.78 % | 148.8 / 119.4 fJ | 347 / 555 ps |
 
-The XOR2's widths list w_b before w_a, in the order of its schematic. A first XOR2 run at commit 1f6cbb3 had a cost that left out the energy budget. It was stopped after 62 candidates, leading with a candidate that drew 154.7 fJ at tt, and the budget joined the penalty before this run. The AND2's run predates that change, and each of its candidates drew less than 150 fJ, so its penalty stays the same.
+The XOR2's widths list w_b before w_a, in the order of its schematic. A first XOR2 run at commit 1f6cbb3 had a cost that left out the energy budget. It was stopped after 62 candidates, leading with a candidate that drew 154.7 fJ at tt, and the budget joined the penalty before this run.
 
-Both runs scored the input energy as the signed sum of every rail, which the energy bench used before R33, and their reports keep those figures. The loop now takes the bench's figures with the input energy counted over rising rails only, and the rows judge the committed widths that way, so the AND2's NED stands at 2.86 % at tt and 3.01 % at ss.
+The XOR2's run scored the input energy as the signed sum of every rail, which the energy bench used before R33, and its report keeps those figures. The AND2's run of commit eaf8f8e took the bench's figures with the input energy counted over rising rails only, as the rows do.
 
-After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`. Then you run `make rebuild FROM=offsets`, which skips the tables and views, since they do not depend on the offsets. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
+After a sizing run you rebuild the cell's views with `make rebuild`. It runs `make lib`, `make lib-ff`, `make views`, the offsets bench, `make energy` and `make datasheets` in that order. `LIB_CELLS=cells/and2` limits the tables to the sized cell, since no other cell's tables depend on its widths or on the offsets. The tree AND2's rebuild renewed its own tables alone in this way. When a measured offset lies more than 5 ps from the spec's, it stops after the offsets bench and prints the spec lines to copy into `[bench.offsets]`. Then you run `make rebuild FROM=offsets`, which skips the tables and views, since they do not depend on the offsets. Then run `make test`. CI does not run the optimiser. `tests/test_sizing.py` runs one candidate end to end at tt, and the sign-off's rows judge the committed widths.
 
 ## Kit comparison
 
