@@ -139,12 +139,13 @@ Findings of the design review
        with ``alter``, a 5 ps step, and a 2-core column in the budget.
      - ``.ci/run`` prints each stage's time, each CI-path deck's time and
        each energy bench's time per corner. The table gives a clean clone
-       of commit 04b5d43 with an empty HOME, run as ``taskset -c 0,1
+       of commit 6bc559a with an empty HOME, run as ``taskset -c 0,1
        .ci/run``, beside the plan's two-core column. It had four logic
-       cells, the carry's stack, both full-adder arrays and eight fault
-       entries, with every skew case at tt and ss, and it passed in
-       2378 s. The sign-off runs its checks side by side on the two
-       cores, so their times overlap within its 1867 s.
+       cells, the tree AND2 among them, the carry's stack, both full-adder
+       arrays and seven fault entries, six of them planted in an ordinary
+       run, with every skew case at tt and ss, and it passed in 2939 s.
+       The sign-off runs its checks side by side on the two cores, so
+       their times overlap within its 2263 s.
 
        .. list-table::
           :header-rows: 1
@@ -154,65 +155,70 @@ Findings of the design review
             - Measured
           * - set-up, build and extraction
             - 6 min
-            - 51 s
+            - 68 s
           * - CI-path tables, tt / ss, one deck per cell and corner on
               two workers
             - 12 min
-            - and2 28 / 26 s, xor2 32 / 29 s, carry 97 / 97 s, sum
-              65 / 75 s, 227 s in all
+            - and2 47 / 31 s, xor2 42 / 29 s, carry 109 / 109 s, sum
+              80 / 81 s, 267 s in all
           * - pytest
             - 5 min with the kit comparison
-            - 198 s
+            - 285 s
           * - kit comparison, ``make compare-built``
             -
-            - 32 s
+            - 53 s
           * - energy benches, tt / ss, within ``spec``
             - 27 min
-            - and2 41 / 39 s, xor2 39 / 41 s, carry 448 / 453 s, sum
-              364 / 363 s
+            - and2 60 / 53 s, xor2 48 / 51 s, carry 547 / 517 s, sum
+              318 / 330 s
           * - ``spec``, with the balance and early-evaluation benches
             -
-            - 1123 s
+            - 1458 s
           * - ``logic``
             - 8 min with ``arcs`` and the drawn checks
-            - 1264 s
+            - 1602 s
           * - ``arcs``
             -
-            - 1260 s
+            - 1586 s
           * - ``drc``, ``lvs`` and ``pex``
             -
-            - 11, 10 and 12 s
-          * - ``faults``, eight entries
+            - 17, 14 and 15 s
+          * - ``faults``, six entries planted
             - 5 min with the column bench
-            - 601 s
+            - 659 s
           * - ``signoff run`` in all
             -
-            - 1867 s
+            - 2263 s
           * - column and adder benches
             - 5 min
             - not built
           * - CI total
             - about 68 min
-            - 2378 s
+            - 2939 s
 
-       A second run at commit d8ce41d, whose changes since 04b5d43 leave
-       every deck and check that CI runs as it was, took 2698 s: 317 s to
-       build, 204 s of pytest and 2137 s of ``signoff run``, whose
-       ``spec`` took 1429 s, ``logic`` 1423 s, ``arcs`` 1431 s and
-       ``faults`` 705 s. Two runs of one CI on this machine thus differ
-       by about 12 %, and the budget keeps that margin. Against the run of
-       commit 92fe871 (3323 s), KLU in the characteriser and each data arc
-       in its slowest side state only cut the build stage from 862 s to
-       278 s. The tree carry,
-       the clock buffer and the column and adder benches are not built,
-       and ``part:ci_two_core_budget`` holds their share open. Earlier
+       Earlier runs of the same kind took 2378 s at commit 04b5d43, 2698 s
+       at d8ce41d and 2759 s at c028c73, whose changes between them left
+       every deck and check that CI runs as it was. Two runs of one CI on
+       this machine thus differ by about 12 %, and the budget keeps that
+       margin, which puts the run of commit 6bc559a at up to about 55 of
+       the 60 minutes. pytest grew by the tree AND2's mutant and layout
+       tests, and the fault that moved to the carry is planted only with
+       ``--release``, since its carry bench would add about 15 minutes.
+       Against the run of commit 92fe871 (3323 s), KLU in the characteriser
+       and each data arc in its slowest side state only cut the build
+       stage from 862 s to 278 s. The tree carry, the clock buffer and the
+       column and adder benches are not built, and
+       ``part:ci_two_core_budget`` holds their share open. Earlier
        two-core totals were 294 s at commit c3b15ef with one cell, 1075 s
        at 267b730 with two and 2865 s at f05c3d2 with three. Outside CI,
        the full tt and ss tables of the four cells, committed at d0658a1,
        took 1823 s on four workers, and the ff tables of commit 359f240
-       1419 s, the carry's ff deck of 1871 transients alone 1417 s. The AND2's sizing run of
-       commit ab5919a scored 112 candidates in 91 min on eight cores, and
-       the XOR2's of commit ff934c3 112 candidates in 66 min.
+       1419 s, the carry's ff deck of 1871 transients alone 1417 s. The
+       tree AND2's tt and ss tables took 405 s and its ff table 523 s on
+       one deck each at commit 76a1c46. The bridged AND2's sizing run of
+       commit ab5919a scored 112 candidates in 91 min on eight cores, the
+       XOR2's of commit ff934c3 112 candidates in 66 min, and the tree
+       AND2's of commit eaf8f8e 128 candidates in 71 min.
    * - R11
      - The numpy cross-check cannot catch a wrong window or sign
      - moderate
