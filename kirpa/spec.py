@@ -70,6 +70,8 @@ KEYS = {
     "slice.handoff.CI": Key("length", above=0),
     "slice.handoff.CI_N": Key("length", above=0),
     "bench.cycle": Key("time", above=0),
+    "bench.mismatch_cycle": Key("time", above=0),
+    "bench.mismatch_ripple": Key("integer", at_least=1),
     "bench.load": Key("capacitance", above=0),
     "bench.max_step": Key("time", above=0),
     "bench.ramp": Key("time", above=0),
@@ -163,6 +165,8 @@ class Offsets:
 @dataclass(frozen=True)
 class Bench:
     cycle: float
+    mismatch_cycle: float
+    mismatch_ripple: int
     load: float
     max_step: float
     ramp: float

@@ -29,6 +29,8 @@ BROKEN = [
     ("nfet_width_past_max", "slice.nfet_width_max", "lies outside devices.width_min to devices.width_max"),
     ("pfet_width_below_min", "slice.pfet_width_max", "lies outside devices.width_min to devices.width_max"),
     ("negative_cycle", "bench.cycle", "greater than 0 ns"),
+    ("mismatch_cycle_zero", "bench.mismatch_cycle", "greater than 0 ns"),
+    ("mismatch_ripple_zero", "bench.mismatch_ripple", "at least 1"),
     ("ratio_below_one", "targets.input_cap_ratio_max", "at least 1"),
     ("offsets_missing", "bench.offsets.ff.rise", "missing key"),
     ("offsets_unknown_corner", "bench.offsets.sf.rise", "unknown key"),
@@ -76,6 +78,7 @@ def test_units_convert_to_canonical():
     print(f"length {values.devices.length} um, cycle {values.bench.cycle} ns, load {values.bench.load} fF")
     assert values.devices.length == 0.15
     assert values.bench.cycle == 4.0
+    assert values.bench.mismatch_cycle == 8.0
     assert values.bench.load == 5.0
     assert values.bench.max_step == 0.005
     assert values.bench.offsets["tt"].rise == 0.15

@@ -60,6 +60,8 @@ CI_N = "5.61 um"
 # Energy and timing benches
 [bench]
 cycle = "4000 ps"
+mismatch_cycle = "8000 ps"
+mismatch_ripple = 3
 load = "0.005 pF"
 max_step = "0.005 ns"
 ramp = "50 ps"

@@ -60,6 +60,8 @@ CI_N = "5.61 um"
 # Energy and timing benches
 [bench]
 cycle = "4 ns"
+mismatch_cycle = "8 ns"
+mismatch_ripple = 3
 load = "5 fF"
 max_step = "5 ps"
 ramp = "50 ps"
