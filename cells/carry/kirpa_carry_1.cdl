@@ -55,6 +55,11 @@ XP6 n3 CLK VDD VDD sky130_fd_pr__pfet_01v8 W={w_node} L=0.15
 XP7 n2 CLK VDD VDD sky130_fd_pr__pfet_01v8 W={w_node} L=0.15
 XP8 n4 CLK VDD VDD sky130_fd_pr__pfet_01v8 W={w_node} L=0.15
 
+* top precharge, so that the cross-coupled nfets start each evaluation off,
+* with the tops at VDD and not a threshold below (design review R38)
+XP9 sy CLK VDD VDD sky130_fd_pr__pfet_01v8 W={w_top_precharge} L=0.15
+XP10 syn CLK VDD VDD sky130_fd_pr__pfet_01v8 W={w_top_precharge} L=0.15
+
 * evaluation foot, one device in each half
 XNF1 foot CLK VSS VSS sky130_fd_pr__nfet_01v8 W={w_foot} L=0.15
 XNF2 foot CLK VSS VSS sky130_fd_pr__nfet_01v8 W={w_foot} L=0.15

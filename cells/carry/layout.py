@@ -21,6 +21,11 @@ from kirpa.layout.slice import dynamic_nodes, frame, half, implants, network_top
 # same tracks, each straight up from its stub on row 3. CI and CI_N jog over
 # the bottom rail to tracks 7 and 4, as mirror images of each other. Dummy
 # met1 on CO_N and on CI makes up for the differences.
+#
+# The top precharge pfets sit in the pfet rows between the A_N track and the
+# tops' tracks, their gates on the CLK bar. Each drain runs on row 9 across
+# both tops' tracks, with a via landing's met1 over each, so that sy and syn
+# carry the same met1.
 
 WIDTH_PITCHES = 23
 
@@ -28,9 +33,10 @@ WIDTH_PITCHES = 23
 K0, K1, K2, K3, K4, K5 = 0.33, 0.89, 1.45, 3.47, 4.03, 4.71
 K6, K7, K8, K9 = 5.27, 5.83, 6.39, 7.39
 
-# Contact columns of the strip and the pfet rows
+# Contact columns of the strip, the pfet rows and the top precharge
 S0, S1, S2 = 8.03, 8.63, 9.23
 Q0, Q1, Q2, Q3 = 4.25, 4.71, 5.29, 5.75
+T0, T1 = 7.13, 7.59
 
 # Gates, midway between their contacts
 G0, G1, G2, G3, G4, G5, G6, G7, G8 = [
@@ -38,6 +44,7 @@ G0, G1, G2, G3, G4, G5, G6, G7, G8 = [
     for a, b in ((K0, K1), (K1, K2), (K2, K3), (K3, K4), (K4, K5), (K5, K6), (K6, K7), (K7, K8), (K8, K9))]
 GS0, GS1 = round((S0 + S1) / 2, 3), round((S1 + S2) / 2, 3)
 GQ0, GQ1 = round((Q0 + Q1) / 2, 3), round((Q2 + Q3) / 2, 3)
+GT = round((T0 + T1) / 2, 3)
 
 # Diffusion edges and pad rows
 NFET_BASE = 0.40
@@ -128,6 +135,7 @@ def draw_devices(canvas):
     canvas.row("p", PFET_BASE, -1, ["CO", "XPCO", "VDD", "XP1", "dy"], [K0, K1, K2])
     canvas.row("p", PFET_BASE, -1, ["VDD", "XP7", "n2"], [Q0, Q1])
     canvas.row("p", PFET_BASE, -1, ["n1", "XP5", "VDD"], [Q2, Q3])
+    canvas.row("p", PFET_BASE, -1, ["VDD", "XP9", "sy"], [T0, T1])
     canvas.row("p", PFET_BASE, -1, ["VDD", "XP3", "dy"], [S1, S2])
 
     # Upper half: the false branch
@@ -140,6 +148,7 @@ def draw_devices(canvas):
         canvas.row("p", PFET_BASE, -1, ["CO_N", "XPCON", "VDD", "XP2", "dyn"], [K0, K1, K2])
         canvas.row("p", PFET_BASE, -1, ["VDD", "XP8", "n4"], [Q0, Q1])
         canvas.row("p", PFET_BASE, -1, ["n3", "XP6", "VDD"], [Q2, Q3])
+        canvas.row("p", PFET_BASE, -1, ["VDD", "XP10", "syn"], [T0, T1])
         canvas.row("p", PFET_BASE, -1, ["VDD", "XP4", "dyn"], [S1, S2])
 
 
@@ -163,11 +172,11 @@ def draw_gates(canvas):
             canvas.gate_link(GS1, NFET_BASE, PFET_BASE)
 
             # Run the precharge gates up to the bar
-            for x in (G1, GQ0, GQ1):
+            for x in (G1, GQ0, GQ1, GT):
                 canvas.gate_link(x, PFET_BASE, middle + bar)
 
     # Join the precharge gates on the VDD line, under the rail
-    canvas.box("poly", G1 - bar, middle - bar, GQ1 + bar, middle + bar, "CLK")
+    canvas.box("poly", G1 - bar, middle - bar, GT + bar, middle + bar, "CLK")
 
     # Run the top bridges' gates through the middle to one contact under the VDD rail
     canvas.gate_link(GS0, NFET_BASE, canvas.height - NFET_BASE)
@@ -193,9 +202,9 @@ def draw_supplies(canvas, spec):
     # Sources to the VDD rail
     for upper in (False, True):
         with half(canvas, upper):
-            for x in (K1, Q0, Q3, S1):
+            for x in (K1, Q0, Q3, T0, S1):
                 canvas.box("li1", x - 0.085, 3.05, x + 0.085, middle + 0.085, "VDD")
-    for x in (K1, Q0, Q3, S1):
+    for x in (K1, Q0, Q3, T0, S1):
         canvas.mcon(x, middle, net="VDD")
 
 
@@ -342,6 +351,17 @@ def draw_nets(canvas, spec):
 
     # Network tops
     network_tops(canvas, t, K6, S0, S1, (R1, R3))
+
+    # Top precharge drains on row 9, to a via on their own track and a
+    # landing's met1 over the other top's track
+    landing_x = rule("via") / 2 + rule("m1_enclose_via_end")
+    landing_y = rule("via") / 2 + rule("m1_enclose_via")
+    for upper, top, other in ((False, "sy", "syn"), (True, "syn", "sy")):
+        with half(canvas, upper):
+            canvas.mcon(T1, R9, net=top)
+            canvas.hwire("met1", R9, T1, t["syn"], net=top)
+            canvas.via(t[top], R9, net=top)
+            canvas.square("met1", t[other], R9, landing_x, landing_y, top)
 
 
 def draw(canvas, spec):

@@ -9,7 +9,8 @@ from kirpa.layout.slice import dynamic_nodes, frame, half, implants, network_top
 # its partner. The six input rails come in through the left edge on the
 # carry's handoff rows, so the left of the cell holds one met2 track per
 # rail, the tree comes next, then the foot and the inverter, and the strip
-# (top bridge and cross-coupled nfet) with its pfet sits on the right.
+# (top bridge and cross-coupled nfet) with its pfets (top precharge and
+# cross-coupled pfet) sits on the right.
 #
 # The network row runs a1, x0, sy, x1, a1, foot from the left below and
 # a0, x0, syn, x1, a0, foot above, so x0 and x1 sit on the same columns in
@@ -24,9 +25,12 @@ from kirpa.layout.slice import dynamic_nodes, frame, half, implants, network_top
 # coupling between pairs that this leaves is not balanced yet (design
 # review R34).
 #
-# CLK reaches the foot, the precharge and the node precharge through the
-# poly bar on the VDD line, from a pad on the spine in each half, because
-# the handoff rows leave no met1 row free across the tree.
+# CLK reaches the foot, the precharge, the node precharge and the top
+# precharge through the poly bar on the VDD line, from a pad on the spine
+# in each half, because the handoff rows leave no met1 row free across the
+# tree. The top precharge pfet of each half shares the cross-coupled
+# pfet's VDD contact and takes the top bridge's column, so each bridge
+# gate ends on its own VDD pad below the pfet row.
 
 WIDTH_PITCHES = 25
 
@@ -56,6 +60,10 @@ INVERTER_PAD = round(G6 - 0.1, 3)
 # precharge drains, off the grid to clear the B pad's mcon on row 8
 R1, R2, R3, R4, R5, R6, R7, R8, R9 = 0.51, 0.85, 1.19, 1.53, 1.87, 2.21, 2.55, 2.89, 3.23
 NODE_ROW = 3.35
+
+# Bridge gate pad, between the top precharge gate's endcap above and the
+# strip pad on row 5 below, clear of both
+BRIDGE_PAD = 2.55
 
 # Taps
 TAP_LEFT, TAP_RIGHT = 10.565, 10.835
@@ -139,7 +147,7 @@ def draw_devices(canvas):
     canvas.row("p", PFET_BASE, -1, ["x0", "XP8", "VDD", "XP7", "x1"], [N0, N1, N2])
     canvas.row("p", PFET_BASE, -1, ["VDD", "XP5", "a1"], [A0, A1])
     canvas.row("p", PFET_BASE, -1, ["dy", "XP1", "VDD", "XPS", "S"], [K5, K6, K7])
-    canvas.row("p", PFET_BASE, -1, ["VDD", "XP3", "dy"], [S1, S2])
+    canvas.row("p", PFET_BASE, -1, ["sy", "XP9", "VDD", "XP3", "dy"], [S0, S1, S2])
 
     # Upper half: the false half, the same columns with the partner rails
     with canvas.mirrored():
@@ -150,11 +158,11 @@ def draw_devices(canvas):
         canvas.row("n", NFET_BASE, +1, ["sy", "XN6", "syn", "XN4", "dyn"], [S0, S1, S2])
         canvas.row("p", PFET_BASE, -1, ["VDD", "XP6", "a0"], [A0, A1])
         canvas.row("p", PFET_BASE, -1, ["dyn", "XP2", "VDD", "XPSN", "S_N"], [K5, K6, K7])
-        canvas.row("p", PFET_BASE, -1, ["VDD", "XP4", "dyn"], [S1, S2])
+        canvas.row("p", PFET_BASE, -1, ["syn", "XP10", "VDD", "XP4", "dyn"], [S0, S1, S2])
 
 
 def draw_gates(canvas, spec):
-    """Draw the gate pads, the CLK pads and bar, and the top bridges' VDD gate."""
+    """Draw the gate pads, the CLK pads and bar, and the top bridges' VDD gates."""
     middle = canvas.height / 2
     bar = rule("poly_width") / 2
     clock = track_x(spec, spec.slice.clk_track)
@@ -178,18 +186,20 @@ def draw_gates(canvas, spec):
 
             # CLK pad on the spine, and the precharge gates up to the bar
             canvas.poly_contact(clock, R9, "CLK")
-            for x in (clock, G5, GA):
+            for x in (clock, G5, GA, GS0):
                 canvas.gate_link(x, R9 if x == clock else PFET_BASE, middle + bar)
+
+            # Top bridge's gate up to its pad, joined to the strip pfet's VDD
+            # column with li1 as tall as the pad's, so that no notch stays between them
+            canvas.gate_link(GS0, NFET_BASE, BRIDGE_PAD)
+            canvas.poly_contact(GS0, BRIDGE_PAD, "VDD")
+            canvas.box("li1", GS0 - 0.085, BRIDGE_PAD - 0.175, S1 + 0.085, BRIDGE_PAD + 0.175, "VDD")
+            canvas.box("li1", S1 - 0.085, BRIDGE_PAD, S1 + 0.085, 3.05, "VDD")
         canvas.gate_link(GN0, PFET_BASE, middle + bar)
         canvas.gate_link(GN1, PFET_BASE, middle + bar)
 
     # Join the precharge gates on the VDD line, under the rail
-    canvas.box("poly", clock - bar, middle - bar, G5 + bar, middle + bar, "CLK")
-
-    # Run the top bridges' gates through the middle to one contact under the VDD rail
-    canvas.gate_link(GS0, NFET_BASE, canvas.height - NFET_BASE)
-    canvas.poly_contact(GS0, middle, "VDD")
-    canvas.box("li1", GS0 - 0.085, middle - 0.265, S1 + 0.085, middle + 0.265, "VDD")
+    canvas.box("poly", clock - bar, middle - bar, GS0 + bar, middle + bar, "CLK")
 
 
 def draw_supplies(canvas, spec):
@@ -317,6 +327,18 @@ def draw_nets(canvas, spec):
 
     # Network tops
     network_tops(canvas, t, K2, S0, S1, (R1, R3))
+
+    # Top precharge drains on row 9. Each half runs met1 as tall as a via
+    # landing from the drain to past the syn track, so that both tops carry
+    # the same met1 whichever track their via takes.
+    landing = rule("via") / 2 + rule("m1_enclose_via")
+    start = S0 - rule("mcon") / 2 - rule("m1_enclose_mcon_end")
+    reach = t["syn"] + rule("via") / 2 + rule("m1_enclose_via_end")
+    for upper, net in ((False, "sy"), (True, "syn")):
+        with half(canvas, upper):
+            canvas.mcon(S0, R9, net=net)
+            canvas.box("met1", start, R9 - landing, reach, R9 + landing, net)
+            canvas.via(t[net], R9, net=net)
 
 
 def draw(canvas, spec):
