@@ -19,9 +19,11 @@ XP4 dyn dy VDD VDD sky130_fd_pr__pfet_01v8 W={w_cross_p} L=0.15
 XN3 dy dyn sy VSS sky130_fd_pr__nfet_01v8 W={w_cross_n} L=0.15
 XN4 dyn dy syn VSS sky130_fd_pr__nfet_01v8 W={w_cross_n} L=0.15
 
-* always-on bridge between the network tops, one device in each half
-XN5 sy VDD syn VSS sky130_fd_pr__nfet_01v8 W={w_bridge_top} L=0.15
-XN6 syn VDD sy VSS sky130_fd_pr__nfet_01v8 W={w_bridge_top} L=0.15
+* always-on bridge between the network tops, one device in each half, in
+* series through the net bridge so that it joins the tops weakly enough for
+* a slow late pair to open a difference between them (design review R38)
+XN5 sy VDD bridge VSS sky130_fd_pr__nfet_01v8 W={w_bridge_top} L=0.15
+XN6 syn VDD bridge VSS sky130_fd_pr__nfet_01v8 W={w_bridge_top} L=0.15
 
 * network, bottom level: n1 -B- foot, n2 -B_N- foot
 XMB n1 B foot VSS sky130_fd_pr__nfet_01v8 W={w_b} L=0.15

@@ -20,7 +20,7 @@ WIDTH_PITCHES = 15
 K0, K1, K2, K3, K4, K5 = 0.33, 0.89, 1.45, 2.07, 2.99, 3.91
 
 # Contact columns of the strip (bridge and cross-coupled nfet) and the pfet
-# row; S0 sits on met2 track 10
+# row; the bridge rises beside S0 on met2 track 9
 S0, S1, S2 = 4.55, 5.11, 5.72
 P2, P3, P4 = 1.45, 2.01, 2.57
 
@@ -88,7 +88,7 @@ def draw_devices(canvas):
     canvas.row("n", NFET_BASE, +1,
                ["Y", "XNY", "VSS", "XNF1", "foot", "XMB", "n1", "XMAN", "sy", "XMA", "n2"],
                [K0, K1, K2, K3, K4, K5])
-    canvas.row("n", NFET_BASE, +1, ["syn", "XN5", "sy", "XN3", "dy"], [S0, S1, S2])
+    canvas.row("n", NFET_BASE, +1, ["bridge", "XN5", "sy", "XN3", "dy"], [S0, S1, S2])
     canvas.row("p", PFET_BASE, -1, ["Y", "XPY", "VDD", "XP1", "dy", "XP3", "VDD", "XP5", "n1"],
                [K0, K1, P2, P3, P4])
 
@@ -97,7 +97,7 @@ def draw_devices(canvas):
         canvas.row("n", NFET_BASE, +1,
                    ["Y_N", "XNYN", "VSS", "XNF2", "foot", "XMBN", "n2", "XMANF", "syn", "XMAF", "n1"],
                    [K0, K1, K2, K3, K4, K5])
-        canvas.row("n", NFET_BASE, +1, ["sy", "XN6", "syn", "XN4", "dyn"], [S0, S1, S2])
+        canvas.row("n", NFET_BASE, +1, ["bridge", "XN6", "syn", "XN4", "dyn"], [S0, S1, S2])
         canvas.row("p", PFET_BASE, -1, ["Y_N", "XPYN", "VDD", "XP2", "dyn", "XP4", "VDD", "XP6", "n2"],
                    [K0, K1, P2, P3, P4])
 
@@ -224,7 +224,7 @@ def draw_nets(canvas, spec):
     height = canvas.height
     clock = track_x(spec, spec.slice.clk_track)
     foot_track, n1_track, n2_track = track_x(spec, 1), track_x(spec, 4), track_x(spec, 8)
-    sy_track, syn_track = track_x(spec, 9), track_x(spec, 11)
+    bridge_track = track_x(spec, 9)
     dy_track, dyn_track = track_x(spec, 13), track_x(spec, 14)
 
     # Dynamic nodes: dy drives the upper half's gates, dyn the lower half's
@@ -276,17 +276,10 @@ def draw_nets(canvas, spec):
         canvas.hwire("met1", T9, P4, n2_track, net="n2")
         canvas.via(n2_track, T9, net="n2")
 
-    # Network top sy: its own half's columns, then the upper bridge's column
+    # Network top sy: its own half's network and strip columns
     canvas.mcon(K4, R1, net="sy")
     canvas.mcon(S1, R1, net="sy")
     canvas.hwire("met1", R1, K4, S1, net="sy")
-    canvas.via(sy_track, R1, net="sy")
-    with canvas.mirrored():
-        reach_row(canvas, S0, R3, "sy")
-        canvas.mcon(S0, R3, net="sy")
-        canvas.hwire("met1", R3, sy_track, S0, net="sy")
-        canvas.via(sy_track, R3, net="sy")
-    canvas.vwire("met2", sy_track, R1, height - R3, net="sy")
 
     # Network top syn: the mirror, one row higher where the node jogs run
     with canvas.mirrored():
@@ -294,13 +287,16 @@ def draw_nets(canvas, spec):
         canvas.mcon(K4, R2, net="syn")
         reach_row(canvas, S1, R2, "syn")
         canvas.mcon(S1, R2, net="syn")
-        canvas.hwire("met1", R2, K4, max(S1, syn_track), net="syn")
-        canvas.via(syn_track, R2, net="syn")
-    reach_row(canvas, S0, R3, "syn")
-    canvas.mcon(S0, R3, net="syn")
-    canvas.hwire("met1", R3, S0, syn_track, net="syn")
-    canvas.via(syn_track, R3, net="syn")
-    canvas.vwire("met2", syn_track, R3, height - R2, net="syn")
+        canvas.hwire("met1", R2, K4, S1, net="syn")
+
+    # Join both halves' outer bridge contacts across the VDD rail on one track
+    for upper in (False, True):
+        with half(canvas, upper):
+            reach_row(canvas, S0, R3, "bridge")
+            canvas.mcon(S0, R3, net="bridge")
+            canvas.hwire("met1", R3, S0, bridge_track, net="bridge")
+            canvas.via(bridge_track, R3, net="bridge")
+    canvas.vwire("met2", bridge_track, R3, height - R3, net="bridge")
 
 
 def draw(canvas, spec):
