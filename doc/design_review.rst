@@ -666,6 +666,14 @@ Findings of the review after the carry
        n1 and n2 gave 1.146, the carry's n1 and n3 1.000 and n2 and n4
        1.019, and the sum's a1 and a0 1.003 and x1 and x0 1.027. The
        bound stays at 1.05 until a release's rows are written out.
+   * - R38
+     - Mismatch tips the sense pair
+     - serious
+     - Tops a threshold below VDD let XN3 and XN4 decide on their offset
+       when a late pair opens.
+     - Precharge pfets on the carry's and sum's tops, series bridges in
+       the XOR2.
+     - Rows ``mismatch_and2`` to ``mismatch_adder``.
 
 Cases from the second reading
 -----------------------------
