@@ -490,7 +490,9 @@ Findings of the review after the sized AND2
        discharges in each evaluation, so they draw the same charge for
        every vector. The fault ``missing_node_precharge`` removes them,
        and the row ``skew_wrong_cycles_xor2`` caught it in the ``signoff
-       run`` of commit 9d1d448, with 1 wrong cycle at tt and 1 at ss. In a
+       run`` of commit 9d1d448, with 1 wrong cycle at tt and 1 at ss.
+       With the XOR2's top bridge in series (R38) no bounded row catches
+       it, and it stands in ``signoff/pending``. In a
        scratch run at the starting widths of commit 1f6cbb3, the extracted
        XOR2 without them gave 2 wrong cycles at tt with B late and inputs
        falling 0 ps after CLK, and NED 6.13 % in that skew case.
@@ -565,10 +567,11 @@ Findings of the review after the carry
        says CO_N.
      - CLK pfets on ``sy`` and ``syn`` for a cell whose logic check meets
        the case, with its energy rows measured before and after.
-     - The carry's logic items stand in ``signoff/pending``, and the issue
-       on the full-adder layouts adds the pfets. kirpa_sum_1, kirpa_xor2_1
-       and the tree kirpa_and2_1 pass the logic check, held inputs
-       included, so the AND2 has no pfets on ``sy`` and ``syn``.
+     - The carry's and the sum's XP9 and XP10 precharge ``sy`` and
+       ``syn`` (R38), and the carry passes the logic check at tt and ss on
+       its cells of commit 51187e8, as do the sum, kirpa_xor2_1 and the
+       tree kirpa_and2_1. The carry's mean energy rose from 217.8 to
+       234.6 fJ at tt (``reports/energy/kirpa_carry_1.md``).
    * - R31
      - The adder is still tiled from the survey carry
      - serious

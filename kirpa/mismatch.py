@@ -30,6 +30,10 @@
 #   wrong_instances     instances with a wrong cycle
 #   instances           instances in the deck
 #   cycles              measured cycles
+#   slowest_rise_ps     latest rise of an output that the vector raises,
+#                       from CLK to 50 % of VDD, over the right cycles
+# The slowest rise varies from sample to sample where the counts do not,
+# which shows that the mismatch acts.
 
 import argparse
 import os
@@ -313,20 +317,39 @@ def output_node(output, instance):
     return f"{energy.node(output)}_s{instance}"
 
 
+def measured_outputs(target, cycles, instances):
+    """Yield (instance, cycle, output) for every output of every measured cycle of every instance."""
+    for instance in range(1, instances + 1):
+        for cycle in cycles:
+            if cycle.measured:
+                for output in target.outputs:
+                    yield instance, cycle, output
+
+
 def sample_measures(target, timing, cycles, instances):
     """Return measure name -> (instance, cycle, output, time, phase) for every measured cycle and instance."""
     measures = {}
-    for instance in range(1, instances + 1):
-        for cycle in cycles:
-            if not cycle.measured:
-                continue
-            for output in target.outputs:
-                node = output_node(output, instance)
-                measures[f"o{cycle.index}_{node}"] = (instance, cycle, output, timing.evaluation_sample(cycle.index),
-                                                     "evaluation")
-                measures[f"p{cycle.index}_{node}"] = (instance, cycle, output, timing.precharge_sample(cycle.index),
-                                                     "precharge")
+    for instance, cycle, output in measured_outputs(target, cycles, instances):
+        node = output_node(output, instance)
+        measures[f"o{cycle.index}_{node}"] = (instance, cycle, output, timing.evaluation_sample(cycle.index),
+                                             "evaluation")
+        measures[f"p{cycle.index}_{node}"] = (instance, cycle, output, timing.precharge_sample(cycle.index),
+                                             "precharge")
     return measures
+
+
+def rise_measures(target, cycles, instances):
+    """Return measure name -> (instance, cycle, output) for every output that a measured cycle's vector raises."""
+    return {f"r{cycle.index}_{output_node(output, instance)}": (instance, cycle, output)
+            for instance, cycle, output in measured_outputs(target, cycles, instances)
+            if target.functions[output](cycle.vector)}
+
+
+def rise_lines(target, timing, cycles, instances, vdd):
+    """Return the control lines that time each raised output from the start of its CLK rise."""
+    return [f"meas tran {name} when v({output_node(output, instance)})={vdd / 2:g} rise=1 "
+            f"td={energy.seconds(timing.clock_middle(cycle.index) - timing.ramp / 2)}"
+            for name, (instance, cycle, output) in rise_measures(target, cycles, instances).items()]
 
 
 def instance_lines(target, instances):
@@ -371,8 +394,9 @@ def deck_text(target, corner, timing, cycles, cases, instances, cell_netlist, he
         "STEP": energy.seconds(timing.ramp / 10),
         "STOP": energy.seconds(len(cycles) * timing.cycle + timing.cycle / 2),
         "MAX_STEP": energy.seconds(MAX_STEP),
-        "MEASURES": "\n".join(f"meas tran {name} find v({output_node(output, instance)}) at={energy.seconds(at)}"
-                              for name, (instance, _, output, at, _) in measures.items()),
+        "MEASURES": "\n".join([f"meas tran {name} find v({output_node(output, instance)}) at={energy.seconds(at)}"
+                               for name, (instance, _, output, at, _) in measures.items()]
+                              + rise_lines(target, timing, cycles, instances, vdd)),
     }
     try:
         return ngspice.fill(TEMPLATE, values)
@@ -390,6 +414,43 @@ def wrong_outputs(target, measures, values, vdd, settings):
         if (wanted and level < high) or (not wanted and level > low):
             wrong.append(Wrong(instance, cycle, output, level, phase, wanted))
     return sorted(wrong, key=lambda entry: (entry.instance, entry.cycle.index))
+
+
+def optional_measures(text, names):
+    """Return measure name -> value, or None where the measure failed; fail on a missing or garbled one."""
+    values = {}
+    for name in names:
+        try:
+            values[name] = ngspice.measures(text, [name])[name]
+        except ngspice.NgspiceError as error:
+            if str(error) != f"measure {name} failed":
+                raise MismatchError(str(error)) from None
+            values[name] = None
+    return values
+
+
+def slowest_rise(target, timing, cycles, instances, rises, wrong):
+    """Return the latest rise in ps after CLK's 50 % point over the cycles without a wrong output.
+
+    A cycle without a wrong output must raise each output that its vector
+    raises after its CLK rise starts and no later than its evaluation
+    sample; rises are given in s, None where the output did not rise.
+    """
+    bad = {(entry.instance, entry.cycle.index) for entry in wrong}
+    slowest = None
+    for name, (instance, cycle, output) in rise_measures(target, cycles, instances).items():
+        if (instance, cycle.index) in bad:
+            continue
+        rise = rises[name]
+        if rise is None or not timing.clock_middle(cycle.index) - timing.ramp / 2 < rise * 1e9 <= \
+                timing.evaluation_sample(cycle.index) + 1e-6:
+            raise MismatchError(f"instance {instance}, case {cycle.case.name}, cycle {cycle.index}: {output} is high "
+                                f"at its samples but does not rise inside its evaluation")
+        delay = (rise * 1e9 - timing.clock_middle(cycle.index)) * 1000
+        slowest = delay if slowest is None else max(slowest, delay)
+    if slowest is None:
+        raise MismatchError("no cycle of any instance was right, so no rise was timed")
+    return slowest
 
 
 def figures_of(cases, cycles, instances, wrong):
@@ -513,14 +574,17 @@ def main(argv=None):
         report(f"wrote {netlist.shown(deck)}: {instances} instances, {len(cycles)} cycles of {timing.cycle:g} ns, cases "
                + ", ".join(f"{case.name} {case.edge * 1000:.4g} ps" for case in cases))
         measures = sample_measures(target, timing, cycles, instances)
-        values = parse_values(run_deck(ngspice.program(), deck), list(measures))
+        text = run_deck(ngspice.program(), deck)
+        values = parse_values(text, list(measures))
+        rises = optional_measures(text, list(rise_measures(target, cycles, instances)))
 
-        # Count the wrong cycles and print the figures
+        # Count the wrong cycles, time the right ones and print the figures
         wrong = wrong_outputs(target, measures, values, corner.vdd, bench)
         for entry in wrong:
             report(f"wrong: {entry.describe()}")
         for figure, value in figures_of(cases, cycles, instances, wrong).items():
             print(f"{figure} = {value}", flush=True)
+        print(f"slowest_rise_ps = {slowest_rise(target, timing, cycles, instances, rises, wrong):.2f}", flush=True)
     except (MismatchError, energy.EnergyError, ngspice.NgspiceError, spec_module.SpecError, dpdn.DpdnError) as error:
         print(f"mismatch: error: {error}", file=sys.stderr)
         return 1

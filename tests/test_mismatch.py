@@ -216,6 +216,7 @@ def test_deck_gives_every_instance_its_own_outputs(carry, settings):
     assert "X4 " not in text
     assert "tt_mm" in text and ".option seed=7" in text
     assert text.count("meas tran o") == 48 * 2 * 3
+    assert text.count("meas tran r") == 48 * 3
     assert ".options klu" in text and "set num_threads=1" in text
 
 
@@ -248,11 +249,11 @@ def test_failed_measure_fails(tmp_path, capsys, stand_in_ngspice):
 
 
 def run_figures(netlist, work, capsys):
-    """Run the AND2's bench at tt with seed 1 on a netlist and return its figures."""
+    """Run the AND2's bench at tt with seed 1 on a netlist and return its exit status and figures."""
     status = mismatch.main([str(AND2), "--seed", "1", "--netlist", str(netlist), "--work", str(work)])
     out = capsys.readouterr().out
-    assert status == 0
-    return {name: int(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+    return status, {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines()
+                                                             if " = " in line)}
 
 
 def test_swapped_outputs_turn_every_right_cycle_wrong(tmp_path, capsys):
@@ -266,10 +267,83 @@ def test_swapped_outputs_turn_every_right_cycle_wrong(tmp_path, capsys):
     assert swapped != header
     copy = tmp_path / "kirpa_and2_1.spice"
     copy.write_text(text.replace(header, swapped))
-    intact = run_figures(netlist, tmp_path / "intact", capsys)
-    planted = run_figures(copy, tmp_path / "swapped", capsys)
+    status, intact = run_figures(netlist, tmp_path / "intact", capsys)
+    assert status == 0
+    assert 0 < intact["slowest_rise_ps"] < 4000
 
-    # Every output settles in this deck, so each cycle is right in exactly one of the two runs
+    # Every output settles in this deck, so each cycle is right in exactly one of the two runs. The
+    # swapped copy exits with an error when no cycle is right, after it has printed the counts.
+    status, planted = run_figures(copy, tmp_path / "swapped", capsys)
     assert intact["cycles"] == planted["cycles"] == 16
     assert intact["wrong_cycles"] + planted["wrong_cycles"] == 16
     assert planted["wrong_cycles"] >= 8
+    assert status == (1 if planted["wrong_cycles"] == 16 else 0)
+
+
+def timed_carry(settings, carry):
+    """Return the carry's target, timing and cycles with two instances."""
+    cases = mismatch.cell_cases(carry, 0.2, 0.8)
+    target = mismatch.cell_target(carry, 5.0)
+    return target, mismatch.timing_of(settings, "tt", cases, 3), mismatch.schedule(target, cases, 2)
+
+
+def rises_at(target, timing, cycles, delay_ps, late=None):
+    """Return every rise measure at delay_ps after its CLK, and late (name, delay) in place of one."""
+    rises = {name: (timing.clock_middle(cycle.index) * 1000 + delay_ps) * 1e-12
+             for name, (_, cycle, _) in mismatch.rise_measures(target, cycles, 2).items()}
+    if late:
+        name, delay = late
+        cycle = mismatch.rise_measures(target, cycles, 2)[name][1]
+        rises[name] = None if delay is None else (timing.clock_middle(cycle.index) * 1000 + delay) * 1e-12
+    return rises
+
+
+@pytest.mark.parametrize("first, second", [(300.0, 450.0), (450.0, 300.0)])
+def test_slowest_rise_takes_the_latest(carry, settings, first, second):
+    target, timing, cycles = timed_carry(settings, carry)
+    names = list(mismatch.rise_measures(target, cycles, 2))
+    assert len(names) == 48 * 2
+    rises = rises_at(target, timing, cycles, 200.0)
+    for name, delay in ((names[3], first), (names[70], second)):
+        cycle = mismatch.rise_measures(target, cycles, 2)[name][1]
+        rises[name] = (timing.clock_middle(cycle.index) * 1000 + delay) * 1e-12
+    assert mismatch.slowest_rise(target, timing, cycles, 2, rises, []) == pytest.approx(450.0)
+
+
+def test_slowest_rise_leaves_out_wrong_cycles_and_fails_on_a_missing_rise(carry, settings):
+    target, timing, cycles = timed_carry(settings, carry)
+    name = next(iter(mismatch.rise_measures(target, cycles, 2)))
+    instance, cycle, output = mismatch.rise_measures(target, cycles, 2)[name]
+    rises = rises_at(target, timing, cycles, 200.0, late=(name, None))
+    with pytest.raises(mismatch.MismatchError, match="does not rise inside its evaluation"):
+        mismatch.slowest_rise(target, timing, cycles, 2, rises, [])
+    wrong = [mismatch.Wrong(instance, cycle, output, 0.0, "evaluation", True)]
+    assert mismatch.slowest_rise(target, timing, cycles, 2, rises, wrong) == pytest.approx(200.0)
+
+
+def test_rise_just_past_the_sample_fails_and_just_before_passes(carry, settings):
+    target, timing, cycles = timed_carry(settings, carry)
+    name = next(iter(mismatch.rise_measures(target, cycles, 2)))
+    room = (timing.cycle / 2 - timing.ramp / 2 - timing.sample_before) * 1000
+    rises = rises_at(target, timing, cycles, 200.0, late=(name, room - 1.0))
+    assert mismatch.slowest_rise(target, timing, cycles, 2, rises, []) == pytest.approx(room - 1.0)
+    rises = rises_at(target, timing, cycles, 200.0, late=(name, room + 1.0))
+    with pytest.raises(mismatch.MismatchError, match="does not rise inside its evaluation"):
+        mismatch.slowest_rise(target, timing, cycles, 2, rises, [])
+
+
+def test_every_cycle_wrong_leaves_no_rise(carry, settings):
+    target, timing, cycles = timed_carry(settings, carry)
+    wrong = [mismatch.Wrong(instance, cycle, output, 0.0, "evaluation", True)
+             for instance, cycle, output in mismatch.rise_measures(target, cycles, 2).values()]
+    with pytest.raises(mismatch.MismatchError, match="no cycle of any instance was right"):
+        mismatch.slowest_rise(target, timing, cycles, 2, {}, wrong)
+
+
+def test_optional_measures_take_a_failed_rise_as_none():
+    text = "r5_co_s1            =  3.1e-08\nr6_co_s1 = failed\nr7_co_s1 = 3.x\n"
+    assert mismatch.optional_measures(text, ["r5_co_s1", "r6_co_s1"]) == {"r5_co_s1": 3.1e-08, "r6_co_s1": None}
+    with pytest.raises(mismatch.MismatchError, match="garbled"):
+        mismatch.optional_measures(text, ["r7_co_s1"])
+    with pytest.raises(mismatch.MismatchError, match="missing"):
+        mismatch.optional_measures(text, ["r8_co_s1"])

@@ -74,9 +74,11 @@ The XOR2 works as the AND2 does, with the same precharge, cross-coupled and outp
 | XMANF, XMAF | the false top syn to n2 and n1 | A_N, A |
 | XP5, XP6 | n1 and n2 to VDD while CLK is low | CLK |
 
+Its top bridge runs in series, sy through XN5 to the net bridge and on through XN6 to syn, one device in each half. That joins the tops with a quarter of the conductance of the AND2's parallel pair, so that a late pair rising slowly opens a difference between the tops before the sense pair acts (R38, under Mismatch).
+
 The two pfets XP5 and XP6 charge both internal nodes in every precharge, whenever the inputs fall. Without them a node that no input joined to a top during precharge starts the evaluation low, and its charge sharing can tip the sense pair before the late pair arrives (design review, R26 and R27). Since exactly one node discharges in every evaluation, they draw the same charge whatever the data.
 
-The cell is 6.9 um wide (15 met2 pitches). Each half holds the same network row, so both A rails sit on met2 tracks of their own (5 and 7) and rise straight from the lower pad to the upper one, while n1 and n2 swap columns between the halves and jog once in the upper half. The CLK spine and the VSS strap sit on the AND2's tracks 2 and 0, and the VDD strap on its track 12, so the two cells stack in one column. dy and dyn cross on tracks 13 and 14 beside the VDD strap.
+The cell is 6.9 um wide (15 met2 pitches). Each half holds the same network row, so both A rails sit on met2 tracks of their own (5 and 7) and rise straight from the lower pad to the upper one, while n1 and n2 swap columns between the halves and jog once in the upper half. The CLK spine and the VSS strap sit on the AND2's tracks 2 and 0, and the VDD strap on its track 12, so the two cells stack in one column. dy and dyn cross on tracks 13 and 14 beside the VDD strap. The bridge contacts of the two halves join across the VDD rail on track 9, and each top stays in its own half on met1.
 
 ## kirpa_carry_1
 
@@ -102,6 +104,7 @@ The full-adder carry works as the AND2 does, with the same precharge, cross-coup
 | XBA1, XBC1 | n1 and n2 to the foot | A_N, CI_N |
 | XBA2, XBC2 | n3 and n4 to the foot | A, CI |
 | XP5, XP6, XP7, XP8 | n1, n3, n2 and n4 to VDD while CLK is low | CLK |
+| XP9, XP10 | the tops sy and syn to VDD while CLK is low | CLK |
 
 The survey's form leaves an internal node open whenever its own branch is off, for example n1 when A and B are both low. The four bridges join each such node to the foot through a rail of the other branch, so every internal node reaches a top on every vector, through one branch or the other. They add no path from a top to the foot, and each rail of a pair gets one bridge gate, so both rails carry the same summed gate width without dummies. `python -m kirpa.dpdn cells/carry` passes on all 27 states.
 
@@ -111,7 +114,7 @@ The cell is 10.58 um wide (23 met2 pitches). The inverter and the foot sit on th
 
 The ripple pair follows the floorplan (R1). CI and CI_N enter at the bottom edge on met2 tracks 6 and 5, and CO and CO_N leave at the top edge on the same tracks, so a carry stacked on a carry joins CO to CI by abutment. CO and CO_N each rise straight from a stub on the third met1 row to the top edge, across both halves. CI and CI_N jog over the bottom rail, as mirror images, to their own tracks 7 and 4, whose other neighbours (tracks 8 and 3) stay empty. The spec holds the ripple tracks and the handoff rows (`ripple_true_track`, `ripple_false_track` and `[slice.handoff]`), and the layout source refuses a spec that moves them.
 
-Drive the carry's rails low during precharge, as a KIRPA cell's outputs are. A rail held high through a whole precharge into the next evaluation can tip the carry the wrong way. The sign-off's `logic` check found one such sequence at tt: B and CI_N held high across the precharge, B lowered and then A_N raised, where the carry gave CO instead of CO_N. The node precharge lifts n4 to VDD while the tops reach only about 1.1 V, so the held CI_N keeps syn and dyn up while dy droops into sy. The case stands in `signoff/pending`, with the remedy that a scratch run confirmed, two pfets that precharge sy and syn to VDD.
+XP9 and XP10 charge both network tops to VDD in every precharge, so the cross-coupled nfets XN3 and XN4 start each evaluation off and act only once a top has fallen by a threshold. Without them the tops reach only about VDD minus a threshold through XN3 and XN4, and the sense pair can decide on its own offset while a late pair opens its path (R38, under Mismatch).
 
 ### Early evaluation
 
@@ -149,10 +152,11 @@ The full-adder sum works as the AND2 does, with the same precharge, cross-couple
 | XMC1, XMCN1 | the true top sy to x0 and x1 | CI, CI_N |
 | XMC2, XMCN2 | the false top syn to x1 and x0 | CI, CI_N |
 | XP5, XP6, XP7, XP8 | a1, a0, x1 and x0 to VDD while CLK is low | CLK |
+| XP9, XP10 | the tops sy and syn to VDD while CLK is low | CLK |
 
 x1 is low in evaluation when A and B differ, and x0 when they agree. Every path from a top to the foot crosses one device of each pair, and each rail gates the same summed width, one A device or two B or CI devices. `python -m kirpa.dpdn cells/sum` passes on all 27 states.
 
-The four pfets on CLK charge every internal node in every precharge, whenever the inputs fall (R27). Exactly one a node and one x node discharge in each evaluation, so they draw the same charge for every vector. The sized schematic at its starting widths went through the energy bench at tt and ss in every arrival case, with and without them, on the CDL of commit da2a3c1. That bench still summed the signed charge of every input rail, as it did before R33.
+XP9 and XP10 charge the tops to VDD, as in the carry (R38). The four pfets XP5 to XP8 charge every internal node in every precharge, whenever the inputs fall (R27). Exactly one a node and one x node discharge in each evaluation, so they draw the same charge for every vector. The sized schematic at its starting widths went through the energy bench at tt and ss in every arrival case, with and without them, on the CDL of commit da2a3c1. That bench still summed the signed charge of every input rail, as it did before R33.
 
 | schematic at starting widths | with XP5 to XP8 | without |
 |---|---|---|
@@ -164,7 +168,7 @@ The four pfets on CLK charge every internal node in every precharge, whenever th
 
 The schematic has no wiring, so these figures show what the network alone does. At these widths the bare tree gave no wrong output, unlike the tree over the AND2's sized core that the design review studied, but the node precharge removes its data dependence under skew, at a cost of 22 to 41 fJ per cycle at tt.
 
-The sign-off's `logic` check, which also holds rails through a precharge into the next evaluation, passes the sum at tt and ss in the `signoff run` of commit b82db81, unlike the carry (R30).
+The sign-off's `logic` check, which also holds rails through a precharge into the next evaluation, passes the carry and the sum at tt and ss in the `signoff run` on the cells of commit 51187e8. The carry failed one such sequence before its tops were precharged to VDD (R30).
 
 The cell is 11.5 um wide (25 met2 pitches). It takes its six input rails from the carry through its left edge, on the carry's handoff rows, so the two abut with no wire between them. The left of the cell holds one met2 track per rail (tracks 1 and 3 to 7), then come the tree, the foot and the inverter, and the strip with its pfet on the right. x0 and x1 sit on the same columns in both halves and rise on straight met2, and their precharge pfets sit in the lower half. Each B and CI rail gates one device in each half, and each A rail one device in the other half, which a stub from its track reaches. Both rails of every pair carry the same drawn li1, met1 and met2 area, and a test checks it. The coupling between pairs is not balanced yet (R34). CLK reaches the foot and all precharge gates through the poly bar on the VDD line from a pad on the spine in each half, since the handoff rows leave no met1 row free across the tree. The CLK spine and the VSS strap sit on the carry's tracks 2 and 0. The VDD strap sits on track 16, because x1 rises on the carry's track 12, so a column of sums shares its own VDD strap.
 
@@ -252,54 +256,54 @@ The energy of a cycle is VDD times the charge of each term, and every window sta
 
 | figure | meaning | kirpa_and2_1 at tt | at ss | kirpa_xor2_1 at tt | at ss | spec row |
 |---|---|---|---|---|---|---|
-| `mean_fj` | mean energy per cycle | 150.0 fJ | 120.2 fJ | 148.0 fJ | 118.8 fJ | at most 150 fJ |
-| `spread_fj` | Emax - Emin | 1.11 fJ | 0.93 fJ | 1.20 fJ | 0.96 fJ | at most 3 fJ |
-| `ned_pct` | (Emax - Emin) / Emax | 0.78 % | 0.81 % | 0.81 % | 0.81 % | at most 2.0 % |
-| `nsd_pct` | sigma / mean over the 16 cycles | 0.28 % | 0.28 % | 0.30 % | 0.30 % | at most 1.0 % |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 0.81 %, 0.31 % | 1.03 %, 0.35 % | 1.01 %, 0.37 % | 1.00 %, 0.37 % | reported |
-| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.039 | 1.039 | 1.011 | 1.011 | at most 1.05 |
-| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00064 % | 0.00013 % | 0.00091 % | 0.00013 % | at most 0.1 % |
+| `mean_fj` | mean energy per cycle | 150.0 fJ | 120.2 fJ | 146.7 fJ | 117.7 fJ | at most 150 fJ |
+| `spread_fj` | Emax - Emin | 1.11 fJ | 0.93 fJ | 1.29 fJ | 1.02 fJ | at most 3 fJ |
+| `ned_pct` | (Emax - Emin) / Emax | 0.78 % | 0.81 % | 0.88 % | 0.87 % | at most 2.0 % |
+| `nsd_pct` | sigma / mean over the 16 cycles | 0.28 % | 0.28 % | 0.36 % | 0.35 % | at most 1.0 % |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | the same without the clock term | 0.81 %, 0.31 % | 1.03 %, 0.35 % | 1.09 %, 0.45 % | 1.07 %, 0.44 % | reported |
+| `input_ratio` | larger over smaller mean charge of the two rails of a pair, worst pair | 1.039 | 1.039 | 1.012 | 1.011 | at most 1.05 |
+| `numpy_difference_pct` | largest difference of any term of any cycle between numpy and ngspice, in % of the cycle's energy | 0.00064 % | 0.00013 % | 0.00058 % | 0.00012 % | at most 0.1 % |
 | `skew_wrong_cycles` | cycles with a wrong output over both skew cases and the fall sweep | 0 | 0 | 0 | 0 | at most 0 |
 
-Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. Every figure of this section comes from `make energy` at commit 76a1c46, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance and at the spec's offsets of that commit. The AND2 stands at the widths that the sizing run of commit eaf8f8e chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's mean energy at tt sits 0.03 fJ under its bound, because the sizing cost lets the mean energy rise to its bound before it adds a penalty. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners. The B pair sets its input ratio (the A pair gives 1.009), since each B rail has two gates and a met2 track through both halves. The XOR2's worst NED comes from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss.
+Each bounded figure is the worst over both arrival cases and the fall sweep, and the bench also prints every figure of each case and fall offset. The AND2's figures come from `make energy` at commit 76a1c46, and those of the other cells from `python -m kirpa.energy cells/CELL --report reports/energy/CELL.md` at commit 51187e8, which wrote `reports/energy/CELL.md`, on the netlists with wire resistance and at the spec's offsets, the same at both commits. The AND2 stands at the widths that the sizing run of commit eaf8f8e chose, and the XOR2 at those of the sizing run of commit ff934c3. The AND2's mean energy at tt sits 0.03 fJ under its bound, because the sizing cost lets the mean energy rise to its bound before it adds a penalty. The AND2's worst NED comes from the `clock` case with inputs falling 0 ps after CLK at both corners. The B pair sets its input ratio (the A pair gives 1.009), since each B rail has two gates and a met2 track through both halves. The XOR2's worst NED comes from the `clock` case with inputs falling 900 ps after CLK at tt and 1300 ps at ss.
 
 | skew case | NED tt / ss | NSD tt / ss | Emax - Emin tt / ss |
 |---|---|---|---|
 | `skew_a`, A late | 0.80 / 0.90 % | 0.29 / 0.33 % | 1.14 / 1.04 fJ |
 | `skew_b`, B late | 0.70 / 0.77 % | 0.24 / 0.26 % | 0.99 / 0.93 fJ |
-| kirpa_xor2_1, `skew_a`, A late | 1.61 / 1.56 % | 0.65 / 0.61 % | 2.27 / 1.76 fJ |
-| kirpa_xor2_1, `skew_b`, B late | 0.83 / 0.84 % | 0.33 / 0.33 % | 1.23 / 1.00 fJ |
+| kirpa_xor2_1, `skew_a`, A late | 0.75 / 0.75 % | 0.31 / 0.28 % | 1.04 / 0.83 fJ |
+| kirpa_xor2_1, `skew_b`, B late | 0.87 / 0.83 % | 0.37 / 0.35 % | 1.27 / 0.98 fJ |
 
-The first two rows are the AND2's. Both trees wait for both pairs, so their skew figures stay near their bounded ones. The XOR2 with A late is worst with inputs falling 0 ps after CLK, and with B late at the longest fall offset.
+The first two rows are the AND2's. Both trees wait for both pairs, so their skew figures stay near their bounded ones. The XOR2 with A late is worst with inputs falling 0 ps after CLK, and with B late with inputs falling 450 ps after CLK at tt and 650 ps at ss.
 
-kirpa_carry_1 and kirpa_sum_1 have the same rows with the spec's bounds for three pairs (at most 250 fJ mean energy and 5 fJ absolute spread), at their starting widths.
+kirpa_carry_1 and kirpa_sum_1 have the same rows with the spec's bounds for three pairs (at most 250 fJ mean energy and 5 fJ absolute spread), at their starting widths with the top precharge pfets XP9 and XP10.
 
 | figure | kirpa_carry_1 at tt | at ss | kirpa_sum_1 at tt | at ss | spec row |
 |---|---|---|---|---|---|
-| `mean_fj` | 217.8 fJ | 174.8 fJ | 193.1 fJ | 154.0 fJ | at most 250 fJ |
-| `spread_fj` | 10.05 fJ | 7.85 fJ | 5.92 fJ | 4.61 fJ | at most 5 fJ, open for the carry and for the sum at tt |
-| `ned_pct` | 4.73 % | 4.60 % | 3.10 % | 3.01 % | at most 2.0 %, open |
-| `nsd_pct` | 1.35 % | 1.27 % | 1.01 % | 0.99 % | at most 1.0 %, open for the carry and for the sum at tt |
-| `ned_pct_no_clock`, `nsd_pct_no_clock` | 4.96 %, 1.49 % | 4.80 %, 1.39 % | 3.73 %, 1.20 % | 3.59 %, 1.18 % | reported |
-| `input_ratio` | 1.098 | 1.098 | 1.063 | 1.063 | at most 1.05, open |
-| `numpy_difference_pct` | 0.00077 % | 0.00087 % | 0.00091 % | 0.00101 % | at most 0.1 % |
+| `mean_fj` | 234.6 fJ | 189.6 fJ | 210.8 fJ | 168.6 fJ | at most 250 fJ |
+| `spread_fj` | 10.34 fJ | 8.17 fJ | 6.19 fJ | 4.84 fJ | at most 5 fJ, open for the carry and for the sum at tt |
+| `ned_pct` | 4.47 % | 4.36 % | 3.00 % | 2.89 % | at most 2.0 %, open |
+| `nsd_pct` | 1.21 % | 1.17 % | 0.95 % | 0.93 % | at most 1.0 %, open for the carry |
+| `ned_pct_no_clock`, `nsd_pct_no_clock` | 4.75 %, 1.36 % | 4.61 %, 1.31 % | 3.65 %, 1.15 % | 3.49 %, 1.12 % | reported |
+| `input_ratio` | 1.097 | 1.098 | 1.063 | 1.063 | at most 1.05, open |
+| `numpy_difference_pct` | 0.00074 % | 0.00081 % | 0.00086 % | 0.00091 % | at most 0.1 % |
 | `skew_wrong_cycles` | 0 | 0 | 0 | 0 | at most 0 |
-| NED with A, B or CI late | 4.08, 3.96, 4.04 % | 4.03, 3.85, 3.78 % | 2.23, 2.32, 2.39 % | 2.13, 2.20, 2.29 % | reported |
-| NSD with A, B or CI late | 1.32, 1.05, 1.09 % | 1.26, 1.02, 1.00 % | 0.73, 0.76, 0.67 % | 0.72, 0.74, 0.65 % | reported |
-| Emax - Emin with A, B or CI late | 8.72, 8.46, 8.65 fJ | 6.92, 6.60, 6.47 fJ | 4.32, 4.46, 4.60 fJ | 3.30, 3.39, 3.54 fJ | reported |
+| NED with A, B or CI late | 4.34, 3.71, 3.35 % | 4.17, 3.61, 3.28 % | 2.21, 2.28, 2.36 % | 2.07, 2.11, 2.23 % | reported |
+| NSD with A, B or CI late | 1.28, 1.05, 0.91 % | 1.21, 1.00, 0.88 % | 0.70, 0.73, 0.68 % | 0.69, 0.71, 0.65 % | reported |
+| Emax - Emin with A, B or CI late | 10.14, 8.62, 7.76 fJ | 7.85, 6.78, 6.14 fJ | 4.66, 4.75, 4.92 fJ | 3.51, 3.54, 3.75 fJ | reported |
 
-The carry's worst NED, spread and input ratio come from the `clock` case with inputs falling 0 ps after CLK. The CI pair sets its input ratio (A 1.026, B 1.006 at tt). Both CI rails carry the same drawn wire, but the extraction couples CI more to the foot and CI_N more to CLK, and the pending list gives the figures. Counted over the rising rails only, its NED rose from 2.24 % at tt and 1.97 % at ss (signed sum, commit 9aca9ab), because its pairs couple unequally (R34), which the cross-coupling rows below measure.
+The carry's worst NED, spread and input ratio come from the `clock` case with inputs falling 0 ps after CLK. The CI pair sets its input ratio (A 1.041, B 1.006 at tt). Both CI rails carry the same drawn wire, but the extraction couples CI more to the foot and CI_N more to CLK, and the pending list gives the figures. Counted over the rising rails only, its NED rose from 2.24 % at tt and 1.97 % at ss (signed sum, commit 9aca9ab), because its pairs couple unequally (R34), which the cross-coupling rows below measure.
 
-The sum's worst NED comes from the `clock` case with inputs falling 450 ps after CLK at tt and 650 ps at ss, and it rose from 1.78 % and 1.72 % (signed sum, commit da2a3c1). The A pair sets its input ratio (B 1.012, CI 1.041 at tt). A_N's track lies beside the VSS strap, and the extraction gives A_N 0.73 fF to VSS against 0.35 fF for A, while A couples more to the B_N and CI_N stubs beside its own. The rows that fail stand in `signoff/pending` until both cells' layouts are balanced and sized.
+The sum's worst NED comes from the `clock` case with inputs falling 450 ps after CLK at tt and 650 ps at ss, and it rose from 1.78 % and 1.72 % (signed sum, commit da2a3c1). The A pair sets its input ratio (B 1.012, CI 1.040 at tt). A_N's track lies beside the VSS strap, and the extraction gives A_N 0.73 fF to VSS against 0.35 fF for A, while A couples more to the B_N and CI_N stubs beside its own. The rows that fail stand in `signoff/pending` until both cells' layouts are balanced and sized.
 
 The node precharge matters more on the extracted sum than on its schematic. A scratch run at commit da2a3c1 deleted XP5 to XP8 from a copy of the extracted netlist and ran every arrival case at both corners. It gave 7 wrong cycles with A late and 3 with B late at tt, and 17 with A late at ss, all with inputs falling 0 ps after CLK, and 5 more with A late at 450 ps at tt. With CI late it gave none. In the `clock` case NED rose from 1.67 % to 3.47 % at tt with inputs falling 0 ps after CLK.
 
 | cell | network | NED at tt | at ss | widths |
 |---|---|---|---|---|
 | kirpa_and2_1 | complete tree | 0.78 % | 0.81 % | sized |
-| kirpa_carry_1 | bridged, the survey's form | 4.73 % | 4.60 % | starting |
-| kirpa_xor2_1 | complete tree | 0.81 % | 0.81 % | sized |
-| kirpa_sum_1 | complete tree | 3.10 % | 3.01 % | starting |
+| kirpa_carry_1 | bridged, the survey's form | 4.47 % | 4.36 % | starting |
+| kirpa_xor2_1 | complete tree | 0.88 % | 0.87 % | sized |
+| kirpa_sum_1 | complete tree | 3.00 % | 2.89 % | starting |
 
 The complete AND2 and XOR2 trees sit well below the bridged carry. The complete XOR3 tree sits below it too, although its schematic gives 0.002 %, so on the sum the wiring sets the figure, as it does on the carry (R34). The two rails of each pair match in drawn area, but each pair's stubs run beside the other pairs' rails, and the coupling between pairs does not match.
 
@@ -331,34 +335,34 @@ The sign-off extracts with wire resistance, so a net comes in pieces, such as `Y
 | pair | kirpa_and2_1 | pieces | resistors | kirpa_xor2_1 | spec row |
 |---|---|---|---|---|---|
 | Y / Y_N | 0.4413 / 0.4413 fF, 1.0000 | 3 / 3 | 2 / 2 | 0.4355 / 0.4355 fF, 1.0000 | at most 1.05, worse of the two |
-| dy / dyn | 4.5947 / 4.4266 fF, 1.0380 | 10 / 10 | 11 / 11 | 4.6338 / 4.5135 fF, 1.0266 | |
-| sy / syn | 2.7541 / 2.6497 fF, 1.0394 | 5 / 9 | 5 / 9 | 2.0988 / 2.2593 fF, 1.0765 | reported |
+| dy / dyn | 4.5947 / 4.4266 fF, 1.0380 | 10 / 10 | 11 / 11 | 4.5367 / 4.4396 fF, 1.0219 | |
+| sy / syn | 2.7541 / 2.6497 fF, 1.0394 | 5 / 9 | 5 / 9 | 0.6940 / 0.7676 fF, 1.1060 | reported |
 
-For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_carry_1.spice` at commit 9aca9ab gives CO / CO_N 2.4439 / 2.4504 fF (1.0027), dy / dyn 4.9567 / 4.9785 fF (1.0044) and sy / syn 2.4158 / 2.4740 fF (1.0241). For kirpa_sum_1 at commit da2a3c1 it gives S / S_N 0.4651 / 0.4643 fF (1.0019), dy / dyn 3.2869 / 3.2505 fF (1.0112) and sy / syn 2.4788 / 2.5578 fF (1.0319).
+For kirpa_carry_1, `python -m kirpa.balance cells/carry build/extracted/kirpa_carry_1.spice` at commit 51187e8 gives CO / CO_N 2.4439 / 2.4504 fF (1.0027), dy / dyn 4.9669 / 4.9889 fF (1.0044) and sy / syn 2.8168 / 2.8776 fF (1.0216). For kirpa_sum_1 at the same commit it gives S / S_N 0.4712 / 0.4699 fF (1.0029), dy / dyn 3.3227 / 3.2843 fF (1.0117) and sy / syn 2.7460 / 2.8322 fF (1.0314).
 
-The AND2's figures are those of `python -m kirpa.balance cells/and2 build/extracted/kirpa_and2_1.spice` at commit 76a1c46, on the netlist extracted with wire resistance. Its false top carries three network devices to the true top's one, but the true top's met1 row runs the width of the network, so the two tops carry about the same capacitance. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 8ad5c13. Its dy sits beside the VDD strap and its syn beside n2, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
+The AND2's figures are those of `python -m kirpa.balance cells/and2 build/extracted/kirpa_and2_1.spice` at commit 76a1c46, on the netlist extracted with wire resistance. Its false top carries three network devices to the true top's one, but the true top's met1 row runs the width of the network, so the two tops carry about the same capacitance. The XOR2's come from `python -m kirpa.balance cells/xor2 build/extracted/kirpa_xor2_1.spice` at commit 51187e8. Its dy sits beside the VDD strap, its sy beside the VSS rail and its syn between the n1 and n2 jogs, which leaves dy+sy within 0.5 % of dyn+syn. In a scratch run of the layout of commit 9f73e2e at its starting widths, where dyn and syn both carried about 0.11 fF more than dy and sy, NED was 1.74 % at tt.
 
 The bench also reports how the input pairs couple to each other (R33, R34). A rising rail charges its coupling to every rail that stays low. So for two pairs X and Y, the cycles in which they agree pay C(X, Y_N) + C(X_N, Y), and those in which they differ pay C(X, Y) + C(X_N, Y_N). For every two pairs the bench prints both terms and their difference, as `cross_a_b_agree_ff`, `cross_a_b_differ_ff` and `cross_a_b_ff` for A and B, and the largest difference as `cross_coupling_ff`. Its log names the two pairs that give it. The rows `cross_coupling_and2`, `cross_coupling_xor2`, `cross_coupling_carry` and `cross_coupling_sum` bound it at the spec's `targets.cross_coupling_max` of 0.1 fF, which costs 0.32 fJ at 1.8 V. A rail with no capacitor at all stops the bench with an error.
 
 | two pairs, agree / differ | kirpa_and2_1 | kirpa_xor2_1 | kirpa_carry_1 | kirpa_sum_1 |
 |---|---|---|---|---|
-| A and B | 0.0458 / 0.0439 fF | 0.0428 / 0.0428 fF | 0.9613 / 0.2165 fF | 0.6443 / 0.0995 fF |
+| A and B | 0.0458 / 0.0439 fF | 0.0428 / 0.0428 fF | 0.9613 / 0.2164 fF | 0.6443 / 0.0995 fF |
 | A and CI | | | 0.8963 / 0.8895 fF | 0.8672 / 0.2666 fF |
 | B and CI | | | 0.0452 / 0.4027 fF | 0.9454 / 0.4471 fF |
-| `cross_coupling_ff` | 0.0019 fF | 0.0000 fF | 0.7448 fF from A and B, past the bound | 0.6006 fF from A and CI, past the bound |
+| `cross_coupling_ff` | 0.0019 fF | 0.0000 fF | 0.7449 fF from A and B, past the bound | 0.6006 fF from A and CI, past the bound |
 
 The bench reports the internal-node pairs beside the output and dynamic-node pairs, without a bound (R37). Each cell's `cell.toml` lists the nodes that mirror each other between the two halves as `network.node_pairs`, and a test checks the list against the cell's network. The bench prints each node's sum, each pair's ratio as `node_n1_n3_ratio` and the worst ratio as `node_ratio`.
 
 | cell | node pair | sums | ratio |
 |---|---|---|---|
 | kirpa_and2_1 | a1 / a0 | 1.7657 / 1.7445 fF | 1.0122 |
-| kirpa_xor2_1 | n1 / n2 | 2.0876 / 2.3929 fF | 1.1462 |
-| kirpa_carry_1 | n1 / n3 | 1.5339 / 1.5343 fF | 1.0003 |
-| kirpa_carry_1 | n2 / n4 | 1.4114 / 1.3851 fF | 1.0190 |
-| kirpa_sum_1 | a1 / a0 | 1.4231 / 1.4183 fF | 1.0034 |
-| kirpa_sum_1 | x1 / x0 | 1.5163 / 1.4759 fF | 1.0274 |
+| kirpa_xor2_1 | n1 / n2 | 2.0867 / 2.3734 fF | 1.1374 |
+| kirpa_carry_1 | n1 / n3 | 1.5361 / 1.5365 fF | 1.0003 |
+| kirpa_carry_1 | n2 / n4 | 1.4115 / 1.3851 fF | 1.0190 |
+| kirpa_sum_1 | a1 / a0 | 1.4230 / 1.4182 fF | 1.0034 |
+| kirpa_sum_1 | x1 / x0 | 1.5162 / 1.4758 fF | 1.0274 |
 
-Both tables come from `signoff sim signoff/kirpa.toml balance_and2 balance_xor2 balance_carry balance_sum` on the layouts of commit 00d2c26, on the netlists with wire resistance, and the AND2's from `python -m kirpa.balance` at commit 76a1c46.
+Both tables come from `python -m kirpa.balance` on the netlists with wire resistance, the AND2's at commit 76a1c46 and the other cells' at commit 51187e8.
 
 ### Checks of the energy figures
 
@@ -390,13 +394,13 @@ The sign-off's `faults` check plants each fault in a copy of the project. A sche
 |---|---|---|
 | `swapped_rails` | A and A_N exchanged at the AND2's XMA and XMAN, in schematic and layout | `logic`, on Y (6 of 52 steps differ at tt) |
 | `swapped_rails_dpdn` | the same patch | `make dpdn`, "checks failed: function" |
-| `missing_carry_bridge` | the carry's bridge XBA1 removed from schematic and layout, which leaves n1 open whenever A and B are both low | not credited, since the carry's energy spread row fails on the intact cell. NED is 5.87 % at tt and 5.91 % at ss, against 4.73 % and 4.60 % intact |
+| `missing_carry_bridge` | the carry's bridge XBA1 removed from schematic and layout, which leaves n1 open whenever A and B are both low | not credited, since the carry's energy spread row fails on the intact cell. On the carry before its top precharge, NED was 5.87 % at tt and 5.91 % at ss, against 4.73 % and 4.60 % intact |
 | `missing_carry_bridge_dpdn` | the same patch | `make dpdn`, "checks failed: connected, gate width" |
 | `long_rail` | the AND2's Y lane run on over both rails in the layout, with a bar of li1 across its end | the rail-balance row (1.413 against 1.000 intact) |
-| `missing_node_precharge` | the XOR2's node precharge XP5 and XP6 removed from schematic, layout and widths | `skew_wrong_cycles_xor2` (1 wrong cycle at tt and 1 at ss) |
+| `missing_node_precharge` | the XOR2's node precharge XP5 and XP6 removed from schematic, layout and widths | no bounded row. With the top bridge in series the XOR2 gives no wrong cycle without them, in the skew cases or under mismatch, and its NED with B late rises from 0.87 % to 2.88 % at tt, a stretch row. It stands in `signoff/pending` |
 | `missing_ci_bridges_dpdn` | the carry's CI bridges XBC1 and XBC2 removed from the schematic | `make dpdn`, "checks failed: connected" |
 
-The catches are those of `signoff run signoff/kirpa.toml` at commit 78b00cb, on the netlist with wire resistance, with the tree AND2 at its sized widths. The `missing_carry_bridge` figures come from `signoff sim signoff/kirpa.toml energy_carry` on a patched, extracted copy on top of commit eaf8f8e, since the entry is planted only at a release.
+The catches are those of `signoff run signoff/kirpa.toml` at commit 78b00cb, on the netlist with wire resistance, with the tree AND2 at its sized widths. The `missing_node_precharge` figures come from the `signoff run` on the cells of commit 51187e8, and the mismatch rows' settings run alone on its patched, extracted copy. The `missing_carry_bridge` figures come from `signoff sim signoff/kirpa.toml energy_carry` on a patched, extracted copy on top of commit eaf8f8e, since the entry is planted only at a release.
 
 `missing_carry_bridge` removes XBA1 because its node n1 then floats on two of the eight vectors, where each CI bridge opens its node on one only. `missing_carry_bridge` is planted only under `signoff run --release`, since its bench takes about 15 minutes of the two-core CI and could only confirm what the pending list says. An ordinary run thus has no item for it, so it stands in `signoff/pending` as `part:missing_carry_bridge_fault` until the carry's spread row passes on the intact cell. The carry's deviation row fails on the intact cell too, so the patch has no entry on it.
 
@@ -423,6 +427,32 @@ Each mutant names a schematic device, which the run finds in the extracted netli
 The report's delay column gives each mutant's rise delay in ps and its change from the intact cell, and its column "from" gives the origin. The whole set of 95 took 60 minutes on eight cores at commit 76a1c46, with other runs sharing the machine. A bench stops at its first wrong output, so a mutant that the function check catches takes less. Every mutant that no check catches goes on the pending list, `signoff/pending`.
 
 That run caught 90 of the 95, 62 of them by the function check and the rest by the energy rows or the delay. The five survivors all touch the top bridges XN5 and XN6, which stand in parallel: either one deleted, XN5's gate on dyn or on the foot, and XN6's gate on dy. The other bridge keeps the tops joined, so the function holds, and the worst of them, XN5's gate on dyn, raises NED from 0.78 % to 1.26 %, still inside the 2.0 % bound. They stand in `signoff/pending` as `part:mutant_*` rows.
+
+## Mismatch
+
+Every manufactured cell carries device mismatch. A sense-amplifier gate whose last pair is still arriving when CLK rises can then resolve the wrong way, and its wrong output rises to the full rail, so the next stage takes it as data. `kirpa.mismatch` runs an extracted cell under the kit's mismatch models and counts the cycles with a wrong output. The sign-off runs it as the benches `mismatch_and2`, `mismatch_xor2`, `mismatch_carry`, `mismatch_sum` and `mismatch_adder`, each sample with its own seed and the kit's models with their mismatch switch on. Run alone, as `python -m kirpa.mismatch cells/carry --seed 1 --corner ss`, it takes the combined library's `PROCESS_mm` section.
+
+| case | late pair | its edge, 20 to 80 % | it starts to rise after CLK |
+|---|---|---|---|
+| `X_own` | each pair X in turn | the cell's own CLK rise transition into the spec load, from the committed Liberty | three rise offsets, 1065 ps at tt and 1695 ps at ss |
+| `X_library` | each pair X in turn | the library's `default_max_transition`, 800 ps | three rise offsets |
+| `ci_own`, kirpa_fa_slice_stack2 | CI | the carry's own | one rise offset, 355 ps at tt and 565 ps at ss |
+
+Every other pair rises with CLK on the bench ramp. Three rise offsets (`mismatch_ripple` in the spec) are what the CI pair of the 4-bit adder's top slice sees after the carries below it. The top slice's CO pair carries the CI pins of a carry and a sum. Each case runs every complete vector once, in cycles of 8 ns (`mismatch_cycle`), so that even the 800 ps edge at ss settles and only the decision counts. A cycle is wrong when an output lies on the wrong side of 80 % or 20 % of VDD at the end of its evaluation or of its precharge. Beside the counts of wrong cycles, per case and in all, the bench prints `slowest_rise_ps`, the latest rise after CLK of an output that the vector raises, over the right cycles. It moves from sample to sample where the counts stay at zero, which shows the sign-off that the mismatch acts. `--instances N` puts N instances of the cell on the same inputs, each with its own outputs and loads, and each instance draws its own mismatch. The largest time step is 200 ps, with which every output sample of the adder at tt agreed within 1 mV with a 50 ps step.
+
+The rows allow no wrong cycle in 20 samples, at tt and ss for the cells and at tt for the adder. A cell's bench runs five instances on each of four seeds, and the adder's one instance on each of twenty seeds, since its deck slows more than linearly with the instance count. The adder's 20 samples take about 500 core-seconds at each corner, so CI runs them at tt alone to stay within its hour. The table's ss column for the adder comes from its settings run alone.
+
+| bench | wrong cycles at tt | at ss | row |
+|---|---|---|---|
+| `mismatch_and2` | 1, B late on the 800 ps edge | 0 | open |
+| `mismatch_xor2` | 0 | 0 | passes |
+| `mismatch_carry` | 0 | 0 | passes |
+| `mismatch_sum` | 0 | 0 | passes |
+| `mismatch_adder` | 0 | 0 | passes |
+
+These come from the rows' settings run alone with `python -m kirpa.mismatch`, on the AND2 of commit ead09fe and the other cells of commit 51187e8, on seeds 1 to 4 for the cells and 1 to 20 for the adder.
+
+The network tops sy and syn precharge through the cross-coupled nfets XN3 and XN4, so without more they reach only about VDD minus a threshold, and XN3 and XN4 stand at their threshold when CLK rises. The sense pair then starts to resolve as soon as a top moves, on a difference that its own offset can outweigh, and a bridge that lets both tops sink together and a slowly opening last path leave that difference smaller still (R38). The carry and the sum precharge both tops to VDD with the CLK pfets XP9 and XP10. The XOR2 runs its top bridge in series, which lets a slow late pair open a difference between the tops. The AND2 still has its parallel bridge. Each mend that removed its wrong cycle raised its mean energy past its 150 fJ row, and `signoff/pending` gives the three attempts.
 
 ## Sizing
 
@@ -453,7 +483,7 @@ The run of commit ff934c3 scored 112 candidates of kirpa_xor2_1 in 66 min on eig
 | 65, chosen | 0.44 0.48 0.74 0.42 0.78 0.73 0.43 1.11 0.57 0.62 | 0.82 / 0.82 % | 146.9 / 117.9 fJ | 346 / 555 ps |
 | 59, next in cost | 0.43 0.48 0.61 0.42 0.83 0.83 0.42 1.12 0.57 0.6 | 0.79 / 0.78 % | 148.8 / 119.4 fJ | 347 / 555 ps |
 
-The XOR2's widths list w_b before w_a, in the order of its schematic. A first XOR2 run at commit 1f6cbb3 had a cost that left out the energy budget. It was stopped after 62 candidates, leading with a candidate that drew 154.7 fJ at tt, and the budget joined the penalty before this run.
+The XOR2's widths list w_b before w_a, in the order of its schematic. Its top bridge has run in series since the run (R38), at the widths that the run chose. A first XOR2 run at commit 1f6cbb3 had a cost that left out the energy budget. It was stopped after 62 candidates, leading with a candidate that drew 154.7 fJ at tt, and the budget joined the penalty before this run.
 
 The XOR2's run scored the input energy as the signed sum of every rail, which the energy bench used before R33, and its report keeps those figures. The AND2's run of commit eaf8f8e took the bench's figures with the input energy counted over rising rails only, as the rows do.
 
@@ -497,12 +527,12 @@ The run looks up the slowest arc of each kit cell in the kit's own Liberty table
 
 | cell | area | energy per operation tt / ss | NED tt | NSD tt | delay tt / ss |
 |---|---|---|---|---|---|
-| kirpa_xor2_1 | 53.958 um2 | 148.0 / 118.8 fJ | 0.81 % | 0.30 % | 339.5 / 533.4 ps |
+| kirpa_xor2_1 | 53.958 um2 | 146.7 / 117.7 fJ | 0.88 % | 0.36 % | 314.8 / 481.0 ps |
 | sky130_fd_sc_hd__xor2_1 | 8.758 um2 | 18.4 / 14.7 fJ | 100 % | 70.5 % | 203.7 / 284.7 ps |
 | kirpa_and2_1 | 53.958 um2 | 150.0 / 120.2 fJ | 0.78 % | 0.28 % | 365.6 / 579.0 ps |
 | sky130_fd_sc_hd__and2_1 | 6.256 um2 | 9.5 / 7.5 fJ | 100 % | 116.7 % | 192.6 / 291.5 ps |
 
-These come from `python -m kirpa.compare --report reports/kit_comparison.md` at commit 31f39e5. A KIRPA cell draws eight to sixteen times the energy of the kit cell for one operation, on six to nine times its area, and takes 1.7 to 2.0 times as long from its slowest input. In exchange its energy per operation varies by 0.81 % at most, where the kit cell's runs from leakage alone to its full switching energy.
+These come from `python -m kirpa.compare --report reports/kit_comparison.md` at commit 9ea2e2e. A KIRPA cell draws eight to sixteen times the energy of the kit cell for one operation, on six to nine times its area, and takes 1.5 to 2.0 times as long from its slowest input. In exchange its energy per operation varies by 0.88 % at most, where the kit cell's runs from leakage alone to its full switching energy.
 
 `make test` runs `make compare-built`, which compares the pairs of the cells in `CELLS` and writes `build/compare/kit_comparison.md`. At commit 2ac32bb it took 37 s on two cores for the AND2 pair, and reading one kit Liberty file takes about 9 s of that. `tests/test_compare.py` checks the figures and picks with hand-made cases, and counts one switching cycle of the extracted kit AND2 against C V2 from its extracted wiring, gate areas and load.
 
