@@ -677,6 +677,13 @@ Findings of the review after the carry
      - Precharge pfets on the carry's and sum's tops, series bridges in
        the XOR2.
      - Rows ``mismatch_and2`` to ``mismatch_adder``.
+   * - R39
+     - Documents give no evaluation phase
+     - moderate
+     - At ss the 2-bit adder misses a 2 ns evaluation phase with inputs
+       one cell delay late.
+     - Tell users to hold CLK high until the last output rises.
+     - README and every datasheet say so.
 
 Cases from the second reading
 -----------------------------

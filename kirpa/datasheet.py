@@ -539,8 +539,8 @@ def rst_text(cell, spec, libraries, report, sizing, layout, picture, predecessor
         f"{COUNTS.get(len(cell.pairs), len(cell.pairs))} input pairs and one output pair. While {cell.clock} "
         f"is low the cell precharges and both outputs are low. While {cell.clock} is high, once each input "
         "pair has one rail high, exactly one output rises. You keep at most one rail of each pair high, and "
-        f"let no rail fall while {cell.clock} is high. Figures are given at {COUNTS[len(libraries)]} corners, "
-        f"{conditions}.",
+        f"let no rail fall while {cell.clock} is high. {cell.clock} must stay high until the output has risen, "
+        f"as the timing table gives it. Figures are given at {COUNTS[len(libraries)]} corners, {conditions}.",
         "",
     ]
 

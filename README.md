@@ -181,6 +181,8 @@ The cell is 11.5 um wide (25 met2 pitches). It takes its six input rails from th
 
 Abutment joins each input rail of the carry to the sum's, so a slice has one pin per rail. Both arrays pass DRC and LVS in the sign-off. Its `logic` check runs every input vector of the single slice, and on the stack it runs the 32 vectors of the 2-bit adder once each, in the order a KIRPA driver gives them (both spines rise, the rails rise, both spines fall, the rails fall), and compares every sum and carry with the Verilog at tt and ss. In the stack the lower CO pair feeds the upper carry's CI pair and, through its handoff, the upper sum's. The array's ports keep the carry's names, CO_0 and CO_N_0 between the slices. Each column keeps its own CLK spine, CLK_0 for the carries and CLK_1 for the sums, which the clock slice of the adder joins.
 
+CLK must stay high until the last output of a chain of cells has risen, which you take from the Liberty's delays. The benches' 4 ns cycle is no rating for an array: at ss the 2-bit adder does not finish within its 2 ns evaluation phase when its inputs arrive one cell delay after CLK.
+
 ## Liberty and Verilog
 
 `views/lib/` holds one Liberty file per corner, measured by `kirpa.characterise` in ngspice on the netlist that `signoff extract` writes, with the kit's combined models. The sign-off configuration sets `parasitics = "rc"` for every cell and array, so that netlist carries wire resistance, and the characteriser, the energy bench, the sizing loop and the sign-off's own simulations all read it. Capacitance alone makes the cell look fast.
