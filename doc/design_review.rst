@@ -139,13 +139,13 @@ Findings of the design review
        with ``alter``, a 5 ps step, and a 2-core column in the budget.
      - ``.ci/run`` prints each stage's time, each CI-path deck's time and
        each energy bench's time per corner. The table gives a clean clone
-       of commit 6bc559a with an empty HOME, run as ``taskset -c 0,1
+       of commit b848cfb with an empty HOME, run as ``taskset -c 0,1
        .ci/run``, beside the plan's two-core column. It had four logic
-       cells, the tree AND2 among them, the carry's stack, both full-adder
-       arrays and seven fault entries, six of them planted in an ordinary
-       run, with every skew case at tt and ss, and it passed in 2939 s.
+       cells, the carry's stack, both full-adder arrays, seven fault
+       entries, six of them planted in an ordinary run, every skew case at
+       tt and ss, and the mismatch rows of R38, and it passed in 3056 s.
        The sign-off runs its checks side by side on the two cores, so
-       their times overlap within its 2263 s.
+       their times overlap within its 2496 s.
 
        .. list-table::
           :header-rows: 1
@@ -155,59 +155,61 @@ Findings of the design review
             - Measured
           * - set-up, build and extraction
             - 6 min
-            - 68 s
+            - 59 s
           * - CI-path tables, tt / ss, one deck per cell and corner on
               two workers
             - 12 min
-            - and2 47 / 31 s, xor2 42 / 29 s, carry 109 / 109 s, sum
-              80 / 81 s, 267 s in all
+            - and2 33 / 29 s, xor2 32 / 27 s, carry 95 / 105 s, sum
+              68 / 89 s, 244 s in all
           * - pytest
             - 5 min with the kit comparison
-            - 285 s
+            - 216 s
           * - kit comparison, ``make compare-built``
             -
-            - 53 s
+            - 38 s
           * - energy benches, tt / ss, within ``spec``
             - 27 min
-            - and2 60 / 53 s, xor2 48 / 51 s, carry 547 / 517 s, sum
-              318 / 330 s
-          * - ``spec``, with the balance and early-evaluation benches
+            - and2 50 / 49 s, xor2 56 / 53 s, carry 459 / 443 s, sum
+              429 / 401 s
+          * - ``spec``, with the balance, early-evaluation and mismatch
+              benches
             -
-            - 1458 s
+            - 1888 s
           * - ``logic``
             - 8 min with ``arcs`` and the drawn checks
-            - 1602 s
+            - 1521 s
           * - ``arcs``
             -
-            - 1586 s
+            - 1481 s
           * - ``drc``, ``lvs`` and ``pex``
             -
-            - 17, 14 and 15 s
+            - 15, 11 and 14 s
           * - ``faults``, six entries planted
             - 5 min with the column bench
-            - 659 s
+            - 607 s
           * - ``signoff run`` in all
             -
-            - 2263 s
+            - 2496 s
           * - column and adder benches
             - 5 min
             - not built
           * - CI total
             - about 68 min
-            - 2939 s
+            - 3056 s
 
-       Earlier runs of the same kind took 2378 s at commit 04b5d43, 2698 s
-       at d8ce41d and 2759 s at c028c73, whose changes between them left
-       every deck and check that CI runs as it was. Two runs of one CI on
-       this machine thus differ by about 12 %, and the budget keeps that
-       margin, which puts the run of commit 6bc559a at up to about 55 of
-       the 60 minutes. pytest grew by the tree AND2's mutant and layout
-       tests, and the fault that moved to the carry is planted only with
-       ``--release``, since its carry bench would add about 15 minutes.
-       Against the run of commit 92fe871 (3323 s), KLU in the characteriser
-       and each data arc in its slowest side state only cut the build
-       stage from 862 s to 278 s. The tree carry, the clock buffer and the
-       column and adder benches are not built, and
+       The same decks took 3161 s at commit b7b06cb. Before the mismatch
+       rows, runs of unchanged decks took 2378 s at commit 04b5d43, 2698 s
+       at d8ce41d, 2759 s at c028c73 and 2939 s at 6bc559a, the last with
+       a ``spec`` group of 1458 s. Two runs of one CI on this machine thus
+       differ by about 12 %, and the budget keeps that margin on the
+       slower run, which puts these decks at up to about 59 of the 60
+       minutes. The
+       fault that moved to the carry is planted only with ``--release``,
+       since its carry bench would add about 15 minutes. Against the run
+       of commit 92fe871 (3323 s), KLU in the characteriser and each data
+       arc in its slowest side state only cut the build stage from 862 s
+       to 278 s. The tree carry, the clock buffer and the column and adder
+       benches are not built, and
        ``part:ci_two_core_budget`` holds their share open. Earlier
        two-core totals were 294 s at commit c3b15ef with one cell, 1075 s
        at 267b730 with two and 2865 s at f05c3d2 with three. Outside CI,

@@ -246,11 +246,17 @@ def read_library(path):
     """Return (default_max_transition in ns, grid, cells) of a Liberty file."""
     try:
         group, grid, cells = liberty.read(path)
-        return float(group["default_max_transition"]), grid, cells
     except liberty.LibertyError as error:
         raise MismatchError(str(error)) from None
-    except (KeyError, TypeError, ValueError):
-        raise MismatchError(f"{path}: no default_max_transition") from None
+
+    # Read the default edge, which the parser gives as None when absent
+    value = group["default_max_transition"]
+    if value is None:
+        raise MismatchError(f"{path}: no default_max_transition")
+    try:
+        return float(value), grid, cells
+    except (TypeError, ValueError):
+        raise MismatchError(f"{path}: default_max_transition is not a number") from None
 
 
 def library_cell(cells, name, path):
@@ -258,6 +264,20 @@ def library_cell(cells, name, path):
     if name not in cells:
         raise MismatchError(f"{path} holds no cell {name}")
     return cells[name]
+
+
+def carry_in_load(figures, carry, sum_cell, path):
+    """Return the (true, false) load in fF of a carry's and a sum's CI pins together."""
+    loads = []
+    for rail in (CARRY_IN, CARRY_IN_N):
+        total = 0.0
+        for cell in (carry, sum_cell):
+            pins = library_cell(figures, cell.name, path).capacitance
+            if rail not in pins:
+                raise MismatchError(f"{path}: {cell.name} has no capacitance on {rail}")
+            total += pins[rail]
+        loads.append(total)
+    return tuple(loads)
 
 
 def cell_cases(cell, own, library_edge):
@@ -551,8 +571,7 @@ def main(argv=None):
         # Choose the target and its cases
         if arguments.adder:
             own = own_edge(library_cell(figures, carry.name, path), grid, carry.clock, bench.ramp, bench.load)
-            ci_load = tuple(sum(library_cell(figures, cell.name, path).capacitance[rail] for cell in (carry, sum_cell))
-                            for rail in (CARRY_IN, CARRY_IN_N))
+            ci_load = carry_in_load(figures, carry, sum_cell, path)
             target = adder_target(name, subckt_ports(cell_netlist, name), carry, sum_cell, bench.load, ci_load)
             cases = [Case("ci_own", CARRY_IN, own)]
         else:

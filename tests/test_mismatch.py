@@ -130,6 +130,33 @@ def test_garbled_and_missing_libraries_fail(tmp_path):
         mismatch.library_cell({}, "kirpa_none", "some.lib")
 
 
+def test_library_without_a_default_transition_fails(settings, tmp_path):
+    text = mismatch.library_path(settings.corners["tt"]).read_text()
+    line = "  default_max_transition : 0.8;\n"
+    assert text.count(line) == 1
+    (tmp_path / "none.lib").write_text(text.replace(line, ""))
+    (tmp_path / "word.lib").write_text(text.replace(line, "  default_max_transition : slow;\n"))
+    with pytest.raises(mismatch.MismatchError, match="no default_max_transition"):
+        mismatch.read_library(tmp_path / "none.lib")
+    with pytest.raises(mismatch.MismatchError, match="default_max_transition is not a number"):
+        mismatch.read_library(tmp_path / "word.lib")
+
+
+def test_carry_in_load_adds_the_carry_and_the_sum(carry):
+    sum_cell = dpdn.load_cell(SUM)
+    figures = {carry.name: liberty.CellFigures(carry.name, [], {}, {"CI": 1.5, "CI_N": 1.25}, [], []),
+               sum_cell.name: liberty.CellFigures(sum_cell.name, [], {}, {"CI": 2.0, "CI_N": 2.5}, [], [])}
+    assert mismatch.carry_in_load(figures, carry, sum_cell, "some.lib") == (3.5, 3.75)
+
+
+def test_carry_in_load_without_a_pin_capacitance_fails(carry):
+    sum_cell = dpdn.load_cell(SUM)
+    figures = {carry.name: liberty.CellFigures(carry.name, [], {}, {"CI": 1.5, "CI_N": 1.25}, [], []),
+               sum_cell.name: liberty.CellFigures(sum_cell.name, [], {}, {"CI": 2.0}, [], [])}
+    with pytest.raises(mismatch.MismatchError, match="kirpa_sum_1 has no capacitance on CI_N"):
+        mismatch.carry_in_load(figures, carry, sum_cell, "some.lib")
+
+
 def test_samples_just_past_each_threshold_are_wrong(carry, settings):
     target = mismatch.cell_target(carry, 5.0)
     case = mismatch.Case("ci_own", "CI", 0.2)
