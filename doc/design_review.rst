@@ -197,13 +197,13 @@ Findings of the design review
             - about 68 min
             - 3056 s
 
-       The same decks took 3161 s at commit b7b06cb and 3232 s at a81fa76.
-       Before the mismatch
-       rows, runs of unchanged decks took 2378 s at commit 04b5d43, 2698 s
-       at d8ce41d, 2759 s at c028c73 and 2939 s at 6bc559a, the last with
-       a ``spec`` group of 1458 s. Two runs of one CI on this machine thus
-       differ by about 12 %, and the budget keeps that margin on the
-       slowest run, which puts these decks at the full 60 minutes. The
+       The same decks took 3161 s at commit b7b06cb, 3232 s at a81fa76 and
+       2375 s at b017d36, where ``signoff run`` took 1801 s. Two runs of one
+       CI on this machine thus differ by up to a third, and the slowest used
+       54 of the 60 minutes. Before the mismatch rows, runs of unchanged
+       decks took 2378 s at commit 04b5d43, 2698 s at d8ce41d, 2759 s at
+       c028c73 and 2939 s at 6bc559a, the last with a ``spec`` group of
+       1458 s. The
        fault that moved to the carry is planted only with ``--release``,
        since its carry bench would add about 15 minutes. Against the run
        of commit 92fe871 (3323 s), KLU in the characteriser and each data
